@@ -1,0 +1,61 @@
+SHELL := /bin/bash
+
+CONFIG  := signoff/distamp.toml
+BENCHES := sparam noise wake pd lines
+
+CELL_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY  = $(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
+
+SEQ := build/seq
+
+.PHONY: all seq tt test check clean kit
+.DELETE_ON_ERROR:
+
+all: seq
+
+seq: $(SEQ)/distamp_seq.spice
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -r "$(LIBERTY)" || { echo "missing Liberty $(LIBERTY)" >&2; exit 1; }
+	@test -r "$(CELLS)" || { echo "missing cell SPICE $(CELLS)" >&2; exit 1; }
+
+# yosys runs abc in TMPDIR, and abc hangs when that path is long
+$(SEQ)/distamp_seq.v: rtl/distamp_seq.sv syn/distamp_seq.tcl | kit
+	mkdir -p $(SEQ)
+	TMPDIR=/tmp yosys -q -l $(SEQ)/yosys.log -c syn/distamp_seq.tcl
+
+$(SEQ)/distamp_seq.spice: $(SEQ)/distamp_seq.v tools/verilog_to_spice.tcl | kit
+	tclsh tools/verilog_to_spice.tcl $< $(CELLS) $(LIBERTY) $@
+
+tt: all
+	@status=0; \
+	for bench in $(BENCHES); do \
+		echo "== $$bench at tt"; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || status=1; \
+	done; \
+	exit $$status
+
+test:
+	python3 -m pytest tests
+
+check: all
+	@mkdir -p build/check
+	@pytest_status=0; python3 -m pytest tests || pytest_status=1; \
+	signoff run $(CONFIG) 2>&1 | tee build/check/signoff.log; \
+	echo "== signoff/pending"; \
+	if [ -r signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \
+	verdict=$$(grep -v '^[[:space:]]*$$' build/check/signoff.log | tail -n 1); \
+	echo "== verdict: $$verdict"; \
+	case "$$verdict" in \
+		"SIGNOFF PASS"*|"SIGNOFF OPEN"*) signoff_status=0 ;; \
+		*) signoff_status=1 ;; \
+	esac; \
+	if [ $$pytest_status -ne 0 ]; then echo "pytest failed" >&2; fi; \
+	if [ $$signoff_status -ne 0 ]; then echo "signoff did not pass" >&2; fi; \
+	exit $$(( pytest_status | signoff_status ))
+
+clean:
+	rm -rf build .pytest_cache
+	find . -name __pycache__ -type d -prune -exec rm -rf {} +

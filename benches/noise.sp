@@ -1,0 +1,39 @@
+distamp noise figure at 1 GHz
+
+.include ip/distamp_analog.spice
+.include benches/bench_ports.spice
+.include benches/trim.spice
+
+* klu breaks .noise
+.options sparse
+
+vsupply vdd 0 {vdd}
+iiref 0 iref 100u
+
+* sequencer outputs held awake
+vbias_en bias_en 0 {vdd}
+vcas_en cas_en 0 {vdd}
+vcas_pre cas_pre 0 0
+
+* the source resistor sits at 290 K at every corner
+* the load is noiseless because its noise belongs to the next stage
+vsource source_emf 0 dc 0 ac 1
+rsource source_emf source 50 temp=16.85
+xinput source in input_network
+xdut in out bias_en cas_pre cas_en trim0 trim1 trim2 iref vdd 0 distamp_analog
+xoutput out load vdd output_network
+rload load 0 50 noisy=0
+
+.control
+op
+let icells = @r.xdut.xdrain0.r1[i] - @r.xdut.xdrain4.r8[i]
+let vcas = v(xdut.vcas)
+print icells vcas
+
+noise v(load) vsource lin 1 1g 1g
+setplot noise1
+let nf_1g_db = 10 * log10(inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
+print nf_1g_db
+.endc
+
+.end

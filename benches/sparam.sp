@@ -1,0 +1,37 @@
+distamp s-parameters with the bench bias-tees
+
+.include ip/distamp_analog.spice
+.include benches/bench_ports.spice
+.include benches/trim.spice
+
+vsupply vdd 0 {vdd}
+iiref 0 iref 100u
+
+* sequencer outputs held awake
+vbias_en bias_en 0 {vdd}
+vcas_en cas_en 0 {vdd}
+vcas_pre cas_pre 0 0
+
+vport1 source 0 dc 0 ac 1 portnum 1 z0 50
+xinput source in input_network
+xdut in out bias_en cas_pre cas_en trim0 trim1 trim2 iref vdd 0 distamp_analog
+xoutput out load vdd output_network
+vport2 load 0 dc 0 ac 1 portnum 2 z0 50
+
+.csparam Rbase=50
+
+.control
+op
+
+* cell current, both ends of the drain line
+let icells = @r.xdut.xdrain0.r1[i] - @r.xdut.xdrain4.r8[i]
+let vcas = v(xdut.vcas)
+print icells vcas
+echo "icells $&icells" > op.txt
+echo "vcas $&vcas" >> op.txt
+
+sp dec 200 10meg 10g
+wrs2p sparam.s2p
+.endc
+
+.end

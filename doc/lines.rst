@@ -1,0 +1,174 @@
+Lines and terminations
+======================
+
+The gate and drain lines of distamp are built from transmission-line sections loaded by the gain cells, following Y.-W. Hwang, "A Thin-Film Distributed Amplifier Using Transmission Lines and MOS Transistors", Chapter II (Amplifier). Each line is four sections long, with a half section at each end and three full sections between the four taps. The gate line runs from ``in`` to the gate termination Rg, whose cold end is vgb. The drain line runs from the reverse termination Rd, whose cold end is vdd, to ``out``. Both terminations are trimmed by the shared code ``trim[2:0]``.
+
+The values below are computed by ``tclsh tools/lines.tcl``, which takes the measured cell capacitances in pF as two optional arguments (``tclsh tools/lines.tcl CIN COUT``). The steps follow the order of the worked design in Chapter III of the dissertation.
+
+Line sections
+-------------
+
+The design starts from the image impedance and the lumped cutoff. Both lines have Zpi = 50 ohm and a lumped cutoff fc = 6 GHz, which puts the actual cutoff well above the 3 GHz band while the loading still makes the phase of a lumped ladder visibly curved below 2.5 GHz. The total capacitance of a section is Ctot = 1/(pi fc Zpi) = 1.061 pF and its series inductance is L = Zpi/(pi fc) = 2.653 nH, since the low-frequency impedance of a loaded section is sqrt(L/Ctot) (equation (61)).
+
+The cell capacitances were measured at 1 GHz at the typical corner, with one gain cell held at the amplifier's operating point. They include the 10 fF wire load that the core carries until it is drawn. The gate line sees Cin = 0.242 pF and the drain line sees Cout = 0.106 pF. The line's own capacitance per section is the remainder of Ctot, and the loading ratio k is the cell capacitance over the line's own capacitance (equation (42)). The angular length of a section at the lumped cutoff then follows from phi = 2/sqrt(1 + k) (equation (45)).
+
+The phase per section obeys cos(theta) = cos(phi x) - (k phi x/2) sin(phi x), where x = f/fc (equation (48)). The actual cutoff is where theta reaches pi, which is the root of x (2/phi - phi/2) = cot(phi x/2) (equation (50)). For both lines it lies well above the 6 GHz lumped cutoff. The gate line's actual cutoff is inside the 10 GHz band of the Rollett rows, and near it S11 approaches 1, so K there depends on the cells' reverse isolation.
+
+The phase error in the table is the departure of theta from its low-frequency tangent at 3 GHz. The delay spread is the group-delay variation of four sections over 0.5 to 2.5 GHz, taken from equation (48) alone.
+
+Because both lines share L and Ctot, Lg Cg = Lp Cp holds and their lumped cutoffs and image impedances are equal. Their phases still differ because k differs, but only by 0.11 degree per section at 3 GHz, so the drain line needs no added capacitor.
+
+The series resistance is set for Q = 2 pi f L/R = 10 at 2 GHz, which gives 3.333 ohm per section. It is constant with frequency, and in the drain line it also carries the cells' DC current.
+
+.. list-table:: Line sections at the typical corner
+   :header-rows: 1
+
+   * - Quantity
+     - Gate line
+     - Drain line
+   * - cell capacitance
+     - 0.242 pF
+     - 0.106 pF
+   * - total C per section, Ctot
+     - 1.061 pF
+     - 1.061 pF
+   * - line's own C per section
+     - 0.819 pF
+     - 0.955 pF
+   * - series L per section
+     - 2.653 nH
+     - 2.653 nH
+   * - series R per section
+     - 3.333 ohm
+     - 3.333 ohm
+   * - loading ratio k
+     - 0.295
+     - 0.111
+   * - angular length phi
+     - 1.757 rad
+     - 1.897 rad
+   * - actual cutoff x
+     - 1.393
+     - 1.491
+   * - actual cutoff
+     - 8.36 GHz
+     - 8.95 GHz
+   * - phase error at 3 GHz
+     - 0.135 degree per section
+     - 0.026 degree per section
+   * - delay spread, four sections
+     - 1.02 ps
+     - 0.19 ps
+
+Half sections and ladder model
+------------------------------
+
+A half section has half the inductance, capacitance and resistance of a full one. At the two terminated ends (the gate line at Rg and the drain line at Rd) the half section also gives up 65 fF of its own capacitance, which is the shunt capacitance of a termination at the nominal code. Without this, the termination's capacitance sits at the end of the line, and the line amplifier's group delay rises by about 5 ps more between 1.5 and 2.5 GHz. The half sections at ``in`` and ``out`` keep their full share.
+
+.. list-table:: Half sections
+   :header-rows: 1
+
+   * - End
+     - L
+     - C
+     - R
+   * - ``in`` (gate line)
+     - 1.326 nH
+     - 0.410 pF
+     - 1.667 ohm
+   * - Rg (gate line)
+     - 1.326 nH
+     - 0.345 pF
+     - 1.667 ohm
+   * - Rd (drain line)
+     - 1.326 nH
+     - 0.413 pF
+     - 1.667 ohm
+   * - ``out`` (drain line)
+     - 1.326 nH
+     - 0.478 pF
+     - 1.667 ohm
+
+``line_section`` models one section as a ladder of eight segments, each with one eighth of L and R in series and one eighth of C to ground, and with the end capacitors halved so that the ladder is symmetric. Its own cutoff, 8/(pi sqrt(L C)), is above 50 GHz for a full section of either line, so the ladder follows a uniform line far beyond the 10 GHz band. The ladder uses ideal elements, because the lines lie outside the drawn core.
+
+Lumped comparison ladder
+------------------------
+
+``distamp_lumped`` replaces each section by one inductor and one capacitor, with the same terminations, vgb network and core. Both of its lines are cut off at the gate line's actual cutoff of 8.36 GHz, so that they stay in phase, and they keep Zpi = 50 ohm. This gives L = Zpi/(pi fa) = 1.904 nH and Ctot = 0.762 pF per section. The capacitor added at each tap is Ctot less the cell capacitance, 0.520 pF on the gate line and 0.656 pF on the drain line. The series resistance is 2.393 ohm, for the same Q of 10 at 2 GHz. The end sections carry half of L and R and no capacitor.
+
+The phase of a constant-k section follows cos(theta) = 1 - 2 x^2 (equation (5)). At the same actual cutoff it departs from its tangent by 0.94 degree per section at 3 GHz, and four sections spread by 7.04 ps over 0.5 to 2.5 GHz.
+
+Terminations
+------------
+
+Rg and Rd are the same subcircuit, ``termination``. It is built from one res_high_po unit (w = 1.41 um) of about 1.09 kohm. Eighteen units are connected permanently, and the three trim bits switch one, two and four further units. Each step is therefore one part in about 22 of the conductance, or about 4.5 %. The nominal code 4 sits in the middle of the range, and codes 0 to 7 cover the resistor's spread of about +17 % at ss_hot and -17 % at ff_cold.
+
+Each trim leg has a complementary switch at its cold end, driven by a local inverter. A switch has about 15 % of its leg's resistance, and the trim units are shortened by that amount. The switch bodies are tied to the cold end, with the nfet in its own p-well over deep n-well. With the bodies on the rails, neither device conducts at vgb (about 0.9 V) at ss_cold, and Rg would then read up to 8 % above Rd at the same code. With the bodies on the cold end, Rg and Rd agree within 1.3 % at every corner and code.
+
+The switches of the legs that are off load the line through their legs. At the nominal code this appears as about 65 fF in parallel with the termination, which the terminated half sections absorb.
+
+.. list-table:: DC resistance of Rg and Rd (ohm) with the cold end of Rg at 0.88 V
+   :header-rows: 1
+
+   * - Corner
+     - Code 4, Rg
+     - Code 4, Rd
+     - Nearest code
+     - Rg at that code
+     - Rd at that code
+   * - tt
+     - 49.3
+     - 49.7
+     - 4
+     - 49.3
+     - 49.7
+   * - ss_hot
+     - 57.1
+     - 57.5
+     - 7
+     - 50.2
+     - 50.8
+   * - ss_cold
+     - 54.9
+     - 55.1
+     - 6
+     - 50.5
+     - 50.7
+   * - ff_hot
+     - 43.6
+     - 44.0
+     - 1
+     - 50.6
+     - 50.7
+   * - ff_cold
+     - 41.9
+     - 42.2
+     - 1
+     - 48.5
+     - 48.6
+
+Every deck takes the trim code from ``benches/trim.spice``, which holds the nominal code 4 at present. The search that sets the code from a DC reading of a termination is not yet built, so the rows that depend on the terminations miss at the outer corners until it is.
+
+Bias networks
+-------------
+
+With a constant series resistance, the lines' Q falls to 2.5 at 0.5 GHz, and their low-frequency impedance looks like 50 ohm with a series capacitance of 2Q/(w0 Zpi) = 31.8 pF (Q = 10 at w0 = 2 pi 2 GHz). vgb is decoupled by 18 MIM units of 30 um by 29.6 um, 32.0 pF in all, so that vgb behind Rg matches the lines at low frequency. Together with the replica's output resistance, this network also cancels most of the delay that the bench's DC blocks and choke add below 1 GHz. The value is a design value and must not be enlarged. vcas is decoupled by 6 MIM units of 30 um by 28 um, 10.1 pF in all.
+
+Comparison on transistors
+-------------------------
+
+``benches/lines.sp`` runs ``distamp_analog`` and ``distamp_lumped`` side by side at the typical corner, with the nominal trim code, and simulates the bench's input and output networks on their own. ``meas/rfmeas.py lines`` removes those networks from both amplifiers before taking the group-delay variation over 0.5 to 2.5 GHz.
+
+.. list-table:: Lines bench at tt, schematic with the first-cut cells
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - gdv_line_ps
+     - 19.4 ps
+   * - gdv_lumped_ps
+     - 24.1 ps
+   * - gdv_saved_ps
+     - 4.7 ps
+
+Most of the remaining variation in both amplifiers lies below 0.75 GHz, where the vgb network acts and the bench networks that it was matched to have been removed.

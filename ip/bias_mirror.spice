@@ -1,0 +1,39 @@
+.subckt bias_mirror iref bias_en vgb icas vdd vss
+
+* enable inverter
+xinvn bias_off bias_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+xinvp bias_off bias_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic only
+
+* reference and fold
+xrefsw iref bias_en refdrain vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+xref refdrain iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel, the fold barely sees its drain voltage
+xcopy fold iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 times xref, 400 uA
+xfoldsw pgate bias_en fold vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+
+* pmos mirror
+* the unit is 16 um at l = 0.25 um for 100 uA. shorter channels track the supply too much at the corners
+xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 4 units
+xpreplica vgb pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=288 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46 $ 18 units, 1.8 mA
+xplocal lvcas pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 2 units, as icas
+xpcas icas pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 2 units
+xpoff pgate bias_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up
+
+* replica cascode bias
+* a copy of the main stack in cascode_bias, so the replica sees the cells' vds without waiting for vcas
+xltop lvcas lvcas lstack vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xtop in cascode_bias
+xlbottom lstack lvcas lfoot vss sky130_fd_pr__nfet_01v8 l=0.3 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xbottom in cascode_bias
+xlfoot lfoot bias_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xensw in cascode_bias
+xloff lvcas bias_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+* replica cell
+xrepcas vgb lvcas repmid vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 cell fingers, 1/gm about 64 ohm
+xreplica repmid vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 cell fingers
+
+* power-down hold
+* iref alone drives one cell finger at the replica's current density, and the result is tied to vgb
+xholdsw iref bias_off holdtop vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+xholdr holdtop holddrain vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.8k brings the drain down to the cells' vds
+xhold holddrain iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one cell finger at 100 uA
+xholdlink vgb bias_off iref vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+.ends

@@ -1,0 +1,10 @@
+.subckt gain_cell in out vcas vss
+xcommon mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 $ 40 fingers of 4 um give 38 mS at 4.5 mA
+xcascode out gate mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 $ same fingers, low vgs leaves headroom at a 1.1 V drain
+
+* cascode gate
+* the local capacitor holds the gate at ac ground up to the line cutoff. without it the gate impedance
+* makes the input conductance negative near 8 GHz and Rollett K falls below 1
+xdamp vcas gate vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 ohm
+xgatecap gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+.ends

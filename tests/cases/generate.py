@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+# Writes every file in tests/cases; they are generated, so edit this script and rerun it
+# (python3 tests/cases/generate.py) rather than editing them.
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+Z0 = 50.0
+GHZ = 1e9
+
+# loaded-line ladder
+LADDER = {"sections": 4, "k": 0.5, "cutoff_hz": 6 * GHZ, "line_ohm": 60.0}
+LADDER["phi"] = 2 / math.sqrt(1 + LADDER["k"])
+
+# asymmetric amplifier, one pole and a pure delay
+AMPLIFIER = {
+    "gain": 2.5,
+    "pole_hz": 4 * GHZ,
+    "delay_s": 200e-12,
+    "reverse": 0.02,
+    "reverse_pole_hz": 2 * GHZ,
+    "s11_peak": 0.3,
+    "s11_corner_hz": 2 * GHZ,
+    "s22_low": 0.35,
+    "s22_corner_hz": 1.5 * GHZ,
+}
+
+# second-order response that peaks above 1 GHz
+PEAKING = {"gain": 3.0, "resonance_hz": 3 * GHZ, "q": 1.2, "delay_s": 150e-12}
+
+# two amplifiers behind the same bench fixtures
+LINE = {"gain": 2.2, "pole_hz": 9 * GHZ, "delay_s": 250e-12}
+LUMPED = {"gain": 2.2, "pole_hz": 4.5 * GHZ, "delay_s": 250e-12}
+FIXTURE = {"block_f": 159e-12, "bond_h": 0.5e-9, "pad_f": 0.2e-12, "choke_h": 0.4e-6}
+
+
+def log_sweep(start, stop, per_decade=100):
+    count = int(round(per_decade * math.log10(stop / start))) + 1
+    return np.logspace(math.log10(start), math.log10(stop), count)
+
+
+def stack(s11, s12, s21, s22):
+    return np.moveaxis(np.array([[s11, s12], [s21, s22]]), -1, 0)
+
+
+def abcd_to_s(abcd, reference):
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    total = a + b / reference + c * reference + d
+    return stack(
+        (a + b / reference - c * reference - d) / total,
+        2 * (a * d - b * c) / total,
+        2 / total,
+        (-a + b / reference - c * reference + d) / total,
+    )
+
+
+def s_to_abcd(s, reference=Z0):
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    twice = 2 * s21
+    return np.moveaxis(np.array([
+        [((1 + s11) * (1 - s22) + s12 * s21) / twice,
+         reference * ((1 + s11) * (1 + s22) - s12 * s21) / twice],
+        [((1 - s11) * (1 - s22) - s12 * s21) / (reference * twice),
+         ((1 - s11) * (1 + s22) + s12 * s21) / twice],
+    ]), -1, 0)
+
+
+def cascade(*networks):
+    total = s_to_abcd(networks[0])
+    for network in networks[1:]:
+        total = total @ s_to_abcd(network)
+    return abcd_to_s(total, Z0)
+
+
+def series(impedance):
+    ones = np.ones_like(impedance)
+    return abcd_to_s(np.moveaxis(np.array([[ones, impedance], [0 * ones, ones]]), -1, 0), Z0)
+
+
+def shunt(admittance):
+    ones = np.ones_like(admittance)
+    return abcd_to_s(np.moveaxis(np.array([[ones, 0 * ones], [admittance, ones]]), -1, 0), Z0)
+
+
+def swap_ports(s):
+    return s[:, ::-1, ::-1]
+
+
+def ladder(frequency):
+    x = frequency / LADDER["cutoff_hz"]
+    angle = LADDER["phi"] * x
+    line = LADDER["line_ohm"]
+    half_load = 1j * LADDER["k"] * angle / line / 2
+    ones = np.ones_like(x)
+    zeros = 0 * ones
+    load = np.moveaxis(np.array([[ones, zeros], [half_load, ones]]), -1, 0)
+    section = np.moveaxis(np.array([
+        [np.cos(angle), 1j * line * np.sin(angle)],
+        [1j * np.sin(angle) / line, np.cos(angle)],
+    ]), -1, 0)
+    one = load @ section @ load
+    image = np.sqrt(one[:, 0, 1] / one[:, 1, 0]).real
+    total = np.linalg.matrix_power(one, LADDER["sections"])
+    return abcd_to_s(total, image)
+
+
+def one_pole(frequency, gain, pole_hz, delay_s):
+    return gain / (1 + 1j * frequency / pole_hz) * np.exp(-2j * math.pi * frequency * delay_s)
+
+
+def amplifier(frequency, settings=AMPLIFIER, reflect=True):
+    forward = one_pole(frequency, settings["gain"], settings["pole_hz"], settings["delay_s"])
+    reverse = one_pole(frequency, AMPLIFIER["reverse"], AMPLIFIER["reverse_pole_hz"], settings["delay_s"])
+    if reflect:
+        rising = 1j * frequency / AMPLIFIER["s11_corner_hz"]
+        s11 = AMPLIFIER["s11_peak"] * rising / (1 + rising)
+        s22 = AMPLIFIER["s22_low"] / (1 + 1j * frequency / AMPLIFIER["s22_corner_hz"])
+    else:
+        s11 = s22 = 0 * frequency
+    return stack(s11, reverse, forward, s22)
+
+
+def peaking(frequency):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * PEAKING["resonance_hz"]
+    forward = PEAKING["gain"] * w0 ** 2 / (s ** 2 + s * w0 / PEAKING["q"] + w0 ** 2)
+    forward = forward * np.exp(-s * PEAKING["delay_s"])
+    small = 0.1 + 0 * frequency
+    return stack(small, AMPLIFIER["reverse"] + 0 * frequency, forward, small)
+
+
+def fixture_in(frequency):
+    w = 2 * math.pi * frequency
+    return cascade(series(1 / (1j * w * FIXTURE["block_f"])), series(1j * w * FIXTURE["bond_h"]),
+                   shunt(1j * w * FIXTURE["pad_f"]))
+
+
+def fixture_out(frequency):
+    w = 2 * math.pi * frequency
+    return cascade(shunt(1j * w * FIXTURE["pad_f"]), shunt(1 / (1j * w * FIXTURE["choke_h"])),
+                   series(1 / (1j * w * FIXTURE["block_f"])))
+
+
+def touchstone(frequency, s, note):
+    lines = ["! generated by tests/cases/generate.py, do not edit", f"! {note}", "# Hz S RI R 50"]
+    for f, matrix in zip(frequency, s):
+        values = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
+        lines.append(f"{f:.9e} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in values))
+    return "\n".join(lines) + "\n"
+
+
+def cases():
+    sweep = log_sweep(10e6, 10 * GHZ)
+    ladder_sweep = log_sweep(10e6, 7 * GHZ)
+    narrow = log_sweep(10e6, 5 * GHZ)
+    on = "icells 0.018\nvcas 1.25\n"
+    files = {
+        "ladder.s2p": touchstone(ladder_sweep, ladder(ladder_sweep),
+                                 "ideal loaded-line ladder, referred to its own image impedance"),
+        "sparam/sparam.s2p": touchstone(sweep, amplifier(sweep), "asymmetric amplifier"),
+        "sparam/op.txt": on,
+        "swapped/sparam.s2p": touchstone(sweep, swap_ports(amplifier(sweep)),
+                                         "the same amplifier with its ports swapped"),
+        "swapped/op.txt": on,
+        "peaking/sparam.s2p": touchstone(sweep, peaking(sweep), "second-order response peaking near 2.4 GHz"),
+        "peaking/op.txt": on,
+        "lines/line.s2p": touchstone(
+            sweep, cascade(fixture_in(sweep), amplifier(sweep, LINE), fixture_out(sweep)),
+            "amplifier with line sections, inside the bench fixtures"),
+        "lines/lumped.s2p": touchstone(
+            sweep, cascade(fixture_in(sweep), amplifier(sweep, LUMPED), fixture_out(sweep)),
+            "amplifier with lumped sections, inside the bench fixtures"),
+        "lines/fixture_in.s2p": touchstone(sweep, fixture_in(sweep), "input DC block, bond and pad"),
+        "lines/fixture_out.s2p": touchstone(sweep, fixture_out(sweep), "output pad, choke and DC block"),
+        "lines/op.txt": "icells 0.018\nicells_lumped 0.0181\nvcas 1.25\n",
+        "bad/narrow.s2p": touchstone(narrow, amplifier(narrow), "sweep that stops at 5 GHz"),
+        "bad/op_off.txt": "icells 0.0021\nvcas 0.02\n",
+        "bad/op_negative.txt": "icells -0.018\nvcas 1.25\n",
+        "bad/op_no_vcas.txt": "icells 0.018\n",
+        "bad/op_garbled.txt": "icells 18m\nvcas 1.25\n",
+        "bad/empty.s2p": "",
+    }
+
+    good = files["sparam/sparam.s2p"].splitlines()
+    header, data = good[:3], good[3:]
+    files["bad/text.s2p"] = "\n".join(header + data[:40] + ["1.0e9 abc 0 0 0 0 0 0 0"] + data[40:]) + "\n"
+    files["bad/short_row.s2p"] = "\n".join(header + data[:40] + [" ".join(data[40].split()[:7])] + data[41:]) + "\n"
+    files["bad/not_finite.s2p"] = "\n".join(header + data[:40] + [data[40].rsplit(" ", 1)[0] + " nan"] + data[41:]) + "\n"
+    one_port = [" ".join(row.split()[:3]) for row in data[:300]]
+    files["bad/one_port.s2p"] = "\n".join(header + one_port) + "\n"
+    return files
+
+
+def main():
+    for name, text in cases().items():
+        path = HERE / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
