@@ -9,7 +9,7 @@ CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 
 SEQ := build/seq
 
-.PHONY: all seq tt test check clean kit
+.PHONY: all seq tt test check results plots clean kit
 .DELETE_ON_ERROR:
 
 all: seq
@@ -55,6 +55,18 @@ check: all
 	if [ $$pytest_status -ne 0 ]; then echo "pytest failed" >&2; fi; \
 	if [ $$signoff_status -ne 0 ]; then echo "signoff did not pass" >&2; fi; \
 	exit $$(( pytest_status | signoff_status ))
+
+# both read the last whole signoff run, so run `make check` first
+RUN := build/signoff/distamp
+
+results:
+	tclsh tools/results.tcl $(RUN)/spec/table.md $(RUN)/report.json README.md
+
+plots:
+	mkdir -p doc/plots
+	python3 meas/plots.py sparam $(RUN)/spec/sparam/tt doc/plots/sparam_tt.png
+	python3 meas/plots.py sparam $(RUN)/spec/sparam/ss_hot doc/plots/sparam_ss_hot.png
+	python3 meas/plots.py lines $(RUN)/spec/lines/tt doc/plots/lines_tt.png
 
 clean:
 	rm -rf build .pytest_cache

@@ -30,6 +30,12 @@ let icells = @r.xdut.xdrain0.r1[i] - @r.xdut.xdrain4.r8[i]
 let vcas = v(xdut.vcas)
 print icells vcas
 
+* a noise figure of power-down feedthrough means nothing
+if icells < 10m
+  echo "Error: the cells are off (icells = $&icells A), so the run is void"
+  quit 1
+end
+
 noise v(load) vsource lin 1 1g 1g
 setplot noise1
 let nf_1g_db = 10 * log10(inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))

@@ -64,3 +64,23 @@ Each row names the test or the signoff row that covers the case. "Not yet covere
      - moderate
      - The wake bench releases pd 0.2 ns after a falling clock edge.
      - Row wake_up. The crossings run that sweeps the release phase over one cycle is not yet run.
+   * - S1
+     - Supply, clock and iref start with pd high, and pd falls 200 ns later. In power-down only the 100 uA reference charges vgb, and the 159 pF input block and the 32 pF vgb capacitor need about 1.3 us for 0.7 V. vgb is still low when bias_en rises, the tone settles well after 100 ns, and ready rises at its count anyway. Stopping iref in power-down does the same.
+     - serious
+     - The datasheet must state a minimum time with pd high and iref flowing after power-on, and that iref stays on in power-down. A wake run starts from a discharged vgb after that time.
+     - Not yet covered. The datasheet and the power-on wake run are listed in ``signoff/pending``. Every bench starts from a settled power-down.
+   * - S2
+     - The trim code was to be found from a replica termination or from Rg itself, neither of which is a pin of distamp. Probed from ``in``, Rg appears in series with the line and the replica's 1/gm, so a 10 ohm error in 1/gm reads as about four codes, or about 47 ps of extra delay variation.
+     - serious
+     - The code is found from pins only, from ``out`` to vdd in power-down with the choke disconnected, less the drain line's resistance, in every deck and in the datasheet.
+     - Not yet covered. The rule is part of the trim search entry in ``signoff/pending``.
+   * - S3
+     - The bandwidth was referred to S21 at 1 GHz, where the gain is already 2 to 3 dB below its value at 0.1 GHz, so the row could pass with the response more than 3 dB down at 3 GHz from the passband.
+     - moderate
+     - ``meas/rfmeas.py`` refers the bandwidth to the highest S21 at or above 0.1 GHz. With the trim at its nominal code the row then misses at ss_hot (1.30 GHz), and with the code that the trim search will set there it reads 8.51 GHz.
+     - Row bandwidth, and the peaking case in ``tests/test_rfmeas.py``.
+   * - S4
+     - A deck that finds the trim code at the corner's own temperature gives ss_hot and ss_cold different codes for one part, which hides about 8 ps of delay variation.
+     - moderate
+     - The code is always found at 27 C, in a separate run where needed, and then held at the corner's temperature.
+     - Not yet covered. The rule is part of the trim search entry in ``signoff/pending``.

@@ -3,6 +3,45 @@ Design failures
 
 Each entry is a failure met while the design was built, with its cause and the fix. They are kept so that the same slip is not made twice.
 
+Cells and bias
+--------------
+
+Model abort at the fast corner
+   An nfet_01v8 at L = 0.15 um with a total width of 6 um in two or three fingers stopped the ff run with "u0 not positive". The model bin that covers that size reports a mobility that is not positive at ff. Fix: two single-finger 3 um devices.
+
+Cell current over corners
+   An L = 0.15 um PMOS mirror feeding a plain diode replica gave cell currents from 3.4 to 6.6 mA over the corners. Cause: the short mirror's output conductance and the replica's missing cascode. Fix: L = 0.25 um PMOS, an L = 0.5 um reference pair, and a cascoded replica on its own copy of the vcas stack. The current now spans 4.2 to 4.9 mA.
+
+vgb in power-down
+   The first hold device held vgb 17 to 39 mV above its active level. Cause: the hold device (a 3.5 um finger behind a 1 um switch) did not match the replica's finger and drain voltage. Fix: one 4 um cell finger, a 4 um switch, and a 3.8 kohm resistor that puts the hold device's drain at the cells' level. vgb now stays within 16 mV.
+
+Negative input conductance
+   The 200 ohm damping resistor alone gave a least Rollett K of 0.73 near 8 GHz. Cause: the cascode gate reached its decoupling only through the resistor, so the common-gate device fed back into the gate line. Fix: a local 0.8 pF MIM capacitor at each cascode gate. K is now at least 3.6.
+
+Drain overshoot from the clamp
+   A strong vcas clamp at 0.64 V dumped 5.8 mA in a few nanoseconds and lifted the drain line to 1.99 V at ff_hot. Cause: the clamp cut the cells off while they still carried current. Fix: a lower detector threshold and a clamp limited by 5.6 kohm.
+
+Lines, terminations and benches
+-------------------------------
+
+Termination switches at vgb
+   With the switch bodies on the rails, Rg read 8 % above Rd at ss_cold. Cause: at a cold end of about 0.9 V neither switch device conducts well. Fix: both bodies tied to the cold end (the nfet in its own p-well over deep n-well). Rg and Rd now agree within 1.3 % at every corner and code.
+
+Termination capacitance at the line end
+   The termination's 65 fF sat at the end of the line and cut the advantage of the lines over the lumped ladder from about 5 ps to 1.5 ps. Fix: the terminated half sections give up that capacitance.
+
+Eight ports in one circuit
+   The lines bench first put both amplifiers and both bench networks in one circuit with eight ports, and ``sp`` took 57 s against 0.45 s for four ports. Fix: the bench networks are simulated in a second circuit built with ``circbyline``.
+
+Tone amplitude in a window
+   Fitting a ramp alone over each one-period window removed part of the tone and read 0.40 of its amplitude. Fix: the ramp and the sine are fitted together.
+
+ngspice control language
+   ``let x = vec[0] ^ 2`` silently made no vector, and ``sum()`` is not an ngspice function, so a figure went missing. Fix: plain products and ``mean()``.
+
+Turn-off time and the idle window
+   The pd bench first averaged the idle current from 300 ns after pd rose, while the weak vcas pull-down takes up to 380 ns to turn the cells off at ff_hot, and read 7.8 mA. The vcas decoupling had also been doubled to 10 pF, which slowed the turn-off further. Fix: 5 pF of vcas decoupling, sized with the pull-down, and the idle window from 540 ns after pd rises. The current is now 0.24 uA at ff_hot.
+
 Sequencer and netlist
 ---------------------
 
@@ -11,6 +50,9 @@ Flop reset inverters
 
 Release in the clock-high half
    The RTL and the gate-level netlist differed by one cycle when pd was released while the clock was high. Cause: the clock gate passes a rising edge at release, which is the race that the synchronizer absorbs. Releases in the clock-low half match exactly, and the wake bench releases pd 0.2 ns after a falling edge, which is the worst phase.
+
+cas_pre ahead of cas_en
+   With cas_en and cas_pre raised by the same clock edge, cas_pre rose 40 to 55 ps before cas_en on transistors, which breaks the rule that cas_pre is never high while cas_en is low. Fix: cas_en rises one cycle ahead of cas_pre, which moves ready from 65 ns to 75 ns after pd falls.
 
 Measurement
 -----------

@@ -152,7 +152,7 @@ Every deck takes the trim code from ``benches/trim.spice``, which holds the nomi
 Bias networks
 -------------
 
-With a constant series resistance, the lines' Q falls to 2.5 at 0.5 GHz, and their low-frequency impedance looks like 50 ohm with a series capacitance of 2Q/(w0 Zpi) = 31.8 pF (Q = 10 at w0 = 2 pi 2 GHz). vgb is decoupled by 18 MIM units of 30 um by 29.6 um, 32.0 pF in all, so that vgb behind Rg matches the lines at low frequency. Together with the replica's output resistance, this network also cancels most of the delay that the bench's DC blocks and choke add below 1 GHz. The value is a design value and must not be enlarged. vcas is decoupled by 6 MIM units of 30 um by 28 um, 10.1 pF in all.
+With a constant series resistance, the lines' Q falls to 2.5 at 0.5 GHz, and their low-frequency impedance looks like 50 ohm with a series capacitance of 2Q/(w0 Zpi) = 31.8 pF (Q = 10 at w0 = 2 pi 2 GHz). vgb is decoupled by 18 MIM units of 30 um by 29.6 um, 32.0 pF in all, so that vgb behind Rg matches the lines at low frequency. Together with the replica's output resistance, this network also cancels most of the delay that the bench's DC blocks and choke add below 1 GHz. The value is a design value and must not be enlarged. vcas is decoupled by 3 MIM units of 30 um by 28 um, 5.0 pF in all, together with the 0.8 pF that each cell carries at its cascode gate. The weak pull-down in cascode_bias discharges this capacitance when power-down is entered, so the two are sized together.
 
 Comparison on transistors
 -------------------------
