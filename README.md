@@ -19,6 +19,33 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
 Every figure below is from the SPICE netlists of the cells with estimated wire loads (schematic). No layout is drawn yet. The trim code is held at its nominal value 4 in every bench, which is why group delay and bandwidth miss at the outer corners. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
 
 <!-- results begin -->
+Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF OPEN). "On the schematic" means the cells' SPICE with estimated wire loads, not an extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S21 at 1 GHz | at least 7 | 10.144 | dB | ff_hot | 10.144 | 11.173 | met on the schematic |
+| S21 at 1 GHz, stretch | at least 9 | 10.144 | dB | ff_hot | 10.144 | 11.173 | met on the schematic (stretch) |
+| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.685 | dB | tt sample 5 | 10.685 | 11.09 | met on the schematic |
+| -3 dB bandwidth above 1 GHz | at least 3 | 1.299 | GHz | ss_hot | 1.299 | 1.299 | missed on the schematic |
+| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 49.205 | ps | ff_cold | 1.885 | 49.205 | missed on the schematic |
+| largest S11, 0.1 to 3 GHz | at most -7 | -7.9163 | dB | ss_hot | -8.5089 | -7.9163 | met on the schematic |
+| largest S22, 0.1 to 3 GHz | at most -7 | -16.198 | dB | ss_hot | -22.647 | -16.198 | met on the schematic |
+| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.6322 |  | ff_cold | 3.6322 | 8.2177 | met on the schematic |
+| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.59823 |  | ss_hot | 0.57495 | 0.59823 | met on the schematic |
+| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5973 | dB | ff_hot | 4.2847 | 5.5973 | met on the schematic (stretch) |
+| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.736 | dB | tt | 10.736 | 10.736 | met on the schematic |
+| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.081 | dB | ff_hot | 10.081 | 11.11 | met on the schematic |
+| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 75.404 | ns | ss_cold | 75.166 | 75.404 | met on the schematic |
+| power while amplifying | at most 60 | 36.006 | mW | tt | 36.006 | 36.006 | met on the schematic |
+| power-down current, bench reference excluded | at most 5 | 0.23645 | uA | ff_hot | 0.23645 | 0.23645 | met on the schematic |
+| group-delay variation saved against a lumped ladder | at least 1 | 4.7238 | ps | tt | 4.7238 | 4.7238 | met on the schematic |
+| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 |  | dB |  |  |  | not measured |
+| self-checking bench failures | at least 0, at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset | at least 0, at most 0 |  |  |  |  |  | not measured |
+| detailed-route violations | at least 0, at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
+| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9276 | V | ff_cold | 1.9195 | 1.9276 | met on the schematic |
 <!-- results end -->
 
 ![S-parameters and group delay at tt](doc/plots/sparam_tt.png)
@@ -73,7 +100,7 @@ Run the measurement tests and the whole sign-off over every corner and the misma
 make check
 ```
 
-CI runs `bash .ci/run`, which installs the Python packages of `requirements.txt` and then runs `make check`. It took 1 min 10 s on 8 cores.
+CI runs `bash .ci/run`, which installs the Python packages of `requirements.txt` and then runs `make check`. On a clean clone with 8 cores it took 46 s.
 
 `make results` writes the table above from the last sign-off run, and `make plots` the two plots.
 
