@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 
 CONFIG  := signoff/distamp.toml
-BENCHES := sparam noise wake pd lines
+BENCHES := sparam noise wake pd lines power_on
 
 CELL_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  = $(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

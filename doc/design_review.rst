@@ -67,8 +67,8 @@ Each row names the test or the signoff row that covers the case. "Not yet covere
    * - S1
      - Supply, clock and iref start with pd high, and pd falls 200 ns later. In power-down only the 100 uA reference charges vgb, and the 159 pF input block and the 32 pF vgb capacitor need about 1.3 us for 0.7 V. vgb is still low when bias_en rises, the tone settles well after 100 ns, and ready rises at its count anyway. Stopping iref in power-down does the same.
      - serious
-     - The datasheet must state a minimum time with pd high and iref flowing after power-on, and that iref stays on in power-down. A wake run starts from a discharged vgb after that time.
-     - Not yet covered. The datasheet and the power-on wake run are listed in ``signoff/pending``. Every bench starts from a settled power-down.
+     - The case held: with pd released 200 ns after the supply, the tone came within 1 dB only 137 ns after release at tt, while ready rose at 75 ns (the power_on deck with the release moved to 215.2 ns, run once with signoff sim at tt on the schematic). pd must stay high for at least 3 us after power-on with iref flowing, and iref must stay on in power-down. With 3 us the tone settles in 56 ns at tt and 85 ns at ss_cold (power_on bench, signoff sim, schematic).
+     - Project row wake_power_on at tt and ss_cold, from ``benches/power_on.sp``, which starts from zero supply. The datasheet that states the rule is not yet written.
    * - S2
      - The trim code was to be found from a replica termination or from Rg itself, neither of which is a pin of distamp. Probed from ``in``, Rg appears in series with the line and the replica's 1/gm, so a 10 ohm error in 1/gm reads as about four codes, or about 47 ps of extra delay variation.
      - serious

@@ -45,6 +45,9 @@ Turn-off time and the idle window
 Sequencer and netlist
 ---------------------
 
+First wake-up after power-on
+   With pd released 200 ns after the supply came up, the tone came within 1 dB of its final amplitude 137 ns after release at tt, while ready rose at 75 ns (the power_on deck with the release moved to 215.2 ns, run once with signoff sim at tt on the schematic). Cause: in power-down only the 100 uA reference charges vgb, and with it the 159 pF input block and the 32 pF vgb capacitor, which takes about 1.6 us. Fix: pd must stay high for at least 3 us after power-on with iref flowing, and iref stays on in power-down. The power_on bench checks the first wake-up after that time.
+
 Flop reset inverters
    Yosys ``dfflibmap`` put one inverter on pd in front of every reset pin. Cause: each flop was mapped on its own. Fix: ``opt_merge`` after the mapping leaves one shared inverter.
 

@@ -61,7 +61,7 @@ The plot above shows `distamp_analog` at tt with the bench's DC blocks and choke
 | in | input | RF input, 50 ohm, AC-coupled on the board |
 | out | output | RF output, 50 ohm. The drain DC is fed through an external choke from vdd |
 | clk | input | 100 MHz clock for the sequencer |
-| pd | input | power-down, high to sleep. It must be high from power-on until vdd and the clock are stable |
+| pd | input | power-down, high to sleep. It must be high from power-on until vdd and the clock are stable, and for at least 3 us with iref flowing |
 | ready | output | high once the amplifier has woken |
 | trim0, trim1, trim2 | input | termination trim code, nominal 4 |
 | iref | input | 100 uA reference current, pushed into the pin. It must stay on in power-down |
@@ -113,6 +113,7 @@ CI runs `bash .ci/run`, which installs the Python packages of `requirements.txt`
 | wake | `benches/wake.sp` | wake_ns, tone_gain_db, power_mw |
 | pd | `benches/pd.sp` | pd_current_ua, drain_peak_v |
 | lines | `benches/lines.sp` | gdv_line_ps, gdv_lumped_ps, gdv_saved_ps |
+| power_on | `benches/power_on.sp` | wake_ns of the first wake-up after power-on |
 
 Every bench drives the input from 50 ohm through a 159 pF DC block and loads the output with 50 ohm through a 159 pF DC block, with a 0.4 uH choke from vdd at the output (`benches/bench_ports.spice`). The S-parameter figures include these parts. Small-signal benches hold bias_en and cas_en high and cas_pre low, and refuse the run when the cells carry less than 10 mA.
 
