@@ -1,6 +1,6 @@
 # abovegig_distamp
 
-abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of a burst-mode optical receiver. Four cascode gain cells in nfet_01v8 tap a gate line and a drain line, each built from transmission-line sections loaded by the cell capacitance. The angular length phi and the loading ratio k of each section are chosen so that the phase per section stays close to linear in frequency (Hwang, "A Thin-Film Distributed Amplifier Using Transmission Lines and MOS Transistors", Chapter II). The amplifier gives at least 7 dB of gain flat to 3 GHz into 50 ohm. It is powered down between bursts and woken by its own sequencer from a 100 MHz clock.
+abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of a burst-mode optical receiver. Four cascode gain cells in nfet_01v8 tap a gate line and a drain line, each built from transmission-line sections loaded by the cell capacitance. The angular length phi and the loading ratio k of each section are chosen so that the phase per section stays close to linear in frequency (Hwang, "A Thin-Film Distributed Amplifier Using Transmission Lines and MOS Transistors", Chapter II). It is designed for at least 7 dB of gain flat to 3 GHz into 50 ohm. It is powered down between bursts and woken by its own sequencer from a 100 MHz clock.
 
 ```
           bench                                                            bench
@@ -36,7 +36,7 @@ Written by `make results` from the last whole run of `signoff run signoff/distam
 | gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.736 | dB | tt | 10.736 | 10.736 | met on the schematic |
 | gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.081 | dB | ff_hot | 10.081 | 11.11 | met on the schematic |
 | power-down release to tone within 1 dB of final and ready asserted | at most 100 | 75.404 | ns | ss_cold | 75.166 | 75.404 | met on the schematic |
-| power while amplifying | at most 60 | 36.006 | mW | tt | 36.006 | 36.006 | met on the schematic |
+| power while amplifying | at most 60 | 36.01 | mW | tt | 36.01 | 36.01 | met on the schematic |
 | power-down current, bench reference excluded | at most 5 | 0.23645 | uA | ff_hot | 0.23645 | 0.23645 | met on the schematic |
 | group-delay variation saved against a lumped ladder | at least 1 | 4.7238 | ps | tt | 4.7238 | 4.7238 | met on the schematic |
 | \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 |  | dB |  |  |  | not measured |
@@ -46,6 +46,7 @@ Written by `make results` from the last whole run of `signoff run signoff/distam
 | worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | highest drain-line voltage after power-down is entered | at most 1.95 | 1.9276 | V | ff_cold | 1.9195 | 1.9276 | met on the schematic |
+| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 84.75 | ns | ss_cold | 75.239 | 84.75 | met on the schematic |
 <!-- results end -->
 
 ![S-parameters and group delay at tt](doc/plots/sparam_tt.png)
@@ -53,6 +54,8 @@ Written by `make results` from the last whole run of `signoff run signoff/distam
 The plot above shows `distamp_analog` at tt with the bench's DC blocks and choke. The plot below compares the lines against a lumped constant-k ladder of the same actual cutoff, with the bench removed from both (`benches/lines.sp` at tt). Both plots are written by `make plots` from the last signoff run.
 
 ![Group delay of the two ladders at tt](doc/plots/lines_tt.png)
+
+At ss_hot, with the terminations about 17 % high and the trim code still at 4, the gain below 1 GHz rises by about 3 dB above its value at 1.3 GHz, which is why the bandwidth row misses there (`doc/plots/sparam_ss_hot.png`).
 
 ## Pins
 
@@ -100,7 +103,7 @@ Run the measurement tests and the whole sign-off over every corner and the misma
 make check
 ```
 
-CI runs `bash .ci/run`, which installs the Python packages of `requirements.txt` and then runs `make check`. On a clean clone with 8 cores it took 46 s.
+CI runs `bash .ci/run`, which installs the Python packages of `requirements.txt` and then runs `make check`. On a clean clone with 8 cores it took 5 min 3 s, most of it in the two 3.2 us power-on runs.
 
 `make results` writes the table above from the last sign-off run, and `make plots` the two plots.
 
