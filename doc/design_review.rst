@@ -77,7 +77,7 @@ Each row names the test or the signoff row that covers the case. "Not yet covere
    * - S3
      - The bandwidth was referred to S21 at 1 GHz, where the gain is already 2 to 3 dB below its value at 0.1 GHz, so the row could pass with the response more than 3 dB down at 3 GHz from the passband.
      - moderate
-     - ``meas/rfmeas.py`` refers the bandwidth to the highest S21 at or above 0.1 GHz. With the trim at its nominal code the row then misses at ss_hot (1.30 GHz), and with the code that the trim search will set there it reads 8.51 GHz.
+     - ``meas/rfmeas.py`` refers the bandwidth to the highest S21 at or above 0.1 GHz. With the trim at its nominal code the row then misses at ss_hot (1.30 GHz), and with code 7, which the trim search would set there, it reads 8.51 GHz (sparam bench with signoff sim at ss_hot, schematic).
      - Row bandwidth, and the peaking case in ``tests/test_rfmeas.py``.
    * - S4
      - A deck that finds the trim code at the corner's own temperature gives ss_hot and ss_cold different codes for one part, which hides about 8 ps of delay variation.

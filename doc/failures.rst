@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix. They are kept so that the same slip is not made twice.
+Each entry is a failure met while the design was built, with its cause and the fix. They are kept so that the same slip is not made twice. Every figure in these notes comes from a simulation of the schematic, either a plain ngspice run of the block concerned or one of the benches run with ``signoff sim``. No layout has been drawn.
 
 Cells and bias
 --------------

@@ -10,7 +10,7 @@ Line sections
 
 The design starts from the image impedance and the lumped cutoff. Both lines have Zpi = 50 ohm and a lumped cutoff fc = 6 GHz, which puts the actual cutoff well above the 3 GHz band while the loading still makes the phase of a lumped ladder visibly curved below 2.5 GHz. The total capacitance of a section is Ctot = 1/(pi fc Zpi) = 1.061 pF and its series inductance is L = Zpi/(pi fc) = 2.653 nH, since the low-frequency impedance of a loaded section is sqrt(L/Ctot) (equation (61)).
 
-The cell capacitances were measured at 1 GHz at the typical corner, with one gain cell held at the amplifier's operating point. They include the 10 fF wire load that the core carries until it is drawn. The gate line sees Cin = 0.242 pF and the drain line sees Cout = 0.106 pF. The line's own capacitance per section is the remainder of Ctot, and the loading ratio k is the cell capacitance over the line's own capacitance (equation (42)). The angular length of a section at the lumped cutoff then follows from phi = 2/sqrt(1 + k) (equation (45)).
+The cell capacitances were measured at 1 GHz at the typical corner from Im(Y11) and Im(Y22) of one gain cell held at the amplifier's operating point, in a plain ngspice AC run of the schematic. They include the 10 fF wire load that the core carries until it is drawn. The gate line sees Cin = 0.242 pF and the drain line sees Cout = 0.106 pF. The line's own capacitance per section is the remainder of Ctot, and the loading ratio k is the cell capacitance over the line's own capacitance (equation (42)). The angular length of a section at the lumped cutoff then follows from phi = 2/sqrt(1 + k) (equation (45)).
 
 The phase per section obeys cos(theta) = cos(phi x) - (k phi x/2) sin(phi x), where x = f/fc (equation (48)). The actual cutoff is where theta reaches pi, which is the root of x (2/phi - phi/2) = cot(phi x/2) (equation (50)). For both lines it lies well above the 6 GHz lumped cutoff. The gate line's actual cutoff is inside the 10 GHz band of the Rollett rows, and near it S11 approaches 1, so K there depends on the cells' reverse isolation.
 
@@ -107,7 +107,7 @@ Each trim leg has a complementary switch at its cold end, driven by a local inve
 
 The switches of the legs that are off load the line through their legs. At the nominal code this appears as about 65 fF in parallel with the termination, which the terminated half sections absorb.
 
-.. list-table:: DC resistance of Rg and Rd (ohm) with the cold end of Rg at 0.88 V
+.. list-table:: DC resistance of Rg and Rd (ohm) with the cold end of Rg at 0.88 V, plain ngspice DC runs of the termination schematic
    :header-rows: 1
 
    * - Corner
@@ -159,15 +159,15 @@ Comparison on transistors
 
 ``benches/lines.sp`` runs ``distamp_analog`` and ``distamp_lumped`` side by side at the typical corner, with the nominal trim code, and simulates the bench's input and output networks on their own. ``meas/rfmeas.py lines`` removes those networks from both amplifiers before taking the group-delay variation over 0.5 to 2.5 GHz.
 
-.. list-table:: Lines bench at tt, schematic with the first-cut cells
+.. list-table:: Lines bench at tt, schematic, from the CI run of ``signoff run signoff/distamp.toml``
    :header-rows: 1
 
    * - Figure
      - Value
    * - gdv_line_ps
-     - 19.4 ps
+     - 19.8 ps
    * - gdv_lumped_ps
-     - 24.1 ps
+     - 24.5 ps
    * - gdv_saved_ps
      - 4.7 ps
 
