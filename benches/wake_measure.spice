@@ -9,15 +9,16 @@ meas tran ready_rise when v(ready)=$&half rise=1
 meas tran supply_current avg i(vsupply) from=$&power_start to=$&stop
 let power_mw = -supply_current * supply * 1e3
 set tran_plot = $curplot
+let release_window = floor(pd_fall / 1n)
 
-* tone amplitude in each 1 ns window
+* tone amplitude in each 1 ns window from pd's release on
 * each window is fitted with a ramp as well, so that the drain-line sag after wake-up is not read as tone
 linearize v(load)
 let points = 40
 let windows = floor(length(time) / points)
 let amplitude = vector(windows)
 let w = 2 * pi * 1e9
-let index = 0
+let index = {$tran_plot}.release_window
 while index < windows
   let first = index * points
   let last = first + points - 1
@@ -44,7 +45,7 @@ let pd_fall = {$tran_plot}.pd_fall
 let low = final * 0.89125
 let high = final * 1.12202
 let settled = pd_fall
-let index = floor(pd_fall / 1n)
+let index = {$tran_plot}.release_window
 while index < windows - 20
   if amplitude[index] < low
     let settled = (index + 1) * 1n

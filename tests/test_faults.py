@@ -9,7 +9,7 @@ PATCH = ROOT / "tests" / "faults" / "rg_to_vss.patch"
 
 
 def planted_copy(target):
-    for folder in ("ip", "benches", "meas", "signoff", "tests"):
+    for folder in ("ip", "benches", "meas", "signoff"):
         shutil.copytree(ROOT / folder, target / folder)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=target, check=True, capture_output=True, timeout=60)
     return target
