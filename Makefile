@@ -8,8 +8,9 @@ LIBERTY  = $(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 
 SEQ := build/seq
+PACKAGES := build/packages.stamp
 
-.PHONY: all seq tt test check results plots clean kit
+.PHONY: all seq packages tt test check results plots crossings-release clean kit
 .DELETE_ON_ERROR:
 
 all: seq
@@ -29,7 +30,21 @@ $(SEQ)/distamp_seq.v: rtl/distamp_seq.sv syn/distamp_seq.tcl | kit
 $(SEQ)/distamp_seq.spice: $(SEQ)/distamp_seq.v tools/verilog_to_spice.tcl | kit
 	tclsh tools/verilog_to_spice.tcl $< $(CELLS) $(LIBERTY) $@
 
-tt: all
+# pip writes below HOME, which a bare machine may leave unset or read-only
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@python3 -m pip --version >/dev/null 2>&1 || { echo "python3 has no pip" >&2; exit 1; }
+	@mkdir -p build
+	@home="$${HOME:-}"; spare=; \
+	if [ -z "$$home" ] || [ ! -d "$$home" ] || [ ! -w "$$home" ]; then spare=$$(mktemp -d); home=$$spare; fi; \
+	status=0; \
+	HOME="$$home" python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt || status=$$?; \
+	if [ -n "$$spare" ]; then rm -rf "$$spare"; fi; \
+	exit $$status
+	@touch $@
+
+tt: all $(PACKAGES)
 	@status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
@@ -37,10 +52,10 @@ tt: all
 	done; \
 	exit $$status
 
-test:
+test: $(PACKAGES)
 	python3 -m pytest tests
 
-check: all
+check: all $(PACKAGES)
 	@mkdir -p build/check
 	@pytest_status=0; python3 -m pytest tests || pytest_status=1; \
 	signoff run $(CONFIG) 2>&1 | tee build/check/signoff.log; \
@@ -62,11 +77,15 @@ RUN := build/signoff/distamp
 results:
 	tclsh tools/results.tcl $(RUN)/spec/table.md $(RUN)/report.json README.md
 
-plots:
+plots: $(PACKAGES)
 	mkdir -p doc/plots
 	python3 meas/plots.py sparam $(RUN)/spec/sparam/tt doc/plots/sparam_tt.png
 	python3 meas/plots.py sparam $(RUN)/spec/sparam/ss_hot doc/plots/sparam_ss_hot.png
 	python3 meas/plots.py lines $(RUN)/spec/lines/tt doc/plots/lines_tt.png
+
+# the release phase of pd over one clock cycle, run by hand and recorded in doc/crossings.rst
+crossings-release: all
+	tclsh crossings/release_sweep.tcl
 
 clean:
 	rm -rf build .pytest_cache

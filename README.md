@@ -89,7 +89,7 @@ The line design is derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints it
 
 ## Use
 
-The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Tcl, Python 3 with scikit-rf, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Tcl, Python 3 with pip, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Build the sequencer netlist and simulate every bench at the typical corner, printing its figures:
 
@@ -103,7 +103,9 @@ Run the measurement tests and the whole sign-off over every corner and the misma
 make check
 ```
 
-CI runs `bash .ci/run`, which installs the Python packages of `requirements.txt` and then runs `make check`. On a clean clone with 8 cores it took 5 min 3 s, most of it in the two 3.2 us power-on runs.
+Every target that runs Python (tt, test, check and plots) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
+
+CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores it took 5 min 3 s, most of it in the two 3.2 us power-on runs.
 
 `make results` writes the table above from the last sign-off run, and `make plots` the two plots.
 
