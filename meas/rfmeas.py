@@ -157,7 +157,12 @@ def group_delay(network, path="network"):
     coarse = in_band(network.f[1:], DELAY_BAND) & (step > math.pi / 4)
     if np.any(coarse):
         raise MeasurementError(f"{path}: the sweep is too coarse for group delay (S21 phase steps above 45 degrees)")
-    return -np.gradient(phase, 2 * math.pi * network.f)
+
+    # skrf returns the delay in a complex array with a zero imaginary part
+    delay = network.group_delay[:, 1, 0].real
+    if not np.all(np.isfinite(delay)):
+        raise MeasurementError(f"{path}: the group delay of S21 is not finite")
+    return delay
 
 
 def delay_variation(network, band=DELAY_BAND, path="network"):
@@ -171,15 +176,15 @@ def max_return_db(network, row, column, band=RETURN_LOSS_BAND):
 
 def rollett(network, band=STABILITY_BAND, path="network"):
     keep = in_band(network.f, band)
-    s11 = network.s[keep, 0, 0]
-    s12 = network.s[keep, 0, 1]
-    s21 = network.s[keep, 1, 0]
-    s22 = network.s[keep, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    loop = np.abs(s12 * s21)
-    if np.any(loop == 0):
+    s = network.s[keep]
+    if np.any(s[:, 0, 1] * s[:, 1, 0] == 0):
         raise MeasurementError(f"{path}: S12 S21 is zero at some frequency, so Rollett K is undefined")
-    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+
+    # skrf reads K as infinite where S12 S21 is zero, hence the check above
+    k = network.stability[keep]
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    if not np.all(np.isfinite(k)):
+        raise MeasurementError(f"{path}: Rollett K is not finite")
     return float(k.min()), float(np.abs(delta).max())
 
 
