@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand calculation and small numerical models of the lines, cells and bench, without circuit simulation. The findings below were fixed in the plan before design began. A second reading of the plan and the specification added cases S1 to S4, also found without simulation.
 
-Each row names the test or the signoff row that covers the case. "Not yet covered" means that the part which covers it is not built yet, and the part stands in ``signoff/pending``.
+After the first cut was built, the plan for the corners, the drawn core, the model and the logic was reviewed again by one reviewer who had no part in it, by reading and hand calculation. Three of those findings (R1, R2 and R4) were then checked by simulation, and three (P1 to P3) come from reading the first cut as built and its CI run. Every fix is in the plan.
+
+Each row names the test, run or signoff row that covers the case. Where that part is not built yet, the row says what will cover it, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +20,12 @@ Each row names the test or the signoff row that covers the case. "Not yet covere
      - res_high_po moves by about +17 % at ss_hot and -17 % at ff_cold. Rg and Rd move together, and each percent of common error adds about 2.6 ps of group-delay variation through echoes that reach the output one to seven sections late, giving 40 to 51 ps against the 25 ps limit with ideal cells.
      - serious
      - Both terminations are trimmed by one shared 3-bit code in steps of about 4.5 %, with the switches at the cold ends. The code is found from a DC reading of a termination, as a tester would set fuses.
-     - Not yet covered. The trim code is held at its nominal value. Row group_delay at every corner once the trim search is built, and a crossings run with the terminations 3 % off.
+     - Row group_delay at every corner with the code found by the trim search (``benches/trim.spice``), which every deck prints as trim_code and rd_ohm, and the crossings run with the terminations 3 % off their code (``make crossings``, recorded in ``doc/crossings.rst``).
    * - 2
      - The group-delay budget left out the bench's DC blocks and choke (about 18 ps) and the line loss (Q of 2.5 at 0.5 GHz, about 20 ps). A stiff vgb allowed 24 to 37 ps at tt, and S11 at 0.1 GHz was only -7.6 dB at ss_hot.
      - serious
      - The vgb network is a designed value of about 32 pF within 10 % behind a replica of about 64 ohm, which matches the lossy lines and cancels most of the bench delay. Both terms are in the budget.
-     - Rows group_delay and s11 at every corner. The crossings run with the vgb capacitance 10 % off is not yet run.
+     - Rows group_delay and s11 at every corner, and the crossings run with the vgb capacitance 10 % off (``make crossings``, recorded in ``doc/crossings.rst``).
    * - 3
      - The lumped comparison at tt measured the bench and the terminations rather than the lines. With the bench left in, the lumped ladder wins by up to 13 ps.
      - serious
@@ -58,12 +60,12 @@ Each row names the test or the signoff row that covers the case. "Not yet covere
      - A configuration of kind models has no DRC, LVS or extraction check, so the drawn core would never be checked and a layout fault would catch nothing.
      - serious as stated
      - Partly taken. Every locked row stays in the configuration of kind models, which gets the core's layout once it is drawn. The drawn core gets a configuration of kind analog of its own, which runs DRC, LVS and extraction and holds the layout fault.
-     - Not yet covered. The core is not drawn yet.
+     - ``signoff/distamp_core.toml`` of kind analog, which runs DRC, LVS and extraction on the core drawn by ``layout/distamp_core.tcl`` and holds the layout fault. The core's layout key in ``signoff/distamp.toml`` puts every locked row on the extracted core.
    * - 10
      - With the clock gated by pd, a rising clock edge at the moment of release is captured, so releasing pd just after a rising edge reads about 5 ns faster than the worst case.
      - moderate
      - The wake bench releases pd 0.2 ns after a falling clock edge.
-     - Row wake_up. The crossings run that sweeps the release phase over one cycle is not yet run.
+     - Row wake_up, and the sweep of the release phase over one clock cycle at every corner (``make crossings-release``, recorded in ``doc/crossings.rst``). The wake and power_on decks release pd at the slowest phase that the sweep found.
    * - S1
      - Supply, clock and iref start with pd high, and pd falls 200 ns later. In power-down only the 100 uA reference charges vgb, and the 159 pF input block and the 32 pF vgb capacitor need about 1.3 us for 0.7 V. vgb is still low when bias_en rises, the tone settles well after 100 ns, and ready rises at its count anyway. Stopping iref in power-down does the same.
      - serious
@@ -73,7 +75,7 @@ Each row names the test or the signoff row that covers the case. "Not yet covere
      - The trim code was to be found from a replica termination or from Rg itself, neither of which is a pin of distamp. Probed from ``in``, Rg appears in series with the line and the replica's 1/gm, so a 10 ohm error in 1/gm reads as about four codes, or about 47 ps of extra delay variation.
      - serious
      - The code is found from pins only, from ``out`` to vdd in power-down with the choke disconnected, less the drain line's resistance, in every deck and in the datasheet.
-     - Not yet covered. The rule is part of the trim search entry in ``signoff/pending``.
+     - The trim search in ``benches/trim.spice``, included by every deck that holds the amplifier, which reads Rd from ``out`` with the choke opened and prints trim_code and rd_ohm.
    * - S3
      - The bandwidth was referred to S21 at 1 GHz, where the gain is already 2 to 3 dB below its value at 0.1 GHz, so the row could pass with the response more than 3 dB down at 3 GHz from the passband.
      - moderate
@@ -83,4 +85,44 @@ Each row names the test or the signoff row that covers the case. "Not yet covere
      - A deck that finds the trim code at the corner's own temperature gives ss_hot and ss_cold different codes for one part, which hides about 8 ps of delay variation.
      - moderate
      - The code is always found at 27 C, in a separate run where needed, and then held at the corner's temperature.
-     - Not yet covered. The rule is part of the trim search entry in ``signoff/pending``.
+     - The trim search in ``benches/trim.spice``, which takes every reading at 27 C and voids the run unless the temperature read back is 27 C (see R1).
+   * - R1
+     - The trim search set ``option temp=27`` once and then looped over alterparam, reset and op. reset reads the deck again with the corner's ``.temp`` card, so at ss_hot all eight readings were taken at 85 C and the 27 C trim was never simulated. A plain ngspice run confirmed that the temperature returns to the corner's after reset.
+     - serious
+     - ``option temp=27`` follows every reset. A B source reading ``temper`` is printed with each reading, and the run is void unless it reads 27 C.
+     - The trim_code and rd_ohm figures of every deck, and the temperature check on every trim reading in ``benches/trim.spice``.
+   * - R2
+     - The code found at 27 C is held at the corner's temperature. res_high_po drifts by +2.9 % from 27 C to 85 C and by -0.6 % to -20 C, so at ff the search keeps code 0 (50.6 ohm at 27 C), which reads 52.2 ohm at ff_hot. With the codes set by hand, code 0 at ff_hot gives 18.2 ps and a -3 dB point of 1.6 GHz, code 6 at ss_hot 20.1 ps, and code 5 at ss_cold 27.2 ps (sparam bench with signoff sim, schematic).
+     - serious
+     - The drift is budgeted. Where the 27 C code leaves less than 5 ps of group-delay margin at a corner, the trim is refined, by a fourth bit of about 2.2 % or a 27 C target that centres the drift.
+     - Rows group_delay and bandwidth at every corner with the searched code, and the crossings at ss_hot and ff_hot (``doc/crossings.rst``).
+   * - R3
+     - Once the core is drawn, its extraction is what is simulated, so a half-finger fault patched into the SPICE alone leaves the simulated transistors unchanged and is not caught.
+     - moderate
+     - The fault patches the schematic and the layout script together, with ``build = "make layout"``.
+     - The [[fault]] entry on model_agreement, which comes with the model (fault_half_fingers in ``signoff/pending``).
+   * - R4
+     - pd released 0.2 ns before a rising clock edge was expected to lose that edge, because the flops' reset races the clock gate, so that ready would come 80.2 ns after release. At tt this did not happen. With pd's midpoint from 14.91 to 15.09 ns and from 19.65 to 20.25 ns in 20 to 100 ps steps, ready came 70.2 to 75.6 ns after release with no edge lost, and the slowest phase lay near the falling edge, where the bench releases (wake deck with signoff sim, schematic).
+     - moderate, not shown at tt
+     - The release is swept over one clock cycle at every corner, in 0.05 ns steps near both clock edges, and the CI wake decks release at the slowest phase found.
+     - The release-phase sweep (``make crossings-release``, recorded in ``doc/crossings.rst``), and rows wake_up and wake_power_on at that phase.
+   * - R5
+     - OpenSTA infers a clock-gating check on the and2b gate. With pd's input delay after the rising edge the gating hold check reads about -3 ns, and hold repair would pad pd with buffers that the simulated netlist lacks.
+     - moderate
+     - pd is asynchronous by design. The state and count registers load their reset values on a racing edge, and the synchronizer absorbs the rest. The SDC cuts pd's paths with a false path that gives this reason, and the datasheet says that pd may change at any time.
+     - The release-phase sweep on transistors (``doc/crossings.rst``), and rows seq_setup and seq_hold once the flow script is built.
+   * - P1
+     - The planted fault rg_to_vss turns the cells off, so the sparam post refused every run, and signoff counts a refused run as no catch ("a crash is no catch"). The open row in ``signoff/pending`` blamed the tool for this, which was not true.
+     - serious
+     - Every fault is aimed at a figure that its bench still measures. rg_to_vss now fails function_tt, whose transient still measures the tone, and the stand-in test that checked the fault outside signoff is removed. Under the fault the tone's gain reads -66.6 dB at tt against 10.7 dB without it (``signoff run signoff/distamp.toml --only faults``, schematic).
+     - The [[fault]] entry in ``signoff/distamp.toml``, checked by signoff's faults check.
+   * - P2
+     - A trim probe that pushed 1 mA into ``out`` would lift the drain line at ff to 1.95 V, where the models end.
+     - moderate
+     - The probe draws 1 mA from ``out``, so the line sits about 63 mV below vdd.
+     - The trim search in ``benches/trim.spice``.
+   * - P3
+     - On a fresh machine the README's first command, ``make tt``, stopped at the sparam post, because only the CI script installed scikit-rf.
+     - moderate
+     - Every make target that runs Python installs the packages of ``requirements.txt`` first, once, and again when that file changes.
+     - ``make test`` in a fresh virtual environment, with HOME unset and with HOME read-only (``make packages``).

@@ -68,3 +68,12 @@ One-port data read as a two-port
 
 Transient time step
    ``.tran 10p`` capped the time step at 10 ps, and a sequencer run took two minutes. Fix: a 100 ps print step, with the tone's own edges setting the step, brought it to 20 s.
+
+Set-up, faults and release phase
+--------------------------------
+
+Packages on a fresh machine
+   ``make tt``, the README's first command, stopped at the sparam post on a machine without scikit-rf. Cause: only the CI script installed the packages of ``requirements.txt``. Fix: every make target that runs Python installs them first, once, and again when the file changes (stamp ``build/packages.stamp``, with a throw-away HOME when HOME is unset or read-only).
+
+Fault that voided its run
+   The planted fault rg_to_vss was aimed at s21_1ghz and caught nothing. Cause: with the gate termination on vss the cells are off, the sparam post refuses such a run as every small-signal bench must, and signoff counts a refused run as no catch. An open row wrongly blamed the tool, and a separate test re-checked the refusal outside signoff. Fix: the fault fails function_tt, whose transient still measures the tone. Under the fault the tone's gain reads -66.6 dB at tt (``signoff run signoff/distamp.toml --only faults``, schematic). The separate test is removed.
