@@ -7,8 +7,10 @@ vsupply vdd 0 pwl(0 0 10n {vdd})
 iiref 0 iref pwl(0 0 10n 100u)
 
 * pd held high for 3 us after power-on, the least time a user must allow, so that iref alone can charge
-* the input block and the vgb capacitor, then released 0.2 ns after the falling clock edge at 3015 ns
-vpd pd_source 0 pwl(0 0 10n {vdd} 3015.2n {vdd} 3015.3n 0)
+* the input block and the vgb capacitor, then released at the wake deck's phase, 0.25 ns before the
+* falling clock edge at 3015 ns
+.param release = 3014.75n
+vpd pd_source 0 pwl(0 0 10n {vdd} {release} {vdd} {release + 100p} 0)
 
 * -20 dBm incident from 50 ohm, starting 20 ns before the release
 vtone tone_emf 0 sin(0 63.246m 1g 2995n)

@@ -5,8 +5,12 @@ distamp wake-up from power-down with a 1 GHz tone
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
 
-* pd released 0.2 ns after the falling clock edge at 15 ns
-vpd pd_source 0 pwl(0 {vdd} 15.2n {vdd} 15.3n 0)
+* pd's 100 ps fall starts at release, 0.25 ns before the falling clock edge at 15 ns, the slowest phase
+* * over the corners in the release-phase crossings. At ss the clock gate's 0.25 ns pulse before that edge
+* is not counted, so the count starts at the rising edge at 20 ns. At tt and ff_hot the pulse is counted
+* and ready comes about 10 ns sooner.
+.param release = 14.75n
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 
 * -20 dBm incident from 50 ohm, 31.62 mV amplitude, so the source emf is twice that
 vtone tone_emf 0 sin(0 63.246m 1g)

@@ -64,7 +64,7 @@ Each row names the test, run or signoff row that covers the case. Where that par
    * - 10
      - With the clock gated by pd, a rising clock edge at the moment of release is captured, so releasing pd just after a rising edge reads about 5 ns faster than the worst case.
      - moderate
-     - The wake bench releases pd 0.2 ns after a falling clock edge.
+     - The wake bench releases pd at the slowest phase of the clock cycle. That was first taken to be 0.2 ns after a falling edge, and the release-phase sweep moved it to 0.25 ns before the falling edge.
      - Row wake_up, and the sweep of the release phase over one clock cycle at every corner (``make crossings-release``, recorded in ``doc/crossings.rst``). The wake and power_on decks release pd at the slowest phase that the sweep found.
    * - S1
      - Supply, clock and iref start with pd high, and pd falls 200 ns later. In power-down only the 100 uA reference charges vgb, and the 159 pF input block and the 32 pF vgb capacitor need about 1.3 us for 0.7 V. vgb is still low when bias_en rises, the tone settles well after 100 ns, and ready rises at its count anyway. Stopping iref in power-down does the same.

@@ -52,7 +52,7 @@ Flop reset inverters
    Yosys ``dfflibmap`` put one inverter on pd in front of every reset pin. Cause: each flop was mapped on its own. Fix: ``opt_merge`` after the mapping leaves one shared inverter.
 
 Release in the clock-high half
-   The RTL and the gate-level netlist differed by one cycle when pd was released while the clock was high. Cause: the clock gate passes a rising edge at release, which is the race that the synchronizer absorbs. Releases in the clock-low half match exactly, and the wake bench releases pd 0.2 ns after a falling edge, which is the worst phase.
+   The RTL and the gate-level netlist differed by one cycle when pd was released while the clock was high. Cause: the clock gate passes a rising edge at release, which is the race that the synchronizer absorbs. Releases in the clock-low half match exactly. The wake bench then released pd 0.2 ns after a falling edge, taken to be the worst phase (see Slowest release phase).
 
 cas_pre ahead of cas_en
    With cas_en and cas_pre raised by the same clock edge, cas_pre rose 40 to 55 ps before cas_en on transistors, which breaks the rule that cas_pre is never high while cas_en is low. Fix: cas_en rises one cycle ahead of cas_pre, which moves ready from 65 ns to 75 ns after pd falls.
@@ -77,3 +77,6 @@ Packages on a fresh machine
 
 Fault that voided its run
    The planted fault rg_to_vss was aimed at s21_1ghz and caught nothing. Cause: with the gate termination on vss the cells are off, the sparam post refuses such a run as every small-signal bench must, and signoff counts a refused run as no catch. An open row wrongly blamed the tool, and a separate test re-checked the refusal outside signoff. Fix: the fault fails function_tt, whose transient still measures the tone. Under the fault the tone's gain reads -66.6 dB at tt (``signoff run signoff/distamp.toml --only faults``, schematic). The separate test is removed.
+
+Slowest release phase
+   The wake bench released pd 0.2 ns after a falling clock edge, taken to be the slowest phase, but the sweep over one clock cycle found releases up to 0.25 ns before that edge slower by up to 0.45 ns. Cause: the clock gate passes a short pulse from the release to the falling edge, which is not counted when it is narrower than about 0.2 ns (tt and ff) or 0.3 ns (ss), so the count waits for the next rising edge. Fix: the wake and power_on decks release pd 0.25 ns before the falling edge, the slowest phase over the corners (wake_ns 75.85 ns at ss_cold, wake deck with signoff sim, schematic).
