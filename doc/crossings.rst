@@ -59,9 +59,60 @@ Every figure below is from the schematic (the cells' SPICE with estimated wire l
 
 Across the rising edge, ready came at the same time for every release from 19.50 to 20.50 ns at each corner, so wake_ns falls steadily with the release and no edge is lost. The wake-up is slowest just before the falling edge. A release there lets the gate pass a pulse that ends at the falling edge, and a pulse of 0.20 ns (tt and ff) or 0.30 ns (ss) at pd's midpoint is counted, while a shorter one is not. Past that point the count waits for the next rising edge, so ready comes about 10 ns later than for a release 0.05 ns earlier. The slowest phase is therefore the first release whose pulse is not counted, 0.25 ns before the falling edge at ss and 0.15 ns before it at tt and ff. Because that point lies somewhere inside one 0.05 ns step, the slowest wake-up over a continuous phase can be up to 0.05 ns longer than the table shows.
 
+Two runs in 0.01 ns steps inside those steps found the point and no slower wake-up beyond it (``signoff sim signoff/distamp.toml wake --corner CORNER --samples 0 -j 1 --at release=...``, schematic). Each release gave either the counted or the uncounted timing, never one in between.
+
+.. list-table:: Releases in 0.01 ns steps
+   :header-rows: 1
+
+   * - Corner
+     - Release (ns)
+     - wake_ns
+     - ready_ns
+     - tone_ns
+   * - ss_cold
+     - 14.71
+     - 65.89
+     - 65.89
+     - 49.24
+   * - ss_cold
+     - 14.72
+     - 65.88
+     - 65.88
+     - 49.23
+   * - ss_cold
+     - 14.73
+     - 75.87
+     - 75.87
+     - 59.22
+   * - ss_cold
+     - 14.74
+     - 75.86
+     - 75.86
+     - 59.21
+   * - tt
+     - 14.81
+     - 75.63
+     - 75.63
+     - 53.14
+   * - tt
+     - 14.82
+     - 75.62
+     - 75.62
+     - 53.13
+   * - tt
+     - 14.83
+     - 75.61
+     - 75.61
+     - 53.12
+   * - tt
+     - 14.84
+     - 75.60
+     - 75.60
+     - 53.11
+
 wake_ns equals ready_ns at every release and corner. The tone comes within 1 dB of its final amplitude 16.6 ns (ss_cold) to 24.4 ns (ff) before ready rises, and it moves with the count by the same 10 ns.
 
-The slowest release over the corners is 14.75 ns, with wake_ns = 75.85 ns at ss_cold (75.84 ns at ss_hot). The wake deck now releases pd there by default, and the power_on deck at the same phase, 3014.75 ns. At tt and ff that release is counted, so those corners read about 10 ns faster than their own slowest phase. The release 14.85 ns is slow at every corner (75.52 to 75.75 ns), within 0.10 ns of the slowest.
+The slowest release of the sweep over the corners is 14.75 ns, with wake_ns = 75.85 ns at ss_cold (75.84 ns at ss_hot). The wake deck now releases pd there by default, and the power_on deck at the same phase, 3014.75 ns. Note that at tt and ff that release is counted, so those corners read about 10 ns faster than their own slowest phase, and that at ss_cold it lies only 0.02 to 0.03 ns past the point where the pulse stops being counted. The release 14.85 ns is slow at every corner (75.52 to 75.75 ns), within 0.10 ns of the slowest.
 
 .. list-table:: The CI decks at the new release (signoff sim, schematic)
    :header-rows: 1

@@ -107,7 +107,7 @@ Every target that runs Python (tt, test, check and plots) first installs the pac
 
 CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores it took 5 min 3 s, most of it in the two 3.2 us power-on runs.
 
-`make results` writes the table above from the last sign-off run, and `make plots` the two plots.
+`make results` writes the table above from the last sign-off run, and `make plots` the two plots. `make crossings-release` sweeps pd's release over one clock cycle at every corner (about 20 min a corner), which CI never runs; its record is in `doc/crossings.rst`.
 
 ## Benches
 
