@@ -5,10 +5,10 @@ distamp wake-up from power-down with a 1 GHz tone
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
 
-* pd's 100 ps fall starts at release, 0.25 ns before the falling clock edge at 15 ns, the slowest phase
-* * over the corners in the release-phase crossings. At ss the clock gate's 0.25 ns pulse before that edge
-* is not counted, so the count starts at the rising edge at 20 ns. At tt and ff the pulse is counted
-* and ready comes about 10 ns sooner.
+* pd's 100 ps fall starts at release, 0.25 ns before the falling clock edge at 15 ns, the slowest
+* phase over the corners in the release-phase crossings. At ss the clock gate's pulse before that edge
+* is too short to be counted, so counting starts at 20 ns. At tt and ff it is counted, and ready comes
+* about 10 ns sooner.
 .param release = 14.75n
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 
