@@ -8,11 +8,13 @@ LIBERTY  = $(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 
 SEQ := build/seq
+LAYOUT := build/layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq tt test check results plots clean kit
+.PHONY: all seq layout layout-png tt test check results plots clean kit
 .DELETE_ON_ERROR:
 
-all: seq
+all: seq layout
 
 seq: $(SEQ)/distamp_seq.spice
 
@@ -28,6 +30,18 @@ $(SEQ)/distamp_seq.v: rtl/distamp_seq.sv syn/distamp_seq.tcl | kit
 
 $(SEQ)/distamp_seq.spice: $(SEQ)/distamp_seq.v tools/verilog_to_spice.tcl | kit
 	tclsh tools/verilog_to_spice.tcl $< $(CELLS) $(LIBERTY) $@
+
+layout: $(LAYOUT)/distamp_core.gds
+
+$(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/distamp_core.tcl > $(LAYOUT)/magic.log 2>&1 || { tail -n 20 $(LAYOUT)/magic.log; exit 1; }
+	test -s $@
+
+layout-png: $(LAYOUT)/distamp_core.gds layout/png.py
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/png.py $< doc/plots/distamp_core_layout.png
 
 tt: all
 	@status=0; \

@@ -26,13 +26,21 @@ xlfoot lfoot bias_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=
 xloff lvcas bias_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * replica cell
-xrepcas vgb lvcas repmid vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 cell fingers, 1/gm about 64 ohm
-xreplica repmid vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 16 cell fingers
+* 16 cell fingers, 1/gm about 64 ohm, in four groups of four drawn beside the cells so that they share the
+* cells' gradient. each group has its own cascode node
+xrepcas1 vgb lvcas repmid1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 1
+xreplica1 repmid1 vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 1
+xrepcas2 vgb lvcas repmid2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 2
+xreplica2 repmid2 vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 2
+xrepcas3 vgb lvcas repmid3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 3
+xreplica3 repmid3 vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 3
+xrepcas4 vgb lvcas repmid4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 4
+xreplica4 repmid4 vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 4
 
 * power-down hold
 * iref alone drives one cell finger at the replica's current density, and the result is tied to vgb
 xholdsw iref bias_off holdtop vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
-xholdr holdtop holddrain vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.8k brings the drain down to the cells' vds
+xholdr holdtop holddrain vss sky130_fd_pr__res_high_po_0p35 l=2.48 $ 3.8k brings the drain down to the cells' vds
 xhold holddrain iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one cell finger at 100 uA
 xholdlink vgb bias_off iref vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 

@@ -12,17 +12,4 @@ xcell4 g4 d4 vcas vss gain_cell
 * bias
 xbias iref bias_en vgb icas vdd vss bias_mirror
 
-* estimated wire loads
-* these capacitors stand for the array wiring until the core is drawn, and go when it is extracted
-cwire_vcas vcas vss 30f
-cwire_vgb vgb vss 20f
-cwire_g1 g1 vss 10f
-cwire_g2 g2 vss 10f
-cwire_g3 g3 vss 10f
-cwire_g4 g4 vss 10f
-cwire_d1 d1 vss 10f
-cwire_d2 d2 vss 10f
-cwire_d3 d3 vss 10f
-cwire_d4 d4 vss 10f
-
 .ends
