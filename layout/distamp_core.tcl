@@ -103,6 +103,8 @@ set lvcas_trunk {9.9 10.4}
 set vcas_trunk {11.0 11.6}
 
 # gain cells and replica groups
+# metal1 only over the half of each finger that carries its vias, against drain to source coupling
+set half_metal {viadrn +45 viasrc -45}
 set n4 {w 4 l 0.15 nf 4}
 set cell_ring [expr {40 * 0.48 / 2 + 0.57}]
 for {set k 0} {$k < 4} {incr k} {
@@ -114,10 +116,10 @@ for {set k 0} {$k < 4} {incr k} {
     set xstack [expr {$xres + 4.0}]
     set xmim [expr {$xstack + 12.6}]
 
-    place sky130_fd_pr__nfet_01v8 replica$n $xr $row_a {*}$n4 viagb 100
-    place sky130_fd_pr__nfet_01v8 repcas$n $xr $row_b {*}$n4
-    place sky130_fd_pr__nfet_01v8 common$n $xc $row_a w 4 l 0.15 nf 40 viagb 100
-    place sky130_fd_pr__nfet_01v8 cascode$n $xc $row_b w 4 l 0.15 nf 40
+    place sky130_fd_pr__nfet_01v8 replica$n $xr $row_a {*}$n4 viagb 100 {*}$half_metal
+    place sky130_fd_pr__nfet_01v8 repcas$n $xr $row_b {*}$n4 {*}$half_metal
+    place sky130_fd_pr__nfet_01v8 common$n $xc $row_a w 4 l 0.15 nf 40 viagb 100 {*}$half_metal
+    place sky130_fd_pr__nfet_01v8 cascode$n $xc $row_b w 4 l 0.15 nf 40 {*}$half_metal
     place sky130_fd_pr__res_high_po_5p73 damp$n $xres $row_b l 2.33
     place sky130_fd_pr__cap_mim_m3_1 gatecap$n $xmim 5.7 w 20 l 20
 
