@@ -11,7 +11,7 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq layout layout-png tt test check results plots clean kit
+.PHONY: all seq layout layout-png layout-caps layout-check tt test check results plots clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout
@@ -42,6 +42,13 @@ $(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
 layout-png: $(LAYOUT)/distamp_core.gds layout/png.py
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/png.py $< doc/plots/distamp_core_layout.png
+
+layout-caps: $(LAYOUT)/distamp_core.gds
+	signoff extract signoff/distamp_core.toml distamp_core
+	tclsh layout/tap_caps.tcl build/extracted/distamp_core.spice
+
+layout-check: $(LAYOUT)/distamp_core.gds
+	signoff run signoff/distamp_core.toml
 
 tt: all
 	@status=0; \

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix. They are kept so that the same slip is not made twice. Every figure in these notes comes from a simulation of the schematic, either a plain ngspice run of the block concerned or one of the benches run with ``signoff sim``. No layout has been drawn.
+Each entry is a failure met while the design was built, with its cause and the fix. They are kept so that the same slip is not made twice. Every figure in these notes comes from a simulation of the schematic, either a plain ngspice run of the block concerned or one of the benches run with ``signoff sim``, except those under Drawn core, which come from the layout's checks and its extraction.
 
 Cells and bias
 --------------
@@ -68,3 +68,24 @@ One-port data read as a two-port
 
 Transient time step
    ``.tran 10p`` capped the time step at 10 ps, and a sequencer run took two minutes. Fix: a 100 ps print step, with the tone's own edges setting the step, brought it to 20 s.
+
+Drawn core
+----------
+
+Damping resistor in the generator's model
+   The damping resistor was first drawn with the 2.85 um generator at l = 0.5 um, as in the schematic. Its device is extracted as sky130_fd_pr__res_high_po_2p85, whose model gives 364 ohm at that length against 198 ohm for the generic res_high_po (a plain ngspice operating point at tt). Cause: the 2.85 um model's heads alone come to about 300 ohm. Fix: the 5.73 um generator at l = 2.33 um, 200 ohm, in the layout and the schematic.
+
+Resistor length at the match
+   LVS first failed on both resistors' length, because the layout was drawn 0.16 um shorter than the schematic on the assumption that extraction adds the heads. netgen compares the drawn l. Fix: the same l in both.
+
+Capacitor rules
+   The capacitors' bottom plates were first tied to vss by via2 under the top plate, and the cascode-gate via stack stood 0.32 um from the bottom plate. Both fail the MIM rules (capm.8, capm.2b and capm.11 in KLayout and Magic). Fix: the bottom-plate vias in the strip right of the top plate, and the stack 1.35 um from the capacitor.
+
+Via enclosure on narrow fingers
+   via1 strips on the 0.23 um metal1 of each finger failed the one-direction enclosure (via.5a) in 672 places, because the finger is narrower than the via. Fix: metal1 0.26 um wide along each strip and 0.06 um past its ends.
+
+Unused gate contacts
+   A single-finger device carries a poly contact at both ends of its gate, and the unused one is a metal1 pad of 0.067 um2, below the 0.083 um2 minimum area (m1.6). Fix: the script widens the unused pad.
+
+Drain-tap capacitance
+   With the generator's full-height metal1 on every finger, each drain tap read 39.5 fF in the extraction, 31.6 fF of it to the cell's cascode node, which is 29.5 fF above the lines' 10 fF estimate. Fix: metal1 only over the half of each finger that carries its vias, which gives 22.4 fF.

@@ -9,7 +9,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via cells with their metal pads
+# vias with their metal pads
 proc via1 {x y} {
     rect m1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]
     rect m2 [expr {$x-0.14}] [expr {$y-0.2}] [expr {$x+0.14}] [expr {$y+0.2}]
@@ -102,15 +102,18 @@ set vgb_trunk {9.0 9.5}
 set lvcas_trunk {9.9 10.4}
 set vcas_trunk {11.0 11.6}
 
-# gain cells and replica groups
-# metal1 only over the half of each finger that carries its vias, against drain to source coupling
+# metal1 only over the half of each finger that carries its vias, which halves the drain taps'
+# coupling to the cascode node
 set half_metal {viadrn +45 viasrc -45}
 set n4 {w 4 l 0.15 nf 4}
-set cell_ring [expr {40 * 0.48 / 2 + 0.57}]
+
+# gain cells and replica groups
 for {set k 0} {$k < 4} {incr k} {
     set n [expr {$k + 1}]
     set xr [expr {$k * $column_pitch}]
     set xc [expr {$xr + $cell_offset}]
+
+    # the last column makes room for the row's right dummy
     set shift [expr {$k == 3 ? 4.0 : 0.0}]
     set xres [expr {$xc + 15.0 + $shift}]
     set xstack [expr {$xres + 4.0}]
