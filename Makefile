@@ -9,6 +9,7 @@ CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 
 SEQ := build/seq
 LAYOUT := build/layout
+PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all seq layout layout-png layout-caps layout-check tt test check results plots clean kit
@@ -36,7 +37,7 @@ layout: $(LAYOUT)/distamp_core.gds
 $(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
 	mkdir -p $(LAYOUT)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/distamp_core.tcl > $(LAYOUT)/magic.log 2>&1 || { tail -n 20 $(LAYOUT)/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/distamp_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 || { tail -n 20 $(LAYOUT)/magic.log; exit 1; }
 	test -s $@
 
 layout-png: $(LAYOUT)/distamp_core.gds layout/png.py

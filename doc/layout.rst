@@ -17,7 +17,7 @@ The four cells sit in one row at a pitch of 58 um, in the order of the line taps
 
 The gate taps g1 to g4 leave on metal1 at the bottom edge, and the drain taps d1 to d4 leave on metal3 at the top edge, both at the 58 um pitch, so that the lines can run outside the core. vss runs on metal2 along the bottom of the row and ties every common-source and replica source finger, the guard rings and the capacitors' bottom plates. The vgb, lvcas and vcas trunks run on metal2 above the cells.
 
-The bias mirror is placed at the right end of the row. Its NMOS devices stand in one row below a channel of metal3 tracks, one track a net, and the PMOS mirror stands above the channel. Every device terminal reaches its track on a metal2 riser.
+The bias mirror is placed at the right end of the row. Its NMOS devices stand in one row below a channel of metal3 tracks, one track a net, and the PMOS mirror stands above the channel. Every signal terminal reaches its track on a metal2 riser, and the sources go down to a vss rail or up to the vdd bus.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -127,7 +127,7 @@ Each figure below is from one run at tt with the trim code at 4. The extracted c
      - 17.44 mA
      - 17.44 mA
 
-The S-parameter figures are from ``signoff sim signoff/distamp.toml sparam --corner tt --samples 0 -j 1 --out build/core/sparam_tt`` and the wake figures from the same command with ``wake`` and ``--out build/core/wake_tt``. The schematic column adds ``--schematic``. With the estimated wire loads, the schematic had given 10.7 dB, about 1.9 ps, 10.74 dB and 75.2 ns for S21, group-delay variation, tone gain and wake-up time.
+The S-parameter figures are from ``signoff sim signoff/distamp.toml sparam --corner tt --samples 0 -j 1 --out build/core/sparam_tt`` and the wake figures from the same command with ``wake`` and ``--out build/core/wake_tt``. The schematic column adds ``--schematic``. With the extracted core, the pd bench (``signoff sim signoff/distamp.toml pd --corner ff_hot --samples 0 -j 1 --out build/core/pd_ff_hot``, and the same at ff_cold) gives a power-down current of 0.25 uA at ff_hot and a highest drain-line voltage of 1.922 V at ff_hot and 1.926 V at ff_cold. With the estimated wire loads, the schematic had given 10.7 dB, about 1.9 ps, 10.74 dB and 75.2 ns for S21, group-delay variation, tone gain and wake-up time.
 
 Checks
 ------
