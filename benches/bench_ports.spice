@@ -4,7 +4,9 @@ cblock source in 159p
 .ends input_network
 
 * choke from vdd and dc block to the 50 ohm load, 10 MHz corner
+* the choke's series resistance opens it for the trim readings
 .subckt output_network out load vdd
-lchoke vdd out 0.4u
+rchoke vdd choke {1m + trim_reading * 1t}
+lchoke choke out 0.4u
 cblock out load 159p
 .ends output_network

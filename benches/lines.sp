@@ -6,17 +6,17 @@ distamp phase-linearised lines against a lumped ladder of the same cutoff
 
 vsupply vdd 0 {vdd}
 
-* sequencer outputs held awake
-vbias_en bias_en 0 {vdd}
-vcas_en cas_en 0 {vdd}
+* sequencer outputs held awake, and asleep for the trim readings
+vbias_en bias_en 0 {vdd * (1 - trim_reading)}
+vcas_en cas_en 0 {vdd * (1 - trim_reading)}
 vcas_pre cas_pre 0 0
 
-* line amplifier, ports 1 and 2
+* line amplifier, ports 1 and 2, read by the trim search at out
 iiref_line 0 iref_line 100u
 vport1 line_source 0 dc 0 ac 1 portnum 1 z0 50
 xinput_line line_source line_in input_network
-xline line_in line_out bias_en cas_pre cas_en trim0 trim1 trim2 iref_line vdd 0 distamp_analog
-xoutput_line line_out line_load vdd output_network
+xline line_in out bias_en cas_pre cas_en trim0 trim1 trim2 iref_line vdd 0 distamp_analog
+xoutput_line out line_load vdd output_network
 vport2 line_load 0 dc 0 ac 1 portnum 2 z0 50
 
 * lumped amplifier, ports 3 and 4
@@ -49,6 +49,7 @@ set amplifier_plot = $curplot
 * where two circuits of four take a second
 circbyline bench networks
 circbyline .include $ROOT/benches/bench_ports.spice
+circbyline .param trim_reading = 0
 circbyline vport1 fixture_in_source 0 dc 0 ac 1 portnum 1 z0 50
 circbyline xfixture_in fixture_in_source fixture_in_dut input_network
 circbyline vport2 fixture_in_dut 0 dc 0 ac 1 portnum 2 z0 50

@@ -10,9 +10,9 @@ distamp noise figure at 1 GHz
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
 
-* sequencer outputs held awake
-vbias_en bias_en 0 {vdd}
-vcas_en cas_en 0 {vdd}
+* sequencer outputs held awake, and asleep for the trim readings
+vbias_en bias_en 0 {vdd * (1 - trim_reading)}
+vcas_en cas_en 0 {vdd * (1 - trim_reading)}
 vcas_pre cas_pre 0 0
 
 * the source resistor sits at 290 K at every corner
@@ -36,8 +36,8 @@ if icells < 10m
   quit 1
 end
 
+* the spectrum is the current plot, and its number follows the trim search's plots
 noise v(load) vsource lin 1 1g 1g
-setplot noise1
 let nf_1g_db = 10 * log10(inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
 print nf_1g_db
 .endc

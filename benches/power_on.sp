@@ -3,12 +3,13 @@ distamp first wake-up after power-on, from a discharged vgb
 .include benches/wake_circuit.spice
 
 * supply and reference rise together from zero, with pd high
-vsupply vdd 0 pwl(0 0 10n {vdd})
-iiref 0 iref pwl(0 0 10n 100u)
+* the trim readings hold both at their final values
+vsupply vdd 0 pwl(0 {vdd * trim_reading} 10n {vdd})
+iiref 0 iref pwl(0 {100u * trim_reading} 10n 100u)
 
 * pd held high for 3 us after power-on, the least time a user must allow, so that iref alone can charge
 * the input block and the vgb capacitor, then released 0.2 ns after the falling clock edge at 3015 ns
-vpd pd_source 0 pwl(0 0 10n {vdd} 3015.2n {vdd} 3015.3n 0)
+vpd pd_source 0 pwl(0 {vdd * trim_reading} 10n {vdd} 3015.2n {vdd} 3015.3n 0)
 
 * -20 dBm incident from 50 ohm, starting 20 ns before the release
 vtone tone_emf 0 sin(0 63.246m 1g 2995n)

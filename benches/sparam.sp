@@ -7,9 +7,9 @@ distamp s-parameters with the bench bias-tees
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
 
-* sequencer outputs held awake
-vbias_en bias_en 0 {vdd}
-vcas_en cas_en 0 {vdd}
+* sequencer outputs held awake, and asleep for the trim readings
+vbias_en bias_en 0 {vdd * (1 - trim_reading)}
+vcas_en cas_en 0 {vdd * (1 - trim_reading)}
 vcas_pre cas_pre 0 0
 
 vport1 source 0 dc 0 ac 1 portnum 1 z0 50
