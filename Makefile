@@ -9,7 +9,7 @@ CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 
 SEQ := build/seq
 
-.PHONY: all seq tt test check results plots clean kit
+.PHONY: all seq tt test check crossings results plots clean kit
 .DELETE_ON_ERROR:
 
 all: seq
@@ -55,6 +55,11 @@ check: all
 	if [ $$pytest_status -ne 0 ]; then echo "pytest failed" >&2; fi; \
 	if [ $$signoff_status -ne 0 ]; then echo "signoff did not pass" >&2; fi; \
 	exit $$(( pytest_status | signoff_status ))
+
+# never run by CI; copies the project into build/crossings/CASE for the off-design cases
+# and takes about half an hour on three cores
+crossings: all
+	tclsh tools/crossings.tcl
 
 # both read the last whole signoff run, so run `make check` first
 RUN := build/signoff/distamp

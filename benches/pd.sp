@@ -22,33 +22,38 @@ xoutput out load vdd output_network
 rload load 0 50
 
 .control
-save v(pd) v(vdd) i(vsupply) v(xdut.xanalog.drain_far) v(xdut.xanalog.d1) v(xdut.xanalog.d2) v(xdut.xanalog.d3) v(xdut.xanalog.d4) v(out)
-tran 50p 720n 0 200p
+save v(pd) v(vdd) i(vsupply) v(xdut.xanalog.vcas) v(xdut.xanalog.drain_far) v(xdut.xanalog.d1) v(xdut.xanalog.d2) v(xdut.xanalog.d3) v(xdut.xanalog.d4) v(out)
+tran 50p 1080n 0 200p
 
 let half = v(vdd)[0] / 2
 meas tran pd_rise when v(pd)=$&half rise=1
 
-* idle current over four clock periods, starting 540 ns after pd rises
-* the weak vcas pull-down takes up to 380 ns to turn the cells off at ff_hot
-let idle_start = pd_rise + 540n
+* idle current over four clock periods, starting 900 ns after pd rises
+* the weak vcas pull-down takes up to 620 ns to turn the cells off, with ff devices and high
+* resistors and capacitors at 85 C, and about 550 ns at ss_hot
+let idle_start = pd_rise + 900n
 let idle_stop = idle_start + 40n
 meas tran idle_current avg i(vsupply) from=$&idle_start to=$&idle_stop
 let pd_current_ua = -idle_current * 1e6
 
+* turn-off, from pd's rise until vcas is below 0.2 V, where the cells carry about 1 uA
+meas tran off_time when v(xdut.xanalog.vcas)=0.2 fall=1
+let turn_off_ns = (off_time - pd_rise) * 1e9
+
 * highest drain-line voltage once pd has risen
-meas tran peak_far max v(xdut.xanalog.drain_far) from=$&pd_rise to=720n
-meas tran peak_d1 max v(xdut.xanalog.d1) from=$&pd_rise to=720n
-meas tran peak_d2 max v(xdut.xanalog.d2) from=$&pd_rise to=720n
-meas tran peak_d3 max v(xdut.xanalog.d3) from=$&pd_rise to=720n
-meas tran peak_d4 max v(xdut.xanalog.d4) from=$&pd_rise to=720n
-meas tran peak_out max v(out) from=$&pd_rise to=720n
+meas tran peak_far max v(xdut.xanalog.drain_far) from=$&pd_rise to=1080n
+meas tran peak_d1 max v(xdut.xanalog.d1) from=$&pd_rise to=1080n
+meas tran peak_d2 max v(xdut.xanalog.d2) from=$&pd_rise to=1080n
+meas tran peak_d3 max v(xdut.xanalog.d3) from=$&pd_rise to=1080n
+meas tran peak_d4 max v(xdut.xanalog.d4) from=$&pd_rise to=1080n
+meas tran peak_out max v(out) from=$&pd_rise to=1080n
 let drain_peak_v = vecmax(peak_far)
 foreach probe peak_d1 peak_d2 peak_d3 peak_d4 peak_out
   if $probe > drain_peak_v
     let drain_peak_v = $probe
   end
 end
-print pd_current_ua drain_peak_v
+print pd_current_ua turn_off_ns drain_peak_v
 .endc
 
 .end

@@ -147,7 +147,81 @@ The switches of the legs that are off load the line through their legs. At the n
      - 48.5
      - 48.6
 
-Every deck takes the trim code from ``benches/trim.spice``, which holds the nominal code 4 at present. The search that sets the code from a DC reading of a termination is not yet built, so the rows that depend on the terminations miss at the outer corners until it is.
+Trim search
+-----------
+
+Every deck that holds the amplifier includes ``benches/trim.spice``, which finds the code from the IP's pins before the deck's own analyses, as a tester would. The amplifier is put in power-down (pd high for ``distamp``, bias_en and cas_en low for ``distamp_analog``), the bench choke is opened through its series resistance, and a probe draws 1 mA from ``out``. Drawing rather than pushing keeps the drain line about 63 mV below vdd, because at ff a pushed current would lift it to the 1.95 V where the nfet_01v8 models end. For each code from 0 to 7 the search sets the code with ``alterparam``, reloads the circuit with ``reset``, sets ``option temp=27`` and takes an operating point. The option must follow every reset, because reset brings back the corner's ``.temp``. A B source ``v=temper`` is read with every reading, and the run is void unless it reads 27 C.
+
+Rd is (V(vdd) - V(out)) / 1 mA less the drain line's designed series resistance of 13.33 ohm, and the code whose Rd lies nearest 50 ohm is kept. Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd serves both. The probe and the choke are then returned, and a last ``alterparam`` and ``reset`` restore the corner's temperature with the chosen code. A search in which no reading is finite voids the run. Every deck prints the code and its reading as ``trim_code`` and ``rd_ohm``. The power_on deck holds its supply, reference and pd at their final values for the readings and restores the ramps before its transient. A mismatch sample is kept across ``alterparam`` and ``reset``, so every sample finds its own code. The bench parameter ``trim_force`` (``--at trim_force=N``) holds code N in place of the nearest one, with the readings still taken and printed, and serves runs with a code set by hand.
+
+.. list-table:: Rd readings at ss_hot by code (ohm), sparam bench, schematic
+   :header-rows: 1
+
+   * - Code
+     - 27 C, as searched
+     - 85 C, option left out
+   * - 0
+     - 67.88
+     - 69.69
+   * - 1
+     - 64.48
+     - 66.19
+   * - 2
+     - 61.40
+     - 63.01
+   * - 3
+     - 58.60
+     - 60.13
+   * - 4
+     - 56.05
+     - 57.50
+   * - 5
+     - 53.71
+     - 55.09
+   * - 6
+     - 51.55
+     - 52.87
+   * - 7
+     - 49.57
+     - 50.83
+
+The 27 C column is from ``signoff sim signoff/distamp.toml sparam --corner ss_hot --samples 0``. The 85 C column was taken once, in a copy of the project whose ``benches/trim.spice`` had ``option temp=27`` and the temperature check removed, so the readings were taken at the corner's 85 C. Over that step every code reads 2.5 to 2.7 % higher. The code found at 27 C is held at -20 C and 85 C.
+
+.. list-table:: Searched code and group-delay variation, ``signoff sim signoff/distamp.toml sparam --corner CORNER --samples 0``, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Rd at 27 C
+     - Group-delay variation
+     - -3 dB bandwidth
+   * - tt
+     - 4
+     - 49.67 ohm
+     - 1.9 ps
+     - 8.56 GHz
+   * - ss_hot
+     - 7
+     - 49.57 ohm
+     - 10.2 ps
+     - 8.51 GHz
+   * - ss_cold
+     - 7
+     - 49.57 ohm
+     - 8.5 ps
+     - 8.56 GHz
+   * - ff_hot
+     - 1
+     - 49.39 ohm
+     - 7.4 ps
+     - 8.49 GHz
+   * - ff_cold
+     - 1
+     - 49.39 ohm
+     - 10.8 ps
+     - 8.67 GHz
+
+One code off costs about 10 ps. With the code held one step off by ``trim_force``, code 6 at ss_hot gives 20.1 ps and code 0 at ff_hot 18.2 ps, with the -3 dB point at ff_hot down to 1.60 GHz. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.2 % of the target. The group-delay variation then stays at or below 10.8 ps at every corner, 14.2 ps inside the 25 ps limit. The three bits and the 50 ohm target are therefore kept. A fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would only be needed if a corner came within 5 ps of the limit. Over ten mismatch samples at tt (``--samples 10``) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 1.45 to 2.14 ps.
 
 Bias networks
 -------------
@@ -157,9 +231,9 @@ With a constant series resistance, the lines' Q falls to 2.5 at 0.5 GHz, and the
 Comparison on transistors
 -------------------------
 
-``benches/lines.sp`` runs ``distamp_analog`` and ``distamp_lumped`` side by side at the typical corner, with the nominal trim code, and simulates the bench's input and output networks on their own. ``meas/rfmeas.py lines`` removes those networks from both amplifiers before taking the group-delay variation over 0.5 to 2.5 GHz.
+``benches/lines.sp`` runs ``distamp_analog`` and ``distamp_lumped`` side by side at the typical corner, with the code that the search finds on the line amplifier (4 at tt), and simulates the bench's input and output networks on their own. ``meas/rfmeas.py lines`` removes those networks from both amplifiers before taking the group-delay variation over 0.5 to 2.5 GHz.
 
-.. list-table:: Lines bench at tt, schematic, from the CI run of ``signoff run signoff/distamp.toml``
+.. list-table:: Lines bench at tt, schematic, ``signoff sim signoff/distamp.toml lines --corner tt --samples 0``
    :header-rows: 1
 
    * - Figure
