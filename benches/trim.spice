@@ -10,6 +10,8 @@ vtrim2 trim2 0 {vdd * floor(trim_code / 4)}
 * probe drawn from out, so that the drain line sits below vdd where the models hold at ff
 itrim_probe out 0 {1m * trim_reading}
 btrim_temp trim_temp 0 v=temper
+
+* code held by hand with --at trim_force=N, readings still taken
 vtrim_force trim_forced 0 {trim_force}
 
 .control

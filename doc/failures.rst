@@ -42,6 +42,15 @@ ngspice control language
 Turn-off time and the idle window
    The pd bench first averaged the idle current from 300 ns after pd rose, while the weak vcas pull-down takes up to 380 ns to turn the cells off at ff_hot, and read 7.8 mA. The vcas decoupling had also been doubled to 10 pF, which slowed the turn-off further. Fix: 5 pF of vcas decoupling, sized with the pull-down, and the idle window from 540 ns after pd rises. The current is now 0.24 uA at ff_hot.
 
+Trim search and crossings
+-------------------------
+
+Noise plot after the trim search
+   The noise deck stopped with "no such plot named noise1" once the trim search ran ahead of it (``signoff sim signoff/distamp.toml noise --corner tt``). Cause: the search's operating points and resets use up the plot numbers, so the spectrum came out as noise9. Fix: the deck reads the spectrum from the current plot right after ``noise``. The noise figure at tt is unchanged at 4.88 dB.
+
+Idle current read before turn-off
+   The pd bench read 82.8 uA at ss_hot and 753 uA with ff devices, high resistors and high capacitors at 85 C (the first ``make crossings`` run). Cause: with high passives the weak vcas pull-down turns the cells off 614 and 632 ns after pd rises, while the idle window started 540 ns after. The cells do turn off, and the current then settles at 0.023 and 0.55 uA. Fix: the window starts 900 ns after pd rises, and the bench prints ``turn_off_ns`` (pd's rise to vcas below 0.2 V), which the project row pd_turn_off holds to at most 800 ns at every corner.
+
 Sequencer and netlist
 ---------------------
 
