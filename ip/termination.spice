@@ -20,6 +20,9 @@ xrbase16 hot cold vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 xrbase17 hot cold vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 xrbase18 hot cold vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 
+* three bits of about 4.5 % each, with no finer bit and a 50 ohm target, because the code found at 27 C
+* and held at -20 C and 85 C leaves at least 14 ps of group-delay margin at every corner
+
 * trim bit 0
 * both switch bodies sit on the cold end, the nfet in its own p-well over deep n-well, because with the
 * bodies on the rails neither device conducts at vgb (about 0.9 V) at ss_cold and Rg stops tracking Rd
