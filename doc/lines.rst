@@ -152,7 +152,7 @@ Trim search
 
 Every deck that holds the amplifier includes ``benches/trim.spice``, which finds the code from the IP's pins before the deck's own analyses, as a tester would. The amplifier is put in power-down (pd high for ``distamp``, bias_en and cas_en low for ``distamp_analog``), the bench choke is opened through its series resistance, and a probe draws 1 mA from ``out``. Drawing rather than pushing keeps the drain line about 63 mV below vdd, because at ff a pushed current would lift it to the 1.95 V where the nfet_01v8 models end. For each code from 0 to 7 the search sets the code with ``alterparam``, reloads the circuit with ``reset``, sets ``option temp=27`` and takes an operating point. The option must follow every reset, because reset brings back the corner's ``.temp``. A B source ``v=temper`` is read with every reading, and the run is void unless it reads 27 C.
 
-Rd is (V(vdd) - V(out)) / 1 mA less the drain line's designed series resistance of 13.33 ohm, and the code whose Rd lies nearest 50 ohm is kept. Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd serves both. The probe and the choke are then returned, and a last ``alterparam`` and ``reset`` restore the corner's temperature with the chosen code. A search in which no reading is finite voids the run. Every deck prints the code and its reading as ``trim_code`` and ``rd_ohm``. The power_on deck holds its supply, reference and pd at their final values for the readings and restores the ramps before its transient. A mismatch sample is kept across ``alterparam`` and ``reset``, so every sample finds its own code. The bench parameter ``trim_force`` (``--at trim_force=N``) holds code N in place of the nearest one, with the readings still taken and printed, and serves runs with a code set by hand.
+Rd is (V(vdd) - V(out)) / 1 mA less the drain line's designed series resistance of 13.33 ohm, and the code whose Rd lies nearest 50 ohm is kept. Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd serves both. The probe and the choke are then returned, and a last ``alterparam`` and ``reset`` restore the corner's temperature with the chosen code. A search in which no reading is finite voids the run. Every deck prints the code and its reading as ``trim_code`` and ``rd_ohm``. In the lines bench the search reads the line amplifier, and the lumped amplifier takes the same code. The power_on deck holds its supply, reference and pd at their final values for the readings and restores the ramps before its transient. A mismatch sample is kept across ``alterparam`` and ``reset``, so every sample finds its own code. The bench parameter ``trim_force`` (``--at trim_force=N``) holds code N in place of the nearest one, with the readings still taken and printed, and serves runs with a code set by hand.
 
 .. list-table:: Rd readings at ss_hot by code (ohm), sparam bench, schematic
    :header-rows: 1
@@ -221,7 +221,7 @@ The 27 C column is from ``signoff sim signoff/distamp.toml sparam --corner ss_ho
      - 10.8 ps
      - 8.67 GHz
 
-One code off costs about 10 ps. With the code held one step off by ``trim_force``, code 6 at ss_hot gives 20.1 ps and code 0 at ff_hot 18.2 ps, with the -3 dB point at ff_hot down to 1.60 GHz. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.2 % of the target. The group-delay variation then stays at or below 10.8 ps at every corner, 14.2 ps inside the 25 ps limit. The three bits and the 50 ohm target are therefore kept. A fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would only be needed if a corner came within 5 ps of the limit. Over ten mismatch samples at tt (``--samples 10``) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 1.45 to 2.14 ps.
+One code off costs about 10 ps. With the code held one step off by ``trim_force``, code 6 at ss_hot gives 20.1 ps and code 0 at ff_hot 18.2 ps, with the -3 dB point at ff_hot down to 1.60 GHz. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.3 % of the target. The group-delay variation then stays at or below 10.8 ps at every corner, 14.2 ps inside the 25 ps limit. The three bits and the 50 ohm target are therefore kept. A fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would only be needed if a corner came within 5 ps of the limit. With Rg or Rd 3 % off the searched code, the crossings give at most 14.9 ps. Over ten mismatch samples at tt (``--samples 10``) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 1.45 to 2.14 ps.
 
 Bias networks
 -------------
