@@ -12,7 +12,7 @@ LAYOUT := build/layout
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq layout layout-png layout-caps layout-check tt test check results plots clean kit
+.PHONY: all seq layout layout-png layout-caps layout-check tt test check crossings results plots clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout
@@ -77,6 +77,11 @@ check: all
 	if [ $$pytest_status -ne 0 ]; then echo "pytest failed" >&2; fi; \
 	if [ $$signoff_status -ne 0 ]; then echo "signoff did not pass" >&2; fi; \
 	exit $$(( pytest_status | signoff_status ))
+
+# never run by CI; copies the project into build/crossings/CASE for the off-design cases
+# and takes about half an hour on three cores
+crossings: all
+	tclsh tools/crossings.tcl
 
 # both read the last whole signoff run, so run `make check` first
 RUN := build/signoff/distamp
