@@ -9,11 +9,14 @@ CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 
 SEQ := build/seq
 PACKAGES := build/packages.stamp
+LAYOUT := build/layout
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq packages tt test check results plots crossings-release clean kit
+.PHONY: all seq packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots clean kit
 .DELETE_ON_ERROR:
 
-all: seq
+all: seq layout
 
 seq: $(SEQ)/distamp_seq.spice
 
@@ -29,6 +32,25 @@ $(SEQ)/distamp_seq.v: rtl/distamp_seq.sv syn/distamp_seq.tcl | kit
 
 $(SEQ)/distamp_seq.spice: $(SEQ)/distamp_seq.v tools/verilog_to_spice.tcl | kit
 	tclsh tools/verilog_to_spice.tcl $< $(CELLS) $(LIBERTY) $@
+
+layout: $(LAYOUT)/distamp_core.gds
+
+$(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/distamp_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 || { tail -n 20 $(LAYOUT)/magic.log; exit 1; }
+	test -s $@
+
+layout-png: $(LAYOUT)/distamp_core.gds layout/png.py
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/png.py $< doc/plots/distamp_core_layout.png
+
+layout-caps: $(LAYOUT)/distamp_core.gds
+	signoff extract signoff/distamp_core.toml distamp_core
+	tclsh layout/tap_caps.tcl build/extracted/distamp_core.spice
+
+layout-check: $(LAYOUT)/distamp_core.gds
+	signoff run signoff/distamp_core.toml
 
 # pip writes below HOME, which a bare machine may leave unset or read-only
 packages: $(PACKAGES)
@@ -70,6 +92,11 @@ check: all $(PACKAGES)
 	if [ $$pytest_status -ne 0 ]; then echo "pytest failed" >&2; fi; \
 	if [ $$signoff_status -ne 0 ]; then echo "signoff did not pass" >&2; fi; \
 	exit $$(( pytest_status | signoff_status ))
+
+# never run by CI; copies the project into build/crossings/CASE for the off-design cases
+# and takes about half an hour on three cores
+crossings: all $(PACKAGES)
+	tclsh tools/crossings.tcl
 
 # both read the last whole signoff run, so run `make check` first
 RUN := build/signoff/distamp
