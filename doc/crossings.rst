@@ -165,7 +165,7 @@ The sweep is run by hand, never in CI, with ``make crossings-release``, which ca
 
 and prints wake_ns, ready_ns and tone_ns for every release, then the slowest release of each corner and of all corners. A release that gives no figures is listed as failed and makes the script exit with an error.
 
-Every figure below is from the schematic (the cells' SPICE with estimated wire loads) with the trim code at its nominal 4, from one run of the script at each of tt, ss_hot, ss_cold, ff_hot and ff_cold (``tclsh crossings/release_sweep.tcl CORNER``, which ``make crossings-release`` runs for all five), 280 runs in all. Every run gave its figures. No phase stopped the sequencer or lost a clock edge, and every wake-up met the 100 ns limit, so the sequencer is unchanged.
+The sweep was run before the trim search and the drawn core were in the design, so every figure in its tables is from the schematic (the cells' SPICE with estimated wire loads) with the trim code at its nominal 4, from one run of the script at each of tt, ss_hot, ss_cold, ff_hot and ff_cold (``tclsh crossings/release_sweep.tcl CORNER``, which ``make crossings-release`` runs for all five), 280 runs in all. Every run gave its figures. No phase stopped the sequencer or lost a clock edge, and every wake-up met the 100 ns limit, so the sequencer is unchanged.
 
 .. list-table:: Release phase at each corner
    :header-rows: 1
@@ -264,7 +264,7 @@ wake_ns equals ready_ns at every release and corner. The tone comes within 1 dB 
 
 The slowest release of the sweep over the corners is 14.75 ns, with wake_ns = 75.85 ns at ss_cold (75.84 ns at ss_hot). The wake deck now releases pd there by default, and the power_on deck at the same phase, 3014.75 ns. Note that at tt and ff that release is counted, so those corners read about 10 ns faster than their own slowest phase, and that at ss_cold it lies only 0.02 to 0.03 ns past the point where the pulse stops being counted. The release 14.85 ns is slow at every corner (75.52 to 75.75 ns), within 0.10 ns of the slowest.
 
-.. list-table:: The CI decks at the new release (signoff sim, schematic)
+.. list-table:: The CI decks at the new release (signoff sim, extracted core, searched code)
    :header-rows: 1
 
    * - Run
@@ -283,6 +283,54 @@ The slowest release of the sweep over the corners is 14.75 ns, with wake_ns = 75
      - 65.69
      - 65.69
      - 46.2
+
+The trim search and the drawn core came into the design after the sweep. The release timing is set by the sequencer on the kit's cells, which did not change, and the runs below on the merged design give ready within 0.01 ns of the sweep at every corner. The tone comes within 1 dB 1.0 ns later at tt than in the sweep and at the same time elsewhere.
+
+.. list-table:: wake_ns (tone_ns) after the merge, by release in ns (signoff sim, extracted core, searched code)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - 14.70
+     - 14.75
+     - 14.80
+     - 14.85
+     - 15.20
+   * - tt
+     - 4
+     - 65.74 (44.25)
+     - 65.69 (44.20)
+     - 65.64 (44.15)
+     - 75.59 (54.10)
+     - 75.24 (53.75)
+   * - ss_hot
+     - 7
+     - 65.89 (48.25)
+     - 75.84 (58.20)
+     - 75.80 (58.15)
+     - 75.75 (58.10)
+     - 75.39 (57.75)
+   * - ss_cold
+     - 7
+     - 65.90 (49.25)
+     - 75.85 (59.20)
+     - 75.80 (59.15)
+     - 75.75 (59.10)
+     - 75.40 (58.75)
+   * - ff_hot
+     - 1
+     - 65.68 (41.25)
+     - 65.63 (41.20)
+     - 65.58 (41.15)
+     - 75.53 (51.10)
+     - 75.18 (50.75)
+   * - ff_cold
+     - 1
+     - 65.67 (41.25)
+     - 65.62 (41.20)
+     - 65.57 (41.15)
+     - 75.52 (51.10)
+     - 75.17 (50.75)
 
 In the table below, release and phase are in ns and every figure is in ns after pd's midpoint.
 

@@ -114,7 +114,7 @@ Each row names the test, run or signoff row that covers the case. Where that par
    * - P1
      - The planted fault rg_to_vss turns the cells off, so the sparam post refused every run, and signoff counts a refused run as no catch ("a crash is no catch"). The open row in ``signoff/pending`` blamed the tool for this, which was not true.
      - serious
-     - Every fault is aimed at a figure that its bench still measures. rg_to_vss now fails function_tt, whose transient still measures the tone, and the stand-in test that checked the fault outside signoff is removed. Under the fault the tone's gain reads -66.6 dB at tt against 10.7 dB without it (``signoff run signoff/distamp.toml --only faults``, schematic).
+     - Every fault is aimed at a figure that its bench still measures. rg_to_vss now fails function_tt, whose transient still measures the tone, and the stand-in test that checked the fault outside signoff is removed. Under the fault the tone's gain reads -56.9 dB at tt (``signoff run signoff/distamp.toml --only faults``, extracted core with the searched trim code).
      - The [[fault]] entry in ``signoff/distamp.toml``, checked by signoff's faults check.
    * - P2
      - A trim probe that pushed 1 mA into ``out`` would lift the drain line at ff to 1.95 V, where the models end.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix. They are kept so that the same slip is not made twice. Every figure in these notes comes from a simulation of the schematic, either a plain ngspice run of the block concerned or one of the benches run with ``signoff sim``, except those under Drawn core, which come from the layout's checks and its extraction.
+Each entry is a failure met while the design was built, with its cause and the fix. They are kept so that the same slip is not made twice. Every figure in these notes comes from a simulation of the schematic, either a plain ngspice run of the block concerned or one of the benches run with ``signoff sim``, except those under Drawn core, which come from the layout's checks and its extraction, and those that name the extracted core.
 
 Cells and bias
 --------------
@@ -106,7 +106,7 @@ Packages on a fresh machine
    ``make tt``, the README's first command, stopped at the sparam post on a machine without scikit-rf. Cause: only the CI script installed the packages of ``requirements.txt``. Fix: every make target that runs Python installs them first, once, and again when the file changes (stamp ``build/packages.stamp``, with a throw-away HOME when HOME is unset or read-only).
 
 Fault that voided its run
-   The planted fault rg_to_vss was aimed at s21_1ghz and caught nothing. Cause: with the gate termination on vss the cells are off, the sparam post refuses such a run as every small-signal bench must, and signoff counts a refused run as no catch. An open row wrongly blamed the tool, and a separate test re-checked the refusal outside signoff. Fix: the fault fails function_tt, whose transient still measures the tone. Under the fault the tone's gain reads -66.6 dB at tt (``signoff run signoff/distamp.toml --only faults``, schematic). The separate test is removed.
+   The planted fault rg_to_vss was aimed at s21_1ghz and caught nothing. Cause: with the gate termination on vss the cells are off, the sparam post refuses such a run as every small-signal bench must, and signoff counts a refused run as no catch. An open row wrongly blamed the tool, and a separate test re-checked the refusal outside signoff. Fix: the fault fails function_tt, whose transient still measures the tone. Under the fault the tone's gain reads -56.9 dB at tt (``signoff run signoff/distamp.toml --only faults``, extracted core). The separate test is removed.
 
 Slowest release phase
    The wake bench released pd 0.2 ns after a falling clock edge, taken to be the slowest phase, but the sweep over one clock cycle found releases up to 0.25 ns before that edge slower by up to 0.45 ns. Cause: the clock gate passes a short pulse from the release to the falling edge, which is not counted when it is narrower than about 0.2 ns (tt and ff) or 0.3 ns (ss), so the count waits for the next rising edge. Fix: the wake and power_on decks release pd 0.25 ns before the falling edge, the slowest phase over the corners (wake_ns 75.85 ns at ss_cold, wake deck with signoff sim, schematic).
