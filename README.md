@@ -103,11 +103,11 @@ Run the measurement tests and the whole sign-off over every corner and the misma
 make check
 ```
 
-Every target that runs Python (tt, test, check and plots) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
+Every target that runs Python (tt, test, check, crossings and plots) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
 CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores it took 5 min 3 s, most of it in the two 3.2 us power-on runs.
 
-`make results` writes the table above from the last sign-off run, and `make plots` the two plots. `make crossings-release` sweeps pd's release over one clock cycle at every corner (about 20 min a corner), which CI never runs; its record is in `doc/crossings.rst`.
+`make results` writes the table above from the last sign-off run, and `make plots` the two plots. `make crossings-release` sweeps pd's release over one clock cycle at every corner (about 20 min a corner). CI never runs it, and its record is in `doc/crossings.rst`.
 
 ## Benches
 
