@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 
 CONFIG  := signoff/distamp.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise wake pd lines power_on
 
 CELL_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -77,26 +78,32 @@ tt: all $(PACKAGES)
 test: $(PACKAGES)
 	python3 -m pytest tests
 
+# every configuration in signoff/, each judged by its own last line
 check: all $(PACKAGES)
 	@mkdir -p build/check
 	@pytest_status=0; python3 -m pytest tests || pytest_status=1; \
-	signoff run $(CONFIG) 2>&1 | tee build/check/signoff.log; \
+	signoff_status=0; \
+	for config in $(CONFIGS); do \
+		log=build/check/$$(basename $$config .toml).log; \
+		echo "== signoff run $$config"; \
+		signoff run $$config 2>&1 | tee $$log; \
+		verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1); \
+		echo "== verdict of $$config: $$verdict"; \
+		case "$$verdict" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+			*) echo "signoff did not pass $$config" >&2; signoff_status=1 ;; \
+		esac; \
+	done; \
 	echo "== signoff/pending"; \
 	if [ -r signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \
-	verdict=$$(grep -v '^[[:space:]]*$$' build/check/signoff.log | tail -n 1); \
-	echo "== verdict: $$verdict"; \
-	case "$$verdict" in \
-		"SIGNOFF PASS"*|"SIGNOFF OPEN"*) signoff_status=0 ;; \
-		*) signoff_status=1 ;; \
-	esac; \
 	if [ $$pytest_status -ne 0 ]; then echo "pytest failed" >&2; fi; \
-	if [ $$signoff_status -ne 0 ]; then echo "signoff did not pass" >&2; fi; \
 	exit $$(( pytest_status | signoff_status ))
 
-# never run by CI; copies the project into build/crossings/CASE for the off-design cases
-# and takes about half an hour on three cores
+# never run by CI; copies the project into build/crossings/CASE for the off-design cases,
+# then sweeps pd's release phase, and takes well over an hour
 crossings: all $(PACKAGES)
-	tclsh tools/crossings.tcl
+	tclsh crossings/cases.tcl
+	tclsh crossings/release_sweep.tcl
 
 # both read the last whole signoff run, so run `make check` first
 RUN := build/signoff/distamp

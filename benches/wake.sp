@@ -5,11 +5,11 @@ distamp wake-up from power-down with a 1 GHz tone
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
 
-* pd's 100 ps fall starts at release, 0.25 ns before the falling clock edge at 15 ns, the slowest
-* phase over the corners in the release-phase crossings. At ss the clock gate's pulse before that edge
-* is too short to be counted, so counting starts at 20 ns. At tt and ff it is counted, and ready comes
-* about 10 ns sooner.
-.param release = 14.75n
+* pd's 100 ps fall starts at release, 0.15 ns before the falling clock edge at 15 ns. The clock gate's
+* pulse before that edge is then too short to be counted at every corner, so counting waits for the
+* rising edge at 20 ns. This is the slow phase at every corner, within 0.12 ns of each corner's slowest
+* in the release-phase crossings.
+.param release = 14.85n
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 
 * -20 dBm incident from 50 ohm, 31.62 mV amplitude, so the source emf is twice that

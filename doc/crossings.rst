@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The specification's corners pair slow devices with high resistors and capacitors at 1.71 V and fast devices with low ones at 1.89 V. The crossings run each block's shortest bench once, outside CI, at the other combinations that the specification's ranges allow, and at off-design cases of the trimmed terminations and the vgb capacitor. Every figure on this page comes from the schematic (the cells' SPICE with estimated wire loads), with the trim code found by the search in ``benches/trim.spice`` unless a case holds it.
+The specification's corners pair slow devices with high resistors and capacitors at 1.71 V and fast devices with low ones at 1.89 V. The crossings run each block's shortest bench once, outside CI, at the other combinations that the specification's ranges allow, and at off-design cases of the trimmed terminations and the vgb capacitor. The figures of the supply, passives and off-design cases come from the schematic of the core (the cells' SPICE with estimated wire loads, before the core was drawn), with the trim code found by the search in ``benches/trim.spice`` unless a case holds it. The release-phase section says for each of its tables whether it comes from the schematic or the extracted core.
 
 .. list-table:: Blocks and their benches
    :header-rows: 1
@@ -18,11 +18,11 @@ The specification's corners pair slow devices with high resistors and capacitors
 Running
 -------
 
-``make crossings`` runs every case through ``tools/crossings.tcl``, one ``signoff sim`` for each case and corner with the four benches on three cores, for example::
+``make crossings`` runs every case through ``crossings/cases.tcl``, one ``signoff sim`` for each case and corner with the four benches on three cores, for example::
 
    signoff sim signoff/distamp.toml sparam lines pd wake --corner ss_cold --samples 0 -j 3 --out build/run/ss_cold --at vdd=1.89
 
-It is never run by CI. The whole set took 24 minutes. ``tclsh tools/crossings.tcl CASE ...`` runs some cases alone. Each case works in its own copy of the project under ``build/crossings/CASE``, where the off-design cases edit the copy, and its figures and every row that is not met are written to ``build/crossings/CASE.txt``. Because ``--corner`` replaces each row's own corners, every row is judged at every corner of this page, including the rows that the specification sets at one corner (bandwidth, power, power-down current and the lines comparison).
+It is never run by CI. The whole set took 24 minutes. ``tclsh crossings/cases.tcl CASE ...`` runs some cases alone. Each case works in its own copy of the project under ``build/crossings/CASE``, where the off-design cases edit the copy, and its figures and every row that is not met are written to ``build/crossings/CASE.txt``. Because ``--corner`` replaces each row's own corners, every row is judged at every corner of this page, including the rows that the specification sets at one corner (bandwidth, power, power-down current and the lines comparison).
 
 .. list-table:: Cases
    :header-rows: 1
@@ -57,7 +57,7 @@ Results
 .. csv-table:: Small signal (sparam and lines benches). Rd is the search's reading at 27 C
    :header: Case, Corner, Code, Rd (ohm), S21 1 GHz (dB), -3 dB (GHz), GDV (ps), S11 max (dB), S22 max (dB), K min, delta max, saved on lumped (ps)
 
-supply, "ss_cold at 1.89 V", 7, 49.28, 11.24, 8.66, 7.6, -8.63, -20.9, 6.17, 0.585, 4.06
+   supply, "ss_cold at 1.89 V", 7, 49.28, 11.24, 8.66, 7.6, -8.63, -20.9, 6.17, 0.585, 4.06
    supply, "ff_hot at 1.71 V", 1, 49.43, 10.03, 8.45, 7.7, -7.69, -21.1, 4.75, 0.587, 1.00
    passives, ss_lowrc_hot, 1, 48.80, 9.94, 8.48, 7.6, -7.71, -19.8, 7.09, 0.588, 1.88
    passives, ss_lowrc_cold, 1, 48.80, 10.72, 8.61, 10.4, -7.98, -21.4, 5.93, 0.582, 3.15
@@ -262,27 +262,7 @@ Two runs in 0.01 ns steps inside those steps found the point and no slower wake-
 
 wake_ns equals ready_ns at every release and corner. The tone comes within 1 dB of its final amplitude 16.6 ns (ss_cold) to 24.4 ns (ff) before ready rises, and it moves with the count by the same 10 ns.
 
-The slowest release of the sweep over the corners is 14.75 ns, with wake_ns = 75.85 ns at ss_cold (75.84 ns at ss_hot). The wake deck now releases pd there by default, and the power_on deck at the same phase, 3014.75 ns. Note that at tt and ff that release is counted, so those corners read about 10 ns faster than their own slowest phase, and that at ss_cold it lies only 0.02 to 0.03 ns past the point where the pulse stops being counted. The release 14.85 ns is slow at every corner (75.52 to 75.75 ns), within 0.10 ns of the slowest.
-
-.. list-table:: The CI decks at the new release (signoff sim, extracted core, searched code)
-   :header-rows: 1
-
-   * - Run
-     - wake_ns
-     - ready_ns
-     - tone_ns
-   * - wake at ss_cold
-     - 75.85
-     - 75.85
-     - 59.2
-   * - power_on at ss_cold
-     - 85.2
-     - 75.86
-     - 85.2
-   * - power_on at tt
-     - 65.69
-     - 65.69
-     - 46.2
+The slowest release of the sweep is 14.75 ns at ss (75.85 ns at ss_cold), but at tt and ff that release is counted and those corners read about 10 ns faster than their own slowest phase, and at ss_cold it lies only 0.02 to 0.03 ns past the point where the pulse stops being counted. The release 14.85 ns is on the slow side of that point at every corner (75.52 to 75.75 ns), within 0.12 ns of each corner's slowest release. The wake deck therefore releases pd at 14.85 ns by default, and the power_on deck at the same phase, 3014.85 ns, so that the rows wake_up and wake_power_on judge the slow path at every corner. Their figures at that release are in the results of the whole sign-off run.
 
 The trim search and the drawn core came into the design after the sweep. The release timing is set by the sequencer on the kit's cells, which did not change, and the runs below on the merged design give ready within 0.01 ns of the sweep at every corner. The tone comes within 1 dB 1.0 ns later at tt than in the sweep and at the same time elsewhere.
 

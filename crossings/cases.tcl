@@ -1,4 +1,4 @@
-# usage: tclsh tools/crossings.tcl [CASE ...]
+# usage: tclsh crossings/cases.tcl [CASE ...]
 # runs from the project's root and writes build/crossings/CASE.txt for each case
 
 set root [pwd]
