@@ -109,7 +109,7 @@ crossings: all $(PACKAGES)
 RUN := build/signoff/distamp
 
 results:
-	tclsh tools/results.tcl $(RUN)/spec/table.md $(RUN)/report.json README.md
+	tclsh tools/results.tcl $(RUN)/spec/table.md $(RUN)/report.json $(RUN)/netlists/distamp_core.spice README.md
 
 plots: $(PACKAGES)
 	mkdir -p doc/plots

@@ -262,7 +262,7 @@ Two runs in 0.01 ns steps inside those steps found the point and no slower wake-
 
 wake_ns equals ready_ns at every release and corner. The tone comes within 1 dB of its final amplitude 16.6 ns (ss_cold) to 24.4 ns (ff) before ready rises, and it moves with the count by the same 10 ns.
 
-The slowest release of the sweep is 14.75 ns at ss (75.85 ns at ss_cold), but at tt and ff that release is counted and those corners read about 10 ns faster than their own slowest phase, and at ss_cold it lies only 0.02 to 0.03 ns past the point where the pulse stops being counted. The release 14.85 ns is on the slow side of that point at every corner (75.52 to 75.75 ns), within 0.12 ns of each corner's slowest release. The wake deck therefore releases pd at 14.85 ns by default, and the power_on deck at the same phase, 3014.85 ns, so that the rows wake_up and wake_power_on judge the slow path at every corner. Their figures at that release are in the results of the whole sign-off run.
+The slowest release of the sweep is 14.75 ns at ss (75.85 ns at ss_cold), but at tt and ff that release is counted and those corners read about 10 ns faster than their own slowest phase, and at ss_cold it lies only 0.02 to 0.03 ns past the point where the pulse stops being counted. The release 14.85 ns is on the slow side of that point at every corner (75.52 to 75.75 ns), within 0.12 ns of each corner's slowest release. The wake deck therefore releases pd at 14.85 ns by default, and the power_on deck at the same phase, 3014.85 ns, so that the rows wake_up and wake_power_on judge the slow path at every corner. In the whole ``signoff run signoff/distamp.toml`` on the extracted core, wake_up reads 75.52 to 75.75 ns over the five corners (slowest at ss_cold), and wake_power_on 75.59 ns at tt and 85.10 ns at ss_cold.
 
 The trim search and the drawn core came into the design after the sweep. The release timing is set by the sequencer on the kit's cells, which did not change, and the runs below on the merged design give ready within 0.01 ns of the sweep at every corner. The tone comes within 1 dB 1.0 ns later at tt than in the sweep and at the same time elsewhere.
 

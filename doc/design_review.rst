@@ -64,7 +64,7 @@ Each row names the test, run or signoff row that covers the case. Where that par
    * - 10
      - With the clock gated by pd, a rising clock edge at the moment of release is captured, so releasing pd just after a rising edge reads about 5 ns faster than the worst case.
      - moderate
-     - The wake bench releases pd at the slowest phase of the clock cycle. That was first taken to be 0.2 ns after a falling edge, and the release-phase sweep moved it to 0.25 ns before the falling edge.
+     - The wake bench releases pd at the slowest phase of the clock cycle. That was first taken to be 0.2 ns after a falling edge. The release-phase sweep moved it to 0.15 ns before the falling edge, the phase at which every corner takes the slow path, within 0.12 ns of each corner's slowest.
      - Row wake_up, and the sweep of the release phase over one clock cycle at every corner (``make crossings-release``, recorded in ``doc/crossings.rst``). The wake and power_on decks release pd at the slowest phase that the sweep found.
    * - S1
      - Supply, clock and iref start with pd high, and pd falls 200 ns later. In power-down only the 100 uA reference charges vgb, and the 159 pF input block and the 32 pF vgb capacitor need about 1.3 us for 0.7 V. vgb is still low when bias_en rises, the tone settles well after 100 ns, and ready rises at its count anyway. Stopping iref in power-down does the same.
@@ -94,7 +94,7 @@ Each row names the test, run or signoff row that covers the case. Where that par
    * - R2
      - The code found at 27 C is held at the corner's temperature. res_high_po drifts by +2.9 % from 27 C to 85 C and by -0.6 % to -20 C, so at ff the search keeps code 0 (50.6 ohm at 27 C), which reads 52.2 ohm at ff_hot. With the codes set by hand, code 0 at ff_hot gives 18.2 ps and a -3 dB point of 1.6 GHz, code 6 at ss_hot 20.1 ps, and code 5 at ss_cold 27.2 ps (sparam bench with signoff sim, schematic).
      - serious
-     - The drift is budgeted. Where the 27 C code leaves less than 5 ps of group-delay margin at a corner, the trim is refined, by a fourth bit of about 2.2 % or a 27 C target that centres the drift.
+     - The drift is budgeted. Where the 27 C code leaves less than 5 ps of group-delay margin at a corner, the trim is refined, by a fourth bit of about 2.2 % or a 27 C target that centres the drift. Measured, the search picks code 7 at ss and code 1 at ff, because the reading through the drain line puts those codes within 1.3 % of 50 ohm at 27 C, and the group-delay variation is at most 11.5 ps at every corner on the extracted core (whole sign-off run). No corner comes within 5 ps of the limit, so the three bits and the 50 ohm target are kept.
      - Rows group_delay and bandwidth at every corner with the searched code, and the crossings at ss_hot and ff_hot (``doc/crossings.rst``).
    * - R3
      - Once the core is drawn, its extraction is what is simulated, so a half-finger fault patched into the SPICE alone leaves the simulated transistors unchanged and is not caught.

@@ -221,7 +221,7 @@ The 27 C column is from ``signoff sim signoff/distamp.toml sparam --corner ss_ho
      - 10.8 ps
      - 8.67 GHz
 
-One code off costs about 10 ps. With the code held one step off by ``trim_force``, code 6 at ss_hot gives 20.1 ps and code 0 at ff_hot 18.2 ps, with the -3 dB point at ff_hot down to 1.60 GHz. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.3 % of the target. The group-delay variation then stays at or below 10.8 ps at every corner, 14.2 ps inside the 25 ps limit. The three bits and the 50 ohm target are therefore kept. A fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would only be needed if a corner came within 5 ps of the limit. With Rg or Rd 3 % off the searched code, the crossings give at most 14.9 ps. Over ten mismatch samples at tt (``--samples 10``) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 1.45 to 2.14 ps.
+One code off costs about 10 ps. With the code held one step off by ``trim_force``, code 6 at ss_hot gives 20.1 ps and code 0 at ff_hot 18.2 ps, with the -3 dB point at ff_hot down to 1.60 GHz. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.3 % of the target. The group-delay variation then stays at or below 10.8 ps at every corner on the schematic, 14.2 ps inside the 25 ps limit, and at or below 11.5 ps (ss_hot) on the extracted core in the whole ``signoff run signoff/distamp.toml``. The three bits and the 50 ohm target are therefore kept. A fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would only be needed if a corner came within 5 ps of the limit. With Rg or Rd 3 % off the searched code, the crossings give at most 14.9 ps. Over ten mismatch samples at tt (``--samples 10``) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 1.45 to 2.14 ps.
 
 Bias networks
 -------------
@@ -233,16 +233,20 @@ Comparison on transistors
 
 ``benches/lines.sp`` runs ``distamp_analog`` and ``distamp_lumped`` side by side at the typical corner, with the code that the search finds on the line amplifier (4 at tt), and simulates the bench's input and output networks on their own. ``meas/rfmeas.py lines`` removes those networks from both amplifiers before taking the group-delay variation over 0.5 to 2.5 GHz.
 
-.. list-table:: Lines bench at tt, schematic, ``signoff sim signoff/distamp.toml lines --corner tt --samples 0``
+.. list-table:: Lines bench at tt. Schematic: ``signoff sim signoff/distamp.toml lines --corner tt --samples 0`` before the core was drawn. Extracted core: the whole ``signoff run signoff/distamp.toml``
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Schematic
+     - Extracted core
    * - gdv_line_ps
      - 19.8 ps
+     - 19.2 ps
    * - gdv_lumped_ps
      - 24.5 ps
+     - 23.4 ps
    * - gdv_saved_ps
      - 4.7 ps
+     - 4.2 ps
 
 Most of the remaining variation in both amplifiers lies below 0.75 GHz, where the vgb network acts and the bench networks that it was matched to have been removed.

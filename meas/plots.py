@@ -36,7 +36,7 @@ def sparam_plot(directory, target):
     delay_axis.set_xlim(0.01, 10)
     delay_axis.grid(True, which="both", alpha=0.3)
 
-    figure.suptitle(f"distamp_analog, {Path(directory).name}, schematic")
+    figure.suptitle(f"distamp_analog, {Path(directory).name}, extracted core")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     plt.close(figure)
@@ -58,7 +58,7 @@ def lines_plot(directory, target):
     axis.set_ylabel("group delay above its least (ps)")
     axis.legend()
     axis.grid(True, alpha=0.3)
-    axis.set_title(f"bench removed, {directory.name}, schematic")
+    axis.set_title(f"bench removed, {directory.name}, extracted core")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     plt.close(figure)

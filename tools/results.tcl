@@ -1,12 +1,12 @@
 # writes signoff's results table into README.md between the results markers
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: results.tcl TABLE.md REPORT.json README.md"
+if {[llength $argv] != 4} {
+    puts stderr "usage: results.tcl TABLE.md REPORT.json CORE.spice README.md"
     exit 2
 }
-lassign $argv table_path report_path readme_path
+lassign $argv table_path report_path core_path readme_path
 
-foreach path [list $table_path $report_path $readme_path] {
+foreach path [list $table_path $report_path $core_path $readme_path] {
     if {![file readable $path]} {
         puts stderr "results: $path is missing, so run signoff first"
         exit 1
@@ -20,6 +20,33 @@ if {![string match "| Row | Limit |*" $table]} {
     puts stderr "results: $table_path does not start with signoff's table header"
     exit 1
 }
+
+# which netlist of the core the run simulated
+set handle [open $core_path]
+set core_head [gets $handle]
+close $handle
+if {[string match "*extracted*" $core_head]} {
+    set core_source "extracted"
+} else {
+    set core_source "schematic"
+}
+
+set rows {}
+foreach line [split $table "\n"] {
+    if {[string match "| Row | Limit |*" $line]} {
+        lappend rows "$line Core |"
+    } elseif {[string match "|---|*" $line]} {
+        lappend rows "$line---|"
+    } elseif {[string match "*| not measured |" $line]} {
+        lappend rows "$line not run |"
+    } elseif {[string match "| *" $line]} {
+        lappend rows "$line $core_source |"
+    } else {
+        puts stderr "results: $table_path has a line that is not a table row: $line"
+        exit 1
+    }
+}
+set table [join $rows "\n"]
 
 set handle [open $report_path]
 set report [read $handle]
@@ -42,7 +69,7 @@ if {$first < 0 || $last < $first} {
     exit 1
 }
 
-set stamp "Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF $verdict). \"On the schematic\" means the cells' SPICE with estimated wire loads, not an extracted layout."
+set stamp "Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF $verdict). The Core column says which netlist of the core that run simulated, read from the run's own copy. signoff's status says \"on the schematic\" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row."
 set body "$begin\n$stamp\n\n$table\n$end"
 set readme "[string range $readme 0 [expr {$first - 1}]]$body[string range $readme [expr {$last + [string length $end]}] end]"
 

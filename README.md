@@ -16,46 +16,49 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
 
 ## Results
 
-Every figure below is from the SPICE netlists of the cells with estimated wire loads (schematic). No layout is drawn yet. The trim code is held at its nominal value 4 in every bench, which is why group delay and bandwidth miss at the outer corners. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
+Every figure below is from the whole sign-off run. The core (the four cells and the bias mirror) is drawn and extracted with its capacitance, and every row that simulates the core runs on that extraction. The lines, terminations, decoupling and cascode bias stay SPICE netlists (schematic), and the sequencer is its synthesised netlist on the kit's transistors. Each deck finds the termination trim code from the IP's pins at 27 C before it runs. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
 
 <!-- results begin -->
-Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF OPEN). "On the schematic" means the cells' SPICE with estimated wire loads, not an extracted layout.
+Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF OPEN). The Core column says which netlist of the core that run simulated, read from the run's own copy. signoff's status says "on the schematic" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 | 10.144 | dB | ff_hot | 10.144 | 11.173 | met on the schematic |
-| S21 at 1 GHz, stretch | at least 9 | 10.144 | dB | ff_hot | 10.144 | 11.173 | met on the schematic (stretch) |
-| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.685 | dB | tt sample 5 | 10.685 | 11.09 | met on the schematic |
-| -3 dB bandwidth above 1 GHz | at least 3 | 1.299 | GHz | ss_hot | 1.299 | 1.299 | missed on the schematic |
-| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 49.205 | ps | ff_cold | 1.885 | 49.205 | missed on the schematic |
-| largest S11, 0.1 to 3 GHz | at most -7 | -7.9163 | dB | ss_hot | -8.5089 | -7.9163 | met on the schematic |
-| largest S22, 0.1 to 3 GHz | at most -7 | -16.198 | dB | ss_hot | -22.647 | -16.198 | met on the schematic |
-| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.6322 |  | ff_cold | 3.6322 | 8.2177 | met on the schematic |
-| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.59823 |  | ss_hot | 0.57495 | 0.59823 | met on the schematic |
-| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5973 | dB | ff_hot | 4.2847 | 5.5973 | met on the schematic (stretch) |
-| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.736 | dB | tt | 10.736 | 10.736 | met on the schematic |
-| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.081 | dB | ff_hot | 10.081 | 11.11 | met on the schematic |
-| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 75.404 | ns | ss_cold | 75.166 | 75.404 | met on the schematic |
-| power while amplifying | at most 60 | 36.01 | mW | tt | 36.01 | 36.01 | met on the schematic |
-| power-down current, bench reference excluded | at most 5 | 0.23645 | uA | ff_hot | 0.23645 | 0.23645 | met on the schematic |
-| group-delay variation saved against a lumped ladder | at least 1 | 4.7238 | ps | tt | 4.7238 | 4.7238 | met on the schematic |
-| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 |  | dB |  |  |  | not measured |
-| self-checking bench failures | at least 0, at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at least 0, at most 0 |  |  |  |  |  | not measured |
-| detailed-route violations | at least 0, at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9276 | V | ff_cold | 1.9195 | 1.9276 | met on the schematic |
-| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 84.75 | ns | ss_cold | 75.239 | 84.75 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 1 GHz | at least 7 | 10.153 | dB | ss_hot | 10.153 | 11.411 | met on the schematic | extracted |
+| S21 at 1 GHz, stretch | at least 9 | 10.153 | dB | ss_hot | 10.153 | 11.411 | met on the schematic (stretch) | extracted |
+| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.573 | dB | tt sample 8 | 10.573 | 10.925 | met on the schematic | extracted |
+| -3 dB bandwidth above 1 GHz | at least 3 | 8.4382 | GHz | ss_hot | 8.4382 | 8.4382 | met on the schematic | extracted |
+| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 11.539 | ps | ss_hot | 1.7682 | 11.539 | met on the schematic | extracted |
+| largest S11, 0.1 to 3 GHz | at most -7 | -7.7784 | dB | ff_hot | -8.3388 | -7.7784 | met on the schematic | extracted |
+| largest S22, 0.1 to 3 GHz | at most -7 | -19.199 | dB | ss_hot | -22.965 | -19.199 | met on the schematic | extracted |
+| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.3074 |  | ff_cold | 3.3074 | 6.0045 | met on the schematic | extracted |
+| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.59335 |  | ss_hot | 0.57856 | 0.59335 | met on the schematic | extracted |
+| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5007 | dB | ss_hot | 4.3238 | 5.5007 | met on the schematic (stretch) | extracted |
+| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.698 | dB | tt | 10.698 | 10.698 | met on the schematic | extracted |
+| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.062 | dB | ss_hot | 10.062 | 11.33 | met on the schematic | extracted |
+| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 75.754 | ns | ss_cold | 75.516 | 75.754 | met on the schematic | extracted |
+| power while amplifying | at most 60 | 36.009 | mW | tt | 36.009 | 36.009 | met on the schematic | extracted |
+| power-down current, bench reference excluded | at most 5 | 0.22865 | uA | ff_hot | 0.22865 | 0.22865 | met on the schematic | extracted |
+| group-delay variation saved against a lumped ladder | at least 1 | 4.1515 | ps | tt | 4.1515 | 4.1515 | met on the schematic | extracted |
+| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 |  | dB |  |  |  | not measured | not run |
+| self-checking bench failures | at least 0, at most 0 |  |  |  |  |  | not measured | not run |
+| outputs unknown after reset | at least 0, at most 0 |  |  |  |  |  | not measured | not run |
+| detailed-route violations | at least 0, at most 0 |  |  |  |  |  | not measured | not run |
+| worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured | not run |
+| worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured | not run |
+| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9263 | V | ff_cold | 1.9202 | 1.9263 | met on the schematic | extracted |
+| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 629.01 | ns | ss_hot | 319.32 | 629.01 | met on the schematic | extracted |
+| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 85.1 | ns | ss_cold | 75.589 | 85.1 | met on the schematic | extracted |
 <!-- results end -->
 
 ![S-parameters and group delay at tt](doc/plots/sparam_tt.png)
 
-The plot above shows `distamp_analog` at tt with the bench's DC blocks and choke. The plot below compares the lines against a lumped constant-k ladder of the same actual cutoff, with the bench removed from both (`benches/lines.sp` at tt). Both plots are written by `make plots` from the last signoff run.
+The plot above shows `distamp_analog` with the extracted core at tt, with the bench's DC blocks and choke. `doc/plots/sparam_ss_hot.png` shows the same at ss_hot, where the search sets code 7. The plot below compares the lines against a lumped constant-k ladder of the same actual cutoff, with the bench removed from both (`benches/lines.sp` at tt). The three plots are written by `make plots` from the last signoff run.
 
 ![Group delay of the two ladders at tt](doc/plots/lines_tt.png)
 
-At ss_hot, with the terminations about 17 % high and the trim code still at 4, the gain below 1 GHz rises by about 3 dB above its value at 1.3 GHz, which is why the bandwidth row misses there (`doc/plots/sparam_ss_hot.png`).
+The drawn core, 377 um by 27 um, is shown below (`make layout-png`). Its floorplan, matching and extracted tap capacitances are described in `doc/layout.rst`.
+
+![Layout of the core](doc/plots/distamp_core_layout.png)
 
 ## Pins
 
@@ -84,20 +87,21 @@ At ss_hot, with the terminations about 17 % high and the trim code still at 4, t
 | whole IP with the sequencer | `ip/distamp.spice` |
 | lumped comparison amplifier | `ip/distamp_lumped.spice` |
 | sequencer | `rtl/distamp_seq.sv` |
+| layout of the core | `layout/distamp_core.tcl` |
 
-The line design is derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
+The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
 
 ## Use
 
-The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Tcl, Python 3 with pip, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Magic, netgen, KLayout, Tcl, Python 3 with pip, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Build the sequencer netlist and simulate every bench at the typical corner, printing its figures:
+Build the sequencer netlist and the core's layout, and simulate every bench at the typical corner, printing its figures:
 
 ```
 make tt
 ```
 
-Run the measurement tests and the whole sign-off over every corner and the mismatch samples, then print the open list:
+Run the measurement tests and the whole sign-off of each configuration in `signoff/` (`distamp.toml`, every row over the corners and the mismatch samples; `distamp_core.toml`, DRC, LVS and extraction of the drawn core with its own row), then print the open list:
 
 ```
 make check
@@ -107,7 +111,9 @@ Every target that runs Python (tt, test, check, crossings and plots) first insta
 
 CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores it took 5 min 3 s, most of it in the two 3.2 us power-on runs.
 
-`make results` writes the table above from the last sign-off run, and `make plots` the two plots. `make crossings-release` sweeps pd's release over one clock cycle at every corner (about 20 min a corner). CI never runs it, and its record is in `doc/crossings.rst`.
+`make results` writes the table above from the last sign-off run, and `make plots` the three plots. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
+
+`make crossings` runs the benches outside the corners: the other supply end, passives against transistors, each termination 3 % off its code, the vgb capacitor 10 % off, and pd's release swept over one clock cycle at every corner (`make crossings-release` runs the sweep alone). It takes well over an hour, CI never runs it, and its record is in `doc/crossings.rst`.
 
 ## Benches
 
@@ -115,11 +121,14 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 |---|---|---|
 | sparam | `benches/sparam.sp` | s21_1g_db, bw3db_ghz, gdv_ps, s11_max_db, s22_max_db, k_min, delta_max |
 | noise | `benches/noise.sp` | nf_1g_db |
-| wake | `benches/wake.sp` | wake_ns, tone_gain_db, power_mw |
-| pd | `benches/pd.sp` | pd_current_ua, drain_peak_v |
+| wake | `benches/wake.sp` | wake_ns, ready_ns, tone_ns, tone_gain_db, power_mw |
+| pd | `benches/pd.sp` | pd_current_ua, drain_peak_v, turn_off_ns |
 | lines | `benches/lines.sp` | gdv_line_ps, gdv_lumped_ps, gdv_saved_ps |
 | power_on | `benches/power_on.sp` | wake_ns of the first wake-up after power-on |
+| core_dc | `benches/core_dc.sp` | cell_current_ma of the core alone (`signoff/distamp_core.toml`) |
 
-Every bench drives the input from 50 ohm through a 159 pF DC block and loads the output with 50 ohm through a 159 pF DC block, with a 0.4 uH choke from vdd at the output (`benches/bench_ports.spice`). The S-parameter figures include these parts. Small-signal benches hold bias_en and cas_en high and cas_pre low, and refuse the run when the cells carry less than 10 mA.
+Every deck that holds the amplifier includes `benches/trim.spice`, which finds the termination trim code as a tester would, from the pins alone. With the amplifier in power-down, the choke opened and 1 mA drawn from `out`, it reads Rd = (V(vdd) - V(out)) / 1 mA less the drain line's 13.33 ohm at each code, every reading at 27 C, and keeps the code nearest 50 ohm. The corner's temperature is then restored with that code held, and the deck prints trim_code and rd_ohm with its figures. The run is void if a reading was not taken at 27 C or none is finite.
+
+Every bench drives the input from 50 ohm through a 159 pF DC block and loads the output with 50 ohm through a 159 pF DC block, with a 0.4 uH choke from vdd at the output (`benches/bench_ports.spice`), whose 1 mohm series resistance is raised to open it for the trim readings. The S-parameter figures include these parts. Small-signal benches hold bias_en and cas_en high and cas_pre low, and refuse the run when the cells carry less than 10 mA.
 
 The -3 dB bandwidth is measured from the highest S21 at or above 0.1 GHz, and is the lowest frequency above 0.1 GHz at which S21 has fallen 3 dB below it. This is stricter than a reference at 1 GHz, because the gain of this amplifier rises below 1 GHz. Group-delay variation is the largest minus the least group delay of S21 over 0.5 to 2.5 GHz. The return-loss rows start at 0.1 GHz, a decade above the corner of the bench's DC blocks. The measurements are in `meas/rfmeas.py`, with tests in `tests/`.
