@@ -109,4 +109,4 @@ Fault that voided its run
    The planted fault rg_to_vss was aimed at s21_1ghz and caught nothing. Cause: with the gate termination on vss the cells are off, the sparam post refuses such a run as every small-signal bench must, and signoff counts a refused run as no catch. An open row wrongly blamed the tool, and a separate test re-checked the refusal outside signoff. Fix: the fault fails function_tt, whose transient still measures the tone. Under the fault the tone's gain reads -56.9 dB at tt (``signoff run signoff/distamp.toml --only faults``, extracted core). The separate test is removed.
 
 Slowest release phase
-   The wake bench released pd 0.2 ns after a falling clock edge, taken to be the slowest phase, but the sweep over one clock cycle found releases up to 0.25 ns before that edge slower by up to 0.45 ns. Cause: the clock gate passes a short pulse from the release to the falling edge, which is not counted when it is narrower than about 0.2 ns (tt and ff) or 0.3 ns (ss), so the count waits for the next rising edge. Fix: the wake and power_on decks release pd 0.25 ns before the falling edge, the slowest phase over the corners (wake_ns 75.85 ns at ss_cold, wake deck with signoff sim, schematic).
+   The wake bench released pd 0.2 ns after a falling clock edge, taken to be the slowest phase, but the sweep over one clock cycle found releases up to 0.25 ns before that edge slower by up to 0.45 ns. Cause: the clock gate passes a short pulse from the release to the falling edge, which is not counted when it is narrower than about 0.2 ns (tt and ff) or 0.3 ns (ss), so the count waits for the next rising edge. The slowest release at ss, 0.25 ns before the edge (wake_ns 75.85 ns at ss_cold, wake deck with signoff sim, schematic), is counted at tt and ff, which then read about 10 ns fast. Fix: the wake and power_on decks release pd 0.15 ns before the falling edge, where every corner takes the slow path, within 0.12 ns of each corner's slowest (wake_up 75.52 to 75.75 ns in the whole sign-off run, extracted core).
