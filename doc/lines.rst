@@ -60,6 +60,11 @@ The series resistance is set for Q = 2 pi f L/R = 10 at 2 GHz, which gives 3.333
      - 1.02 ps
      - 0.19 ps
 
+Extracted capacitance at the taps
+---------------------------------
+
+The cell capacitances above include an estimate of 10 fF of wiring at each tap. The drawn core (``doc/layout.rst``) gives 19.9 fF at each gate tap and 22.4 fF at each drain tap, summed from the extracted netlist (``make layout-caps``), of which 5.5 fF and 14.7 fF couple to the cell's own cascode node. That is 9.9 fF and 12.4 fF above the estimate, inside the 20 fF by which a tap may exceed it before the line's own capacitance is reduced to keep Ctot at 1.061 pF, so the line sections are unchanged. With the extracted core the group-delay variation stays at or below 11.5 ps at every corner (whole ``signoff run signoff/distamp.toml``).
+
 Half sections and ladder model
 ------------------------------
 
