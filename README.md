@@ -109,7 +109,7 @@ make check
 
 Every target that runs Python (tt, test, check, crossings and plots) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
-CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores it took 5 min 3 s, most of it in the two 3.2 us power-on runs.
+CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 13 min 47 s, most of it in the spec rows of `signoff/distamp.toml` (12 min, the two 3.2 us power-on runs and the ten mismatch samples among them).
 
 `make results` writes the table above from the last sign-off run, and `make plots` the three plots. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
 
