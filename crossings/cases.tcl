@@ -73,10 +73,12 @@ proc make_copy {case} {
     set folder $top/$case
     file delete -force $folder
     file mkdir $folder/build
-    foreach item {ip benches meas signoff crossings Makefile} {
+    foreach item {ip benches meas signoff crossings layout Makefile} {
         file copy $root/$item $folder/$item
     }
-    file copy $root/build/seq $folder/build/seq
+    foreach item {seq layout} {
+        file copy $root/build/$item $folder/build/$item
+    }
     return $folder
 }
 

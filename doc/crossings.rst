@@ -35,7 +35,7 @@ It is never run by CI. The whole set took 24 minutes. ``tclsh crossings/cases.tc
      - ``--at vdd=1.89`` and ``--at vdd=1.71`` on ``signoff/distamp.toml``
    * - passives
      - ss devices with low resistors and capacitors, ff devices with high ones, each at 85 C and -20 C
-     - the corners of ``crossings/crossings.toml`` (ss at 1.71 V, ff at 1.89 V), which includes the specification's limits
+     - the corners of ``crossings/crossings.toml`` (ss at 1.71 V, ff at 1.89 V), which includes ``signoff/distamp.toml`` and adds only these corners
    * - nominal
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
      - the design unchanged, the reference for the cases below
@@ -150,6 +150,19 @@ First run
 ---------
 
 The first ``make crossings`` run, with the pd bench reading its idle current 540 ns after pd rose, was stopped after rg_high at ss_hot. Its small-signal and wake figures equal those above. The pd bench missed pd_current at ss_hot (82.8 uA, nominal and rg_high) and with ff devices and high passives at 85 C (753 uA), because the cells were still turning off. With ss devices and low passives at -20 C, signoff refused 0.0049 uA as a figure that seemed not to be in uA. The idle window now starts 900 ns after pd rises, the bench prints the turn-off time, which the project row pd_turn_off holds to at most 800 ns at every corner, and the pd bench lists ``pd_current_ua`` as printed as it is. The failure is kept among the design failures, under trim search and crossings.
+
+Supply case on the extracted core
+---------------------------------
+
+Once the core was drawn, the supply case was run again with the extracted core, which the case copies now carry (``tclsh crossings/cases.tcl supply``, 3 min on three cores).
+
+.. csv-table:: Supply case, extracted core
+   :header: Corner, Code, Rd (ohm), S21 1 GHz (dB), -3 dB (GHz), GDV (ps), S11 max (dB), saved on lumped (ps), pd current (uA), turn-off (ns), drain peak (V), wake (ns)
+
+   "ss_cold at 1.89 V", 7, 49.28, 11.16, 8.59, 6.5, -8.63, 4.07, 0.008, 489, 1.925, 75.64
+   "ff_hot at 1.71 V", 1, 49.43, 10.03, 8.33, 8.5, -7.71, 0.56, 0.171, 412, 1.743, 75.56
+
+Every row holds in both runs except lines_beat_lumped at ff_hot and 1.71 V, where the lines save 0.56 ps (1.00 ps on the schematic). That row is the specification's at tt only, where the whole sign-off run on the extracted core gives 4.15 ps, so the case stays listed in ``signoff/pending``. The other cases have not been run on the extracted core.
 
 Release phase of pd
 -------------------
