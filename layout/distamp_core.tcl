@@ -34,6 +34,22 @@ proc finger_via {x y1 y2} {
     rect via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
 }
 
+# source and drain vias of a common-source device under its cascode, centred on x;
+# top_low and top_high span the cascode's drain vias
+proc stack_vias {x fingers top_low top_high} {
+    global row_b
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xf [expr {$x + ($i - $fingers / 2) * 0.48}]
+        if {$i % 2 == 0} {
+            finger_via $xf -1.9 -0.5
+            finger_via $xf [expr {$row_b - 1.9}] [expr {$row_b - 0.5}]
+        } else {
+            finger_via $xf 0.5 1.9
+            finger_via $xf $top_low $top_high
+        }
+    }
+}
+
 proc ring_via {x1 x2 y} {
     rect m1 [expr {$x1-0.06}] [expr {$y-0.13}] [expr {$x2+0.06}] [expr {$y+0.13}]
     rect m2 [expr {$x1-0.06}] [expr {$y-0.13}] [expr {$x2+0.06}] [expr {$y+0.13}]
@@ -127,16 +143,7 @@ for {set k 0} {$k < 4} {incr k} {
     place sky130_fd_pr__cap_mim_m3_1 gatecap$n $xmim 5.7 w 20 l 20
 
     # replica fingers
-    for {set i 0} {$i <= 4} {incr i} {
-        set x [expr {$xr + ($i - 2) * 0.48}]
-        if {$i % 2 == 0} {
-            finger_via $x -1.9 -0.5
-            finger_via $x [expr {$row_b - 1.9}] [expr {$row_b - 0.5}]
-        } else {
-            finger_via $x 0.5 1.9
-            finger_via $x [expr {$row_b + 0.5}] [expr {$row_b + 1.9}]
-        }
-    }
+    stack_vias $xr 4 [expr {$row_b + 0.5}] [expr {$row_b + 1.9}]
     rect m2 [expr {$xr - 1.1}] 0.3 [expr {$xr + 1.1}] [expr {$row_b - 0.3}]
     rect m2 [expr {$xr - 0.5}] [expr {$row_b + 0.3}] [expr {$xr + 0.5}] [lindex $vgb_trunk 1]
     ring_via [expr {$xr - 1.09}] [expr {$xr + 1.09}] [expr {$row_a - 2.785}]
@@ -152,16 +159,7 @@ for {set k 0} {$k < 4} {incr k} {
     via1 [expr {$xr + 2.0}] [expr {[lindex $lvcas_trunk 0] + 0.25}]
 
     # cell fingers: vss and out on the outer and inner sets, mid between the devices
-    for {set i 0} {$i <= 40} {incr i} {
-        set x [expr {$xc + ($i - 20) * 0.48}]
-        if {$i % 2 == 0} {
-            finger_via $x -1.9 -0.5
-            finger_via $x [expr {$row_b - 1.9}] [expr {$row_b - 0.5}]
-        } else {
-            finger_via $x 0.5 1.9
-            finger_via $x [expr {$row_b + 0.45}] [expr {$row_b + 1.05}]
-        }
-    }
+    stack_vias $xc 40 [expr {$row_b + 0.45}] [expr {$row_b + 1.05}]
     rect m2 [expr {$xc - 9.8}] 0.3 [expr {$xc + 9.8}] [expr {$row_b - 0.3}]
     rect m2 [expr {$xc - 9.8}] [expr {$row_b + 0.3}] [expr {$xc + 9.8}] [expr {$row_b + 1.9}]
     ring_via [expr {$xc - 10.0}] [expr {$xc + 10.0}] [expr {$row_a - 2.785}]
