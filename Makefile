@@ -14,7 +14,7 @@ LAYOUT := build/layout
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots clean kit
+.PHONY: all seq seq-sim seq-flow packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout
@@ -33,6 +33,13 @@ $(SEQ)/distamp_seq.v: rtl/distamp_seq.sv syn/distamp_seq.tcl | kit
 
 $(SEQ)/distamp_seq.spice: $(SEQ)/distamp_seq.v tools/verilog_to_spice.tcl | kit
 	tclsh tools/verilog_to_spice.tcl $< $(CELLS) $(LIBERTY) $@
+
+# the sequencer's bench and reset test in Icarus, and its run through the stock OpenROAD flow
+seq-sim:
+	tclsh tests/seq/run.tcl
+
+seq-flow:
+	tclsh flow/run.tcl
 
 layout: $(LAYOUT)/distamp_core.gds
 

@@ -45,12 +45,12 @@ Each row names the test, run or signoff row that covers the case. Where that par
      - cas_pre running while cas_en still holds the pull-down gives either a supply-to-ground current or a wake-up of about 130 ns.
      - moderate
      - cas_en rises together with cas_pre, and cas_pre falls after its count.
-     - Row wake_up. The sequencer's self-checking bench, which checks that cas_pre is never high while cas_en is low, is not yet built.
+     - Row wake_up, and row seq_bench from the sequencer's self-checking bench (``tests/seq/distamp_seq_tb.sv``), which checks at every change of either signal that cas_pre is never high while cas_en is low.
    * - 7
      - With pd low at power-on, the sequencer starts in an arbitrary state and can assert ready about 75 ns before the output settles.
      - moderate
      - pd must be high from power-on until vdd and the clock are stable. Unused state codes return to idle.
-     - Not yet covered. The reset test (unknown start with pd low, then every output known and low once pd rises) comes with the sequencer's bench.
+     - Row seq_reset from the sequencer's reset test (``tests/seq/distamp_seq_reset_tb.sv``), which starts every register unknown with pd low and the clock running, and counts the outputs that are not known and low once pd rises.
    * - 8
      - The leakage fallback (vgb pulled low in power-down and recharged at wake-up) cannot recharge the gate line in time from a 2 mA replica, giving about 135 ns.
      - moderate
@@ -110,7 +110,7 @@ Each row names the test, run or signoff row that covers the case. Where that par
      - OpenSTA infers a clock-gating check on the and2b gate. With pd's input delay after the rising edge the gating hold check reads about -3 ns, and hold repair would pad pd with buffers that the simulated netlist lacks.
      - moderate
      - pd is asynchronous by design. The state and count registers load their reset values on a racing edge, and the synchronizer absorbs the rest. The SDC cuts pd's paths with a false path that gives this reason, and the datasheet says that pd may change at any time.
-     - The release-phase sweep on transistors (``doc/crossings.rst``), and rows seq_setup and seq_hold once the flow script is built.
+     - The release-phase sweep on transistors (``doc/crossings.rst``), and rows seq_setup and seq_hold from the stock flow (``flow/run.tcl``), whose SDC cuts pd's paths with that reason. Run by hand on the routed block with pd's paths left in and no generated clock, OpenSTA gave the gating hold check -3.00 ns at the slow corner with a 2 ns input delay on pd (``doc/sequencer.rst``).
    * - P1
      - The planted fault rg_to_vss turns the cells off, so the sparam post refused every run, and signoff counts a refused run as no catch ("a crash is no catch"). The open row in ``signoff/pending`` blamed the tool for this, which was not true.
      - serious

@@ -1,0 +1,85 @@
+#!/usr/bin/env tclsh
+
+proc fail {message} {
+    puts stderr "seq_flow: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# one metric from a stage's json, which ORFS writes flat
+proc metric {path name} {
+    set pattern "\"$name\"\\s*:\\s*(\[-+0-9.eE\]+)"
+    if {![regexp $pattern [read_text $path] -> value] || ![string is double -strict $value]} {
+        fail "no $name in $path"
+    }
+    if {abs($value) > 1e6} {
+        fail "$name in $path reads $value, out of range"
+    }
+    return $value
+}
+
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+
+set root [pwd]
+set work [file join $root build flow]
+set logs [file join $work logs sky130hd distamp_seq base]
+set results [file join $work results sky130hd distamp_seq base]
+
+# a fresh run every time, with HOME below build/ because KLayout and Python write there
+file delete -force $work
+file mkdir [file join $work home]
+set ::env(HOME) [file join $work home]
+set ::env(PROJECT_ROOT) $root
+
+set started [clock seconds]
+set command [list make -f [file join $::env(FLOW_HOME) Makefile] \
+    DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=2 finish]
+if {[catch {exec {*}$command > [file join $work flow.log] 2>@1}]} {
+    set lines [split [read_text [file join $work flow.log]] "\n"]
+    puts [join [lrange $lines end-30 end] "\n"]
+    fail "the flow stopped, see build/flow/flow.log"
+}
+set seconds [expr {[clock seconds] - $started}]
+
+# the clock gate must leave the flow as the and2b_1 that the simulated netlist carries
+set netlist [read_text [file join $results 6_final.v]]
+if {![regexp {sky130_fd_sc_hd__and2b_1\s+clock_gate\s*\(\s*\.A_N\(pd\),\s*\.B\(clk\),\s*\.X\(gated_clk\)\)} $netlist]} {
+    fail "the clock gate clock_gate is not an and2b_1 on pd and clk in 6_final.v"
+}
+
+# both corners loaded and the derate in force when the last timing was taken
+set report [read_text [file join $logs 6_report.log]]
+foreach corner {slow fast} {
+    if {![regexp "read_liberty -corner $corner " $report]} {
+        fail "the final report did not read the $corner corner"
+    }
+}
+set constraints [read_text [file join $results 6_final.sdc]]
+if {![regexp {set_timing_derate -early 0\.95} $constraints] || ![regexp {set_timing_derate -late 1\.05} $constraints]} {
+    fail "6_final.sdc does not carry the 5% derate"
+}
+
+set violations [metric [file join $logs 5_2_route.json] detailedroute__route__drc_errors]
+set setup [metric [file join $logs 6_report.json] finish__timing__setup__ws]
+set hold [metric [file join $logs 6_report.json] finish__timing__hold__ws]
+if {$violations != int($violations) || $violations < 0} {
+    fail "the route violation count reads $violations"
+}
+
+puts "seq_flow: the flow ran in $seconds s"
+puts "route_violations = [expr {int($violations)}]"
+puts "setup_slack_ns = [format %.4f $setup]"
+puts "hold_slack_ns = [format %.4f $hold]"
