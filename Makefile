@@ -14,7 +14,7 @@ LAYOUT := build/layout
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots clean kit
+.PHONY: all seq packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout
@@ -105,7 +105,7 @@ crossings: all $(PACKAGES)
 	tclsh crossings/cases.tcl
 	tclsh crossings/release_sweep.tcl
 
-# both read the last whole signoff run, so run `make check` first
+# these read the last whole signoff run, so run `make check` first
 RUN := build/signoff/distamp
 
 results:
@@ -116,6 +116,21 @@ plots: $(PACKAGES)
 	python3 meas/plots.py sparam $(RUN)/spec/sparam/tt doc/plots/sparam_tt.png
 	python3 meas/plots.py sparam $(RUN)/spec/sparam/ss_hot doc/plots/sparam_ss_hot.png
 	python3 meas/plots.py lines $(RUN)/spec/lines/tt doc/plots/lines_tt.png
+	python3 meas/plots.py corners $(RUN)/spec/sparam doc/plots/sparam_corners.png
+	python3 meas/plots.py delay $(RUN)/spec/sparam doc/plots/delay_corners.png
+	python3 meas/plots.py noise $(RUN)/spec/noise/tt doc/plots/noise_tt.png
+	python3 meas/plots.py wake $(RUN)/spec/wake/tt doc/plots/wake_tt.png
+
+datasheet: plots
+	tclsh tools/datasheet.tcl run $(RUN) doc/datasheet.rst signoff/distamp.limits.toml signoff/distamp.toml
+
+# never run by CI; about eight minutes, one core for each corner
+compression: all
+	signoff sim records/compression.toml compression --corner tt,ss_hot --samples 0 -j 2 --out build/compression
+	tclsh tools/datasheet.tcl compression build/compression doc/datasheet.rst
+
+touchstone: all $(PACKAGES)
+	tclsh tools/touchstone.tcl
 
 # the release phase of pd over one clock cycle, run by hand and recorded in doc/crossings.rst
 crossings-release: all

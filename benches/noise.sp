@@ -40,6 +40,13 @@ end
 noise v(load) vsource lin 1 1g 1g
 let nf_1g_db = 10 * log10(inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
 print nf_1g_db
+
+* the band for the datasheet's plot, after the figure so that its plot numbering is untouched
+* a sweep leaves the integrated noise as the current plot, and the spectrum just before it
+noise v(load) vsource lin 30 100meg 3g
+setplot previous
+let nf_band_db = 10 * log10(inoise_spectrum * inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
+wrdata noise_band.dat nf_band_db
 .endc
 
 .end

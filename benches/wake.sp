@@ -18,6 +18,7 @@ vtone tone_emf 0 sin(0 63.246m 1g)
 .control
 save v(load) v(pd) v(ready) v(vdd) i(vsupply)
 tran 25p 200n 0 50p
+wrdata wake.dat v(load) v(ready) v(pd)
 .endc
 
 .include benches/wake_measure.spice

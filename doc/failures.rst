@@ -75,6 +75,12 @@ Touchstone from ngspice
 One-port data read as a two-port
    scikit-rf read a one-port file, whose value count happened to divide by nine, as a meaningless two-port. Fix: ``meas/rfmeas.py`` requires exactly nine values on every data line.
 
+Noise figure over the band
+   A second ``noise`` sweep from 0.1 to 3 GHz in the noise deck stopped with "no such vector" (``signoff sim signoff/distamp.toml noise --corner tt``). Cause: a sweep of more than one point leaves the integrated noise as the current plot, while a single point does not. Fix: ``setplot previous`` before the spectrum is read. nf_1g_db is unchanged at 4.846 dB, and the sweep's point at 1 GHz gives the same value.
+
+Negative values in compose
+   ``compose input_dbm values -30 -20 ...`` in the compression deck made two values, -107 and 0. Cause: the list is read as an expression, so the minus signs subtract. Fix: every value in parentheses.
+
 Transient time step
    ``.tran 10p`` capped the time step at 10 ps, and a sequencer run took two minutes. Fix: a 100 ps print step, with the tone's own edges setting the step, brought it to 20 s.
 

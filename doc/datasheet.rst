@@ -1,0 +1,526 @@
+abovegig_distamp datasheet
+==========================
+
+abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of a burst-mode optical receiver. Four cascode gain cells in nfet_01v8 tap a gate line and a drain line, each built from transmission-line sections loaded by the cell capacitance and chosen so that the phase per section stays close to linear in frequency. The amplifier gives at least 7 dB of gain flat to 3 GHz between 50 ohm ports. It is powered down between bursts and woken within 100 ns by its own sequencer, which runs from a 100 MHz clock and asserts ready once the amplifier is settled. The line terminations are trimmed together by a 3-bit code, which is found from the pins at 27 C.
+
+Block diagram
+-------------
+
+::
+
+             bench                                                            bench
+    in --||--+--[g/2]--+--[g]--+--[g]--+--[g]--+--[g/2]--Rg*--+ vgb <-- bias_mirror <-- iref
+     block   |         |       |       |       |             |             ^ bias_en
+             |       cell1   cell2   cell3   cell4         Cvgb
+             |         |       |       |       |
+    vdd -Rd*-+--[d/2]--+--[d]--+--[d]--+--[d]--+--[d/2]------+-- out --||-- 50 ohm load
+                                                             +-- choke -- vdd (bench)
+    vcas <-- cascode_bias (cas_pre, cas_en)        clk, pd --> sequencer --> bias_en, cas_pre, cas_en, ready
+    * Rg and Rd are trimmed together by trim[2:0]
+
+The core (the four cells and the bias mirror) is drawn and extracted. The lines, terminations, decoupling and cascode bias are SPICE netlists, and the sequencer is synthesised onto the kit's sky130_fd_sc_hd cells. The line design is derived in ``doc/lines.rst`` and the drawn core is described in ``doc/layout.rst``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - in
+     - input
+     - RF input, 50 ohm, AC-coupled on the board
+   * - out
+     - output
+     - RF output, 50 ohm, AC-coupled on the board. The drain DC is fed through an external choke from vdd
+   * - clk
+     - input
+     - 100 MHz clock for the sequencer
+   * - pd
+     - input
+     - power-down, high to sleep, asynchronous
+   * - ready
+     - output
+     - high once the amplifier has woken
+   * - trim0, trim1, trim2
+     - input
+     - termination trim code, trim2 the most significant bit, nominal 4
+   * - iref
+     - input
+     - 100 uA reference current, pushed into the pin
+   * - vdd, vss
+     - supply
+     - supply and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+   * - supply, vdd
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - reference current into iref, also in power-down
+     -
+     - 100
+     -
+     - uA
+   * - clock frequency
+     -
+     - 100
+     -
+     - MHz
+   * - source and load impedance
+     -
+     - 50
+     -
+     - ohm
+
+Every characteristic below is simulated at five corners. The resistors and capacitors follow the transistors' corner.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.71
+     - 85
+     - high
+   * - ss_cold
+     - ss
+     - 1.71
+     - -20
+     - high
+   * - ff_hot
+     - ff
+     - 1.89
+     - 85
+     - low
+   * - ff_cold
+     - ff
+     - 1.89
+     - -20
+     - low
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the sign-off with its limit, which is the specification's. Least and Greatest are taken over the corners at which the row is run (over the ten mismatch samples at tt for the mismatch row) and name that corner. Typical is the value at tt and is blank where the row is not run at tt alone. Each value says which netlist it comes from. "extracted" means that the core is its extraction with capacitance, while the lines, terminations, decoupling and cascode bias are SPICE netlists and the sequencer is its synthesised netlist. "schematic" means that the core is its SPICE netlist too, and "model" means the Verilog-A cell model. signoff's own netlist column reads "schematic" for every row while any listed cell has no layout, and the cascode bias has none, so the core's netlist is read from the run's own copy of it. Every row is measured with the bench networks described under Application rules and with the trim code found at its corner.
+
+.. characteristics begin
+
+Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``build/signoff/distamp`` (verdict SIGNOFF OPEN). That run simulated the extracted core, as its own copy of the core's netlist shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Least
+     - Typical (tt)
+     - Greatest
+     - Unit
+     - Status
+   * - S21 at 1 GHz
+     - at least 7
+     - 10.15 (ss_hot, extracted)
+     - 10.78 (extracted)
+     - 11.41 (ff_cold, extracted)
+     - dB
+     - met
+   * - S21 at 1 GHz, stretch
+     - at least 9
+     - 10.15 (ss_hot, extracted)
+     - 10.78 (extracted)
+     - 11.41 (ff_cold, extracted)
+     - dB
+     - met (stretch)
+   * - S21 at 1 GHz over mismatch, every sample
+     - at least 7
+     - 10.57 (tt sample 8, extracted)
+     -
+     - 10.92 (tt sample 7, extracted)
+     - dB
+     - met
+   * - -3 dB bandwidth above 1 GHz
+     - at least 3
+     - 8.438 (ss_hot, extracted)
+     -
+     - 8.438 (ss_hot, extracted)
+     - GHz
+     - met
+   * - group-delay variation, 0.5 to 2.5 GHz
+     - at most 25
+     - 1.768 (tt, extracted)
+     - 1.768 (extracted)
+     - 11.54 (ss_hot, extracted)
+     - ps
+     - met
+   * - largest S11, 0.1 to 3 GHz
+     - at most -7
+     - -8.339 (ss_cold, extracted)
+     - -8.204 (extracted)
+     - -7.778 (ff_hot, extracted)
+     - dB
+     - met
+   * - largest S22, 0.1 to 3 GHz
+     - at most -7
+     - -22.97 (ff_cold, extracted)
+     - -20.6 (extracted)
+     - -19.2 (ss_hot, extracted)
+     - dB
+     - met
+   * - least Rollett K, 10 MHz to 10 GHz
+     - at least 1
+     - 3.307 (ff_cold, extracted)
+     - 4.371 (extracted)
+     - 6.005 (ss_hot, extracted)
+     -
+     - met
+   * - largest \|delta\|, 10 MHz to 10 GHz
+     - at most 1
+     - 0.5786 (ff_cold, extracted)
+     - 0.585 (extracted)
+     - 0.5934 (ss_hot, extracted)
+     -
+     - met
+   * - noise figure at 1 GHz, estimated from .noise
+     - at most 7
+     - 4.324 (ss_cold, extracted)
+     - 4.846 (extracted)
+     - 5.501 (ss_hot, extracted)
+     - dB
+     - met (stretch)
+   * - gain of a 1 GHz tone after wake-up, transient
+     - at least 7
+     - 10.7 (tt, extracted)
+     - 10.7 (extracted)
+     - 10.7 (tt, extracted)
+     - dB
+     - met
+   * - gain of a 1 GHz tone after wake-up, transient, every corner
+     - at least 7
+     - 10.06 (ss_hot, extracted)
+     - 10.7 (extracted)
+     - 11.33 (ff_cold, extracted)
+     - dB
+     - met
+   * - power-down release to tone within 1 dB of final and ready asserted
+     - at most 100
+     - 75.52 (ff_cold, extracted)
+     - 75.59 (extracted)
+     - 75.75 (ss_cold, extracted)
+     - ns
+     - met
+   * - power while amplifying
+     - at most 60
+     - 36.01 (tt, extracted)
+     - 36.01 (extracted)
+     - 36.01 (tt, extracted)
+     - mW
+     - met
+   * - power-down current, bench reference excluded
+     - at most 5
+     - 0.2286 (ff_hot, extracted)
+     -
+     - 0.2286 (ff_hot, extracted)
+     - uA
+     - met
+   * - group-delay variation saved against a lumped ladder
+     - at least 1
+     - 4.152 (tt, extracted)
+     - 4.152 (extracted)
+     - 4.152 (tt, extracted)
+     - ps
+     - met
+   * - \|S21 of the model - S21 of the transistors\| at 1 GHz
+     - at most 0.5
+     - not measured
+     - not measured
+     - not measured
+     - dB
+     - not measured
+   * - self-checking bench failures
+     - at least 0, at most 0
+     - not measured
+     - not measured
+     - not measured
+     -
+     - not measured
+   * - outputs unknown after reset
+     - at least 0, at most 0
+     - not measured
+     - not measured
+     - not measured
+     -
+     - not measured
+   * - detailed-route violations
+     - at least 0, at most 0
+     - not measured
+     - not measured
+     - not measured
+     -
+     - not measured
+   * - worst setup slack, slow and fast
+     - at least 0
+     - not measured
+     - not measured
+     - not measured
+     - ns
+     - not measured
+   * - worst hold slack, slow and fast
+     - at least 0
+     - not measured
+     - not measured
+     - not measured
+     - ns
+     - not measured
+   * - highest drain-line voltage after power-down is entered
+     - at most 1.95
+     - 1.92 (ff_hot, extracted)
+     -
+     - 1.926 (ff_cold, extracted)
+     - V
+     - met
+   * - pd's rise to vcas below 0.2 V, ahead of the idle-current window
+     - at most 800
+     - 319.3 (ff_cold, extracted)
+     - 449.6 (extracted)
+     - 629 (ss_hot, extracted)
+     - ns
+     - met
+   * - first wake-up after power-on, pd released 3 us after the supply
+     - at most 100
+     - 75.59 (tt, extracted)
+     - 75.59 (extracted)
+     - 85.1 (ss_cold, extracted)
+     - ns
+     - met
+
+Not measured in this run:
+
+- \|S21 of the model - S21 of the transistors\| at 1 GHz (model_agreement)
+- self-checking bench failures (seq_bench)
+- outputs unknown after reset (seq_reset)
+- detailed-route violations (seq_route)
+- worst setup slack, slow and fast (seq_setup)
+- worst hold slack, slow and fast (seq_hold)
+
+.. characteristics end
+
+Typical performance characteristics
+-----------------------------------
+
+The figures are drawn by ``make plots`` from the run folders of the same whole run as the table above.
+
+.. figures begin
+
+.. figure:: plots/sparam_corners.png
+
+   S21, S11 and S22 with the bench's DC blocks and choke at the five corners, from the sparam bench of the whole run in ``build/signoff/distamp`` (extracted core). The band from 0.1 to 3 GHz is shaded, and the dotted lines are the specification's limits.
+
+.. figure:: plots/delay_corners.png
+
+   Group delay of S21 at the five corners, from the sparam bench of the whole run in ``build/signoff/distamp`` (extracted core). The band from 0.5 to 2.5 GHz, over which the variation is held, is shaded.
+
+.. figure:: plots/noise_tt.png
+
+   Noise figure from .noise over 0.1 to 3 GHz at tt, with the source resistor at 290 K, from the noise bench of the whole run in ``build/signoff/distamp`` (extracted core). The dotted line is the specification's stretch limit at 1 GHz.
+
+.. figure:: plots/wake_tt.png
+
+   Wake-up at tt with a -20 dBm tone at 1 GHz, from the wake bench of the whole run in ``build/signoff/distamp`` (extracted core). pd is released at 14.85 ns, and the output is the voltage across the 50 ohm load.
+
+.. figures end
+
+Power-down and wake-up
+----------------------
+
+While pd is high, the sequencer's clock is stopped and its outputs are held low. The cells and the cascode bias are then off, vgb is held near its active level from iref, and the supply current is the power-down current of the table above. The cells are turned off by a weak pull-down on vcas, which takes several hundred nanoseconds after pd rises (the pd_turn_off row). The pull-down is weak so that the drain line stays below 1.95 V when power-down is entered.
+
+When pd is released, two synchronizer flops clocked by the gated clock pass the release to the sequence below, one step for each rising clock edge.
+
+.. list-table:: Sequencer outputs after pd is released
+   :header-rows: 1
+
+   * - Output
+     - Function
+     - Asserted
+   * - bias_en
+     - enables the bias mirror, which sets vgb
+     - after the synchronizer
+   * - cas_en
+     - enables the cascode bias
+     - one cycle after bias_en
+   * - cas_pre
+     - precharges vcas for fast settling, never high while cas_en is low
+     - one cycle after cas_en, for two cycles
+   * - ready
+     - tells the receiver that the amplifier is settled
+     - one cycle after cas_pre falls
+
+ready is asserted 65.6 to 75.9 ns after pd's release, depending on the release's phase against the clock (the release-phase sweep of ``doc/crossings.rst``), and the 1 GHz tone is within 1 dB of its final amplitude at least 16 ns before ready rises. The wake-up rows are run at the slowest phase. ``doc/sequencer.rst`` describes the sequencer's logic, its bench and its run through the OpenROAD flow, and says how the flow's netlist relates to the one simulated here.
+
+Termination trim
+----------------
+
+Rg and Rd are each a res_high_po termination of 18 fixed units with legs of one, two and four further units switched by trim0, trim1 and trim2, so each code step is about 4.5 %. The code is found once from the pins, at 27 C, as follows:
+
+1. Hold pd high with iref flowing, so that the amplifier is in power-down.
+2. Open the choke's DC path to ``out`` and draw 1 mA from ``out``. Drawing rather than pushing the current keeps the drain line below vdd.
+3. For each code from 0 to 7, read Rd = (V(vdd) - V(out)) / 1 mA less the drain line's series resistance of 13.33 ohm.
+4. Keep the code whose Rd lies nearest 50 ohm, and hold it at every temperature.
+
+Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd serves both. Every bench of the sign-off finds its code by these steps (``benches/trim.spice``), and the codes found at the corners are listed below. The derivation and the readings by code are in ``doc/lines.rst``.
+
+.. trim-codes begin
+
+.. list-table:: Code found by the search at 27 C, read from every bench of the run in ``build/signoff/distamp``
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Rd at 27 C (ohm)
+     - Benches
+   * - tt
+     - 4
+     - 49.67
+     - lines, noise, pd, power_on, sparam, wake
+   * - ss_hot
+     - 7
+     - 49.57
+     - noise, pd, sparam, wake
+   * - ss_cold
+     - 7
+     - 49.57
+     - noise, pd, power_on, sparam, wake
+   * - ff_hot
+     - 1
+     - 49.39
+     - noise, pd, sparam, wake
+   * - ff_cold
+     - 1
+     - 49.39
+     - noise, pd, sparam, wake
+
+.. trim-codes end
+
+Large-signal behaviour
+----------------------
+
+The output 1 dB compression point at 1 GHz is measured by ``make compression`` on the extracted core at tt and ss_hot, with the sequencer's outputs held awake, the bench networks and the trim search. ``benches/compression.sp`` drives the amplifier with a 1 GHz tone from 50 ohm at available input powers of -30, -20, -15 and -12 dBm and in 1 dB steps from -10 to 0 dBm, runs a 40 ns transient at each, and takes the output tone's Fourier component over the last ten periods. The run is void if that component moves by more than 0.1 dB against the ten periods before. The small-signal gain is the gain at -30 dBm, and P1dB is interpolated between the two input powers on either side of the gain 1 dB below it. The output P1dB is the power delivered into the 50 ohm load.
+
+.. compression begin
+
+Written by ``make compression`` (``tools/datasheet.tcl``) from ``signoff sim records/compression.toml compression --corner tt,ss_hot`` in ``build/compression``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain (dB)
+     - Input P1dB (dBm)
+     - Output P1dB (dBm)
+     - Drain line's peak at P1dB (V)
+     - Input at which the drain line passes 1.95 V (dBm)
+     - Trim code
+     - Core
+   * - tt
+     - 10.78
+     - -4.1
+     - 5.7
+     - 2.30
+     - -17.1
+     - 4
+     - extracted
+   * - ss_hot
+     - 10.15
+     - -4.2
+     - 5.0
+     - 2.18
+     - -11.7
+     - 7
+     - extracted
+
+.. compression end
+
+Note that the drain line swings above 1.95 V, the highest voltage to which the nfet_01v8 models are held in the power-down rows, at inputs well below P1dB. The compression figures therefore rely on the models above that range, and the table gives the input at which the drain line first passes 1.95 V.
+
+Touchstone files
+----------------
+
+``make touchstone`` runs the sparam bench at the five corners and writes ``build/touchstone/distamp_CORNER.s2p`` for system simulation. Each file holds the S-parameters of the whole amplifier between 50 ohm ports, including the bench's 159 pF DC blocks and 0.4 uH choke, from 10 MHz to 10 GHz at 200 points a decade, in real and imaginary parts. The core is its extraction, and the terminations are set to the code that the search found at that corner. The comment lines at the top of each file name the corner, the code and the run.
+
+Application rules
+-----------------
+
+Bench networks
+   Every row assumes the networks of ``benches/bench_ports.spice``: a 159 pF DC block from the 50 ohm source to ``in``, a 159 pF DC block from ``out`` to the 50 ohm load, and a 0.4 uH choke with 1 mohm of series resistance from vdd to ``out``. Both corners are at 10 MHz. The S-parameters, the noise figure and the gain include these parts. The vgb network is matched to them, so other networks will change the response below about 1 GHz.
+
+Power-on
+   pd must be held high for at least 3 us after power-on with iref flowing. In power-down only iref charges vgb, and with it the input DC block and the 32 pF vgb capacitor, which takes about 1.6 us. The first wake-up after power-on is checked with pd released 3 us after the supply (wake_power_on row).
+
+Reference current
+   iref must stay on in power-down, because it holds vgb at its active level so that the wake-up stays within 100 ns.
+
+pd
+   pd is asynchronous and may change at any time, at any phase of the clock and in the middle of a wake-up. Raising it clears every sequencer output at once. The clock must run for a wake-up, because the sequence counts its edges.
+
+Trim
+   The code must be found at 27 C by the procedure under Termination trim and held at every temperature.
+
+Stability
+---------
+
+The design holds no feedback amplifier and no self-biased block. The cells are open-loop cascode stages, and the bias mirror and the cascode bias take their current from iref. No loop-stability or start-up row therefore applies, and stability is shown by Rollett K and \|delta\| of the whole amplifier from 10 MHz to 10 GHz at every corner.
+
+Cell model
+----------
+
+The Verilog-A model of one gain cell carries gm, Cgs, Cds and ro, taken from single-cell runs of the core at each corner.
+
+.. model-parameters begin
+
+.. model-parameters end
+
+Eye
+---
+
+The PRBS7 eye at 2.5 Gb/s of the model amplifier, its run and its figures are described in ``doc/eye.rst``.
+
+.. figure:: plots/eye_tt.png
+
+   PRBS7 eye at 2.5 Gb/s at tt, from the model amplifier (``doc/eye.rst``).
+
+Layout
+------
+
+.. figure:: plots/distamp_core_layout.png
+   :width: 100%
+
+   The drawn core, 377 um by 27 um, from the GDS of ``layout/distamp_core.tcl`` (``make layout-png``).

@@ -1,0 +1,330 @@
+# writes the generated parts of doc/datasheet.rst between their markers
+
+set corners {tt ss_hot ss_cold ff_hot ff_cold}
+
+proc fail {text} {
+    puts stderr "datasheet: $text"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc replace_region {text name body} {
+    set begin ".. $name begin"
+    set end ".. $name end"
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first || [string first $begin $text [expr {$first + 1}]] >= 0} {
+        fail "the datasheet has no single pair of '$begin' and '$end' markers"
+    }
+    set head [string range $text 0 [expr {$first + [string length $begin] - 1}]]
+    set tail [string range $text $last end]
+    return "$head\n\n[string trim $body]\n\n$tail"
+}
+
+proc number {text} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+        return ""
+    }
+    return $text
+}
+
+proc shown {value} {
+    format %.4g $value
+}
+
+# the last value printed under a name in an ngspice log
+proc logged {path name} {
+    set found ""
+    foreach line [split [read_text $path] \n] {
+        if {[regexp "^$name = (\\S+)\$" [string trim $line] -> value]} {
+            set found [number $value]
+        }
+    }
+    return $found
+}
+
+# signoff copies the cells that a run simulated into its folder
+proc core_netlist {folder} {
+    foreach line [split [read_text $folder/cells.spice] \n] {
+        if {[string match "\\* distamp_core*" $line]} {
+            if {[string match *extracted* $line]} {
+                return extracted
+            }
+            return schematic
+        }
+    }
+    fail "$folder/cells.spice holds no distamp_core"
+}
+
+# [[spec]] tables of the configuration, in the order that signoff prints them
+proc spec_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set current {}
+        foreach line [split [read_text $path] \n] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                if {[dict size $current]} {
+                    lappend rows $current
+                }
+                set current {}
+                if {$line eq {[[spec]]}} {
+                    set current [dict create file $path]
+                }
+            } elseif {[dict size $current] && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                dict set current $key [string trim $value {"}]
+            }
+        }
+        if {[dict size $current]} {
+            lappend rows $current
+        }
+    }
+    foreach row $rows {
+        if {![dict exists $row name]} {
+            fail "a \[\[spec\]\] table in [dict get $row file] has no name"
+        }
+    }
+    return $rows
+}
+
+# signoff's table, by the row's words
+proc table_rows {path} {
+    set rows [dict create]
+    set lines [split [string trim [read_text $path]] \n]
+    if {![string match "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |" [lindex $lines 0]]} {
+        fail "$path does not start with signoff's table header"
+    }
+    foreach line [lrange $lines 2 end] {
+        set fields {}
+        foreach field [split [string map {"\\|" "\x01"} $line] |] {
+            lappend fields [string map {"\x01" "|"} [string trim $field]]
+        }
+        if {[llength $fields] != 10} {
+            fail "$path has a line that is not a row of eight columns: $line"
+        }
+        lassign [lrange $fields 1 8] about limit worst unit where least greatest status
+        dict set rows $about [dict create limit $limit unit $unit status $status]
+    }
+    return $rows
+}
+
+proc run_mode {run datasheet limits config} {
+    global corners
+    if {![file isdirectory $run]} {
+        fail "$run is not a run folder, so run signoff first"
+    }
+    set spec_rows [spec_rows [list $limits $config]]
+    set table [table_rows $run/spec/table.md]
+
+    set report [read_text $run/report.json]
+    if {![regexp {"verdict":\s*"([^"]+)"} $report -> verdict]} {
+        fail "$run/report.json has no verdict"
+    }
+
+    # signoff marks every row schematic while any listed cell has no layout, so the core's
+    # own netlist in the run's copy says whether it was extracted
+    set core_head [lindex [split [read_text $run/netlists/distamp_core.spice] \n] 0]
+    set core_extracted [string match *extracted* $core_head]
+
+    set csv [split [string trim [read_text $run/spec/values.csv]] \n]
+    if {[lindex $csv 0] ne "row,where,value,unit,netlist"} {
+        fail "$run/spec/values.csv does not start with row,where,value,unit,netlist"
+    }
+    set known {}
+    foreach row $spec_rows {
+        lappend known [dict get $row name]
+    }
+    set values [dict create]
+    foreach line [lrange $csv 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            fail "$run/spec/values.csv has a line of [llength $fields] fields: $line"
+        }
+        lassign $fields name where value unit netlist
+        if {[lsearch -exact $known $name] < 0} {
+            fail "$run/spec/values.csv has row $name, which the configuration does not hold"
+        }
+        if {[number $value] eq ""} {
+            fail "$run/spec/values.csv gives $name at $where as '$value', not a number"
+        }
+        dict lappend values $name [list $where $value $netlist]
+    }
+
+    set body "Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``$run`` (verdict SIGNOFF $verdict)."
+    if {$core_extracted} {
+        append body " That run simulated the extracted core, as its own copy of the core's netlist shows."
+    } else {
+        append body " That run simulated the schematic of the core, as its own copy of the core's netlist shows."
+    }
+    append body "\n\n.. list-table::\n   :header-rows: 1\n\n"
+    append body "   * - Characteristic\n"
+    foreach heading {Limit Least {Typical (tt)} Greatest Unit Status} {
+        append body "     - $heading\n"
+    }
+    set missing {}
+    foreach row $spec_rows {
+        set name [dict get $row name]
+        set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
+        if {![dict exists $table $about]} {
+            fail "row $name ($about) is not in $run/spec/table.md"
+        }
+        set entry [dict get $table $about]
+        set status [string map {" on the schematic" ""} [dict get $entry status]]
+        set cell [expr {[dict exists $row cell] ? [dict get $row cell] : ""}]
+
+        set least ""
+        set typical ""
+        set greatest ""
+        if {![dict exists $values $name]} {
+            if {$status ne "not measured"} {
+                fail "row $name has no value in $run/spec/values.csv, while its status is '$status'"
+            }
+            lappend missing "$about ($name)"
+            set least "not measured"
+            set greatest "not measured"
+            set typical "not measured"
+        } else {
+            set low {}
+            set high {}
+            foreach item [dict get $values $name] {
+                lassign $item where value netlist
+                if {$netlist eq "schematic" && $core_extracted && $cell eq "distamp_core"} {
+                    set netlist extracted
+                }
+                if {$low eq "" || $value < [lindex $low 1]} {
+                    set low [list $where $value $netlist]
+                }
+                if {$high eq "" || $value > [lindex $high 1]} {
+                    set high [list $where $value $netlist]
+                }
+                if {$where eq "tt"} {
+                    set typical "[shown $value] ($netlist)"
+                }
+            }
+            set least "[shown [lindex $low 1]] ([lindex $low 0], [lindex $low 2])"
+            set greatest "[shown [lindex $high 1]] ([lindex $high 0], [lindex $high 2])"
+        }
+        set about [string map {| "\\|" * "\\*"} $about]
+        append body "   * - $about\n     - [dict get $entry limit]\n     - $least\n     - $typical\n"
+        append body "     - $greatest\n     - [dict get $entry unit]\n     - $status\n"
+    }
+    if {[llength $missing]} {
+        append body "\nNot measured in this run:\n\n"
+        foreach item $missing {
+            append body "- [string map {| "\\|"} $item]\n"
+        }
+    }
+    regsub -all -line {[ \t]+$} $body "" body
+    set text [replace_region [read_text $datasheet] characteristics $body]
+
+    # trim code found at each corner, read from every bench's log
+    set body ".. list-table:: Code found by the search at 27 C, read from every bench of the run in ``$run``\n   :header-rows: 1\n\n"
+    append body "   * - Corner\n     - Code\n     - Rd at 27 C (ohm)\n     - Benches\n"
+    foreach corner $corners {
+        set found [dict create]
+        foreach folder [lsort [glob -nocomplain -type d $run/spec/*/$corner]] {
+            set bench [file tail [file dirname $folder]]
+            set log $folder/run.log
+            set code [logged $log trim_code]
+            set rd [logged $log rd_ohm]
+            if {$code eq "" || $rd eq ""} {
+                fail "$log gives no trim_code and rd_ohm"
+            }
+            dict lappend found "[expr {int($code)}] [format %.2f $rd]" $bench
+        }
+        if {![dict size $found]} {
+            fail "no bench of $run ran at $corner"
+        }
+        foreach key [lsort [dict keys $found]] {
+            lassign $key code rd
+            append body "   * - $corner\n     - $code\n     - $rd\n     - [join [dict get $found $key] {, }]\n"
+        }
+    }
+    set text [replace_region $text trim-codes $body]
+
+    # figures drawn by make plots from the same run
+    set sparam_netlist {}
+    foreach corner $corners {
+        lappend sparam_netlist [core_netlist $run/spec/sparam/$corner]
+    }
+    set sparam_netlist [join [lsort -unique $sparam_netlist] ", "]
+    set noise_netlist [core_netlist $run/spec/noise/tt]
+    set wake_netlist [core_netlist $run/spec/wake/tt]
+    set source "the whole run in ``$run``"
+    set figures [list \
+        sparam_corners.png "S21, S11 and S22 with the bench's DC blocks and choke at the five corners, from the sparam bench of $source ($sparam_netlist core). The band from 0.1 to 3 GHz is shaded, and the dotted lines are the specification's limits." \
+        delay_corners.png "Group delay of S21 at the five corners, from the sparam bench of $source ($sparam_netlist core). The band from 0.5 to 2.5 GHz, over which the variation is held, is shaded." \
+        noise_tt.png "Noise figure from .noise over 0.1 to 3 GHz at tt, with the source resistor at 290 K, from the noise bench of $source ($noise_netlist core). The dotted line is the specification's stretch limit at 1 GHz." \
+        wake_tt.png "Wake-up at tt with a -20 dBm tone at 1 GHz, from the wake bench of $source ($wake_netlist core). pd is released at 14.85 ns, and the output is the voltage across the 50 ohm load." \
+    ]
+    set body ""
+    foreach {name caption} $figures {
+        if {![file readable [file join [file dirname $datasheet] plots $name]]} {
+            fail "plots/$name is missing beside the datasheet, so run make plots first"
+        }
+        append body ".. figure:: plots/$name\n\n   $caption\n\n"
+    }
+    set text [replace_region $text figures $body]
+
+    write_text $datasheet $text
+    puts "datasheet: $datasheet written from $run"
+}
+
+proc compression_mode {folder datasheet} {
+    set names {gain_small_db p1db_in_dbm p1db_out_dbm drain_p1db_v trim_code}
+    set body "Written by ``make compression`` (``tools/datasheet.tcl``) from ``signoff sim records/compression.toml compression --corner tt,ss_hot`` in ``$folder``.\n\n"
+    append body ".. list-table::\n   :header-rows: 1\n\n"
+    append body "   * - Corner\n     - Small-signal gain (dB)\n     - Input P1dB (dBm)\n     - Output P1dB (dBm)\n"
+    append body "     - Drain line's peak at P1dB (V)\n     - Input at which the drain line passes 1.95 V (dBm)\n"
+    append body "     - Trim code\n     - Core\n"
+    foreach corner {tt ss_hot} {
+        set run $folder/spec/compression/$corner
+        set log $run/run.log
+        foreach name $names {
+            set value($name) [logged $log $name]
+            if {$value($name) eq ""} {
+                fail "$log gives no $name, so the run failed"
+            }
+        }
+        append body "   * - $corner\n     - [format %.2f $value(gain_small_db)]\n     - [format %.1f $value(p1db_in_dbm)]\n"
+        set limit [logged $log drain_limit_in_dbm]
+        set limit [expr {$limit eq "" ? "not reached" : [format %.1f $limit]}]
+        append body "     - [format %.1f $value(p1db_out_dbm)]\n     - [format %.2f $value(drain_p1db_v)]\n     - $limit\n"
+        append body "     - [expr {int($value(trim_code))}]\n     - [core_netlist $run]\n"
+    }
+    write_text $datasheet [replace_region [read_text $datasheet] compression $body]
+    puts "datasheet: compression written into $datasheet from $folder"
+}
+
+switch -- [lindex $argv 0] {
+    run {
+        if {[llength $argv] != 5} {
+            fail "usage: datasheet.tcl run RUN DATASHEET LIMITS CONFIG"
+        }
+        run_mode {*}[lrange $argv 1 end]
+    }
+    compression {
+        if {[llength $argv] != 3} {
+            fail "usage: datasheet.tcl compression FOLDER DATASHEET"
+        }
+        compression_mode {*}[lrange $argv 1 end]
+    }
+    default {
+        fail "usage: datasheet.tcl run|compression ..."
+    }
+}

@@ -89,7 +89,7 @@ The drawn core, 377 um by 27 um, is shown below (`make layout-png`). Its floorpl
 | sequencer | `rtl/distamp_seq.sv` |
 | layout of the core | `layout/distamp_core.tcl` |
 
-The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics over the corners, the trim procedure, the 1 dB compression point and the application rules. The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
 
 ## Use
 
@@ -107,11 +107,13 @@ Run the measurement tests and the whole sign-off of each configuration in `signo
 make check
 ```
 
-Every target that runs Python (tt, test, check, crossings and plots) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
+Every target that runs Python (tt, test, check, crossings, plots, datasheet and touchstone) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
 CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 13 min 47 s, most of it in the spec rows of `signoff/distamp.toml` (12 min, the two 3.2 us power-on runs and the ten mismatch samples among them).
 
-`make results` writes the table above from the last sign-off run, and `make plots` the three plots. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
+`make results` writes the table above from the last sign-off run, and `make plots` the plots of this page and of the datasheet. `make datasheet` runs `make plots` and then writes the electrical characteristics, the trim codes found at each corner and the figure captions into `doc/datasheet.rst` from the same run (`tools/datasheet.tcl`). results, plots and datasheet read the run folder given as `RUN`, by default `build/signoff/distamp`.
+
+`make compression` measures the output 1 dB compression point at 1 GHz on the extracted core at tt and ss_hot (`benches/compression.sp` through `records/compression.toml`, which includes `signoff/distamp.toml`) and writes its table into the datasheet. It takes about eight minutes with one core for each corner, and CI never runs it. `make touchstone` runs the sparam bench at the five corners and leaves `build/touchstone/distamp_CORNER.s2p` for system simulation, which is not committed. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
 
 `make crossings` runs the benches outside the corners: the other supply end, passives against transistors, each termination 3 % off its code, the vgb capacitor 10 % off, and pd's release swept over one clock cycle at every corner (`make crossings-release` runs the sweep alone). It takes well over an hour, CI never runs it, and its record is in `doc/crossings.rst`.
 
@@ -126,6 +128,7 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 | lines | `benches/lines.sp` | gdv_line_ps, gdv_lumped_ps, gdv_saved_ps |
 | power_on | `benches/power_on.sp` | wake_ns of the first wake-up after power-on |
 | core_dc | `benches/core_dc.sp` | cell_current_ma of the core alone (`signoff/distamp_core.toml`) |
+| compression | `benches/compression.sp` | gain_small_db, p1db_in_dbm, p1db_out_dbm, drain_p1db_v, drain_limit_in_dbm (`records/compression.toml`, outside CI) |
 
 Every deck that holds the amplifier includes `benches/trim.spice`, which finds the termination trim code as a tester would, from the pins alone. With the amplifier in power-down, the choke opened and 1 mA drawn from `out`, it reads Rd = (V(vdd) - V(out)) / 1 mA less the drain line's 13.33 ohm at each code, every reading at 27 C, and keeps the code nearest 50 ohm. The corner's temperature is then restored with that code held, and the deck prints trim_code and rd_ohm with its figures. The run is void if a reading was not taken at 27 C or none is finite.
 
