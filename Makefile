@@ -2,7 +2,7 @@ SHELL := /bin/bash
 
 CONFIG  := signoff/distamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise wake pd lines power_on
+BENCHES := sparam noise wake pd lines power_on model
 
 CELL_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  = $(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -11,13 +11,14 @@ CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 SEQ := build/seq
 PACKAGES := build/packages.stamp
 LAYOUT := build/layout
+MODEL := build/model
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots clean kit
+.PHONY: all seq model packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots model-table eye clean kit
 .DELETE_ON_ERROR:
 
-all: seq layout
+all: seq layout model
 
 seq: $(SEQ)/distamp_seq.spice
 
@@ -33,6 +34,13 @@ $(SEQ)/distamp_seq.v: rtl/distamp_seq.sv syn/distamp_seq.tcl | kit
 
 $(SEQ)/distamp_seq.spice: $(SEQ)/distamp_seq.v tools/verilog_to_spice.tcl | kit
 	tclsh tools/verilog_to_spice.tcl $< $(CELLS) $(LIBERTY) $@
+
+model: $(MODEL)/distamp_cell.osdi
+
+$(MODEL)/distamp_cell.osdi: model/distamp_cell.va
+	mkdir -p $(MODEL)
+	openvaf $< -o $@ > $(MODEL)/openvaf.log 2>&1 || { cat $(MODEL)/openvaf.log; exit 1; }
+	test -s $@
 
 layout: $(LAYOUT)/distamp_core.gds
 

@@ -1,0 +1,176 @@
+# run from the project's root by signoff, once for each corner
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set, so this is not a signoff run"
+    }
+    return $::env($name)
+}
+
+set root [pwd]
+set run_dir [environment SIGNOFF_DIR]
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set corner [environment SIGNOFF_CORNER]
+
+# deck of one step: the corner's header, the cells, the step's body and its parameters
+proc write_deck {step title body parameters} {
+    global root run_dir header netlist
+    set deck [open [file join $run_dir $step.sp] w]
+    puts $deck $title
+    puts $deck ".include $header"
+    puts $deck ".include $netlist"
+    puts $deck ".include [file join $root $body]"
+    foreach {name value} $parameters {
+        puts $deck ".param $name = $value"
+    }
+    puts $deck ".end"
+    close $deck
+}
+
+# ngspice exits with 0 after many errors, so the outputs are checked too
+proc simulate {step outputs} {
+    global run_dir
+    foreach output $outputs {
+        file delete -force [file join $run_dir $output]
+    }
+    set log [file join $run_dir $step.log]
+    cd $run_dir
+    set status [catch {exec -ignorestderr ngspice -b $step.sp > $log 2>@1} message]
+    cd $::root
+    set text ""
+    if {[file exists $log]} {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+    }
+    if {$status} {
+        fail "ngspice stopped in $step.sp ($message); see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line] || [regexp {singular matrix|Timestep too small|simulation\(s\) aborted} $line]} {
+            fail "ngspice reported \"[string trim $line]\" in $step.sp; see $log"
+        }
+    }
+    foreach output $outputs {
+        set path [file join $run_dir $output]
+        if {![file exists $path] || [file size $path] == 0} {
+            fail "$step.sp wrote no $output; see $log"
+        }
+    }
+}
+
+proc measure {command} {
+    global run_dir
+    if {[catch {exec python3 meas/modelmeas.py $command $run_dir} output]} {
+        fail "the $command measurement failed: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            fail "the $command measurement printed \"$line\""
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc read_pairs {path} {
+    set handle [open $path]
+    set pairs [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 2} {
+            dict set pairs {*}$line
+        }
+    }
+    close $handle
+    return $pairs
+}
+
+# transistor amplifier
+proc run_transistors {} {
+    global run_dir corner
+    write_deck transistors "model bench, transistor amplifier at $corner" benches/model_transistors.spice {}
+    simulate transistors {op.txt transistors.s2p}
+    set bias [read_pairs [file join $run_dir op.txt]]
+    foreach name {trim_code vgb g1 g2 g3 g4 d1 d2 d3 d4} {
+        if {![dict exists $bias $name] || ![string is double -strict [dict get $bias $name]]} {
+            fail "op.txt has no $name"
+        }
+    }
+    if {![string is integer -strict [dict get $bias trim_code]] || [dict get $bias trim_code] < 0} {
+        fail "the trim search kept no code"
+    }
+    return $bias
+}
+
+# cell 1 at that operating point
+proc run_cell {bias} {
+    global corner
+    set taps {}
+    foreach tap {g1 g2 g3 g4 d1 d2 d3 d4} {
+        lappend taps tap_$tap [dict get $bias $tap]
+    }
+    write_deck cell "model bench, cell 1 of the core at $corner" benches/model_cell.spice $taps
+    simulate cell {cell_op.txt cell.s2p}
+    return [measure cell]
+}
+
+# model amplifier with the searched code
+proc run_model {bias cell} {
+    global corner
+    set parameters [list \
+        cell_gm [expr {[dict get $cell gm_ms] * 1e-3}] \
+        cell_cgs [expr {[dict get $cell cgs_ff] * 1e-15}] \
+        cell_cds [expr {[dict get $cell cds_ff] * 1e-15}] \
+        cell_ro [dict get $cell ro_ohm] \
+        cell_vgs [dict get $bias g1] \
+        cell_vds [dict get $bias d1] \
+        cell_ids [expr {[dict get $cell ids_ma] * 1e-3}] \
+        cell_replica [dict get $cell replica_ohm] \
+        trim_force [dict get $bias trim_code]]
+    write_parameters $parameters
+    write_deck model "model bench, model amplifier at $corner" benches/model_amplifier.spice $parameters
+    simulate model {model_op.txt model.s2p}
+    set model_bias [read_pairs [file join $::run_dir model_op.txt]]
+    if {[dict get $model_bias trim_code] != [dict get $bias trim_code]} {
+        fail "the model amplifier ran at code [dict get $model_bias trim_code], not the transistors' [dict get $bias trim_code]"
+    }
+    return [measure agreement]
+}
+
+# the corner's model parameters, for the eye
+proc write_parameters {parameters} {
+    global run_dir corner
+    set handle [open [file join $run_dir cell.spice] w]
+    puts $handle "* model parameters of cell 1 at $corner, written by benches/model.tcl"
+    foreach {name value} $parameters {
+        puts $handle ".param $name = $value"
+    }
+    close $handle
+}
+
+proc report {figures} {
+    global run_dir
+    set handle [open [file join $run_dir model.txt] a]
+    dict for {name value} $figures {
+        puts "$name = $value"
+        puts $handle "$name = $value"
+    }
+    close $handle
+}
+
+if {[info script] eq $::argv0} {
+    file delete -force [file join $run_dir model.txt]
+    set bias [run_transistors]
+    set cell [run_cell $bias]
+    set agreement [run_model $bias $cell]
+    report $agreement
+    report [dict filter $cell key gm_ms cgs_ff cds_ff ro_ohm ids_ma replica_ohm]
+    report [dict create trim_code [dict get $bias trim_code]]
+}

@@ -1,0 +1,43 @@
+* transistor amplifier on the bench, awake, as in the sparam deck
+
+.include ip/distamp_analog.spice
+.include benches/bench_ports.spice
+.include benches/trim.spice
+
+vsupply vdd 0 {vdd}
+iiref 0 iref 100u
+
+* sequencer outputs held awake, and asleep for the trim readings
+vbias_en bias_en 0 {vdd * (1 - trim_reading)}
+vcas_en cas_en 0 {vdd * (1 - trim_reading)}
+vcas_pre cas_pre 0 0
+
+vport1 source 0 dc 0 ac 1 portnum 1 z0 50
+xinput source in input_network
+xdut in out bias_en cas_pre cas_en trim0 trim1 trim2 iref vdd 0 distamp_analog
+xoutput out load vdd output_network
+vport2 load 0 dc 0 ac 1 portnum 2 z0 50
+
+.csparam Rbase=50
+
+.control
+echo "trim_code $trim_best" > op.txt
+op
+
+* cell current, both ends of the drain line
+let icells = @r.xdut.xdrain0.r1[i] - @r.xdut.xdrain4.r8[i]
+let vcas = v(xdut.vcas)
+let vgb = v(xdut.vgb)
+echo "icells $&icells" >> op.txt
+echo "vcas $&vcas" >> op.txt
+echo "vgb $&vgb" >> op.txt
+
+* tap voltages
+foreach tap g1 g2 g3 g4 d1 d2 d3 d4
+  let tap_voltage = v(xdut.$tap)
+  echo "$tap $&tap_voltage" >> op.txt
+end
+
+sp lin 11 0.5g 1.5g
+wrs2p transistors.s2p
+.endc
