@@ -125,6 +125,12 @@ plots: $(PACKAGES)
 	python3 meas/plots.py sparam $(RUN)/spec/sparam/ss_hot doc/plots/sparam_ss_hot.png
 	python3 meas/plots.py lines $(RUN)/spec/lines/tt doc/plots/lines_tt.png
 
+# the model bench's parameters at every corner, into the datasheet
+MODEL_TABLE ?= doc/datasheet.rst
+
+model-table:
+	tclsh tools/model_table.tcl $(RUN) $(MODEL_TABLE)
+
 # the release phase of pd over one clock cycle, run by hand and recorded in doc/crossings.rst
 crossings-release: all
 	tclsh crossings/release_sweep.tcl
