@@ -125,6 +125,21 @@ plots: $(PACKAGES)
 	python3 meas/plots.py sparam $(RUN)/spec/sparam/ss_hot doc/plots/sparam_ss_hot.png
 	python3 meas/plots.py lines $(RUN)/spec/lines/tt doc/plots/lines_tt.png
 
+# never run by CI; the PRBS7 eye of the model amplifier with each corner's fresh model parameters,
+# recorded in doc/eye.rst
+EYE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+eye: all $(PACKAGES)
+	@status=0; \
+	for corner in $(EYE_CORNERS); do \
+		echo "== eye at $$corner"; \
+		signoff sim eye/eye.toml eye --corner $$corner --out build/eye/$$corner || status=1; \
+		test -s build/eye/$$corner/spec/eye/$$corner/eye_figures.txt || status=1; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "the eye did not run at every corner" >&2; exit 1; fi
+	mkdir -p doc/plots
+	cp build/eye/tt/spec/eye/tt/eye.png doc/plots/eye_tt.png
+
 # the model bench's parameters at every corner, into the datasheet
 MODEL_TABLE ?= doc/datasheet.rst
 

@@ -19,13 +19,16 @@ set netlist [environment SIGNOFF_NETLIST]
 set corner [environment SIGNOFF_CORNER]
 
 # deck of one step: the corner's header, the cells, the step's body and its parameters
-proc write_deck {step title body parameters} {
+proc write_deck {step title body parameters {extra {}}} {
     global root run_dir header netlist
     set deck [open [file join $run_dir $step.sp] w]
     puts $deck $title
     puts $deck ".include $header"
     puts $deck ".include $netlist"
     puts $deck ".include [file join $root $body]"
+    foreach path $extra {
+        puts $deck ".include $path"
+    }
     foreach {name value} $parameters {
         puts $deck ".param $name = $value"
     }
@@ -67,13 +70,18 @@ proc simulate {step outputs} {
 
 proc measure {command} {
     global run_dir
-    if {[catch {exec python3 meas/modelmeas.py $command $run_dir} output]} {
-        fail "the $command measurement failed: $output"
+    return [figures "the $command measurement" python3 meas/modelmeas.py $command $run_dir]
+}
+
+# "name = number" lines of a measurement script
+proc figures {what args} {
+    if {[catch {exec -ignorestderr {*}$args} output]} {
+        fail "$what failed: $output"
     }
     set figures [dict create]
     foreach line [split $output \n] {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            fail "the $command measurement printed \"$line\""
+            fail "$what printed \"$line\""
         }
         dict set figures $name $value
     }
@@ -121,10 +129,9 @@ proc run_cell {bias} {
     return [measure cell]
 }
 
-# model amplifier with the searched code
-proc run_model {bias cell} {
-    global corner
-    set parameters [list \
+# the model amplifier's parameters: cell 1, its bias and the searched code
+proc model_parameters {bias cell} {
+    return [list \
         cell_gm [expr {[dict get $cell gm_ms] * 1e-3}] \
         cell_cgs [expr {[dict get $cell cgs_ff] * 1e-15}] \
         cell_cds [expr {[dict get $cell cds_ff] * 1e-15}] \
@@ -134,6 +141,12 @@ proc run_model {bias cell} {
         cell_ids [expr {[dict get $cell ids_ma] * 1e-3}] \
         cell_replica [dict get $cell replica_ohm] \
         trim_force [dict get $bias trim_code]]
+}
+
+# model amplifier with the searched code
+proc run_model {bias cell} {
+    global corner
+    set parameters [model_parameters $bias $cell]
     write_parameters $parameters
     write_deck model "model bench, model amplifier at $corner" benches/model_amplifier.spice $parameters
     simulate model {model_op.txt model.s2p}
@@ -144,7 +157,7 @@ proc run_model {bias cell} {
     return [measure agreement]
 }
 
-# the corner's model parameters, for the eye
+# the corner's model parameters, kept with the run
 proc write_parameters {parameters} {
     global run_dir corner
     set handle [open [file join $run_dir cell.spice] w]
@@ -155,9 +168,12 @@ proc write_parameters {parameters} {
     close $handle
 }
 
+# printed for signoff, and kept in the run's record file
+set record model.txt
+
 proc report {figures} {
-    global run_dir
-    set handle [open [file join $run_dir model.txt] a]
+    global run_dir record
+    set handle [open [file join $run_dir $record] a]
     dict for {name value} $figures {
         puts "$name = $value"
         puts $handle "$name = $value"
@@ -166,7 +182,7 @@ proc report {figures} {
 }
 
 if {[info script] eq $::argv0} {
-    file delete -force [file join $run_dir model.txt]
+    file delete -force [file join $run_dir $record]
     set bias [run_transistors]
     set cell [run_cell $bias]
     set agreement [run_model $bias $cell]

@@ -100,7 +100,7 @@ Each row names the test, run or signoff row that covers the case. Where that par
      - Once the core is drawn, its extraction is what is simulated, so a half-finger fault patched into the SPICE alone leaves the simulated transistors unchanged and is not caught.
      - moderate
      - The fault patches the schematic and the layout script together, with ``build = "make layout"``.
-     - The [[fault]] entry on model_agreement, which comes with the model (fault_half_fingers in ``signoff/pending``).
+     - The [[fault]] entry ``tests/faults/half_fingers.patch`` on model_agreement. On a patched copy the layout still matched the schematic, and the model bench read an error of 1.03 dB at tt (``signoff sim``, extracted core).
    * - R4
      - pd released 0.2 ns before a rising clock edge was expected to lose that edge, because the flops' reset races the clock gate, so that ready would come 80.2 ns after release. At tt this did not happen. With pd's midpoint from 14.91 to 15.09 ns and from 19.65 to 20.25 ns in 20 to 100 ps steps, ready came 70.2 to 75.6 ns after release with no edge lost, and the slowest phase lay near the falling edge, where the bench releases (wake deck with signoff sim, schematic).
      - moderate, not shown at tt

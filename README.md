@@ -88,14 +88,16 @@ The drawn core, 377 um by 27 um, is shown below (`make layout-png`). Its floorpl
 | lumped comparison amplifier | `ip/distamp_lumped.spice` |
 | sequencer | `rtl/distamp_seq.sv` |
 | layout of the core | `layout/distamp_core.tcl` |
+| cell model, Verilog-A | `model/distamp_cell.va` |
+| model amplifier, four model cells on the lines | `model/distamp_model.spice` |
 
-The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
+The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core, `doc/model.rst` the cell model and its bench, `doc/eye.rst` the eye, and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
 
 ## Use
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Magic, netgen, KLayout, Tcl, Python 3 with pip, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Build the sequencer netlist and the core's layout, and simulate every bench at the typical corner, printing its figures:
+Build the sequencer netlist, the core's layout and the cell model, and simulate every bench at the typical corner, printing its figures:
 
 ```
 make tt
@@ -107,11 +109,13 @@ Run the measurement tests and the whole sign-off of each configuration in `signo
 make check
 ```
 
-Every target that runs Python (tt, test, check, crossings and plots) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
+Every target that runs Python (tt, test, check, crossings, plots and eye) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
 CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 13 min 47 s, most of it in the spec rows of `signoff/distamp.toml` (12 min, the two 3.2 us power-on runs and the ten mismatch samples among them).
 
 `make results` writes the table above from the last sign-off run, and `make plots` the three plots. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
+
+`make model` compiles the cell model `model/distamp_cell.va` with OpenVAF into `build/model/distamp_cell.osdi`, which every simulation of `signoff/distamp.toml` loads. `make model-table` writes the model bench's parameters at the five corners from the last whole sign-off run into `doc/datasheet.rst` (another page with `MODEL_TABLE=FILE`), and fails if a corner's figures are missing. `make eye` runs the PRBS7 eye of the model amplifier at the five corners (about two minutes, never in CI) and writes `doc/plots/eye_tt.png`. Its record is in `doc/eye.rst`.
 
 `make crossings` runs the benches outside the corners: the other supply end, passives against transistors, each termination 3 % off its code, the vgb capacitor 10 % off, and pd's release swept over one clock cycle at every corner (`make crossings-release` runs the sweep alone). It takes well over an hour, CI never runs it, and its record is in `doc/crossings.rst`.
 
@@ -125,6 +129,7 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 | pd | `benches/pd.sp` | pd_current_ua, drain_peak_v, turn_off_ns |
 | lines | `benches/lines.sp` | gdv_line_ps, gdv_lumped_ps, gdv_saved_ps |
 | power_on | `benches/power_on.sp` | wake_ns of the first wake-up after power-on |
+| model | `benches/model.tcl` | s21_model_db, s21_transistor_db, s21_error_db, gm_ms, cgs_ff, cds_ff, ro_ohm, ids_ma, replica_ohm, trim_code |
 | core_dc | `benches/core_dc.sp` | cell_current_ma of the core alone (`signoff/distamp_core.toml`) |
 
 Every deck that holds the amplifier includes `benches/trim.spice`, which finds the termination trim code as a tester would, from the pins alone. With the amplifier in power-down, the choke opened and 1 mA drawn from `out`, it reads Rd = (V(vdd) - V(out)) / 1 mA less the drain line's 13.33 ohm at each code, every reading at 27 C, and keeps the code nearest 50 ohm. The corner's temperature is then restored with that code held, and the deck prints trim_code and rd_ohm with its figures. The run is void if a reading was not taken at 27 C or none is finite.
