@@ -2,7 +2,7 @@ SHELL := /bin/bash
 
 CONFIG  := signoff/distamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise wake pd lines power_on
+BENCHES := sparam noise wake pd lines power_on model
 
 CELL_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  = $(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -11,13 +11,14 @@ CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 SEQ := build/seq
 PACKAGES := build/packages.stamp
 LAYOUT := build/layout
+MODEL := build/model
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq seq-sim seq-flow packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone clean kit
+.PHONY: all seq seq-sim seq-flow model packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye clean kit
 .DELETE_ON_ERROR:
 
-all: seq layout
+all: seq layout model
 
 seq: $(SEQ)/distamp_seq.spice
 
@@ -40,6 +41,13 @@ seq-sim:
 
 seq-flow:
 	tclsh flow/run.tcl
+
+model: $(MODEL)/distamp_cell.osdi
+
+$(MODEL)/distamp_cell.osdi: model/distamp_cell.va
+	mkdir -p $(MODEL)
+	openvaf $< -o $@ > $(MODEL)/openvaf.log 2>&1 || { cat $(MODEL)/openvaf.log; exit 1; }
+	test -s $@
 
 layout: $(LAYOUT)/distamp_core.gds
 
@@ -138,6 +146,27 @@ compression: all
 
 touchstone: all $(PACKAGES)
 	tclsh tools/touchstone.tcl
+
+# never run by CI; the PRBS7 eye of the model amplifier with each corner's fresh model parameters,
+# recorded in doc/eye.rst
+EYE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+eye: all $(PACKAGES)
+	@status=0; \
+	for corner in $(EYE_CORNERS); do \
+		echo "== eye at $$corner"; \
+		signoff sim eye/eye.toml eye --corner $$corner --out build/eye/$$corner || status=1; \
+		test -s build/eye/$$corner/spec/eye/$$corner/eye_figures.txt || status=1; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "the eye did not run at every corner" >&2; exit 1; fi
+	mkdir -p doc/plots
+	cp build/eye/tt/spec/eye/tt/eye.png doc/plots/eye_tt.png
+
+# the model bench's parameters at every corner, into the datasheet
+MODEL_TABLE ?= doc/datasheet.rst
+
+model-table:
+	tclsh tools/model_table.tcl $(RUN) $(MODEL_TABLE)
 
 # the release phase of pd over one clock cycle, run by hand and recorded in doc/crossings.rst
 crossings-release: all

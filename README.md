@@ -88,14 +88,16 @@ The drawn core, 377 um by 27 um, is shown below (`make layout-png`). Its floorpl
 | lumped comparison amplifier | `ip/distamp_lumped.spice` |
 | sequencer | `rtl/distamp_seq.sv` |
 | layout of the core | `layout/distamp_core.tcl` |
+| cell model, Verilog-A | `model/distamp_cell.va` |
+| model amplifier, four model cells on the lines | `model/distamp_model.spice` |
 
-The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics over the corners, the trim procedure, the 1 dB compression point and the application rules. The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core, `doc/sequencer.rst` the sequencer with its bench and flow, and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics over the corners, the trim procedure, the 1 dB compression point and the application rules. The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core, `doc/model.rst` the cell model and its bench, `doc/eye.rst` the eye, `doc/sequencer.rst` the sequencer with its bench and flow, and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
 
 ## Use
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, netgen, KLayout, Tcl, Python 3 with pip, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Build the sequencer netlist and the core's layout, and simulate every bench at the typical corner, printing its figures:
+Build the sequencer netlist, the core's layout and the cell model, and simulate every bench at the typical corner, printing its figures:
 
 ```
 make tt
@@ -107,7 +109,7 @@ Run the measurement tests and the whole sign-off of each configuration in `signo
 make check
 ```
 
-Every target that runs Python (tt, test, check, crossings, plots, datasheet and touchstone) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
+Every target that runs Python (tt, test, check, crossings, plots, datasheet, touchstone and eye) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
 CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 13 min 47 s, most of it in the spec rows of `signoff/distamp.toml` (12 min, the two 3.2 us power-on runs and the ten mismatch samples among them).
 
@@ -116,6 +118,8 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 `make compression` measures the output 1 dB compression point at 1 GHz on the extracted core at tt and ss_hot (`benches/compression.sp` through `records/compression.toml`, which includes `signoff/distamp.toml`) and writes its table into the datasheet. It takes about eight minutes with one core for each corner, and CI never runs it. `make touchstone` runs the sparam bench at the five corners and leaves `build/touchstone/distamp_CORNER.s2p` for system simulation, which is not committed. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
 
 `make seq-sim` runs the sequencer's self-checking bench and its reset test in Icarus on the RTL, in under a second. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow for sky130hd at 100 MHz with a slow and a fast corner, in about a minute, and writes only below `build/flow`. Both are benches of `signoff/distamp.toml` that run once, without corners, and `doc/sequencer.rst` describes them with their figures.
+
+`make model` compiles the cell model `model/distamp_cell.va` with OpenVAF into `build/model/distamp_cell.osdi`, which every simulation of `signoff/distamp.toml` loads. `make model-table` writes the model bench's parameters at the five corners from the last whole sign-off run into `doc/datasheet.rst` (another page with `MODEL_TABLE=FILE`), and fails if a corner's figures are missing. `make eye` runs the PRBS7 eye of the model amplifier at the five corners (about two minutes, never in CI) and writes `doc/plots/eye_tt.png`. Its record is in `doc/eye.rst`.
 
 `make crossings` runs the benches outside the corners: the other supply end, passives against transistors, each termination 3 % off its code, the vgb capacitor 10 % off, and pd's release swept over one clock cycle at every corner (`make crossings-release` runs the sweep alone). It takes well over an hour, CI never runs it, and its record is in `doc/crossings.rst`.
 
@@ -129,6 +133,7 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 | pd | `benches/pd.sp` | pd_current_ua, drain_peak_v, turn_off_ns |
 | lines | `benches/lines.sp` | gdv_line_ps, gdv_lumped_ps, gdv_saved_ps |
 | power_on | `benches/power_on.sp` | wake_ns of the first wake-up after power-on |
+| model | `benches/model.tcl` | s21_model_db, s21_transistor_db, s21_error_db, gm_ms, cgs_ff, cds_ff, ro_ohm, ids_ma, replica_ohm, trim_code |
 | seq_sim | `tests/seq/run.tcl`, Icarus on the RTL | failures, unknown_outputs |
 | seq_flow | `flow/run.tcl`, the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns |
 | core_dc | `benches/core_dc.sp` | cell_current_ma of the core alone (`signoff/distamp_core.toml`) |
