@@ -124,7 +124,7 @@ crossings: all $(PACKAGES)
 RUN := build/signoff/distamp
 
 results:
-	tclsh tools/results.tcl $(RUN)/spec/table.md $(RUN)/report.json $(RUN)/netlists/distamp_core.spice README.md
+	tclsh tools/results.tcl $(RUN)/spec/table.md $(RUN)/report.json $(RUN)/netlists/distamp_core.spice README.md signoff/distamp.limits.toml signoff/distamp.toml
 
 plots: $(PACKAGES)
 	mkdir -p doc/plots

@@ -106,7 +106,7 @@ proc run_transistors {} {
     write_deck transistors "model bench, transistor amplifier at $corner" benches/model_transistors.spice {}
     simulate transistors {op.txt transistors.s2p}
     set bias [read_pairs [file join $run_dir op.txt]]
-    foreach name {trim_code vgb g1 g2 g3 g4 d1 d2 d3 d4} {
+    foreach name {trim_code rd_ohm vgb g1 g2 g3 g4 d1 d2 d3 d4} {
         if {![dict exists $bias $name] || ![string is double -strict [dict get $bias $name]]} {
             fail "op.txt has no $name"
         }
@@ -188,5 +188,5 @@ if {[info script] eq $::argv0} {
     set agreement [run_model $bias $cell]
     report $agreement
     report [dict filter $cell key gm_ms cgs_ff cds_ff ro_ohm ids_ma replica_ohm]
-    report [dict create trim_code [dict get $bias trim_code]]
+    report [dict create trim_code [dict get $bias trim_code] rd_ohm [dict get $bias rd_ohm]]
 }

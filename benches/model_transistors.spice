@@ -22,6 +22,7 @@ vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 echo "trim_code $trim_best" > op.txt
+echo "rd_ohm $trim_rd" >> op.txt
 op
 
 * cell current, both ends of the drain line

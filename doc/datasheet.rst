@@ -130,7 +130,7 @@ Every characteristic below is simulated at five corners. The resistors and capac
 Electrical characteristics
 --------------------------
 
-The table gives every row of the sign-off with its limit, which is the specification's. Least and Greatest are taken over the corners at which the row is run (over the ten mismatch samples at tt for the mismatch row) and name that corner. Typical is the value at tt and is blank where the row is not run at tt alone. Each value says which netlist it comes from. "extracted" means that the core is its extraction with capacitance, while the lines, terminations, decoupling and cascode bias are SPICE netlists and the sequencer is its synthesised netlist. "schematic" means that the core is its SPICE netlist too, and "model" means the Verilog-A cell model. signoff's own netlist column reads "schematic" for every row while any listed cell has no layout, and the cascode bias has none, so the core's netlist is read from the run's own copy of it. Every row is measured with the bench networks described under Application rules and with the trim code found at its corner.
+The table gives every row of the sign-off with its limit, which is the specification's. Least and Greatest are taken over the corners at which the row is run (over the ten mismatch samples at tt for the mismatch row) and name that corner. Typical is the value at tt and is blank where the row is not run at tt alone. Each value says which netlist it comes from. "extracted" means that the core is its extraction with capacitance, while the lines, terminations, decoupling and cascode bias are SPICE netlists and the sequencer is its synthesised netlist. "schematic" means that the core is its SPICE netlist too, and "model against extracted" marks the comparison of the Verilog-A cell model with the extracted core. The sequencer's rows run once, at no corner: "RTL" marks the self-checking bench and reset test in Icarus, and "routed block" the block routed by the stock OpenROAD flow. signoff's own netlist column reads "schematic" for every row while any listed cell has no layout, and the cascode bias has none, so the core's netlist is read from the run's own copy of it. Every row is measured with the bench networks described under Application rules and with the trim code found at its corner.
 
 .. characteristics begin
 
@@ -505,6 +505,84 @@ Cell model
 The Verilog-A model of one gain cell carries gm, Cgs, Cds and ro, taken from single-cell runs of the core at each corner.
 
 .. model-parameters begin
+
+Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench of the last whole sign-off run. The Core column names the netlist of the core that the run simulated. Do not edit it by hand.
+
+.. list-table:: Model parameters at 1 GHz
+   :header-rows: 1
+
+   * - Corner
+     - gm (mS)
+     - Cgs (fF)
+     - Cds (fF)
+     - ro (ohm)
+     - Drain current (mA)
+     - Replica 1/gm (ohm)
+     - Trim code
+     - S21, transistors (dB)
+     - S21, model (dB)
+     - Error (dB)
+     - Core
+   * - tt
+     - 38.62
+     - 256.8
+     - 108.6
+     - 5554
+     - 4.36
+     - 64.1
+     - 4
+     - 10.783
+     - 10.800
+     - 0.016
+     - extracted
+   * - ss_hot
+     - 34.92
+     - 253.5
+     - 108.9
+     - 9875
+     - 4.22
+     - 70.3
+     - 7
+     - 10.153
+     - 10.161
+     - 0.009
+     - extracted
+   * - ss_cold
+     - 38.59
+     - 256.5
+     - 109.8
+     - 7601
+     - 4.02
+     - 63.8
+     - 7
+     - 10.952
+     - 10.963
+     - 0.012
+     - extracted
+   * - ff_hot
+     - 37.46
+     - 255.0
+     - 110.0
+     - 3286
+     - 4.83
+     - 67.3
+     - 1
+     - 10.366
+     - 10.387
+     - 0.021
+     - extracted
+   * - ff_cold
+     - 42.72
+     - 255.7
+     - 110.6
+     - 3042
+     - 4.62
+     - 59.7
+     - 1
+     - 11.411
+     - 11.431
+     - 0.021
+     - extracted
 
 .. model-parameters end
 

@@ -123,6 +123,23 @@ proc table_rows {path} {
     return $rows
 }
 
+# benches that simulate no corner, which hold no amplifier and search no code
+proc no_corner_benches {path} {
+    set names {}
+    set name ""
+    foreach line [concat [split [read_text $path] \n] {[end]}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set name ""
+        } elseif {[regexp {^name\s*=\s*"(.*)"$} $line -> value]} {
+            set name $value
+        } elseif {$name ne "" && [regexp {^no_corners\s*=} $line]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
 proc run_mode {run datasheet limits config} {
     global corners
     if {![file isdirectory $run]} {
@@ -206,6 +223,11 @@ proc run_mode {run datasheet limits config} {
                 if {$netlist eq "schematic" && $core_extracted && $cell eq "distamp_core"} {
                     set netlist extracted
                 }
+                switch -glob -- [dict get $row figure] {
+                    model.* {set netlist "model against $netlist"}
+                    seq_sim.* {set netlist "RTL"}
+                    seq_flow.* {set netlist "routed block"}
+                }
                 if {$low eq "" || $value < [lindex $low 1]} {
                     set low [list $where $value $netlist]
                 }
@@ -218,6 +240,13 @@ proc run_mode {run datasheet limits config} {
             }
             set least "[shown [lindex $low 1]] ([lindex $low 0], [lindex $low 2])"
             set greatest "[shown [lindex $high 1]] ([lindex $high 0], [lindex $high 2])"
+
+            # the logic benches run once, at no transistor corner
+            if {[string match seq_* [dict get $row figure]]} {
+                set least "[shown [lindex $low 1]] ([lindex $low 2])"
+                set greatest "[shown [lindex $high 1]] ([lindex $high 2])"
+                set typical ""
+            }
         }
         set about [string map {| "\\|" * "\\*"} $about]
         append body "   * - $about\n     - [dict get $entry limit]\n     - $least\n     - $typical\n"
@@ -232,14 +261,21 @@ proc run_mode {run datasheet limits config} {
     regsub -all -line {[ \t]+$} $body "" body
     set text [replace_region [read_text $datasheet] characteristics $body]
 
-    # trim code found at each corner, read from every bench's log
+    # trim code found at each corner, read from the log of every bench that simulates the amplifier
+    set logic_benches [no_corner_benches $config]
     set body ".. list-table:: Code found by the search at 27 C, read from every bench of the run in ``$run``\n   :header-rows: 1\n\n"
     append body "   * - Corner\n     - Code\n     - Rd at 27 C (ohm)\n     - Benches\n"
     foreach corner $corners {
         set found [dict create]
         foreach folder [lsort [glob -nocomplain -type d $run/spec/*/$corner]] {
             set bench [file tail [file dirname $folder]]
+            if {[lsearch -exact $logic_benches $bench] >= 0} {
+                continue
+            }
             set log $folder/run.log
+            if {![file exists $log]} {
+                set log $folder/command.log
+            }
             set code [logged $log trim_code]
             set rd [logged $log rd_ohm]
             if {$code eq "" || $rd eq ""} {

@@ -1,12 +1,12 @@
 # writes signoff's results table into README.md between the results markers
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: results.tcl TABLE.md REPORT.json CORE.spice README.md"
+if {[llength $argv] < 5} {
+    puts stderr "usage: results.tcl TABLE.md REPORT.json CORE.spice README.md CONFIG.toml..."
     exit 2
 }
-lassign $argv table_path report_path core_path readme_path
+set configs [lassign $argv table_path report_path core_path readme_path]
 
-foreach path [list $table_path $report_path $core_path $readme_path] {
+foreach path [list $table_path $report_path $core_path $readme_path {*}$configs] {
     if {![file readable $path]} {
         puts stderr "results: $path is missing, so run signoff first"
         exit 1
@@ -31,16 +31,54 @@ if {[string match "*extracted*" $core_head]} {
     set core_source "schematic"
 }
 
+# each row's figure, by the words that signoff's table shows
+set figures [dict create]
+foreach path $configs {
+    set handle [open $path]
+    set about ""
+    set figure ""
+    foreach line [concat [split [read $handle] "\n"] {[end]}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$about ne "" && $figure ne ""} {
+                dict set figures [string map {| \\|} $about] $figure
+            }
+            set about ""
+            set figure ""
+        } elseif {[regexp {^about\s*=\s*"(.*)"$} $line -> value]} {
+            set about $value
+        } elseif {[regexp {^figure\s*=\s*"(.*)"$} $line -> value]} {
+            set figure $value
+        }
+    }
+    close $handle
+}
+
+# the model compares with the transistors, and the logic rows come from Icarus and the flow
+proc source_of {about} {
+    global figures core_source
+    if {![dict exists $figures $about]} {
+        puts stderr "results: no row of the configuration is about '$about'"
+        exit 1
+    }
+    switch -glob -- [dict get $figures $about] {
+        model.* {return "model against the $core_source core"}
+        seq_sim.* {return "RTL in Icarus"}
+        seq_flow.* {return "routed block, stock flow"}
+        default {return "$core_source core"}
+    }
+}
+
 set rows {}
 foreach line [split $table "\n"] {
     if {[string match "| Row | Limit |*" $line]} {
-        lappend rows "$line Core |"
+        lappend rows "$line Source |"
     } elseif {[string match "|---|*" $line]} {
         lappend rows "$line---|"
     } elseif {[string match "*| not measured |" $line]} {
         lappend rows "$line not run |"
-    } elseif {[string match "| *" $line]} {
-        lappend rows "$line $core_source |"
+    } elseif {[regexp {^\| (.*?) \| at (least|most) } $line -> about]} {
+        lappend rows "$line [source_of $about] |"
     } else {
         puts stderr "results: $table_path has a line that is not a table row: $line"
         exit 1
@@ -69,7 +107,7 @@ if {$first < 0 || $last < $first} {
     exit 1
 }
 
-set stamp "Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF $verdict). The Core column says which netlist of the core that run simulated, read from the run's own copy. signoff's status says \"on the schematic\" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row."
+set stamp "Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF $verdict). The Source column says what each figure comes from. For the analog rows it is the netlist of the core that the run simulated, read from the run's own copy. The model row compares the Verilog-A model with that netlist, and the sequencer's rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow. signoff's status says \"on the schematic\" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row."
 set body "$begin\n$stamp\n\n$table\n$end"
 set readme "[string range $readme 0 [expr {$first - 1}]]$body[string range $readme [expr {$last + [string length $end]}] end]"
 

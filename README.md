@@ -19,35 +19,35 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
 Every figure below is from the whole sign-off run. The core (the four cells and the bias mirror) is drawn and extracted with its capacitance, and every row that simulates the core runs on that extraction. The lines, terminations, decoupling and cascode bias stay SPICE netlists (schematic), and the sequencer is its synthesised netlist on the kit's transistors. Each deck finds the termination trim code from the IP's pins at 27 C before it runs. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
 
 <!-- results begin -->
-Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF OPEN). The Core column says which netlist of the core that run simulated, read from the run's own copy. signoff's status says "on the schematic" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row.
+Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF PASS). The Source column says what each figure comes from. For the analog rows it is the netlist of the core that the run simulated, read from the run's own copy. The model row compares the Verilog-A model with that netlist, and the sequencer's rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow. signoff's status says "on the schematic" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 | 10.153 | dB | ss_hot | 10.153 | 11.411 | met on the schematic | extracted |
-| S21 at 1 GHz, stretch | at least 9 | 10.153 | dB | ss_hot | 10.153 | 11.411 | met on the schematic (stretch) | extracted |
-| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.573 | dB | tt sample 8 | 10.573 | 10.925 | met on the schematic | extracted |
-| -3 dB bandwidth above 1 GHz | at least 3 | 8.4382 | GHz | ss_hot | 8.4382 | 8.4382 | met on the schematic | extracted |
-| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 11.539 | ps | ss_hot | 1.7682 | 11.539 | met on the schematic | extracted |
-| largest S11, 0.1 to 3 GHz | at most -7 | -7.7784 | dB | ff_hot | -8.3388 | -7.7784 | met on the schematic | extracted |
-| largest S22, 0.1 to 3 GHz | at most -7 | -19.199 | dB | ss_hot | -22.965 | -19.199 | met on the schematic | extracted |
-| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.3074 |  | ff_cold | 3.3074 | 6.0045 | met on the schematic | extracted |
-| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.59335 |  | ss_hot | 0.57856 | 0.59335 | met on the schematic | extracted |
-| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5007 | dB | ss_hot | 4.3238 | 5.5007 | met on the schematic (stretch) | extracted |
-| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.698 | dB | tt | 10.698 | 10.698 | met on the schematic | extracted |
-| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.062 | dB | ss_hot | 10.062 | 11.33 | met on the schematic | extracted |
-| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 75.754 | ns | ss_cold | 75.516 | 75.754 | met on the schematic | extracted |
-| power while amplifying | at most 60 | 36.009 | mW | tt | 36.009 | 36.009 | met on the schematic | extracted |
-| power-down current, bench reference excluded | at most 5 | 0.22865 | uA | ff_hot | 0.22865 | 0.22865 | met on the schematic | extracted |
-| group-delay variation saved against a lumped ladder | at least 1 | 4.1515 | ps | tt | 4.1515 | 4.1515 | met on the schematic | extracted |
-| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 |  | dB |  |  |  | not measured | not run |
-| self-checking bench failures | at least 0, at most 0 |  |  |  |  |  | not measured | not run |
-| outputs unknown after reset | at least 0, at most 0 |  |  |  |  |  | not measured | not run |
-| detailed-route violations | at least 0, at most 0 |  |  |  |  |  | not measured | not run |
-| worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured | not run |
-| worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured | not run |
-| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9263 | V | ff_cold | 1.9202 | 1.9263 | met on the schematic | extracted |
-| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 629.01 | ns | ss_hot | 319.32 | 629.01 | met on the schematic | extracted |
-| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 85.1 | ns | ss_cold | 75.589 | 85.1 | met on the schematic | extracted |
+| S21 at 1 GHz | at least 7 | 10.153 | dB | ss_hot | 10.153 | 11.411 | met on the schematic | extracted core |
+| S21 at 1 GHz, stretch | at least 9 | 10.153 | dB | ss_hot | 10.153 | 11.411 | met on the schematic (stretch) | extracted core |
+| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.573 | dB | tt sample 8 | 10.573 | 10.925 | met on the schematic | extracted core |
+| -3 dB bandwidth above 1 GHz | at least 3 | 8.4382 | GHz | ss_hot | 8.4382 | 8.4382 | met on the schematic | extracted core |
+| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 11.539 | ps | ss_hot | 1.7682 | 11.539 | met on the schematic | extracted core |
+| largest S11, 0.1 to 3 GHz | at most -7 | -7.7784 | dB | ff_hot | -8.3388 | -7.7784 | met on the schematic | extracted core |
+| largest S22, 0.1 to 3 GHz | at most -7 | -19.199 | dB | ss_hot | -22.965 | -19.199 | met on the schematic | extracted core |
+| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.3074 |  | ff_cold | 3.3074 | 6.0045 | met on the schematic | extracted core |
+| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.59335 |  | ss_hot | 0.57856 | 0.59335 | met on the schematic | extracted core |
+| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5007 | dB | ss_hot | 4.3238 | 5.5007 | met on the schematic (stretch) | extracted core |
+| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.698 | dB | tt | 10.698 | 10.698 | met on the schematic | extracted core |
+| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.062 | dB | ss_hot | 10.062 | 11.33 | met on the schematic | extracted core |
+| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 75.754 | ns | ss_cold | 75.516 | 75.754 | met on the schematic | extracted core |
+| power while amplifying | at most 60 | 36.009 | mW | tt | 36.009 | 36.009 | met on the schematic | extracted core |
+| power-down current, bench reference excluded | at most 5 | 0.22865 | uA | ff_hot | 0.22865 | 0.22865 | met on the schematic | extracted core |
+| group-delay variation saved against a lumped ladder | at least 1 | 4.1515 | ps | tt | 4.1515 | 4.1515 | met on the schematic | extracted core |
+| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.02055 | dB | ff_cold | 0.008622 | 0.02055 | met on the schematic | model against the extracted core |
+| self-checking bench failures | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| outputs unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| detailed-route violations | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | routed block, stock flow |
+| worst setup slack, slow and fast | at least 0 | 5.8604 | ns | tt | 5.8604 | 5.8604 | met | routed block, stock flow |
+| worst hold slack, slow and fast | at least 0 | 0.2012 | ns | tt | 0.2012 | 0.2012 | met | routed block, stock flow |
+| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9263 | V | ff_cold | 1.9202 | 1.9263 | met on the schematic | extracted core |
+| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 629.01 | ns | ss_hot | 319.32 | 629.01 | met on the schematic | extracted core |
+| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 85.1 | ns | ss_cold | 75.589 | 85.1 | met on the schematic | extracted core |
 <!-- results end -->
 
 ![S-parameters and group delay at tt](doc/plots/sparam_tt.png)
