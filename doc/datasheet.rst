@@ -134,7 +134,7 @@ The table gives every row of the sign-off with its limit, which is the specifica
 
 .. characteristics begin
 
-Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``build/signoff/distamp`` (verdict SIGNOFF OPEN). That run simulated the extracted core, as its own copy of the core's netlist shows.
+Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``build/signoff/distamp`` (verdict SIGNOFF PASS). That run simulated the extracted core, as its own copy of the core's netlist shows.
 
 .. list-table::
    :header-rows: 1
@@ -260,46 +260,46 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - \|S21 of the model - S21 of the transistors\| at 1 GHz
      - at most 0.5
-     - not measured
-     - not measured
-     - not measured
+     - 0.008622 (ss_hot, model against extracted)
+     - 0.0163 (model against extracted)
+     - 0.02055 (ff_cold, model against extracted)
      - dB
-     - not measured
+     - met
    * - self-checking bench failures
      - at least 0, at most 0
-     - not measured
-     - not measured
-     - not measured
+     - 0 (RTL)
      -
-     - not measured
+     - 0 (RTL)
+     -
+     - met
    * - outputs unknown after reset
      - at least 0, at most 0
-     - not measured
-     - not measured
-     - not measured
+     - 0 (RTL)
      -
-     - not measured
+     - 0 (RTL)
+     -
+     - met
    * - detailed-route violations
      - at least 0, at most 0
-     - not measured
-     - not measured
-     - not measured
+     - 0 (routed block)
      -
-     - not measured
+     - 0 (routed block)
+     -
+     - met
    * - worst setup slack, slow and fast
      - at least 0
-     - not measured
-     - not measured
-     - not measured
+     - 5.86 (routed block)
+     -
+     - 5.86 (routed block)
      - ns
-     - not measured
+     - met
    * - worst hold slack, slow and fast
      - at least 0
-     - not measured
-     - not measured
-     - not measured
+     - 0.2012 (routed block)
+     -
+     - 0.2012 (routed block)
      - ns
-     - not measured
+     - met
    * - highest drain-line voltage after power-down is entered
      - at most 1.95
      - 1.92 (ff_hot, extracted)
@@ -321,15 +321,6 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - 85.1 (ss_cold, extracted)
      - ns
      - met
-
-Not measured in this run:
-
-- \|S21 of the model - S21 of the transistors\| at 1 GHz (model_agreement)
-- self-checking bench failures (seq_bench)
-- outputs unknown after reset (seq_reset)
-- detailed-route violations (seq_route)
-- worst setup slack, slow and fast (seq_setup)
-- worst hold slack, slow and fast (seq_hold)
 
 .. characteristics end
 
@@ -410,23 +401,23 @@ Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd ser
    * - tt
      - 4
      - 49.67
-     - lines, noise, pd, power_on, sparam, wake
+     - lines, model, noise, pd, power_on, sparam, wake
    * - ss_hot
      - 7
      - 49.57
-     - noise, pd, sparam, wake
+     - model, noise, pd, sparam, wake
    * - ss_cold
      - 7
      - 49.57
-     - noise, pd, power_on, sparam, wake
+     - model, noise, pd, power_on, sparam, wake
    * - ff_hot
      - 1
      - 49.39
-     - noise, pd, sparam, wake
+     - model, noise, pd, sparam, wake
    * - ff_cold
      - 1
      - 49.39
-     - noise, pd, sparam, wake
+     - model, noise, pd, sparam, wake
 
 .. trim-codes end
 
