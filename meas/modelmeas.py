@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeas import S21_BAND, MeasurementError, check_band, read_network, read_operating_point, s21_db_at
+from rfmeas import S21_BAND, MeasurementError, check_band, read_network, read_operating_point, run_command, s21_db_at
 
 
 def read_values(path, names):
@@ -85,21 +85,7 @@ COMMANDS = {"cell": measure_cell, "agreement": measure_agreement}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[0] not in COMMANDS:
-        print("usage: modelmeas.py {cell|agreement} DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = COMMANDS[argv[0]](argv[1])
-    except MeasurementError as error:
-        print(f"modelmeas: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"modelmeas: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_command("modelmeas", COMMANDS, argv)
 
 
 if __name__ == "__main__":

@@ -246,22 +246,27 @@ def measure_lines(directory):
 COMMANDS = {"sparam": measure_sparam, "lines": measure_lines}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[0] not in COMMANDS:
-        print("usage: rfmeas.py {sparam|lines} DIR", file=sys.stderr)
+# one measurement of a run folder, printed as "name = number" for signoff
+def run_command(program, commands, argv):
+    if len(argv) != 2 or argv[0] not in commands:
+        print(f"usage: {program}.py {{{'|'.join(commands)}}} DIR", file=sys.stderr)
         return 2
     try:
-        figures = COMMANDS[argv[0]](argv[1])
+        figures = commands[argv[0]](argv[1])
     except MeasurementError as error:
-        print(f"rfmeas: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"rfmeas: {name} is not finite", file=sys.stderr)
+            print(f"{program}: {name} is not finite", file=sys.stderr)
             return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run_command("rfmeas", COMMANDS, argv)
 
 
 if __name__ == "__main__":
