@@ -5,30 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeas import S21_BAND, MeasurementError, check_band, read_network, read_operating_point, run_command, s21_db_at
-
-
-def read_values(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasurementError(f"{path} line {number} is not 'name value': {line!r}")
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError as error:
-            raise MeasurementError(f"{path} line {number} has no number: {line!r}") from error
-    for name in names:
-        if name not in values:
-            raise MeasurementError(f"{path} has no {name}")
-        if not math.isfinite(values[name]):
-            raise MeasurementError(f"{path}: {name} is not finite")
-    return values
+from rfmeas import S21_BAND, MeasurementError, check_band, read_network, read_operating_point, read_values, run_command, s21_db_at
 
 
 def y_at(network, frequency):

@@ -62,8 +62,8 @@ def read_network(path):
     return network
 
 
-def read_operating_point(directory):
-    path = Path(directory) / "op.txt"
+def read_values(path, names):
+    path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     values = {}
@@ -81,9 +81,15 @@ def read_operating_point(directory):
             raise MeasurementError(f"{path} line {number} is not finite: {line!r}")
         values[words[0]] = value
 
-    for name in ("icells", "vcas"):
+    for name in names:
         if name not in values:
             raise MeasurementError(f"{path} has no {name}")
+    return values
+
+
+def read_operating_point(directory):
+    path = Path(directory) / "op.txt"
+    values = read_values(path, ("icells", "vcas"))
 
     # a deck with two amplifiers writes one icells entry for each
     for name, value in values.items():
