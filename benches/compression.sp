@@ -22,7 +22,7 @@ rload load 0 50
 
 .control
 op
-let icells = @r.xdut.xdrain0.r1[i] - @r.xdut.xdrain4.r8[i]
+let icells = @r.xdut.xnetwork.xdrain0.r1[i] - @r.xdut.xnetwork.xdrain4.r8[i]
 print icells
 if icells < 10m
   echo "Error: the cells are off (icells = $&icells A), so the run is void"

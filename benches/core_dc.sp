@@ -2,8 +2,7 @@ distamp_core cell current at dc
 
 .include ip/distamp_core.spice
 .include ip/cascode_bias.spice
-.include ip/line_section.spice
-.include ip/termination.spice
+.include ip/distamp_network.spice
 .include benches/trim.spice
 
 vsupply vdd 0 {vdd}
@@ -12,21 +11,8 @@ vbias_en bias_en 0 {vdd}
 vcas_en cas_en 0 {vdd}
 vcas_pre cas_pre 0 0
 
-* gate line, dc path to vgb
-xgate0 in g1 line_section l=1.326n c=0.410p r=1.667
-xgate1 g1 g2 line_section l=2.653n c=0.819p r=3.333
-xgate2 g2 g3 line_section l=2.653n c=0.819p r=3.333
-xgate3 g3 g4 line_section l=2.653n c=0.819p r=3.333
-xgate4 g4 gate_far line_section l=1.326n c=0.345p r=1.667
-xrg gate_far vgb trim0 trim1 trim2 vdd 0 termination
-
-* drain line, fed from vdd through Rd and the bench choke
-xrd drain_far vdd trim0 trim1 trim2 vdd 0 termination
-xdrain0 drain_far d1 line_section l=1.326n c=0.413p r=1.667
-xdrain1 d1 d2 line_section l=2.653n c=0.955p r=3.333
-xdrain2 d2 d3 line_section l=2.653n c=0.955p r=3.333
-xdrain3 d3 d4 line_section l=2.653n c=0.955p r=3.333
-xdrain4 d4 out line_section l=1.326n c=0.478p r=1.667
+* lines and terminations, dc path to vgb, drain fed from vdd through Rd and the bench choke
+xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb trim0 trim1 trim2 vdd 0 distamp_network
 lchoke vdd out 0.4u
 
 * tap current sensors

@@ -31,7 +31,7 @@ vport4 lumped_load 0 dc 0 ac 1 portnum 4 z0 50
 
 .control
 op
-let icells = @r.xline.xdrain0.r1[i] - @r.xline.xdrain4.r8[i]
+let icells = @r.xline.xnetwork.xdrain0.r1[i] - @r.xline.xnetwork.xdrain4.r8[i]
 let icells_lumped = @r.xlumped.rdrain0[i] - @r.xlumped.rdrain4[i]
 let vcas = v(xline.vcas)
 let vcas_lumped = v(xlumped.vcas)

@@ -26,7 +26,7 @@ echo "rd_ohm $trim_rd" >> op.txt
 op
 
 * cell current, both ends of the drain line
-let icells = @r.xdut.xdrain0.r1[i] - @r.xdut.xdrain4.r8[i]
+let icells = @r.xdut.xnetwork.xdrain0.r1[i] - @r.xdut.xnetwork.xdrain4.r8[i]
 let vcas = v(xdut.vcas)
 let vgb = v(xdut.vgb)
 echo "icells $&icells" >> op.txt

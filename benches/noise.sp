@@ -26,7 +26,7 @@ rload load 0 50 noisy=0
 
 .control
 op
-let icells = @r.xdut.xdrain0.r1[i] - @r.xdut.xdrain4.r8[i]
+let icells = @r.xdut.xnetwork.xdrain0.r1[i] - @r.xdut.xnetwork.xdrain4.r8[i]
 let vcas = v(xdut.vcas)
 print icells vcas
 

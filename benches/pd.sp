@@ -22,7 +22,7 @@ xoutput out load vdd output_network
 rload load 0 50
 
 .control
-save v(pd) v(vdd) i(vsupply) v(xdut.xanalog.vcas) v(xdut.xanalog.drain_far) v(xdut.xanalog.d1) v(xdut.xanalog.d2) v(xdut.xanalog.d3) v(xdut.xanalog.d4) v(out)
+save v(pd) v(vdd) i(vsupply) v(xdut.xanalog.vcas) v(xdut.xanalog.xnetwork.drain_far) v(xdut.xanalog.d1) v(xdut.xanalog.d2) v(xdut.xanalog.d3) v(xdut.xanalog.d4) v(out)
 tran 50p 1080n 0 200p
 
 let half = v(vdd)[0] / 2
@@ -41,7 +41,7 @@ meas tran off_time when v(xdut.xanalog.vcas)=0.2 fall=1
 let turn_off_ns = (off_time - pd_rise) * 1e9
 
 * highest drain-line voltage once pd has risen
-meas tran peak_far max v(xdut.xanalog.drain_far) from=$&pd_rise to=1080n
+meas tran peak_far max v(xdut.xanalog.xnetwork.drain_far) from=$&pd_rise to=1080n
 meas tran peak_d1 max v(xdut.xanalog.d1) from=$&pd_rise to=1080n
 meas tran peak_d2 max v(xdut.xanalog.d2) from=$&pd_rise to=1080n
 meas tran peak_d3 max v(xdut.xanalog.d3) from=$&pd_rise to=1080n

@@ -24,7 +24,7 @@ vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 op
 
 * cell current, both ends of the drain line
-let icells = @r.xdut.xdrain0.r1[i] - @r.xdut.xdrain4.r8[i]
+let icells = @r.xdut.xnetwork.xdrain0.r1[i] - @r.xdut.xnetwork.xdrain4.r8[i]
 let vcas = v(xdut.vcas)
 print icells vcas
 echo "icells $&icells" > op.txt

@@ -43,29 +43,25 @@ proc termination_off {folder instance fraction} {
         append edited $line \n
     }
     write_text $path "$text\n[string trimright $edited \n]\n"
-    foreach file {distamp_analog distamp_lumped} {
-        set path $folder/ip/$file.spice
-        set text [read_text $path]
-        set count [regsub -line "^($instance .* vss )termination$" $text {\1termination_off} text]
-        if {$count != 1} {
-            error "$instance not found once in $path"
-        }
-        write_text $path $text
+    set path $folder/ip/distamp_network.spice
+    set text [read_text $path]
+    set count [regsub -line "^($instance .* vss )termination$" $text {\1termination_off} text]
+    if {$count != 1} {
+        error "$instance not found once in $path"
     }
+    write_text $path $text
 }
 
 proc vgb_capacitance_off {folder fraction} {
     # the MIM value is ca (w + 0.15) (l + 0.15)
     set length [format %.4f [expr {(29.6 + 0.15) * (1 + $fraction) - 0.15}]]
-    foreach file {distamp_analog distamp_lumped} {
-        set path $folder/ip/$file.spice
-        set text [read_text $path]
-        set count [regsub -all -line {^(xcvgb\d+ vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=)29\.6$} $text "\\1$length" text]
-        if {$count != 18} {
-            error "found $count of the 18 vgb capacitors in $path"
-        }
-        write_text $path $text
+    set path $folder/ip/distamp_network.spice
+    set text [read_text $path]
+    set count [regsub -all -line {^(xcvgb\d+ vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=)29\.6$} $text "\\1$length" text]
+    if {$count != 18} {
+        error "found $count of the 18 vgb capacitors in $path"
     }
+    write_text $path $text
 }
 
 proc make_copy {case} {

@@ -17,10 +17,8 @@ lgate3 gate3 g4 1.904n
 cgate4 g4 0 0.520p
 rgate4 g4 gate4 1.197
 lgate4 gate4 gate_far 0.952n
-xrg gate_far vgb trim0 trim1 trim2 vdd vss termination
 
 * drain ladder
-xrd drain_far vdd trim0 trim1 trim2 vdd vss termination
 rdrain0 drain_far drain0 1.197
 ldrain0 drain0 d1 0.952n
 cdrain1 d1 0 0.656p
@@ -36,31 +34,12 @@ cdrain4 d4 0 0.656p
 rdrain4 d4 drain4 1.197
 ldrain4 drain4 out 0.952n
 
+* terminations and vgb network, as in the line amplifier
+xends gate_far drain_far vgb trim0 trim1 trim2 vdd vss distamp_ends
+
 * core and cascode bias
 xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vgb iref icas bias_en vdd vss distamp_core
 xcasbias icas cas_pre cas_en vcas vdd vss cascode_bias
-
-* vgb decoupling, 18 units of 1.78 pF
-* 32 pF is 2Q/(w0 Zpi), which makes vgb behind Rg match the lossy lines at low frequency,
-* so it must not be enlarged
-xcvgb1 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb2 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb3 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb4 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb5 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb6 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb7 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb8 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb9 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb10 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb11 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb12 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb13 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb14 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb15 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb16 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb17 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb18 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
 
 * vcas decoupling, 3 units of 1.68 pF
 * sized with the weak pull-down in cascode_bias, which sets the turn-off time, so it must not be enlarged alone
