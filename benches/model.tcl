@@ -133,9 +133,12 @@ proc run_cell {bias} {
 proc model_parameters {bias cell} {
     return [list \
         cell_gm [expr {[dict get $cell gm_ms] * 1e-3}] \
+        cell_tau [expr {[dict get $cell tau_ps] * 1e-12}] \
         cell_cgs [expr {[dict get $cell cgs_ff] * 1e-15}] \
         cell_cds [expr {[dict get $cell cds_ff] * 1e-15}] \
         cell_ro [dict get $cell ro_ohm] \
+        cell_rmid [dict get $cell rmid_ohm] \
+        cell_cmid [expr {[dict get $cell cmid_ff] * 1e-15}] \
         cell_vgs [dict get $bias g1] \
         cell_vds [dict get $bias d1] \
         cell_ids [expr {[dict get $cell ids_ma] * 1e-3}] \
@@ -143,11 +146,17 @@ proc model_parameters {bias cell} {
         trim_force [dict get $bias trim_code]]
 }
 
-# model amplifier with the searched code
-proc run_model {bias cell} {
+# the compiled model cell on the cell deck's ports
+proc run_compiled {parameters} {
     global corner
-    set parameters [model_parameters $bias $cell]
-    write_parameters $parameters
+    write_deck compiled "model bench, compiled model cell at $corner" benches/model_cell_compiled.spice $parameters
+    simulate compiled {compiled_op.txt compiled.s2p}
+    return [measure compiled]
+}
+
+# model amplifier with the searched code
+proc run_model {bias parameters} {
+    global corner
     write_deck model "model bench, model amplifier at $corner" benches/model_amplifier.spice $parameters
     simulate model {model_op.txt model.s2p}
     set model_bias [read_pairs [file join $::run_dir model_op.txt]]
@@ -185,8 +194,12 @@ if {[info script] eq $::argv0} {
     file delete -force [file join $run_dir $record]
     set bias [run_transistors]
     set cell [run_cell $bias]
-    set agreement [run_model $bias $cell]
+    set parameters [model_parameters $bias $cell]
+    write_parameters $parameters
+    set compiled [run_compiled $parameters]
+    set agreement [run_model $bias $parameters]
     report $agreement
-    report [dict filter $cell key gm_ms cgs_ff cds_ff ro_ohm ids_ma replica_ohm]
+    report $compiled
+    report [dict filter $cell key gm_ms tau_ps cgs_ff cds_ff ro_ohm rmid_ohm cmid_ff ids_ma replica_ohm]
     report [dict create trim_code [dict get $bias trim_code] rd_ohm [dict get $bias rd_ohm]]
 }

@@ -39,6 +39,6 @@ foreach tap g1 g2 g3 g4 d1 d2 d3 d4
   echo "$tap $&tap_voltage" >> op.txt
 end
 
-sp lin 11 0.5g 1.5g
+sp lin 117 0.1g 3g
 wrs2p transistors.s2p
 .endc
