@@ -13,9 +13,12 @@ FIGURES = {
     "s21_transistor_db": 10.78,
     "s21_error_db": 0.02,
     "gm_ms": 38.6,
+    "tau_ps": 8.6,
     "cgs_ff": 256.8,
-    "cds_ff": 108.6,
-    "ro_ohm": 5554.2,
+    "cds_ff": 101.8,
+    "ro_ohm": 7556.3,
+    "rmid_ohm": 11427,
+    "cmid_ff": 15.27,
     "ids_ma": 4.36,
     "replica_ohm": 64.1,
     "trim_code": 4,
@@ -29,7 +32,7 @@ def make_run(base, skip=None, drop=None):
             continue
         folder = run / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        figures = dict(FIGURES, gm_ms=30.0 + number)
+        figures = dict(FIGURES, gm_ms=30.0 + number, tau_ps=7.0 + number)
         lines = [f"{name} = {value}" for name, value in figures.items() if name != drop]
         (folder / "model.txt").write_text("\n".join(lines) + "\n")
         (folder / "cells.spice").write_text("* The cells of bench model\n* distamp_core, extracted by Magic\n")
@@ -57,8 +60,9 @@ def test_table_between_markers(tmp_path, page):
     assert before == SCRATCH.read_text().split(".. model-parameters begin", 1)[0]
     assert "Text after the table." in after
     assert "make model-table" in table
+    assert "     - tau (ps)\n" in table
     for number, corner in enumerate(CORNERS):
-        assert f"   * - {corner}\n     - {30 + number:.2f}\n" in table
+        assert f"   * - {corner}\n     - {30 + number:.2f}\n     - {7 + number:.2f}\n" in table
     assert table.count("extracted") == len(CORNERS)
 
 
@@ -77,10 +81,11 @@ def test_missing_corner_fails(tmp_path, page):
     assert page.read_text() == SCRATCH.read_text()
 
 
-def test_missing_figure_fails(tmp_path, page):
-    result = generate(make_run(tmp_path, drop="cds_ff"), page)
+@pytest.mark.parametrize("name", ["cds_ff", "tau_ps"])
+def test_missing_figure_fails(tmp_path, page, name):
+    result = generate(make_run(tmp_path, drop=name), page)
     assert result.returncode != 0
-    assert "cds_ff" in result.stderr
+    assert name in result.stderr
 
 
 def test_page_without_markers_fails(tmp_path):

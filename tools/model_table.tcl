@@ -16,9 +16,12 @@ set corners {tt ss_hot ss_cold ff_hot ff_cold}
 # figure, heading, format
 set columns {
     gm_ms "gm (mS)" %.2f
+    tau_ps "tau (ps)" %.2f
     cgs_ff "Cgs (fF)" %.1f
     cds_ff "Cds (fF)" %.1f
     ro_ohm "ro (ohm)" %.0f
+    rmid_ohm "rmid (ohm)" %.0f
+    cmid_ff "cmid (fF)" %.1f
     ids_ma "Drain current (mA)" %.2f
     replica_ohm "Replica 1/gm (ohm)" %.1f
     trim_code "Trim code" %d
@@ -75,7 +78,7 @@ set lines [list \
     "" \
     "Written by \`\`make model-table\`\` (\`\`tools/model_table.tcl\`\`) from the model bench of the last whole sign-off run. The Core column names the netlist of the core that the run simulated. Do not edit it by hand." \
     "" \
-    ".. list-table:: Model parameters at 1 GHz" \
+    ".. list-table:: Model parameters" \
     "   :header-rows: 1" \
     "" \
     "   * - Corner"]
