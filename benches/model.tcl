@@ -137,8 +137,8 @@ proc model_parameters {bias cell} {
         cell_cgs [expr {[dict get $cell cgs_ff] * 1e-15}] \
         cell_cds [expr {[dict get $cell cds_ff] * 1e-15}] \
         cell_ro [dict get $cell ro_ohm] \
-        cell_rmid [dict get $cell rmid_ohm] \
-        cell_cmid [expr {[dict get $cell cmid_ff] * 1e-15}] \
+        cell_rgate [dict get $cell rgate_ohm] \
+        cell_cgate [expr {[dict get $cell cgate_ff] * 1e-15}] \
         cell_vgs [dict get $bias g1] \
         cell_vds [dict get $bias d1] \
         cell_ids [expr {[dict get $cell ids_ma] * 1e-3}] \
@@ -200,6 +200,6 @@ if {[info script] eq $::argv0} {
     set agreement [run_model $bias $parameters]
     report $agreement
     report $compiled
-    report [dict filter $cell key gm_ms tau_ps cgs_ff cds_ff ro_ohm rmid_ohm cmid_ff ids_ma replica_ohm]
+    report [dict filter $cell key gm_ms tau_ps cgs_ff cds_ff ro_ohm rgate_ohm cgate_ff ids_ma replica_ohm]
     report [dict create trim_code [dict get $bias trim_code] rd_ohm [dict get $bias rd_ohm]]
 }

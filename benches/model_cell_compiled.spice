@@ -1,7 +1,7 @@
 * the compiled model cell on the ports and bias tees of the cell deck
 
 .model cell distamp_cell gm={cell_gm} tau={cell_tau} cgs={cell_cgs} cds={cell_cds} ro={cell_ro}
-+ rmid={cell_rmid} cmid={cell_cmid} vgs={cell_vgs} vds={cell_vds} ids={cell_ids}
++ rgate={cell_rgate} cgate={cell_cgate} vgs={cell_vgs} vds={cell_vds} ids={cell_ids}
 ncell1 g1 d1 0 cell
 
 * ports through ideal bias tees at the amplifier's tap voltages

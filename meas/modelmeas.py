@@ -41,8 +41,8 @@ def read_cell_current(path):
 
 
 def fit_drain(frequency, y22):
-    # Y22 = 1/ro + s cds + s cmid / (1 + s rmid cmid), fitted over the band in the linear form
-    # Y22 (1 + s t) = 1/ro + a s + b s^2 with t = rmid cmid, a = t/ro + cds + cmid and b = cds t
+    # Y22 = 1/ro + s cds + s cgate / (1 + s rgate cgate), fitted over the band in the linear form
+    # Y22 (1 + s t) = 1/ro + a s + b s^2 with t = rgate cgate, a = t/ro + cds + cgate and b = cds t
     s = 2j * math.pi * frequency
     scale = np.array([1e-11, 1e-4, 1e-13, 1e-24])
     terms = np.stack([-s * y22, np.ones_like(s), s, s * s], axis=1) * scale
@@ -50,10 +50,10 @@ def fit_drain(frequency, y22):
     values = np.concatenate([y22.real, y22.imag])
     t, conductance, a, b = np.linalg.lstsq(rows, values, rcond=None)[0] * scale
     if not t > 0 or not conductance > 0:
-        return {"cds": math.nan, "ro": math.nan, "rmid": math.nan, "cmid": math.nan}
+        return {"cds": math.nan, "ro": math.nan, "rgate": math.nan, "cgate": math.nan}
     cds = b / t
-    cmid = a - conductance * t - cds
-    return {"cds": cds, "ro": 1 / conductance, "rmid": t / cmid if cmid > 0 else math.nan, "cmid": cmid}
+    cgate = a - conductance * t - cds
+    return {"cds": cds, "ro": 1 / conductance, "rgate": t / cgate if cgate > 0 else math.nan, "cgate": cgate}
 
 
 def measure_cell(directory):
@@ -80,8 +80,8 @@ def measure_cell(directory):
         "cgs_ff": y[0, 0].imag / omega * 1e15,
         "cds_ff": drain["cds"] * 1e15,
         "ro_ohm": drain["ro"],
-        "rmid_ohm": drain["rmid"],
-        "cmid_ff": drain["cmid"] * 1e15,
+        "rgate_ohm": drain["rgate"],
+        "cgate_ff": drain["cgate"] * 1e15,
         "ids_ma": ids * 1e3,
         "replica_ohm": bias["replica"],
     }

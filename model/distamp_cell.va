@@ -3,7 +3,7 @@
 module distamp_cell(in, out, vss);
     inout in, out, vss;
     electrical in, out, vss;
-    electrical lag, mid;
+    electrical lag, gate;
 
     // small signal, from the cell's Y-parameters over 0.5 to 1.5 GHz
     parameter real gm = 38e-3 from (0:inf);
@@ -12,9 +12,11 @@ module distamp_cell(in, out, vss);
     parameter real cds = 100e-15 from [0:inf);
     parameter real ro = 7.5e3 from (0:inf);
 
-    // the cascode's mid node, seen from the drain through the cascode's gain
-    parameter real rmid = 11e3 from (0:inf);
-    parameter real cmid = 15e-15 from [0:inf);
+    // the cascode's gate network. the drain reaches the gate node through the cascode's cgd, and the
+    // cascode turns the gate swing back into drain current, so Re(Y22) rises near the node's 1 GHz corner.
+    // rgate and cgate are the branch that this adds at the drain, not the parts on the gate node
+    parameter real rgate = 11e3 from (0:inf);
+    parameter real cgate = 15e-15 from [0:inf);
 
     // the cell's measured bias. the model is linear about this point, so that the lines and
     // terminations around it sit at the transistors' dc levels
@@ -32,7 +34,7 @@ module distamp_cell(in, out, vss);
 
         I(out, vss) <+ ids + gm * (V(lag, vss) - vgs) + (V(out, vss) - vds) / ro;
         I(out, vss) <+ ddt(cds * V(out, vss));
-        I(out, mid) <+ V(out, mid) / rmid;
-        I(mid, vss) <+ ddt(cmid * V(mid, vss));
+        I(out, gate) <+ V(out, gate) / rgate;
+        I(gate, vss) <+ ddt(cgate * V(gate, vss));
     end
 endmodule

@@ -1,10 +1,10 @@
 .include ip/distamp_network.spice
 
 .subckt distamp_model in out trim0 trim1 trim2 vdd vss gm=38m tau=8.6p cgs=256f cds=100f ro=7.5k
-+ rmid=11k cmid=15f vgs=0.86 vds=1.7 ids=4.5m replica=64
++ rgate=11k cgate=15f vgs=0.86 vds=1.7 ids=4.5m replica=64
 
 * four identical cells, compiled from model/distamp_cell.va
-.model cell distamp_cell gm={gm} tau={tau} cgs={cgs} cds={cds} ro={ro} rmid={rmid} cmid={cmid}
+.model cell distamp_cell gm={gm} tau={tau} cgs={cgs} cds={cds} ro={ro} rgate={rgate} cgate={cgate}
 + vgs={vgs} vds={vds} ids={ids}
 
 * lines, terminations and vgb network, as in distamp_analog

@@ -83,8 +83,8 @@ def test_cell_parameters():
     assert figures["cgs_ff"] == pytest.approx((cell["cgs"] + cell["cgd"]) * 1e15, rel=1e-4)
     assert figures["cds_ff"] == pytest.approx(cell["cds"] * 1e15, rel=1e-3)
     assert figures["ro_ohm"] == pytest.approx(cell["ro"], rel=1e-3)
-    assert figures["rmid_ohm"] == pytest.approx(cell["rmid"], rel=1e-3)
-    assert figures["cmid_ff"] == pytest.approx(cell["cmid"] * 1e15, rel=1e-3)
+    assert figures["rgate_ohm"] == pytest.approx(cell["rgate"], rel=1e-3)
+    assert figures["cgate_ff"] == pytest.approx(cell["cgate"] * 1e15, rel=1e-3)
     assert figures["ids_ma"] == pytest.approx(cell["ids"] * 1e3, rel=1e-6)
     assert figures["replica_ohm"] == pytest.approx(cell["replica"], rel=1e-6)
 

@@ -20,8 +20,8 @@ set columns {
     cgs_ff "Cgs (fF)" %.1f
     cds_ff "Cds (fF)" %.1f
     ro_ohm "ro (ohm)" %.0f
-    rmid_ohm "rmid (ohm)" %.0f
-    cmid_ff "cmid (fF)" %.1f
+    rgate_ohm "rgate (ohm)" %.0f
+    cgate_ff "cgate (fF)" %.1f
     ids_ma "Drain current (mA)" %.2f
     replica_ohm "Replica 1/gm (ohm)" %.1f
     trim_code "Trim code" %d

@@ -19,8 +19,8 @@ CELL = {
     "cgd": 3e-15,
     "cds": 105e-15,
     "ro": 7500.0,
-    "rmid": 12e3,
-    "cmid": 16e-15,
+    "rgate": 12e3,
+    "cgate": 16e-15,
     "ids": 4.5e-3,
     "vgb": 0.867,
     "replica": 64.1,
@@ -87,7 +87,7 @@ def cell_y(frequency):
         s * (CELL["cgs"] + CELL["cgd"]),
         -s * CELL["cgd"],
         CELL["gm"] / (1 + s * CELL["tau"]),
-        1 / CELL["ro"] + s * CELL["cds"] + s * CELL["cmid"] / (1 + s * CELL["rmid"] * CELL["cmid"]),
+        1 / CELL["ro"] + s * CELL["cds"] + s * CELL["cgate"] / (1 + s * CELL["rgate"] * CELL["cgate"]),
     )
 
 
