@@ -16,6 +16,7 @@ S21_BAND = 1.0 * GHZ
 BANDWIDTH_START = 0.1 * GHZ
 DELAY_BAND = (0.5 * GHZ, 2.5 * GHZ)
 RETURN_LOSS_BAND = (0.1 * GHZ, 3.0 * GHZ)
+FLATNESS_BAND = (0.1 * GHZ, 3.0 * GHZ)
 STABILITY_BAND = (0.01 * GHZ, 10.0 * GHZ)
 
 CELLS_ON_CURRENT = 10e-3
@@ -176,6 +177,12 @@ def delay_variation(network, band=DELAY_BAND, path="network"):
     return float(delay.max() - delay.min())
 
 
+def flatness_db(network, band=FLATNESS_BAND, path="network"):
+    check_band(network, band, path, "the flatness of S21")
+    gain = band_samples(network.f, magnitude_db(network.s[:, 1, 0]), band)
+    return float(gain.max() - gain.min())
+
+
 def max_return_db(network, row, column, band=RETURN_LOSS_BAND):
     return float(band_samples(network.f, magnitude_db(network.s[:, row, column]), band).max())
 
@@ -221,6 +228,7 @@ def measure_sparam(directory):
     return {
         "s21_1g_db": s21_db_at(network, S21_BAND),
         "bw3db_ghz": bandwidth_3db(network, path) / GHZ,
+        "flat_db": flatness_db(network, path=path),
         "gdv_ps": delay_variation(network, path=path) * 1e12,
         "s11_max_db": max_return_db(network, 0, 0),
         "s22_max_db": max_return_db(network, 1, 1),

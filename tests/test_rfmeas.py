@@ -125,6 +125,12 @@ def test_sparam_known_answers():
 
     assert figures["gdv_ps"] == pytest.approx(one_pole_variation(settings), abs=0.01)
 
+    # the single pole sets the flatness, from 0.1 GHz down to 3 GHz
+    gain_low, _, _ = amplifier_parts(0.1 * GHZ)
+    gain_high, _, _ = amplifier_parts(3 * GHZ)
+    assert figures["flat_db"] == pytest.approx(db(gain_low) - db(gain_high), abs=0.002)
+    assert figures["flat_db"] == pytest.approx(1.9355, abs=0.001)
+
     # s11 rises to the top of the band and s22 falls from the bottom
     _, s11_top, _ = amplifier_parts(3 * GHZ)
     _, _, s22_bottom = amplifier_parts(0.1 * GHZ)
@@ -151,6 +157,11 @@ def test_swapped_ports_keep_stability_and_pick_s21():
     reverse = generate.AMPLIFIER["reverse"] / math.sqrt(1 + (GHZ / generate.AMPLIFIER["reverse_pole_hz"]) ** 2)
     assert backward["s21_1g_db"] == pytest.approx(db(reverse), abs=0.002)
 
+    pole = generate.AMPLIFIER["reverse_pole_hz"]
+    backward_flatness = 10 * math.log10((1 + (3 * GHZ / pole) ** 2) / (1 + (0.1 * GHZ / pole) ** 2))
+    assert backward["flat_db"] == pytest.approx(backward_flatness, abs=0.002)
+    assert forward["flat_db"] != pytest.approx(backward["flat_db"], abs=1.0)
+
 
 def test_bandwidth_refers_to_the_peak():
     figures = measure("sparam", CASES / "peaking")
@@ -176,6 +187,9 @@ def test_bandwidth_refers_to_the_peak():
     assert from_1g > 1.05 * from_peak
     assert figures["bw3db_ghz"] == pytest.approx(from_peak / GHZ, rel=2e-3)
 
+    # the least gain is at 0.1 GHz and the greatest at the peak, inside the band
+    assert figures["flat_db"] == pytest.approx(db(peak) - db(magnitude(0.1 * GHZ)), abs=0.005)
+
 
 # fixture removal
 
@@ -190,6 +204,13 @@ def test_fixture_round_trip():
     bare = rfmeas.deembed(network(outer), network(generate.fixture_in(frequency)),
                           network(generate.fixture_out(frequency)))
     assert np.abs(bare.s - inner).max() < 1e-9
+
+
+@pytest.mark.parametrize("band", ["0.2-10ghz", "0.01-2ghz"])
+def test_flatness_band_not_covered_fails(band):
+    network = rfmeas.read_network(CASES / "sparam" / "sparam.s2p")
+    with pytest.raises(rfmeas.MeasurementError, match="flatness"):
+        rfmeas.flatness_db(network[band], path="sparam.s2p")
 
 
 def test_lines_known_answers():
