@@ -15,7 +15,7 @@ MODEL := build/model
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq seq-sim seq-flow model packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye clean kit
+.PHONY: all seq seq-sim seq-flow model packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout model
@@ -161,6 +161,10 @@ eye: all $(PACKAGES)
 	if [ $$status -ne 0 ]; then echo "the eye did not run at every corner" >&2; exit 1; fi
 	mkdir -p doc/plots
 	cp build/eye/tt/spec/eye/tt/eye.png doc/plots/eye_tt.png
+
+# never run by CI; the vgb network and end sections over the five corners, recorded in doc/lines.rst
+sweep: all $(PACKAGES)
+	tclsh sweep/vgb.tcl
 
 # the model bench's parameters at every corner, into the datasheet
 MODEL_TABLE ?= doc/datasheet.rst
