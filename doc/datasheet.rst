@@ -349,6 +349,11 @@ The figures are drawn by ``make plots`` from the run folders of the same whole r
 
 .. figures end
 
+Passband shelf
+--------------
+
+S21 is highest at the bottom of the band and falls by 1.9 to 2.2 dB from 0.1 GHz to its level above 1 GHz. The flatness, the largest less the least S21 over 0.1 to 3 GHz, is 1.93 dB at tt, 2.00 dB at ss_hot, 1.89 dB at ss_cold, 2.21 dB at ff_hot and 1.93 dB at ff_cold (``signoff sim signoff/distamp.toml sparam --corner CORNER --samples 0``, extracted core, with the bench networks). The shelf comes from the gate termination. Below about 1 GHz it is Rg followed by the replica's output resistance of about 64 ohm in parallel with the 44.5 pF vgb capacitor, which is above 50 ohm, so more of the input reaches the gates. The network is kept because it cancels part of the group delay that the DC blocks and choke add below 1 GHz. A larger capacitor flattens the shelf but raises the group-delay variation at ss_hot, and the capacitor is sized where the S11 and group-delay margins meet (``doc/lines.rst``). No flatness limit is set.
+
 Power-down and wake-up
 ----------------------
 
@@ -474,7 +479,7 @@ Bench networks
    Every row assumes the networks of ``benches/bench_ports.spice``: a 159 pF DC block from the 50 ohm source to ``in``, a 159 pF DC block from ``out`` to the 50 ohm load, and a 0.4 uH choke with 1 mohm of series resistance from vdd to ``out``. Both corners are at 10 MHz. The S-parameters, the noise figure and the gain include these parts. The vgb network is matched to them, so other networks will change the response below about 1 GHz.
 
 Power-on
-   pd must be held high for at least 3 us after power-on with iref flowing. In power-down only iref charges vgb, and with it the input DC block and the 32 pF vgb capacitor, which takes about 1.6 us. The first wake-up after power-on is checked with pd released 3 us after the supply (wake_power_on row).
+   pd must be held high for at least 3 us after power-on with iref flowing. In power-down only iref charges vgb, and with it the input DC block and the 44.5 pF vgb capacitor, which takes about 1.8 us. The first wake-up after power-on is checked with pd released 3 us after the supply (wake_power_on row).
 
 Reference current
    iref must stay on in power-down, because it holds vgb at its active level so that the wake-up stays within 100 ns.

@@ -63,7 +63,7 @@ The series resistance is set for Q = 2 pi f L/R = 10 at 2 GHz, which gives 3.333
 Extracted capacitance at the taps
 ---------------------------------
 
-The cell capacitances above include an estimate of 10 fF of wiring at each tap. The drawn core (``doc/layout.rst``) gives 19.9 fF at each gate tap and 22.4 fF at each drain tap, summed from the extracted netlist (``make layout-caps``), of which 5.5 fF and 14.7 fF couple to the cell's own cascode node. That is 9.9 fF and 12.4 fF above the estimate, inside the 20 fF by which a tap may exceed it before the line's own capacitance is reduced to keep Ctot at 1.061 pF, so the line sections are unchanged. With the extracted core the group-delay variation stays at or below 11.5 ps at every corner (whole ``signoff run signoff/distamp.toml``).
+The cell capacitances above include an estimate of 10 fF of wiring at each tap. The drawn core (``doc/layout.rst``) gives 19.9 fF at each gate tap and 22.4 fF at each drain tap, summed from the extracted netlist (``make layout-caps``), of which 5.5 fF and 14.7 fF couple to the cell's own cascode node. That is 9.9 fF and 12.4 fF above the estimate, inside the 20 fF by which a tap may exceed it before the line's own capacitance is reduced to keep Ctot at 1.061 pF, so the line sections are unchanged. With the extracted core and the 44.5 pF vgb capacitor the group-delay variation stays at or below 19.3 ps at every corner, worst at ss_hot (``signoff sim signoff/distamp.toml sparam --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0``).
 
 Half sections and ladder model
 ------------------------------
@@ -203,55 +203,205 @@ The 27 C column is from ``signoff sim signoff/distamp.toml sparam --corner ss_ho
    * - tt
      - 4
      - 49.67 ohm
-     - 1.9 ps
-     - 8.56 GHz
+     - 6.2 ps
+     - 8.79 GHz
    * - ss_hot
      - 7
      - 49.57 ohm
-     - 10.2 ps
-     - 8.51 GHz
+     - 17.0 ps
+     - 8.72 GHz
    * - ss_cold
      - 7
      - 49.57 ohm
-     - 8.5 ps
-     - 8.56 GHz
+     - 15.0 ps
+     - 8.76 GHz
    * - ff_hot
      - 1
      - 49.39 ohm
-     - 7.4 ps
-     - 8.49 GHz
+     - 9.4 ps
+     - 8.74 GHz
    * - ff_cold
      - 1
      - 49.39 ohm
-     - 10.8 ps
-     - 8.67 GHz
+     - 2.8 ps
+     - 8.91 GHz
 
-One code off costs about 10 ps. With the code held one step off by ``trim_force``, code 6 at ss_hot gives 20.1 ps and code 0 at ff_hot 18.2 ps, with the -3 dB point at ff_hot down to 1.60 GHz. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.3 % of the target. The group-delay variation then stays at or below 10.8 ps at every corner on the schematic, 14.2 ps inside the 25 ps limit, and at or below 11.5 ps (ss_hot) on the extracted core in the whole ``signoff run signoff/distamp.toml``. The three bits and the 50 ohm target are therefore kept. A fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would only be needed if a corner came within 5 ps of the limit. With Rg or Rd 3 % off the searched code, the crossings give at most 14.9 ps. Over ten mismatch samples at tt (``--samples 10``) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 1.45 to 2.14 ps.
+The table is from ``signoff sim signoff/distamp.toml sparam --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --schematic`` with the 44.5 pF vgb capacitor. With the code held one step off by ``trim_force`` on the extracted core, code 6 at ss_hot gives 28.7 ps and code 0 at ff_hot 26.5 ps (``--at trim_force=6`` and ``--at trim_force=0``), 9.3 ps and 14.7 ps above the searched code and both above the limit. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.3 % of the target. The group-delay variation then stays at or below 17.0 ps at every corner on the schematic and at or below 19.3 ps (ss_hot) on the extracted core, 5.7 ps inside the 25 ps limit. The three bits and the 50 ohm target are kept, but that margin is close to the 5 ps at which a fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would be needed. With Rg 3 % above the searched code (the termination of the crossings with its units lengthened) the extracted core gives 23.0 ps at ss_hot and 16.2 ps at ff_hot, and with Rg 3 % below 15.7 ps and 7.3 ps, in copies of the project run with ``signoff sim signoff/distamp.toml sparam --corner ss_hot,ff_hot --samples 0``. Over ten mismatch samples at tt (``--samples 10``, extracted core) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 7.96 to 9.48 ps.
 
 Bias networks
 -------------
 
-With a constant series resistance, the lines' Q falls to 2.5 at 0.5 GHz, and their low-frequency impedance looks like 50 ohm with a series capacitance of 2Q/(w0 Zpi) = 31.8 pF (Q = 10 at w0 = 2 pi 2 GHz). vgb is decoupled by 18 MIM units of 30 um by 29.6 um, 32.0 pF in all, so that vgb behind Rg matches the lines at low frequency. Together with the replica's output resistance, this network also cancels most of the delay that the bench's DC blocks and choke add below 1 GHz. The value is a design value and must not be enlarged. vcas is decoupled by 3 MIM units of 30 um by 28 um, 5.0 pF in all, together with the 0.8 pF that each cell carries at its cascode gate. The weak pull-down in cascode_bias discharges this capacitance when power-down is entered, so the two are sized together.
+vgb is decoupled by 25 MIM units of 30 um by 29.6 um, 44.5 pF in all. Seen from the gate line, Rg is followed by the replica's output resistance (about 64 ohm) in parallel with this capacitor. Below about 1 GHz this raises the gate termination above 50 ohm, which lifts S21 into a shelf and, with the lines' series resistance, sets S11 at 0.1 GHz. The same network cancels part of the delay that the bench's DC blocks and choke add below 1 GHz. A larger capacitor lowers the shelf and S11 but cancels less of that delay, so its value is set by the sweep below. The first design took 32.0 pF, the capacitance 2Q/(w0 Zpi) = 31.8 pF (Q = 10 at w0 = 2 pi 2 GHz) that makes vgb behind Rg match the lossy lines at low frequency, which cancels the delay best at tt but leaves S11 within 0.78 dB of its limit at ff_hot. vcas is decoupled by 3 MIM units of 30 um by 28 um, 5.0 pF in all, together with the 0.8 pF that each cell carries at its cascode gate. The weak pull-down in cascode_bias discharges this capacitance when power-down is entered, so the two are sized together.
+
+Sweep of the vgb network and end sections
+-----------------------------------------
+
+``make sweep`` (``tclsh sweep/vgb.tcl``, never run by CI) copies the project into ``build/sweep/POINT`` for each point, changes ``ip/distamp_network.spice`` in the copy and runs ``signoff sim signoff/distamp.toml sparam --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`` there, on the extracted core with the code that the search finds at each corner. It writes the figures of every point and corner to ``build/sweep/POINT.txt`` and the worst of each over the corners to ``build/sweep/summary.txt``. Three things were swept:
+
+* the vgb capacitance, as a count of the 30 um by 29.6 um MIM units (1.78 pF each);
+* the replica's resistance as seen by Rg, raised by res_high_po units of 5.73 um by 1 um (about 129 ohm each at tt) in parallel between the core's vgb and the node of Rg and the capacitor, where no DC current flows;
+* the half sections at the four line ends: the capacitance that the terminated half sections give up (0, 65 and 130 fF), and the capacitance of the half sections at ``in`` and ``out``.
+
+The margin of a row is its distance from its limit as a fraction of the limit's magnitude, (value - limit) / \|limit\| for a least value and (limit - value) / \|limit\| for a greatest one, so that dB, GHz, ps and the Rollett figures compare. A point is scored by its least margin over the sparam rows of ``signoff/distamp.limits.toml`` (S21 at 1 GHz, bandwidth at ss_hot, group-delay variation, S11, S22, Rollett K and \|delta\|) at every corner. Flatness is recorded but is not a row.
+
+.. list-table:: Worst corner of each point, from ``make sweep`` (extracted core, except the three schematic points). Flatness is the largest over the corners, at ff_hot for every point
+   :header-rows: 1
+
+   * - vgb network and end sections
+     - Flatness (dB)
+     - Group-delay variation (ps)
+     - Largest S11 (dB)
+     - Least margin (row, corner)
+   * - 32.0 pF, as first designed
+     - 2.65
+     - 11.5 (ss_hot)
+     - -7.78 (ff_hot)
+     - 0.111 (S11, ff_hot)
+   * - 37.4 pF
+     - 2.44
+     - 15.4 (ss_hot)
+     - -8.13 (ff_hot)
+     - 0.161 (S11, ff_hot)
+   * - 39.2 pF
+     - 2.38
+     - 16.5 (ss_hot)
+     - -8.25 (ff_hot)
+     - 0.178 (S11, ff_hot)
+   * - 42.7 pF
+     - 2.26
+     - 18.5 (ss_hot)
+     - -8.48 (ff_hot)
+     - 0.212 (S11, ff_hot)
+   * - 44.5 pF (chosen)
+     - 2.21
+     - 19.3 (ss_hot)
+     - -8.60 (ff_hot)
+     - 0.227 (delay, ss_hot)
+   * - 46.3 pF
+     - 2.15
+     - 20.1 (ss_hot)
+     - -8.71 (ff_hot)
+     - 0.194 (delay, ss_hot)
+   * - 48.1 pF
+     - 2.10
+     - 20.9 (ss_hot)
+     - -8.83 (ff_hot)
+     - 0.164 (delay, ss_hot)
+   * - 64.1 pF
+     - 1.74
+     - 26.0 (ss_hot)
+     - -9.79 (ff_hot)
+     - -0.039 (delay, ss_hot)
+   * - 32.0 pF, 32 ohm in series
+     - 2.69
+     - 11.9 (ff_cold)
+     - -7.18 (ff_hot)
+     - 0.026 (S11, ff_hot)
+   * - 42.7 pF, 16 ohm in series
+     - 2.25
+     - 18.3 (ss_hot)
+     - -8.25 (ff_hot)
+     - 0.178 (S11, ff_hot)
+   * - 42.7 pF, 32 ohm in series
+     - 2.23
+     - 18.2 (ss_hot)
+     - -8.09 (ff_hot)
+     - 0.156 (S11, ff_hot)
+   * - 48.1 pF, 32 ohm in series
+     - 2.04
+     - 20.8 (ss_hot)
+     - -8.51 (ff_hot)
+     - 0.169 (delay, ss_hot)
+   * - 48.1 pF, 65 ohm in series
+     - 1.99
+     - 20.7 (ss_hot)
+     - -8.37 (ff_hot)
+     - 0.170 (delay, ss_hot)
+   * - 64.1 pF, 32 ohm in series
+     - 1.65
+     - 26.0 (ss_hot)
+     - -9.64 (ff_hot)
+     - -0.038 (delay, ss_hot)
+   * - 64.1 pF, 65 ohm in series
+     - 1.59
+     - 26.0 (ss_hot)
+     - -9.58 (ff_hot)
+     - -0.039 (delay, ss_hot)
+   * - 46.3 pF, terminated ends give up 0 fF
+     - 2.24
+     - 21.7 (ss_hot)
+     - -8.71 (ff_hot)
+     - 0.130 (delay, ss_hot)
+   * - 46.3 pF, terminated ends give up 130 fF
+     - 2.11
+     - 20.4 (ss_hot)
+     - -8.72 (ff_hot)
+     - 0.183 (delay, ss_hot)
+   * - 46.3 pF, 0.370 pF at in
+     - 2.15
+     - 20.2 (ss_hot)
+     - -8.73 (ff_hot)
+     - 0.191 (delay, ss_hot)
+   * - 46.3 pF, 0.450 pF at in
+     - 2.16
+     - 20.1 (ss_hot)
+     - -8.70 (ff_hot)
+     - 0.197 (delay, ss_hot)
+   * - 46.3 pF, 0.440 pF at out
+     - 2.15
+     - 20.2 (ss_hot)
+     - -8.71 (ff_hot)
+     - 0.194 (delay, ss_hot)
+   * - 46.3 pF, 0.520 pF at out
+     - 2.16
+     - 20.2 (ss_hot)
+     - -8.71 (ff_hot)
+     - 0.194 (delay, ss_hot)
+   * - 32.0 pF, schematic
+     - 2.57
+     - 11.6 (ff_cold)
+     - -7.77 (ff_hot)
+     - 0.109 (S11, ff_hot)
+   * - 32.0 pF, replica 1.5 times, schematic
+     - 2.45
+     - 10.4 (ss_hot)
+     - -8.68 (ff_hot)
+     - 0.240 (S11, ff_hot)
+   * - 46.3 pF, replica 1.5 times, schematic
+     - 2.09
+     - 18.1 (ss_hot)
+     - -9.30 (ff_hot)
+     - 0.275 (delay, ss_hot)
+
+Only two rows limit any point. S11 peaks at 0.1 GHz at every corner, worst at ff_hot, where the gate termination is furthest above 50 ohm. The group-delay variation is worst at ss_hot, where the delay at 0.5 GHz rises as the network cancels less of the bench's delay. A larger capacitor improves the first and worsens the second, and at 25 units (44.5 pF) the two margins meet at 0.227 and 0.229. Every other row keeps more margin there: \|delta\| 0.40, S21 at 1 GHz 0.46 and S22 1.74. A series resistor raises S11 at 0.1 GHz and changes the delay by less than 1 ps, so it lowers the least margin at every capacitance. The end sections move the delay by at most 1.6 ps and S11 by less than 0.03 dB. Giving up 65 fF at the terminated ends stays the best of the three, and the capacitance at ``in`` and ``out`` is left as designed.
+
+The chosen point is 25 units with no series resistor and the end sections unchanged, which raises the least margin from 0.111 (S11 at ff_hot, -7.78 dB) to 0.227 (group-delay variation at ss_hot, 19.3 ps). S11 at ff_hot is then -8.60 dB, and the flatness over 0.1 to 3 GHz falls from 2.65 to 2.21 dB at its worst corner.
+
+A lower replica resistance would need a larger replica, which is inside the drawn core. It was explored only on the schematic, in copies whose ``ip/bias_mirror.spice`` had the replica cell and its pmos source scaled by 1.5 (2.7 mA, about 43 ohm), and it was not adopted. With 32.0 pF it lowers both S11 (-8.68 dB) and the delay variation (10.4 ps), and with 46.3 pF it reaches a least margin of 0.275, against 0.109 for the schematic of the first design. It is the better direction if the core is drawn again.
 
 Comparison on transistors
 -------------------------
 
 ``benches/lines.sp`` runs ``distamp_analog`` and ``distamp_lumped`` side by side at the typical corner, with the code that the search finds on the line amplifier (4 at tt), and simulates the bench's input and output networks on their own. ``meas/rfmeas.py lines`` removes those networks from both amplifiers before taking the group-delay variation over 0.5 to 2.5 GHz.
 
-.. list-table:: Lines bench at tt. Schematic: ``signoff sim signoff/distamp.toml lines --corner tt --samples 0`` before the core was drawn. Extracted core: the whole ``signoff run signoff/distamp.toml``
+.. list-table:: Lines bench at tt. Schematic: ``signoff sim signoff/distamp.toml lines --corner tt --samples 0`` before the core was drawn, with 32.0 pF at vgb. Extracted core, 32.0 pF: the whole ``signoff run signoff/distamp.toml`` before the sweep. Extracted core, 44.5 pF: ``signoff sim signoff/distamp.toml lines --corner tt --samples 0`` with the chosen vgb capacitor
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Extracted core
+     - Schematic, 32.0 pF
+     - Extracted core, 32.0 pF
+     - Extracted core, 44.5 pF
    * - gdv_line_ps
      - 19.8 ps
      - 19.2 ps
+     - 10.7 ps
    * - gdv_lumped_ps
      - 24.5 ps
      - 23.4 ps
+     - 16.3 ps
    * - gdv_saved_ps
      - 4.7 ps
      - 4.2 ps
+     - 5.6 ps
 
 Most of the remaining variation in both amplifiers lies below 0.75 GHz, where the vgb network acts and the bench networks that it was matched to have been removed.

@@ -29,9 +29,9 @@ xends gate_far drain_far vgb trim0 trim1 trim2 vdd vss distamp_ends
 xrg gate_far vgb trim0 trim1 trim2 vdd vss termination
 xrd drain_far vdd trim0 trim1 trim2 vdd vss termination
 
-* vgb decoupling, 18 units of 1.78 pF
-* 32 pF is 2Q/(w0 Zpi), which makes vgb behind Rg match the lossy lines at low frequency,
-* so it must not be enlarged
+* vgb decoupling, 25 units of 1.78 pF
+* 44.5 pF lowers S11 at 0.1 GHz but cancels less of the bench's delay below 1 GHz. it balances the
+* S11 margin at ff_hot against the group-delay margin at ss_hot, and from about 34 units the delay row fails
 xcvgb1 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
 xcvgb2 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
 xcvgb3 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
@@ -50,5 +50,12 @@ xcvgb15 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
 xcvgb16 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
 xcvgb17 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
 xcvgb18 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+xcvgb19 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+xcvgb20 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+xcvgb21 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+xcvgb22 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+xcvgb23 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+xcvgb24 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+xcvgb25 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
 
 .ends distamp_ends
