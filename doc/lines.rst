@@ -377,6 +377,38 @@ Only two rows limit any point. S11 peaks at 0.1 GHz at every corner, worst at ff
 
 The chosen point is 25 units with no series resistor and the end sections unchanged, which raises the least margin from 0.111 (S11 at ff_hot, -7.78 dB) to 0.227 (group-delay variation at ss_hot, 19.3 ps). S11 at ff_hot is then -8.60 dB, and the flatness over 0.1 to 3 GHz falls from 2.65 to 2.21 dB at its worst corner.
 
+The capacitor is also charged by iref alone before the first wake-up after power-on, and the lumped amplifier shares it. These rows were run once more with 44.5 pF on the extracted core and are met:
+
+.. list-table:: Rows that depend on the vgb capacitor, ``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0``, extracted core. The 32.0 pF column is the whole sign-off run for power_on and a run in the sweep's copy of the first design for the others
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - 32.0 pF
+     - 44.5 pF
+   * - power_on, ss_cold
+     - first wake-up after power-on
+     - 85.1 ns
+     - 88.1 ns
+   * - wake, tt
+     - wake-up, gain of the 1 GHz tone
+     - 75.6 ns, 10.70 dB
+     - 75.6 ns, 10.77 dB
+   * - pd, tt
+     - power-down current, turn-off
+     - 0.0096 uA, 449.6 ns
+     - 0.0096 uA, 449.6 ns
+   * - noise, tt
+     - noise figure at 1 GHz
+     - 4.85 dB
+     - 4.78 dB
+   * - lines, tt
+     - gdv_saved_ps
+     - 4.2 ps
+     - 5.6 ps
+
+The first wake-up after power-on is now limited by the tone, which comes within 1 dB of its final amplitude 12 ns after ready at ss_cold. The power_on row at tt was not run again.
+
 A lower replica resistance would need a larger replica, which is inside the drawn core. It was explored only on the schematic, in copies whose ``ip/bias_mirror.spice`` had the replica cell and its pmos source scaled by 1.5 (2.7 mA, about 43 ohm), and it was not adopted. With 32.0 pF it lowers both S11 (-8.68 dB) and the delay variation (10.4 ps), and with 46.3 pF it reaches a least margin of 0.275, against 0.109 for the schematic of the first design. It is the better direction if the core is drawn again.
 
 Comparison on transistors

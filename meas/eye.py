@@ -128,6 +128,20 @@ def measure(time, voltage, bits, unit_interval, start, least_bits):
     }, {"begin": begin, "sample_phase": sample_phase, "threshold": threshold, "count": count}
 
 
+def opening(figures, swing_mv=None, reference_height_mv=None):
+    # the height as a share of a flat amplifier's full swing, and of a reference eye's height
+    shares = {}
+    if swing_mv is not None:
+        if not swing_mv > 0:
+            raise EyeError("the full swing must be positive")
+        shares["eye_opening_pct"] = 100 * figures["eye_height_mv"] / swing_mv
+    if reference_height_mv is not None:
+        if not reference_height_mv > 0:
+            raise EyeError("the reference eye is closed, so no share of it can be given")
+        shares["eye_vs_reference_pct"] = 100 * figures["eye_height_mv"] / reference_height_mv
+    return shares
+
+
 def plot(time, voltage, unit_interval, details, path, title):
     import matplotlib
 
@@ -160,6 +174,8 @@ def main(argv):
     parser.add_argument("--unit-interval", type=float, required=True, help="seconds")
     parser.add_argument("--start", type=float, required=True, help="first driven bit measured, seconds")
     parser.add_argument("--least-bits", type=int, default=254)
+    parser.add_argument("--swing-mv", type=float, help="full swing of a flat amplifier, for eye_opening_pct")
+    parser.add_argument("--reference-height-mv", type=float, help="height of a reference eye, for eye_vs_reference_pct")
     parser.add_argument("--plot", help="PNG of the eye")
     parser.add_argument("--title", default="")
     arguments = parser.parse_args(argv)
@@ -171,6 +187,7 @@ def main(argv):
         bits = read_bits(arguments.bits)
         figures, details = measure(time, voltage, bits, arguments.unit_interval, arguments.start,
                                    arguments.least_bits)
+        figures.update(opening(figures, arguments.swing_mv, arguments.reference_height_mv))
     except EyeError as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1

@@ -57,7 +57,7 @@ def edges(rising):
     return shifts
 
 
-def run(tmp_path, time=None, voltage=None, text=None, bits=None, start=START):
+def run(tmp_path, time=None, voltage=None, text=None, bits=None, start=START, options=()):
     wave = tmp_path / "eye.txt"
     if text is not None:
         wave.write_text(text)
@@ -65,7 +65,7 @@ def run(tmp_path, time=None, voltage=None, text=None, bits=None, start=START):
         np.savetxt(wave, np.column_stack((time, voltage)), header="time v(load)", comments="")
     pattern = tmp_path / "bits.txt"
     pattern.write_text("".join(str(bit) for bit in BITS) if bits is None else bits)
-    result = subprocess.run(COMMAND + [str(wave), str(pattern), "--unit-interval", str(UI), "--start", str(start)],
+    result = subprocess.run(COMMAND + [str(wave), str(pattern), "--unit-interval", str(UI), "--start", str(start), *options],
                             capture_output=True, text=True, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():
@@ -107,6 +107,35 @@ def test_jitter_on_one_edge(tmp_path, rising):
     assert math.isclose(figures["jitter_pp_ps"], 24.0, abs_tol=0.5)
     assert math.isclose(figures["eye_width_ps"], UI * 1e12 - 24.0, abs_tol=0.5)
     assert math.isclose(figures["eye_height_mv"], 2 * AMPLITUDE * 1e3, rel_tol=0.01)
+
+
+def test_opening_against_swing_and_reference(tmp_path):
+    levels = AMPLITUDE * (2.0 * BITS - 1.0)
+    levels[np.nonzero(BITS == 1)[0][200]] -= 0.05
+    result, figures = run(tmp_path, *waveform(levels=levels), options=("--swing-mv", "250",
+                                                                       "--reference-height-mv", "120"))
+    assert result.returncode == 0, result.stderr
+    assert math.isclose(figures["eye_height_mv"], 150.0, rel_tol=0.01)
+    assert math.isclose(figures["eye_opening_pct"], 60.0, rel_tol=0.01)
+    assert math.isclose(figures["eye_vs_reference_pct"], 125.0, rel_tol=0.01)
+
+
+def test_opening_left_out_without_its_option(tmp_path):
+    result, figures = run(tmp_path, *waveform())
+    assert result.returncode == 0, result.stderr
+    assert "eye_opening_pct" not in figures
+    assert "eye_vs_reference_pct" not in figures
+
+
+@pytest.mark.parametrize("options, words", [
+    (("--swing-mv", "0"), "full swing"),
+    (("--reference-height-mv", "-20"), "reference eye is closed"),
+])
+def test_opening_against_nothing_fails(tmp_path, options, words):
+    result, figures = run(tmp_path, *waveform(), options=options)
+    assert result.returncode != 0
+    assert figures == {}
+    assert words in result.stderr
 
 
 def test_missing_waveform_fails(tmp_path):
