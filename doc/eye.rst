@@ -28,55 +28,87 @@ Stimulus and run
    * - transient
      - 2 ps step, at most 4 ps
 
-The source starts at 0 V, the pattern's mid level, so that the DC blocks start near their final charge. The model parameters are fresh at every corner: the eye bench runs the first two steps of the model bench (the transistor amplifier with its trim search, then cell 1 of the extracted core) before the transient, so the eye needs no earlier run.
+The source starts at 0 V, the pattern's mid level, so that the DC blocks start near their final charge. The model parameters are fresh at every corner: the eye bench runs the first three steps of the model bench (the transistor amplifier with its trim search, cell 1 of the extracted core, then the model amplifier's S-parameters) before the transients, so the eye needs no earlier run.
+
+Each corner runs three transients with the same stimulus and measurement:
+
+.. list-table:: Eyes at each corner
+   :header-rows: 1
+
+   * - Eye
+     - Deck
+     - Networks
+   * - model amplifier
+     - ``eye/eye.spice``
+     - the bench's DC blocks and choke (``benches/bench_ports.spice``)
+   * - ideal amplifier
+     - ``eye/ideal.spice``, a 50 ohm input, a voltage-controlled source and a 50 ohm output, with the model amplifier's \|S21\| at 1 GHz at that corner
+     - the bench's DC blocks and choke
+   * - model amplifier, ideal bias tees
+     - ``eye/eye.spice``
+     - 1 uF blocks and a 1 mH choke (``eye/ideal_ports.spice``), whose corners near 8 kHz do not act on the pattern
+
+The bias tees were first 1 F and 1 H, as in the model bench's cell deck. At ff_cold the transient then cut its steps to a few femtoseconds and lost part of one bit, which read as 166 ps of jitter, so the smaller values are used.
 
 Measurement
 -----------
 
-``meas/eye.py`` reads the waveform and the driven bits. It finds the amplifier's delay and sign by correlating the output with the pattern, sets the threshold midway between the medians of the upper and lower halves of the output, and interpolates every threshold crossing. The peak-to-peak jitter is the spread of the crossing phases about their circular mean, and the eye width is one unit interval less that jitter. The eye is sampled half a unit interval from the mean crossing. The eye height is the lowest sample of the bits that should be high less the highest sample of those that should be low, so a closed eye reads negative. ``tests/test_eye.py`` checks it on synthetic eyes with known levels and with jitter on the rising or the falling edges alone, and checks that a missing, garbled, short or non-finite waveform fails.
+``meas/eye.py`` reads the waveform and the driven bits. It finds the amplifier's delay and sign by correlating the output with the pattern, sets the threshold midway between the medians of the upper and lower halves of the output, and interpolates every threshold crossing. The peak-to-peak jitter is the spread of the crossing phases about their circular mean, and the eye width is one unit interval less that jitter. The eye is sampled half a unit interval from the mean crossing. The eye height is the lowest sample of the bits that should be high less the highest sample of those that should be low, so a closed eye reads negative. The opening is the eye height as a share of a flat amplifier's full swing, \|S21\| at 1 GHz times the 0.1 V peak to peak at a matched input. The model amplifier's eye on the bench is also given as a share of the ideal amplifier's height on the same networks. ``tests/test_eye.py`` checks it on synthetic eyes with known levels, swing and reference height and with jitter on the rising or the falling edges alone, and checks that a missing, garbled, short or non-finite waveform fails.
 
 Results
 -------
 
-The figures below come from one ``make eye`` run (model amplifier, parameters from the extracted core).
+The figures below come from one ``make eye`` run with the 44.5 pF vgb capacitor (model amplifier, parameters from the extracted core).
 
-.. list-table:: PRBS7 eye at 2.5 Gb/s, 0.1 V peak to peak at the input
+.. list-table:: PRBS7 eye at 2.5 Gb/s, 0.1 V peak to peak at the input. Height (mV), width (ps) and peak-to-peak jitter (ps) of each eye, and its opening against a flat amplifier's full swing
    :header-rows: 1
 
    * - Corner
      - Trim code
-     - Eye height (mV)
-     - Eye width (ps)
-     - Jitter, peak to peak (ps)
+     - \|S21\| at 1 GHz (dB)
+     - Model amplifier, bench
+     - Ideal amplifier, bench
+     - Model amplifier, ideal bias tees
+     - Model against ideal, bench
    * - tt
      - 4
-     - 220.6
-     - 381.9
-     - 18.1
+     - 10.87
+     - 237.0, 383.1, 16.9 (67.8 %)
+     - 186.6, 382.2, 17.8 (53.4 %)
+     - 258.3, 390.1, 9.9 (73.9 %)
+     - 127.0 %
    * - ss_hot
      - 7
-     - 211.2
-     - 382.3
-     - 17.7
+     - 10.22
+     - 223.8, 383.6, 16.4 (69.0 %)
+     - 173.2, 382.2, 17.8 (53.4 %)
+     - 243.7, 390.4, 9.6 (75.1 %)
+     - 129.2 %
    * - ss_cold
      - 7
-     - 235.1
-     - 382.4
-     - 17.7
+     - 11.02
+     - 246.1, 383.6, 16.4 (69.2 %)
+     - 189.9, 382.2, 17.8 (53.4 %)
+     - 272.6, 390.9, 9.1 (76.6 %)
+     - 129.6 %
    * - ff_hot
      - 1
-     - 200.4
-     - 381.2
-     - 18.8
+     - 10.46
+     - 217.4, 382.4, 17.6 (65.2 %)
+     - 178.0, 382.2, 17.8 (53.4 %)
+     - 238.4, 389.4, 10.6 (71.5 %)
+     - 122.1 %
    * - ff_cold
      - 1
-     - 231.7
-     - 381.5
-     - 18.5
+     - 11.51
+     - 249.1, 382.8, 17.2 (66.2 %)
+     - 200.9, 382.2, 17.8 (53.4 %)
+     - 275.2, 389.9, 10.1 (73.1 %)
+     - 124.0 %
 
 .. image:: plots/eye_tt.png
    :width: 60%
 
 The plot shows the tt run of that ``make eye`` (model amplifier), folded over two unit intervals about the sampling point, with the threshold in grey.
 
-The high and low levels spread by about 140 mV. The pattern repeats at 19.7 MHz, near the 10 MHz corner of the bench's DC blocks and choke, and S21 rises by about 2.5 dB below 1 GHz. These runs did not separate the two causes. Measured over one pattern at a time, the tt eye height reads 218.5, 220.9 and 220.7 mV in the second, third and fourth patterns, so the two patterns of settling are enough.
+The ideal amplifier opens to 53.4 % of its swing at every corner, with 17.8 ps of jitter, because the pattern repeats at 19.7 MHz, near the 10 MHz corner of the bench's DC blocks and choke, and long runs droop. This is the AC-coupling penalty of the bench. The model amplifier on the same networks opens 65 to 69 %, 122 to 130 % of the ideal amplifier's height, because its passband shelf lifts the low frequencies that the coupling removes. With ideal bias tees it opens 71 to 77 % with about 10 ps of jitter, so the shelf and the roll-off alone close about a quarter of the eye, and on the bench the shelf recovers most of what the coupling takes. The earlier run with the 32.0 pF capacitor gave 200 to 235 mV of height on the bench against 217 to 249 mV now. Measured over one pattern at a time in that earlier run, the tt eye height read 218.5, 220.9 and 220.7 mV in the second, third and fourth patterns, so the two patterns of settling are enough.

@@ -1,7 +1,7 @@
 * model amplifier alone, driven from 50 ohm, with the code searched on the transistors
+* eye/eye.tcl includes the input and output networks, the bench's or ideal bias tees
 
 .include model/distamp_model.spice
-.include benches/bench_ports.spice
 .include benches/trim.spice
 
 vsupply vdd 0 {vdd}
