@@ -26,6 +26,7 @@ set rows {
 #   replica  scale of the replica cell and its pmos source, schematic runs only
 set points {
     design {}
+    c18 {units 18}
     c21 {units 21}
     c22 {units 22}
     c24 {units 24}
@@ -46,8 +47,8 @@ set points {
     c26_in450 {units 26 in 0.450}
     c26_out440 {units 26 out 0.440}
     c26_out520 {units 26 out 0.520}
-    design_schematic {schematic 1}
-    replica15_schematic {schematic 1 replica 1.5}
+    c18_schematic {schematic 1 units 18}
+    c18_replica15_schematic {schematic 1 replica 1.5 units 18}
     c26_replica15_schematic {schematic 1 replica 1.5 units 26}
 }
 
