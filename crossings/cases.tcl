@@ -57,9 +57,10 @@ proc vgb_capacitance_off {folder fraction} {
     set length [format %.4f [expr {(29.6 + 0.15) * (1 + $fraction) - 0.15}]]
     set path $folder/ip/distamp_network.spice
     set text [read_text $path]
+    set units [llength [regexp -all -inline -line {^xcvgb\d+ } $text]]
     set count [regsub -all -line {^(xcvgb\d+ vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=)29\.6$} $text "\\1$length" text]
-    if {$count != 18} {
-        error "found $count of the 18 vgb capacitors in $path"
+    if {$units == 0 || $count != $units} {
+        error "scaled $count of the $units vgb capacitors in $path"
     }
     write_text $path $text
 }

@@ -24,7 +24,7 @@ Each row names the test, run or signoff row that covers the case. Where that par
    * - 2
      - The group-delay budget left out the bench's DC blocks and choke (about 18 ps) and the line loss (Q of 2.5 at 0.5 GHz, about 20 ps). A stiff vgb allowed 24 to 37 ps at tt, and S11 at 0.1 GHz was only -7.6 dB at ss_hot.
      - serious
-     - The vgb network is a designed value of about 32 pF within 10 % behind a replica of about 64 ohm, which matches the lossy lines and cancels most of the bench delay. Both terms are in the budget.
+     - The vgb network is a designed value of about 32 pF within 10 % behind a replica of about 64 ohm, which matches the lossy lines and cancels most of the bench delay. Both terms are in the budget. The sweep of the final circuit later set the capacitor to 44.5 pF, trading part of that cancellation for S11 margin (F1, V2).
      - Rows group_delay and s11 at every corner, and the crossings run with the vgb capacitance 10 % off (``make crossings``, recorded in ``doc/crossings.rst``).
    * - 3
      - The lumped comparison at tt measured the bench and the terminations rather than the lines. With the bench left in, the lumped ladder wins by up to 13 ps.

@@ -61,7 +61,7 @@ The command bench ``model`` (``benches/model.tcl``) lists distamp_core and casco
 1. The transistor amplifier, distamp_analog on the bench networks of ``benches/bench_ports.spice`` with the trim search of ``benches/trim.spice``, awake, as in the sparam deck (``benches/model_transistors.spice``). The searched code, the operating point of every tap and the S-parameters from 0.1 to 3 GHz in 25 MHz steps are kept, so that 1 GHz lies on the grid. A run whose cells carry less than 10 mA is void.
 2. The extracted core with the cascode bias and its 5 pF of vcas decoupling (``benches/model_cell.spice``). g1 and d1 are the two ports, fed through ideal bias tees at the amplifier's tap voltages, and the other taps are held at their own. The Y-parameters of cell 1 come from an ``sp`` run over 0.5 to 1.5 GHz, and the replica's 1/gm from the change of vgb with a current of plus and minus 10 uA drawn through it.
 3. The compiled model cell at the parameters of step 2, alone on the same ports and bias tees (``benches/model_cell_compiled.spice``). Its drain current must lie within 1 % of the transistor cell's.
-4. The model amplifier, ``model/distamp_model.spice``, on the same bench and sweep as step 1 with the searched code held (``benches/model_amplifier.spice``). It holds the network subcircuit of distamp_analog, ``ip/distamp_network.spice``, with four identical model cells in place of the core and without the cascode bias, whose network is part of the cell's Y-parameters. vgb is the replica's measured 1/gm to a source at the cells' gate voltage, behind the network's 32 pF of decoupling.
+4. The model amplifier, ``model/distamp_model.spice``, on the same bench and sweep as step 1 with the searched code held (``benches/model_amplifier.spice``). It holds the network subcircuit of distamp_analog, ``ip/distamp_network.spice``, with four identical model cells in place of the core and without the cascode bias, whose network is part of the cell's Y-parameters. vgb is the replica's measured 1/gm to a source at the cells' gate voltage, behind the network's 44.5 pF of vgb decoupling.
 5. ``meas/modelmeas.py`` reads the Touchstone files with scikit-rf and prints the figures below with the parameters.
 
 Nothing is kept between runs. A failed simulation, a missing or unreadable output, a cell that is off (below 2.5 mA in the cell run, or 10 mA for the four cells of an amplifier), a model cell away from the transistors' bias, two amplifier sweeps on different grids or a code that differs between the two amplifiers stops the bench with a non-zero status. The bench takes about 15 s a corner. Each run folder keeps the corner's parameters as ``.param`` lines in ``cell.spice`` and the printed figures in ``model.txt``.
