@@ -369,7 +369,7 @@ When pd is released, two synchronizer flops clocked by the gated clock pass the 
      - enables the cascode bias
      - one cycle after bias_en
    * - cas_pre
-     - precharges vcas for fast settling, never high while cas_en is low
+     - precharges vcas for fast settling. When pd rises inside the precharge, it can stay high for some tens of picoseconds after cas_en falls, and the cascode bias ignores it while cas_en is low
      - one cycle after cas_en, for two cycles
    * - ready
      - tells the receiver that the amplifier is settled

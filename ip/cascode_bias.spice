@@ -1,10 +1,14 @@
 .subckt cascode_bias icas cas_pre cas_en vcas vdd vss
 
-* control inverters
+* enable inverter
 xenn en_off cas_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 xenp en_off cas_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic only
-xpren pre_off cas_pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+
+* precharge gate, a nand of cas_pre and cas_en
+xpren pre_off cas_pre prestack vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+xpreenn prestack cas_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 xprep pre_off cas_pre vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic only
+xpreenp pre_off cas_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic only
 
 * main stack
 xtop icas icas stack vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode density at 200 uA
@@ -14,7 +18,11 @@ xjoin icas vcas vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 ohm, no dc curr
 
 * precharge
 * a four times larger stack is switched in with the boost current, so vcas charges fast to nearly its final level
-xboost vcas pre_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 0.7 mA, charges vcas in 10 ns
+* the boost is fed through a switch on en_off, the pull-down's own gate, because the nand alone turns the
+* boost's large gate off some tens of picoseconds after the pull-down comes on when pd is raised inside
+* the precharge
+xboostsw boostfeed en_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4 times the boost, so its drop slows the precharge little
+xboost vcas pre_off boostfeed vdd sky130_fd_pr__pfet_01v8 l=0.2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 0.7 mA, charges vcas in 10 ns
 xtopboost vcas vcas stackboost vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4 times xtop
 xbottomboost stackboost vcas footboost vss sky130_fd_pr__nfet_01v8 l=0.3 w=6 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ 4 times xbottom
 xpresw footboost cas_pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 mV drop

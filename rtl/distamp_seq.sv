@@ -18,8 +18,10 @@ module distamp_seq (
     localparam int COUNT_WIDTH = MOST_CYCLES > 1 ? $clog2(MOST_CYCLES) : 1;
 
     // state bits are the outputs and a settle flag: {settle, ready, cas_pre, cas_en, bias_en}
-    // cas_en leads cas_pre by a cycle, because two flops clocked on one edge would let
-    // cas_pre rise some tens of picoseconds before cas_en
+    // cas_en leads cas_pre by a cycle at wake-up, because two flops clocked on one edge would let
+    // cas_pre rise some tens of picoseconds before cas_en. pd resets both flops at once, so on
+    // transistors cas_pre can stay high some tens of picoseconds after cas_en falls. cascode_bias
+    // feeds its precharge boost only while cas_en is high, which makes that overlap harmless.
     localparam logic [4:0] IDLE      = 5'b00000;
     localparam logic [4:0] BIAS      = 5'b00001;
     localparam logic [4:0] ENABLE    = 5'b00011;
