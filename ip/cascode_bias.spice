@@ -21,8 +21,8 @@ xjoin icas vcas vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 ohm, no dc curr
 * the boost is fed through a switch on en_off, the pull-down's own gate, because the nand alone turns the
 * boost's large gate off some tens of picoseconds after the pull-down comes on when pd is raised inside
 * the precharge
-xboostsw boostfeed en_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4 times the boost, so its drop slows the precharge little
-xboost vcas pre_off boostfeed vdd sky130_fd_pr__pfet_01v8 l=0.2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 0.7 mA, charges vcas in 10 ns
+xboostsw boostfeed en_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ wide, a small drop in the boost path
+xboost vcas pre_off boostfeed vdd sky130_fd_pr__pfet_01v8 l=0.2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 10 um makes up for the switch, about 0.7 mA, charges vcas in 10 ns
 xtopboost vcas vcas stackboost vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4 times xtop
 xbottomboost stackboost vcas footboost vss sky130_fd_pr__nfet_01v8 l=0.3 w=6 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ 4 times xbottom
 xpresw footboost cas_pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 mV drop
