@@ -2,7 +2,7 @@ SHELL := /bin/bash
 
 CONFIG  := signoff/distamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise wake pd lines power_on model
+BENCHES := sparam noise wake pd precharge lines power_on model
 
 CELL_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  = $(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -82,11 +82,21 @@ $(PACKAGES): requirements.txt
 	exit $$status
 	@touch $@
 
+# the benches run side by side, longest first, one folder and log each, and the logs are printed in
+# the order of BENCHES once all have ended
+TT_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+TT_ORDER := power_on model $(filter-out power_on model,$(BENCHES))
+
 tt: all $(PACKAGES)
+	@rm -rf build/tt
+	@mkdir -p build/tt
+	@printf '%s\n' $(TT_ORDER) | xargs -P $(TT_JOBS) -I BENCH sh -c \
+		'signoff sim $(CONFIG) BENCH --corner tt --samples 0 --out build/tt/BENCH > build/tt/BENCH.log 2>&1; echo $$? > build/tt/BENCH.status'
 	@status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || status=1; \
+		cat build/tt/$$bench.log; \
+		if [ "$$(cat build/tt/$$bench.status 2>/dev/null)" != 0 ]; then echo "$$bench failed at tt" >&2; status=1; fi; \
 	done; \
 	exit $$status
 
