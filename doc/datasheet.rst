@@ -148,86 +148,86 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - Status
    * - S21 at 1 GHz
      - at least 7
-     - 10.15 (ss_hot, extracted)
-     - 10.78 (extracted)
-     - 11.41 (ff_cold, extracted)
+     - 10.21 (ss_hot, extracted)
+     - 10.85 (extracted)
+     - 11.49 (ff_cold, extracted)
      - dB
      - met
    * - S21 at 1 GHz, stretch
      - at least 9
-     - 10.15 (ss_hot, extracted)
-     - 10.78 (extracted)
-     - 11.41 (ff_cold, extracted)
+     - 10.21 (ss_hot, extracted)
+     - 10.85 (extracted)
+     - 11.49 (ff_cold, extracted)
      - dB
      - met (stretch)
    * - S21 at 1 GHz over mismatch, every sample
      - at least 7
-     - 10.57 (tt sample 8, extracted)
+     - 10.71 (tt sample 2, extracted)
      -
-     - 10.92 (tt sample 7, extracted)
+     - 11.1 (tt sample 6, extracted)
      - dB
      - met
    * - -3 dB bandwidth above 1 GHz
      - at least 3
-     - 8.438 (ss_hot, extracted)
+     - 8.548 (ss_hot, extracted)
      -
-     - 8.438 (ss_hot, extracted)
+     - 8.548 (ss_hot, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz
      - at most 25
-     - 1.768 (tt, extracted)
-     - 1.768 (extracted)
-     - 11.54 (ss_hot, extracted)
+     - 2.266 (ff_cold, extracted)
+     - 8.466 (extracted)
+     - 19.32 (ss_hot, extracted)
      - ps
      - met
    * - largest S11, 0.1 to 3 GHz
      - at most -7
-     - -8.339 (ss_cold, extracted)
-     - -8.204 (extracted)
-     - -7.778 (ff_hot, extracted)
+     - -9.293 (ss_hot, extracted)
+     - -9.099 (extracted)
+     - -8.599 (ff_hot, extracted)
      - dB
      - met
    * - largest S22, 0.1 to 3 GHz
      - at most -7
-     - -22.97 (ff_cold, extracted)
-     - -20.6 (extracted)
-     - -19.2 (ss_hot, extracted)
+     - -22.96 (ff_cold, extracted)
+     - -20.59 (extracted)
+     - -19.19 (ss_hot, extracted)
      - dB
      - met
    * - least Rollett K, 10 MHz to 10 GHz
      - at least 1
-     - 3.307 (ff_cold, extracted)
-     - 4.371 (extracted)
-     - 6.005 (ss_hot, extracted)
+     - 3.304 (ff_cold, extracted)
+     - 4.366 (extracted)
+     - 6.001 (ss_hot, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz
      - at most 1
-     - 0.5786 (ff_cold, extracted)
-     - 0.585 (extracted)
-     - 0.5934 (ss_hot, extracted)
+     - 0.5837 (ff_cold, extracted)
+     - 0.5911 (extracted)
+     - 0.6005 (ss_hot, extracted)
      -
      - met
    * - noise figure at 1 GHz, estimated from .noise
      - at most 7
-     - 4.324 (ss_cold, extracted)
-     - 4.846 (extracted)
-     - 5.501 (ss_hot, extracted)
+     - 4.255 (ff_cold, extracted)
+     - 4.785 (extracted)
+     - 5.45 (ss_hot, extracted)
      - dB
      - met (stretch)
    * - gain of a 1 GHz tone after wake-up, transient
      - at least 7
-     - 10.7 (tt, extracted)
-     - 10.7 (extracted)
-     - 10.7 (tt, extracted)
+     - 10.77 (tt, extracted)
+     - 10.77 (extracted)
+     - 10.77 (tt, extracted)
      - dB
      - met
    * - gain of a 1 GHz tone after wake-up, transient, every corner
      - at least 7
-     - 10.06 (ss_hot, extracted)
-     - 10.7 (extracted)
-     - 11.33 (ff_cold, extracted)
+     - 10.12 (ss_hot, extracted)
+     - 10.77 (extracted)
+     - 11.41 (ff_cold, extracted)
      - dB
      - met
    * - power-down release to tone within 1 dB of final and ready asserted
@@ -246,23 +246,23 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - power-down current, bench reference excluded
      - at most 5
-     - 0.2286 (ff_hot, extracted)
+     - 0.2288 (ff_hot, extracted)
      -
-     - 0.2286 (ff_hot, extracted)
+     - 0.2288 (ff_hot, extracted)
      - uA
      - met
    * - group-delay variation saved against a lumped ladder
      - at least 1
-     - 4.152 (tt, extracted)
-     - 4.152 (extracted)
-     - 4.152 (tt, extracted)
+     - 5.62 (tt, extracted)
+     - 5.62 (extracted)
+     - 5.62 (tt, extracted)
      - ps
      - met
    * - \|S21 of the model - S21 of the transistors\| at 1 GHz
      - at most 0.5
-     - 0.008622 (ss_hot, model against extracted)
-     - 0.0163 (model against extracted)
-     - 0.02055 (ff_cold, model against extracted)
+     - 0.02638 (ss_cold, model against extracted)
+     - 0.02981 (model against extracted)
+     - 0.03283 (ff_hot, model against extracted)
      - dB
      - met
    * - self-checking bench failures
@@ -300,25 +300,74 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - 0.2012 (routed block)
      - ns
      - met
+   * - \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz
+     - at most 5
+     - 0.4333 (ff_cold, model against extracted)
+     - 0.5354 (model against extracted)
+     - 0.8384 (ss_hot, model against extracted)
+     - %
+     - met
+   * - \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz
+     - at most 5
+     - 0.1186 (ss_cold, model against extracted)
+     - 0.1302 (model against extracted)
+     - 0.1951 (ff_cold, model against extracted)
+     - %
+     - met
+   * - \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz
+     - at most 5
+     - 0.16 (ff_cold, model against extracted)
+     - 0.1877 (model against extracted)
+     - 0.2516 (ff_hot, model against extracted)
+     - %
+     - met
+   * - largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz
+     - at most 0.3
+     - 0.03753 (ss_hot, model against extracted)
+     - 0.04396 (model against extracted)
+     - 0.07359 (ff_cold, model against extracted)
+     - dB
+     - met
+   * - largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz
+     - at most 0.05
+     - 0.005971 (ss_hot, model against extracted)
+     - 0.007275 (model against extracted)
+     - 0.007973 (ff_cold, model against extracted)
+     -
+     - met
+   * - \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz
+     - at most 2
+     - 0.504 (ff_cold, model against extracted)
+     - 1.287 (model against extracted)
+     - 1.287 (tt, model against extracted)
+     - ps
+     - met
    * - highest drain-line voltage after power-down is entered
      - at most 1.95
-     - 1.92 (ff_hot, extracted)
+     - 1.919 (ff_hot, extracted)
      -
      - 1.926 (ff_cold, extracted)
      - V
      - met
    * - pd's rise to vcas below 0.2 V, ahead of the idle-current window
      - at most 800
-     - 319.3 (ff_cold, extracted)
-     - 449.6 (extracted)
-     - 629 (ss_hot, extracted)
+     - 319.5 (ff_cold, extracted)
+     - 449.8 (extracted)
+     - 629.2 (ss_hot, extracted)
      - ns
+     - met
+   * - boost charge while the vcas pull-down is on, pd raised inside the precharge
+     - at most 1
+     - 1.569e-05 (ss_cold, extracted)
+     - 0.003692 (extracted)
+     - 0.03707 (ff_hot, extracted)
+     - fC
      - met
    * - first wake-up after power-on, pd released 3 us after the supply
      - at most 100
      - 75.59 (tt, extracted)
      - 75.59 (extracted)
-     - 85.1 (ss_cold, extracted)
+     - 88.1 (ss_cold, extracted)
      - ns
      - met
 
@@ -352,7 +401,7 @@ The figures are drawn by ``make plots`` from the run folders of the same whole r
 Passband shelf
 --------------
 
-S21 is highest at the bottom of the band and falls by 1.9 to 2.2 dB from 0.1 GHz to its level above 1 GHz. The flatness, the largest less the least S21 over 0.1 to 3 GHz, is 1.93 dB at tt, 2.00 dB at ss_hot, 1.89 dB at ss_cold, 2.21 dB at ff_hot and 1.93 dB at ff_cold (``signoff sim signoff/distamp.toml sparam --corner CORNER --samples 0``, extracted core, with the bench networks). The shelf comes from the gate termination. Below about 1 GHz it is Rg followed by the replica's output resistance of about 64 ohm in parallel with the 44.5 pF vgb capacitor, which is above 50 ohm, so more of the input reaches the gates. The network is kept because it cancels part of the group delay that the DC blocks and choke add below 1 GHz. A larger capacitor flattens the shelf but raises the group-delay variation at ss_hot, and the capacitor is sized where the S11 and group-delay margins meet (``doc/lines.rst``). No flatness limit is set.
+S21 is highest at the bottom of the band and falls by 1.9 to 2.2 dB from 0.1 GHz to its level above 1 GHz. The flatness, the largest less the least S21 over 0.1 to 3 GHz, is 1.93 dB at tt, 2.00 dB at ss_hot, 1.89 dB at ss_cold, 2.21 dB at ff_hot and 1.93 dB at ff_cold (flat_db of the sparam bench in the whole ``signoff run signoff/distamp.toml``, extracted core, with the bench networks). The shelf comes from the gate termination. Below about 1 GHz it is Rg followed by the replica's output resistance of about 64 ohm in parallel with the 44.5 pF vgb capacitor, which is above 50 ohm, so more of the input reaches the gates. The network is kept because it cancels part of the group delay that the DC blocks and choke add below 1 GHz. A larger capacitor flattens the shelf but raises the group-delay variation at ss_hot, and the capacitor is sized where the S11 and group-delay margins meet (``doc/lines.rst``). No flatness limit is set.
 
 AC coupling and the eye
 -----------------------
@@ -385,7 +434,7 @@ When pd is released, two synchronizer flops clocked by the gated clock pass the 
      - tells the receiver that the amplifier is settled
      - one cycle after cas_pre falls
 
-ready is asserted 65.6 to 75.9 ns after pd's release, depending on the release's phase against the clock (the release-phase sweep of ``doc/crossings.rst``), and the 1 GHz tone is within 1 dB of its final amplitude at least 16 ns before ready rises. The wake-up rows are run at the slowest phase. ``doc/sequencer.rst`` describes the sequencer's logic, its bench and its run through the OpenROAD flow, and says how the flow's netlist relates to the one simulated here.
+ready is asserted 65.6 to 75.9 ns after pd's release, depending on the release's phase against the clock (the release-phase sweep of ``doc/crossings.rst``), and after a power-down the 1 GHz tone is within 1 dB of its final amplitude at least 16 ns before ready rises. The first wake-up after power-on, with pd released 3 us after the supply, is set by the tone at ss_cold, which settles 88.1 ns after the release and 12 ns after ready (row wake_power_on of the whole sign-off run, extracted core). The wake-up rows are run at the slowest phase. ``doc/sequencer.rst`` describes the sequencer's logic, its bench and its run through the OpenROAD flow, and says how the flow's netlist relates to the one simulated here.
 
 Termination trim
 ----------------
@@ -411,23 +460,23 @@ Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd ser
    * - tt
      - 4
      - 49.67
-     - lines, model, noise, pd, power_on, sparam, wake
+     - lines, model, noise, pd, power_on, precharge, sparam, wake
    * - ss_hot
      - 7
      - 49.57
-     - model, noise, pd, sparam, wake
+     - model, noise, pd, precharge, sparam, wake
    * - ss_cold
      - 7
      - 49.57
-     - model, noise, pd, power_on, sparam, wake
+     - model, noise, pd, power_on, precharge, sparam, wake
    * - ff_hot
      - 1
      - 49.39
-     - model, noise, pd, sparam, wake
+     - model, noise, pd, precharge, sparam, wake
    * - ff_cold
      - 1
      - 49.39
-     - model, noise, pd, sparam, wake
+     - model, noise, pd, precharge, sparam, wake
 
 .. trim-codes end
 
@@ -509,14 +558,17 @@ The Verilog-A model of one gain cell carries gm, Cgs, Cds and ro, taken from sin
 
 Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench of the last whole sign-off run. The Core column names the netlist of the core that the run simulated. Do not edit it by hand.
 
-.. list-table:: Model parameters at 1 GHz
+.. list-table:: Model parameters
    :header-rows: 1
 
    * - Corner
      - gm (mS)
+     - tau (ps)
      - Cgs (fF)
      - Cds (fF)
      - ro (ohm)
+     - rgate (ohm)
+     - cgate (fF)
      - Drain current (mA)
      - Replica 1/gm (ohm)
      - Trim code
@@ -525,64 +577,79 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - Error (dB)
      - Core
    * - tt
-     - 38.62
+     - 38.73
+     - 8.60
      - 256.8
-     - 108.6
-     - 5554
+     - 101.8
+     - 7556
+     - 11426
+     - 15.3
      - 4.36
      - 64.1
      - 4
-     - 10.783
-     - 10.800
-     - 0.016
+     - 10.852
+     - 10.882
+     - 0.030
      - extracted
    * - ss_hot
-     - 34.92
+     - 35.06
+     - 10.07
      - 253.5
-     - 108.9
-     - 9875
+     - 105.6
+     - 13779
+     - 22355
+     - 9.6
      - 4.22
      - 70.3
      - 7
-     - 10.153
-     - 10.161
-     - 0.009
+     - 10.212
+     - 10.240
+     - 0.028
      - extracted
    * - ss_cold
-     - 38.59
+     - 38.72
+     - 9.09
      - 256.5
-     - 109.8
-     - 7601
+     - 105.3
+     - 10746
+     - 16535
+     - 12.8
      - 4.02
      - 63.8
      - 7
-     - 10.952
-     - 10.963
-     - 0.012
+     - 11.011
+     - 11.037
+     - 0.026
      - extracted
    * - ff_hot
-     - 37.46
+     - 37.56
+     - 8.03
      - 255.0
-     - 110.0
-     - 3286
+     - 97.6
+     - 4285
+     - 6309
+     - 22.7
      - 4.83
      - 67.3
      - 1
-     - 10.366
-     - 10.387
-     - 0.021
+     - 10.441
+     - 10.473
+     - 0.033
      - extracted
    * - ff_cold
-     - 42.72
+     - 42.80
+     - 6.82
      - 255.7
-     - 110.6
-     - 3042
+     - 95.4
+     - 4110
+     - 5152
+     - 27.4
      - 4.62
      - 59.7
      - 1
-     - 11.411
-     - 11.431
-     - 0.021
+     - 11.487
+     - 11.517
+     - 0.030
      - extracted
 
 .. model-parameters end

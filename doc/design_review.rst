@@ -126,3 +126,110 @@ Each row names the test, run or signoff row that covers the case. Where that par
      - moderate
      - Every make target that runs Python installs the packages of ``requirements.txt`` first, once, and again when that file changes.
      - ``make test`` in a fresh virtual environment, with HOME unset and with HOME read-only (``make packages``).
+
+Review of the built IP and of the plan for the final circuit
+------------------------------------------------------------
+
+Once the whole specification signed off, three reviewers who had no part in the design read one area each of the built IP as a designer would: the drawn core, the model with its bench and eye, and the sequencer with its bench and flow. They ran single benches, the core's own sign-off, the sequencer's flow and hand-made variants in their own copies. L1 was confirmed by a run of the core's own configuration with resistance extracted, and F1 and F2 come from reading the whole run's Touchstone files with scikit-rf and from signoff's own notes. The plan for the final circuit and for drawing the remaining blocks was then given, with these findings, to one reviewer who had no part in it, working by reading and with a nodal model of the lines, terminations, vgb network, ideal cells and bench (V1 to V6).
+
+The circuit was made final first, so that no block is drawn before its circuit is settled. Findings whose fix is the drawing of the remaining blocks (L1 to L4, Q1, Q3, F2, V5 and V6) are not built yet, and their rows name the check that will cover them. V4 concerns a low-power mode that is not built yet either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The cells' and replicas' sources return on one 2.7 um metal2 bus with one vss pin at its left end, 6.6 to 7.4 mA/um against the kit's 2.8 mA/um for metal2 at 90 C. With resistance extracted, the cells carry 8.25, 6.18, 5.01 and 4.46 mA at tt and vgb reads 0.996 V, against 4.36 mA each and 0.867 V with capacitance alone. The capacitance-only extraction hides this, and the 12 to 28 mA row still passes.
+     - serious
+     - vss on wide stacked metal under the whole row, tied to every column's sources and to each replica group where its cell is, with a vss pin at each column, every path sized for 5.5 mA a column (ff_hot plus 3 %).
+     - Not built yet. The core's own configuration is to extract resistance and hold the four cells' current spread and each cell's current, vgb and cell 1's Re(Y21) against the schematic core at tt and ff_hot, with a planted fault that leaves out one column's ground via stack.
+   * - L2
+     - Each cell's drain tap is 4 via2 cuts carrying 4.4 mA, 1.1 mA a cut against about 0.48 mA, and the metal2 drain collector carries 1.4 to 1.6 mA/um.
+     - serious
+     - Enough cuts at every via level of the drain and source paths, and enough metal width, for 5.5 mA at the kit's limits at 90 C.
+     - Not built yet. The layout script is to print the cut counts and widths, and ``doc/layout.rst`` is to set each path's current against its limit.
+   * - L3
+     - 26 of the 34 p-tap rings (the bias row, the damping resistors' rings and the row-end dummies) have no metal path to vss. LVS merges them through the substrate.
+     - serious
+     - Every ring tied to the vss metal.
+     - Not built yet. A KLayout connectivity run in ``make layout-check`` is to fail on any tap region with no metal path to a vss pin.
+   * - L4
+     - Each replica group is a 4-finger island with half its fingers at a diffusion edge, against 2 of 40 in a cell, and the kit model's stress terms give about 102 against 122 uA a finger (an estimate, since Magic writes no sa and sb).
+     - serious (estimate)
+     - Every active finger of the cells and the replica sees the same diffusion edges and neighbours, with dummy gates in the same diffusion at both ends of every strip.
+     - Not built yet. ``doc/layout.rst`` is to tabulate the edge distances per device, read from the drawn geometry.
+   * - Q1
+     - The clock gate is set dont_touch before the power grid is connected, so its supply pins are on no net in the routed database (ODB-0383 in the floorplan log), while the flow reports the block clean.
+     - serious
+     - Set dont_touch after the grid's global connection, and let ``flow/run.tcl`` fail on ODB-0383 or on any instance without supply connections.
+     - Not built yet. The routed block is to be extracted and matched by LVS as a leaf of its own.
+   * - Q2
+     - The sequencer's zero-delay bench showed cas_pre never high while cas_en is low, but on transistors at tt pd raised inside the precharge left cas_pre high 46.6 ps after cas_en fell, so the precharge boost fought the power-down pull-down.
+     - moderate
+     - The interlock is structural in cascode_bias. The boost's gate comes from a NAND of cas_pre and cas_en, and the boost is fed through a pmos switch driven by the pull-down's own gate, because the NAND alone turned the boost's large gate off some tens of picoseconds after the pull-down came on. The boost was widened from 8 to 10 um to make up for the switch's drop, so the tone settles as before.
+     - Project row precharge_interlock at every corner from ``benches/precharge.sp``, which raises pd 5.2 ns into the precharge and integrates the boost's current while the pull-down is on: at most 1 fC. With the former inverter on cas_pre it read 39.9 fC at tt, with the NAND alone 14.2 fC, and with the NAND and the switch 0.037 fC or less at every corner, while cas_pre still stays high 29 to 49 ps after cas_en falls (``signoff sim``, extracted core).
+   * - Q3
+     - The transistor decks simulate the synthesised netlist, not the routed block, which has three clock buffers and four output buffers more, and ``tools/verilog_to_spice.tcl`` cannot read the routed Verilog's escaped names.
+     - moderate
+     - The routed block, drawn by the stock flow, extracted and simulated in every row that runs the sequencer.
+     - Not built yet. The wake, power_on, pd and precharge rows are to simulate the extracted routed block.
+   * - M1
+     - model_agreement sees only gm. With Cgs doubled it reads 0.494 dB and passes, while the eye's jitter rises from 18.1 to 25.1 ps, and the model's group delay is 7.9 ps short of the transistors', because the phase of Y21 is left out.
+     - serious
+     - The model cell has a single-pole lag on Y21, written with an internal node and ddt, and a branch at the drain for the cascode's gate network, which makes Re(Y22) rise near 1 GHz. The bench takes the lag from the phase of Y21 at 1 GHz and the drain branch from a fit of Y22 over 0.5 to 1.5 GHz.
+     - Project rows model_y11, model_y21 and model_y22 (within 5 % over 0.5 to 1.5 GHz), model_s21_band (0.3 dB over 0.1 to 3 GHz), model_s11_band (0.05) and model_delay (2 ps) at every corner, and the planted fault ``tests/faults/model_cgs_doubled.patch`` on model_y11. Under the fault model_y11 reads 100.9 % while model_agreement reads 0.482 dB, and with the lag removed model_y21 reads 7.98 % (``signoff sim``, model against the extracted core, tt).
+   * - M2
+     - ``meas/modelmeas.py``, which computes the figure that the locked row judges, had no known-answer test. With the error computed as model minus model the tests still passed.
+     - moderate
+     - Known-answer tests on generated cases.
+     - ``tests/test_modelmeas.py`` on the cases written by ``tests/cases/model/generate.py``: known S21, Y, S11 and delay errors in both orders, a garbled file and a cell that is off must fail. Eight deliberate slips in a scratch copy of the measurement (model minus model, a signed maximum, the wrong normalisation, a flipped lag sign and others) each failed at least one test.
+   * - M3
+     - ``model/distamp_model.spice`` retyped the lines, terminations and vgb capacitors of the amplifier, so raising the inner line capacitances by 10 % in the product alone still passed the row.
+     - moderate
+     - One subcircuit of the passive network.
+     - ``ip/distamp_network.spice`` (distamp_network and distamp_ends), used by ``distamp_analog``, the model amplifier, the lumped amplifier and the core's DC bench.
+   * - F1
+     - S21 fell 2.29 to 2.65 dB from 0.1 to 3 GHz, and the PRBS7 eye at 2.5 Gb/s opened 61 to 67 % of the swing with 17.7 to 18.8 ps of jitter. Corrected in the plan's review (V2, V3): the shelf is mostly the vgb network, which also cancels the bench's delay, and the bench's AC coupling closes the eye.
+     - moderate
+     - The trade was swept and set, and the eye is judged against an ideal amplifier through the same networks. The datasheet states the shelf and the AC-coupling penalty.
+     - The sparam bench's flat_db figure with its known answers in ``tests/test_rfmeas.py``, the sweep (``make sweep``, recorded in ``doc/lines.rst``), and the eye record with its references (``make eye``, ``doc/eye.rst``).
+   * - F2
+     - signoff reports every analog row "met on the schematic", because the cascode bias, a listed cell, has no layout. The terminations, decoupling and sequencer are not drawn either.
+     - moderate
+     - Draw them.
+     - Not built yet. signoff's own status in the README's results table is to read extracted once every block but the line sections is drawn.
+   * - V1
+     - A drain-termination network of the vgb network's kind worsens flatness to 3.85 dB, group-delay variation to 36 ps at tt and S22 to -8.7 dB, and leaves the drain line no DC path during the trim reading, so every code reads about 2.3 kohm and the search keeps an arbitrary code without voiding the run.
+     - serious
+     - Option dropped. The sweep changed only the gate side and the line ends, and Rd stays the drain line's only DC path while the trim is read.
+     - The trim search's rd_ohm at every corner in every deck, and the locked rows.
+   * - V2
+     - Flatness and group delay are set by the same part. A plain 50 ohm gate termination is flat to 0.87 dB but gives 34.7 ps, and a 1.5 dB flatness row would break the locked 25 ps.
+     - serious
+     - No flatness row at a fixed value. The vgb capacitance, the replica's resistance and the end sections were swept at five corners with the searched code, and the point with the largest least margin on the locked rows was set: 44.5 pF, which raises the least margin, as a fraction of each limit, from 0.111 (S11 at ff_hot, -7.78 dB) to 0.227 (group-delay variation at ss_hot, 19.3 ps), with S11 at -8.60 dB and flatness 2.21 dB at the worst corner. A code held one step off now fails the group-delay row (28.7 ps at ss_hot), which the search does not choose.
+     - The sweep's record in ``doc/lines.rst`` (``make sweep``, extracted core), and rows group_delay, s11 and s21_1ghz at every corner.
+   * - V3
+     - The bench's 10 MHz coupling closes an ideal flat amplifier's PRBS7 eye to about 56 % with about 20 ps of jitter, so an eye target of 80 % and 10 ps is set by the bench, not by the amplifier.
+     - serious
+     - The eye bench also runs an ideal amplifier of the same 1 GHz gain through the same networks, and the model amplifier with the DC blocks and choke replaced by ideal bias tees. The datasheet states the AC-coupling penalty.
+     - The eye record at five corners (``make eye``, model amplifier, ``doc/eye.rst``).
+   * - V4
+     - Power of at most 30 mW and S21 of at least 10 dB exclude each other with the lines fixed, since 16.7 mA against 20 mA costs 5 to 9 % of gm and ss_hot would read 9.3 to 9.7 dB.
+     - moderate
+     - 10 dB is kept at the present power. 30 mW becomes a low-power mode at the 9 dB stretch row.
+     - Not built yet (the modes come after every block is drawn).
+   * - V5
+     - Resistance extracted only for a DC spread row at tt misses what hits all cells alike. About 0.94 ohm of cut resistance in each source costs 3.5 % of gm (-0.31 dB) and reads 0 % spread. At ff_hot a column carries 5.28 mA, 21.1 mA in all, above the 5 mA and 20 mA that the plan sized the metal for.
+     - serious
+     - Size every path for ff_hot plus 3 %, 5.5 mA a column and 22 mA in all. The core's resistance-extracted configuration holds each cell's current, vgb and cell 1's Re(Y21) at 1 GHz within 2 % of the schematic core's, at tt and ff_hot.
+     - Not built yet. Rows of ``signoff/distamp_core.toml``, with bounds written from a recorded run of the schematic core.
+   * - V6
+     - A decoupling block's row of "within 10 % of its design value" would fail at ss and ff for a perfect drawing, because the kit's MIM density moves by +11.6 % and -11.1 %.
+     - moderate
+     - Compare the extraction with the schematic at the same corner.
+     - Not built yet. The decoupling block's own row, within 3 % of the schematic's capacitance at 1 MHz at the same corner.

@@ -64,7 +64,7 @@ Release in the clock-high half
    The RTL and the gate-level netlist differed by one cycle when pd was released while the clock was high. Cause: the clock gate passes a rising edge at release, which is the race that the synchronizer absorbs. Releases in the clock-low half match exactly. The wake bench then released pd 0.2 ns after a falling edge, taken to be the worst phase (see Slowest release phase).
 
 cas_pre ahead of cas_en
-   With cas_en and cas_pre raised by the same clock edge, cas_pre rose 40 to 55 ps before cas_en on transistors, which breaks the rule that cas_pre is never high while cas_en is low. Fix: cas_en rises one cycle ahead of cas_pre, which moves ready from 65 ns to 75 ns after pd falls.
+   With cas_en and cas_pre raised by the same clock edge, cas_pre rose 40 to 55 ps before cas_en on transistors, which let the precharge boost run while the pull-down was still on. Fix: cas_en rises one cycle ahead of cas_pre, which moves ready from 65 ns to 75 ns after pd falls. That order holds at wake-up only. A power-down inside the precharge still clears cas_en first on transistors (see Boost against the pull-down).
 
 Measurement
 -----------
@@ -116,3 +116,21 @@ Fault that voided its run
 
 Slowest release phase
    The wake bench released pd 0.2 ns after a falling clock edge, taken to be the slowest phase, but the sweep over one clock cycle found releases up to 0.25 ns before that edge slower by up to 0.45 ns. Cause: the clock gate passes a short pulse from the release to the falling edge, which is not counted when it is narrower than about 0.2 ns (tt and ff) or 0.3 ns (ss), so the count waits for the next rising edge. The slowest release at ss, 0.25 ns before the edge (wake_ns 75.85 ns at ss_cold, wake deck with signoff sim, schematic), is counted at tt and ff, which then read about 10 ns fast. Fix: the wake and power_on decks release pd 0.15 ns before the falling edge, where every corner takes the slow path, within 0.12 ns of each corner's slowest (wake_up 75.52 to 75.75 ns in the whole sign-off run, extracted core).
+
+Final circuit
+-------------
+
+Boost against the pull-down
+   With pd raised 5.2 ns into the precharge, cas_pre stayed high 48 ps after cas_en fell at tt, and the precharge boost put 39.9 fC into vcas while the power-down pull-down was on (``signoff sim signoff/distamp.toml precharge --corner tt``, extracted core, in a copy with the former inverter on cas_pre). Cause: both flops are reset from one net and cas_pre drives more gate, so the sequencer's order of the two does not hold when they fall together. A NAND of cas_pre and cas_en at the boost's gate alone still let 14.2 fC through, because the boost's gate is about three times the load of the pull-down's and its NAND output rose after the pull-down switch had turned on. Fix: the NAND, and a pmos switch in series with the boost driven by the pull-down's own gate. The charge is now 0.037 fC or less at every corner, held by the row precharge_interlock.
+
+Boost switch drop
+   An 8 um switch in series with the boost moved the tone's settling at tt from 54.1 to 60.1 ns after release (wake bench, ``signoff sim``, extracted core). Cause: the switch's drop lowers the boost's source-gate voltage and with it the precharge current. Fix: a 32 um switch and a boost widened from 8 to 10 um, which give 54.1 ns at tt and 58.1 ns at ss_hot, as before the switch.
+
+Output conductance of the cell model
+   A model cell with 1/ro and Cds taken at 1 GHz missed Y22 of cell 1 at 0.5 GHz by 5.1 to 12.8 % over the corners (model bench, extracted core). Cause: Re(Y22) of the cascode cell rises across the band, because the drain reaches the cascode's gate node (200 ohm to vcas and 0.8 pF to vss, corner near 1 GHz) through the cascode's Cgd, and the cascode turns that gate swing back into drain current. A probe of the schematic cell with the cascode gate held at AC ground showed Re(Y22) flat. Fix: a series resistor and capacitor from the drain to vss in the model, fitted with ro and Cds over 0.5 to 1.5 GHz. The Y22 error is now at most 0.25 %.
+
+Eye with ideal bias tees
+   The eye of the model amplifier on bias tees of 1 F and 1 H read 166 ps of jitter at ff_cold (``make eye``). Cause: the transient cut its step to femtoseconds and lost part of a bit. Fix: 1 uF and 1 mH, whose corners near 8 kHz still lie far below the pattern's 19.7 MHz repetition.
+
+Sweep stopped on a failed row
+   The sweep of the vgb network stopped at the first point whose group-delay variation exceeded 25 ps. Cause: ``signoff sim`` exits non-zero when a row is missed, and the script took that for a failed run. Fix: the script records the point and its figures, and the negative margin shows the miss.

@@ -66,7 +66,7 @@ The command bench ``model`` (``benches/model.tcl``) lists distamp_core and casco
 
 Nothing is kept between runs. A failed simulation, a missing or unreadable output, a cell that is off (below 2.5 mA in the cell run, or 10 mA for the four cells of an amplifier), a model cell away from the transistors' bias, two amplifier sweeps on different grids or a code that differs between the two amplifiers stops the bench with a non-zero status. The bench takes about 15 s a corner. Each run folder keeps the corner's parameters as ``.param`` lines in ``cell.spice`` and the printed figures in ``model.txt``.
 
-The rows below are judged at every corner. The Y errors are the largest complex relative error |Y of the model cell - Y of cell 1| / |Y of cell 1| over 0.5 to 1.5 GHz. The S21 error over the band is the largest difference of the two magnitudes in dB, and the S11 error the largest magnitude of the complex difference. Group-delay variation is measured on each amplifier as in ``meas/rfmeas.py``, over 0.5 to 2.5 GHz.
+The rows below are judged at every corner. The Y errors are the largest complex relative error \|Y of the model cell - Y of cell 1\| / \|Y of cell 1\| over 0.5 to 1.5 GHz. The S21 error over the band is the largest difference of the two magnitudes in dB, and the S11 error the largest magnitude of the complex difference. Group-delay variation is measured on each amplifier as in ``meas/rfmeas.py``, over 0.5 to 2.5 GHz.
 
 .. list-table:: Rows of the model bench
    :header-rows: 1
@@ -75,7 +75,7 @@ The rows below are judged at every corner. The Y errors are the largest complex 
      - Figure
      - Limit
    * - model_agreement
-     - s21_error_db, |S21 model - S21 transistors| at 1 GHz
+     - s21_error_db, \|S21 model - S21 transistors\| at 1 GHz
      - at most 0.5 dB
    * - model_y11, model_y21, model_y22
      - y11_error_percent, y21_error_percent, y22_error_percent
@@ -87,7 +87,7 @@ The rows below are judged at every corner. The Y errors are the largest complex 
      - s11_band_error, 0.1 to 3 GHz
      - at most 0.05
    * - model_delay
-     - gdv_error_ps, |gdv_model_ps - gdv_transistor_ps|
+     - gdv_error_ps, \|gdv_model_ps - gdv_transistor_ps\|
      - at most 2 ps
 
 Results

@@ -23,31 +23,38 @@ Written by `make results` from the last whole run of `signoff run signoff/distam
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 | 10.153 | dB | ss_hot | 10.153 | 11.411 | met on the schematic | extracted core |
-| S21 at 1 GHz, stretch | at least 9 | 10.153 | dB | ss_hot | 10.153 | 11.411 | met on the schematic (stretch) | extracted core |
-| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.573 | dB | tt sample 8 | 10.573 | 10.925 | met on the schematic | extracted core |
-| -3 dB bandwidth above 1 GHz | at least 3 | 8.4382 | GHz | ss_hot | 8.4382 | 8.4382 | met on the schematic | extracted core |
-| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 11.539 | ps | ss_hot | 1.7682 | 11.539 | met on the schematic | extracted core |
-| largest S11, 0.1 to 3 GHz | at most -7 | -7.7784 | dB | ff_hot | -8.3388 | -7.7784 | met on the schematic | extracted core |
-| largest S22, 0.1 to 3 GHz | at most -7 | -19.199 | dB | ss_hot | -22.965 | -19.199 | met on the schematic | extracted core |
-| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.3074 |  | ff_cold | 3.3074 | 6.0045 | met on the schematic | extracted core |
-| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.59335 |  | ss_hot | 0.57856 | 0.59335 | met on the schematic | extracted core |
-| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5007 | dB | ss_hot | 4.3238 | 5.5007 | met on the schematic (stretch) | extracted core |
-| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.698 | dB | tt | 10.698 | 10.698 | met on the schematic | extracted core |
-| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.062 | dB | ss_hot | 10.062 | 11.33 | met on the schematic | extracted core |
+| S21 at 1 GHz | at least 7 | 10.212 | dB | ss_hot | 10.212 | 11.487 | met on the schematic | extracted core |
+| S21 at 1 GHz, stretch | at least 9 | 10.212 | dB | ss_hot | 10.212 | 11.487 | met on the schematic (stretch) | extracted core |
+| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.706 | dB | tt sample 2 | 10.706 | 11.103 | met on the schematic | extracted core |
+| -3 dB bandwidth above 1 GHz | at least 3 | 8.548 | GHz | ss_hot | 8.548 | 8.548 | met on the schematic | extracted core |
+| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 19.315 | ps | ss_hot | 2.2659 | 19.315 | met on the schematic | extracted core |
+| largest S11, 0.1 to 3 GHz | at most -7 | -8.5992 | dB | ff_hot | -9.2928 | -8.5992 | met on the schematic | extracted core |
+| largest S22, 0.1 to 3 GHz | at most -7 | -19.195 | dB | ss_hot | -22.958 | -19.195 | met on the schematic | extracted core |
+| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.3038 |  | ff_cold | 3.3038 | 6.0011 | met on the schematic | extracted core |
+| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.60054 |  | ss_hot | 0.58365 | 0.60054 | met on the schematic | extracted core |
+| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.4502 | dB | ss_hot | 4.2554 | 5.4502 | met on the schematic (stretch) | extracted core |
+| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.767 | dB | tt | 10.767 | 10.767 | met on the schematic | extracted core |
+| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.123 | dB | ss_hot | 10.123 | 11.406 | met on the schematic | extracted core |
 | power-down release to tone within 1 dB of final and ready asserted | at most 100 | 75.754 | ns | ss_cold | 75.516 | 75.754 | met on the schematic | extracted core |
-| power while amplifying | at most 60 | 36.009 | mW | tt | 36.009 | 36.009 | met on the schematic | extracted core |
-| power-down current, bench reference excluded | at most 5 | 0.22865 | uA | ff_hot | 0.22865 | 0.22865 | met on the schematic | extracted core |
-| group-delay variation saved against a lumped ladder | at least 1 | 4.1515 | ps | tt | 4.1515 | 4.1515 | met on the schematic | extracted core |
-| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.02055 | dB | ff_cold | 0.008622 | 0.02055 | met on the schematic | model against the extracted core |
+| power while amplifying | at most 60 | 36.014 | mW | tt | 36.014 | 36.014 | met on the schematic | extracted core |
+| power-down current, bench reference excluded | at most 5 | 0.22877 | uA | ff_hot | 0.22877 | 0.22877 | met on the schematic | extracted core |
+| group-delay variation saved against a lumped ladder | at least 1 | 5.6196 | ps | tt | 5.6196 | 5.6196 | met on the schematic | extracted core |
+| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.032834 | dB | ff_hot | 0.026379 | 0.032834 | met on the schematic | model against the extracted core |
 | self-checking bench failures | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | outputs unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | detailed-route violations | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | routed block, stock flow |
 | worst setup slack, slow and fast | at least 0 | 5.8604 | ns | tt | 5.8604 | 5.8604 | met | routed block, stock flow |
 | worst hold slack, slow and fast | at least 0 | 0.2012 | ns | tt | 0.2012 | 0.2012 | met | routed block, stock flow |
-| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9263 | V | ff_cold | 1.9202 | 1.9263 | met on the schematic | extracted core |
-| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 629.01 | ns | ss_hot | 319.32 | 629.01 | met on the schematic | extracted core |
-| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 85.1 | ns | ss_cold | 75.589 | 85.1 | met on the schematic | extracted core |
+| \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.83835 | % | ss_hot | 0.43328 | 0.83835 | met on the schematic | model against the extracted core |
+| \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.19509 | % | ff_cold | 0.11857 | 0.19509 | met on the schematic | model against the extracted core |
+| \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.2516 | % | ff_hot | 0.16004 | 0.2516 | met on the schematic | model against the extracted core |
+| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.07359 | dB | ff_cold | 0.037534 | 0.07359 | met on the schematic | model against the extracted core |
+| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0079726 |  | ff_cold | 0.0059706 | 0.0079726 | met on the schematic | model against the extracted core |
+| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 1.2874 | ps | tt | 0.50403 | 1.2874 | met on the schematic | model against the extracted core |
+| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9264 | V | ff_cold | 1.9186 | 1.9264 | met on the schematic | extracted core |
+| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 629.21 | ns | ss_hot | 319.5 | 629.21 | met on the schematic | extracted core |
+| boost charge while the vcas pull-down is on, pd raised inside the precharge | at most 1 | 0.037072 | fC | ff_hot | 1.5693e-05 | 0.037072 | met on the schematic | extracted core |
+| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 88.1 | ns | ss_cold | 75.589 | 88.1 | met on the schematic | extracted core |
 <!-- results end -->
 
 ![S-parameters and group delay at tt](doc/plots/sparam_tt.png)
@@ -83,6 +90,7 @@ The drawn core, 377 um by 27 um, is shown below (`make layout-png`). Its floorpl
 | cascode bias with precharge and weak pull-down | `ip/cascode_bias.spice` |
 | trimmed termination | `ip/termination.spice` |
 | line section, eight-segment RLC ladder | `ip/line_section.spice` |
+| lines, terminations and vgb network, shared by the amplifier, the lumped ladder and the model amplifier | `ip/distamp_network.spice` |
 | analog amplifier | `ip/distamp_analog.spice` |
 | whole IP with the sequencer | `ip/distamp.spice` |
 | lumped comparison amplifier | `ip/distamp_lumped.spice` |
@@ -97,7 +105,7 @@ The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electr
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, netgen, KLayout, Tcl, Python 3 with pip, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Build the sequencer netlist, the core's layout and the cell model, and simulate every bench at the typical corner, printing its figures:
+Build the sequencer netlist, the core's layout and the cell model, and simulate every bench at the typical corner side by side, one folder and log each in `build/tt`, printing their figures:
 
 ```
 make tt
@@ -119,7 +127,9 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 
 `make seq-sim` runs the sequencer's self-checking bench and its reset test in Icarus on the RTL, in under a second. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow for sky130hd at 100 MHz with a slow and a fast corner, in about a minute, and writes only below `build/flow`. Both are benches of `signoff/distamp.toml` that run once, without corners, and `doc/sequencer.rst` describes them with their figures.
 
-`make model` compiles the cell model `model/distamp_cell.va` with OpenVAF into `build/model/distamp_cell.osdi`, which every simulation of `signoff/distamp.toml` loads. `make model-table` writes the model bench's parameters at the five corners from the last whole sign-off run into `doc/datasheet.rst` (another page with `MODEL_TABLE=FILE`), and fails if a corner's figures are missing. `make eye` runs the PRBS7 eye of the model amplifier at the five corners (about two minutes, never in CI) and writes `doc/plots/eye_tt.png`. Its record is in `doc/eye.rst`.
+`make model` compiles the cell model `model/distamp_cell.va` with OpenVAF into `build/model/distamp_cell.osdi`, which every simulation of `signoff/distamp.toml` loads. `make model-table` writes the model bench's parameters at the five corners from the last whole sign-off run into `doc/datasheet.rst` (another page with `MODEL_TABLE=FILE`), and fails if a corner's figures are missing. `make eye` runs the PRBS7 eye of the model amplifier at the five corners, beside an ideal amplifier of the same gain on the same bench networks and the model amplifier on ideal bias tees (never in CI), and writes `doc/plots/eye_tt.png`. Its record is in `doc/eye.rst`.
+
+`make sweep` sweeps the vgb capacitance, a resistance in series with the replica and the line's end sections at the five corners in copies of the project below `build/sweep` (never in CI). Its record, and the reason for the chosen vgb capacitor, are in `doc/lines.rst`.
 
 `make crossings` runs the benches outside the corners: the other supply end, passives against transistors, each termination 3 % off its code, the vgb capacitor 10 % off, and pd's release swept over one clock cycle at every corner (`make crossings-release` runs the sweep alone). It takes well over an hour, CI never runs it, and its record is in `doc/crossings.rst`.
 
@@ -127,13 +137,14 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 
 | Bench | Deck | Figures |
 |---|---|---|
-| sparam | `benches/sparam.sp` | s21_1g_db, bw3db_ghz, gdv_ps, s11_max_db, s22_max_db, k_min, delta_max |
+| sparam | `benches/sparam.sp` | s21_1g_db, flat_db, bw3db_ghz, gdv_ps, s11_max_db, s22_max_db, k_min, delta_max |
 | noise | `benches/noise.sp` | nf_1g_db |
 | wake | `benches/wake.sp` | wake_ns, ready_ns, tone_ns, tone_gain_db, power_mw |
 | pd | `benches/pd.sp` | pd_current_ua, drain_peak_v, turn_off_ns |
+| precharge | `benches/precharge.sp` | boost_charge_fc with pd raised inside the vcas precharge, overlap_ps of cas_pre high and cas_en low |
 | lines | `benches/lines.sp` | gdv_line_ps, gdv_lumped_ps, gdv_saved_ps |
 | power_on | `benches/power_on.sp` | wake_ns of the first wake-up after power-on |
-| model | `benches/model.tcl` | s21_model_db, s21_transistor_db, s21_error_db, gm_ms, cgs_ff, cds_ff, ro_ohm, ids_ma, replica_ohm, trim_code |
+| model | `benches/model.tcl` | s21_model_db, s21_transistor_db, s21_error_db, y11_error_percent, y21_error_percent, y22_error_percent, s21_band_error_db, s11_band_error, gdv_model_ps, gdv_transistor_ps, gdv_error_ps, gm_ms, tau_ps, cgs_ff, cds_ff, ro_ohm, rgate_ohm, cgate_ff, ids_ma, replica_ohm, trim_code |
 | seq_sim | `tests/seq/run.tcl`, Icarus on the RTL | failures, unknown_outputs |
 | seq_flow | `flow/run.tcl`, the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns |
 | core_dc | `benches/core_dc.sp` | cell_current_ma of the core alone (`signoff/distamp_core.toml`) |
@@ -143,4 +154,4 @@ Every deck that holds the amplifier includes `benches/trim.spice`, which finds t
 
 Every bench drives the input from 50 ohm through a 159 pF DC block and loads the output with 50 ohm through a 159 pF DC block, with a 0.4 uH choke from vdd at the output (`benches/bench_ports.spice`), whose 1 mohm series resistance is raised to open it for the trim readings. The S-parameter figures include these parts. Small-signal benches hold bias_en and cas_en high and cas_pre low, and refuse the run when the cells carry less than 10 mA.
 
-The -3 dB bandwidth is measured from the highest S21 at or above 0.1 GHz, and is the lowest frequency above 0.1 GHz at which S21 has fallen 3 dB below it. This is stricter than a reference at 1 GHz, because the gain of this amplifier rises below 1 GHz. Group-delay variation is the largest minus the least group delay of S21 over 0.5 to 2.5 GHz. The return-loss rows start at 0.1 GHz, a decade above the corner of the bench's DC blocks. The measurements are in `meas/rfmeas.py`, with tests in `tests/`.
+The -3 dB bandwidth is measured from the highest S21 at or above 0.1 GHz, and is the lowest frequency above 0.1 GHz at which S21 has fallen 3 dB below it. This is stricter than a reference at 1 GHz, because the gain of this amplifier rises below 1 GHz. Group-delay variation is the largest minus the least group delay of S21 over 0.5 to 2.5 GHz. Flatness (flat_db) is the largest minus the least S21 over 0.1 to 3 GHz, and no row holds it, because it trades against the group-delay row (`doc/lines.rst`). The return-loss rows start at 0.1 GHz, a decade above the corner of the bench's DC blocks. The measurements are in `meas/rfmeas.py`, with tests in `tests/`.
