@@ -406,7 +406,7 @@ S21 is highest at the bottom of the band and falls by 1.9 to 2.2 dB from 0.1 GHz
 AC coupling and the eye
 -----------------------
 
-The bench's DC blocks and choke have their corners at 10 MHz, and a PRBS7 pattern at 2.5 Gb/s repeats at 19.7 MHz, so long runs droop. An ideal flat amplifier on these networks opens its eye to 53.4 % of its swing with 17.8 ps of peak-to-peak jitter. The model amplifier on the same networks opens 65 to 69 % at the five corners (122 to 130 % of the ideal amplifier's eye), because the passband shelf makes up part of the low frequencies that the coupling removes, and with bias tees that do not act on the pattern it opens 71 to 77 %. These figures are from ``make eye`` on the model amplifier with each corner's parameters from the extracted core, and ``doc/eye.rst`` gives them in full. A system with a lower coupling corner will see less droop.
+The bench's DC blocks and choke have their corners at 10 MHz, and a PRBS7 pattern at 2.5 Gb/s repeats at 19.7 MHz, so long runs droop. An ideal flat amplifier on these networks opens its eye to 53.4 % of its swing with 17.8 ps of peak-to-peak jitter. The model amplifier on the same networks opens 65 to 70 % at the five corners (122 to 131 % of the ideal amplifier's eye), because the passband shelf makes up part of the low frequencies that the coupling removes, and with bias tees that do not act on the pattern it opens 71 to 77 %. These figures are from ``make eye`` on the model amplifier with each corner's parameters from the extracted core, and ``doc/eye.rst`` gives them in full. A system with a lower coupling corner will see less droop.
 
 Power-down and wake-up
 ----------------------

@@ -134,3 +134,6 @@ Eye with ideal bias tees
 
 Sweep stopped on a failed row
    The sweep of the vgb network stopped at the first point whose group-delay variation exceeded 25 ps. Cause: ``signoff sim`` exits non-zero when a row is missed, and the script took that for a failed run. Fix: the script records the point and its figures, and the negative margin shows the miss.
+
+Eye bench after the model's change
+   After the model bench's procedures took the model's parameters in place of the cell's figures, ``make eye`` stopped at every corner with "Formula() error" in the model amplifier's deck. Cause: the eye script still called the model amplifier's run with the cell's figures, so the deck's parameters had the wrong names. Fix: the eye script passes the parameters that it already builds for its own decks.

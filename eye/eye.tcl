@@ -100,7 +100,7 @@ set cell [run_cell $bias]
 set parameters [model_parameters $bias $cell]
 
 # the ideal amplifier takes the model amplifier's gain at 1 GHz on the bench
-set agreement [run_model $bias $cell]
+set agreement [run_model $bias $parameters]
 set gain [expr {pow(10, [dict get $agreement s21_model_db] / 20.0)}]
 set swing_mv [expr {$gain * $swing / 2 * 1e3}]
 

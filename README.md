@@ -111,6 +111,8 @@ Build the sequencer netlist, the core's layout and the cell model, and simulate 
 make tt
 ```
 
+The power_on deck runs its 2990 ns of power-down at a 1 ns step and then the last 210 ns, with the tone and the wake-up, from that state at the wake deck's 50 ps step, which gives the same figures as one run at 50 ps (wake_ns within 0.2 ps at tt). On a fresh clone with an empty HOME and 8 cores, with the Python packages already installed, `make tt` took 2 min 12 s, set by the power_on deck, which ended about two minutes after the benches started.
+
 Run the measurement tests and the whole sign-off of each configuration in `signoff/` (`distamp.toml`, every row over the corners and the mismatch samples; `distamp_core.toml`, DRC, LVS and extraction of the drawn core with its own row), then print the open list:
 
 ```
