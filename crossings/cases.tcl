@@ -2,6 +2,7 @@
 # runs from the project's root and writes build/crossings/CASE.txt for each case
 
 set root [pwd]
+source [file join [file dirname [info script]] .. tools project_copy.tcl]
 set top build/crossings
 set benches {sparam lines pd wake}
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
@@ -13,19 +14,6 @@ set figures {trim_code rd_ohm s21_1g_db bw3db_ghz gdv_ps s11_max_db s22_max_db k
 # fraction d is l (1 + d) + 1.205 d; the switches are not scaled
 proc scaled_length {length fraction} {
     format %.4f [expr {$length * (1 + $fraction) + 1.205 * $fraction}]
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc termination_off {folder instance fraction} {
@@ -67,16 +55,7 @@ proc vgb_capacitance_off {folder fraction} {
 
 proc make_copy {case} {
     global root top
-    set folder $top/$case
-    file delete -force $folder
-    file mkdir $folder/build
-    foreach item {ip benches meas signoff crossings layout Makefile} {
-        file copy $root/$item $folder/$item
-    }
-    foreach item {seq layout} {
-        file copy $root/build/$item $folder/build/$item
-    }
-    return $folder
+    return [project_copy $root $top/$case]
 }
 
 # the code that the nominal case found at a corner

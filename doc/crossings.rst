@@ -164,6 +164,17 @@ Once the core was drawn, the supply case was run again with the extracted core, 
 
 Every row holds in both runs except lines_beat_lumped at ff_hot and 1.71 V, where the lines save 0.56 ps (1.00 ps on the schematic). That row is the specification's at tt only, where the whole sign-off run on the extracted core gives 4.15 ps, so the case stays listed in ``signoff/pending``. The other cases have not been run on the extracted core.
 
+Supply case on the final circuit
+--------------------------------
+
+With the vgb capacitor at 44.5 pF, the cell model's lag and the cascode interlock in the design, the supply case was run once more on the extracted core (``tclsh crossings/cases.tcl supply``, 2 min 54 s on three cores). Every row holds in both runs, lines_beat_lumped included. The larger vgb capacitor raises the group-delay variation of both ladders, and the line amplifier's advantage at ff_hot and 1.71 V grows to 2.20 ps. The other cases, the terminations 3 % off their code and the vgb capacitor 10 % off, have not been run on the final circuit.
+
+.. csv-table:: Supply case, final circuit, extracted core
+   :header: Corner, Code, Rd (ohm), S21 1 GHz (dB), -3 dB (GHz), GDV (ps), S11 max (dB), saved on lumped (ps), pd current (uA), turn-off (ns), drain peak (V), wake (ns)
+
+   "ss_cold at 1.89 V", 7, 49.28, 11.23, 8.60, 8.8, -9.60, 3.90, 0.008, 489, 1.918, 75.64
+   "ff_hot at 1.71 V", 1, 49.43, 10.10, 8.47, 12.5, -8.55, 2.20, 0.171, 412, 1.738, 75.56
+
 Release phase of pd
 -------------------
 

@@ -3,6 +3,7 @@
 # build/sweep/POINT.txt, then gathers every point that has run into build/sweep/summary.txt
 
 set root [pwd]
+source [file join [file dirname [info script]] .. tools project_copy.tcl]
 set top build/sweep
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
 set figures {trim_code s21_1g_db flat_db gdv_ps s11_max_db s22_max_db bw3db_ghz k_min delta_max}
@@ -52,31 +53,9 @@ set points {
     c26_replica15_schematic {schematic 1 replica 1.5 units 26}
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc make_copy {point} {
     global root top
-    set folder $top/$point
-    file delete -force $folder
-    file mkdir $folder/build
-    foreach item {ip benches meas signoff layout model Makefile} {
-        file copy $root/$item $folder/$item
-    }
-    foreach item {seq layout model} {
-        file copy $root/build/$item $folder/build/$item
-    }
-    return $folder
+    return [project_copy $root $top/$point]
 }
 
 # the vgb block of distamp_ends rewritten with the given units and series resistors
