@@ -121,7 +121,7 @@ make check
 
 Every target that runs Python (tt, test, check, crossings, plots, datasheet, touchstone and eye) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
-CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 11 min 40 s, most of it in the spec rows of `signoff/distamp.toml` (10 min, the two 3.2 us power-on runs and the ten mismatch samples among them, with the model bench at five corners and the sequencer's flow). The three planted faults of that configuration took 47 s and the core's own sign-off under half a minute.
+CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 7 min 12 s. The spec rows of `signoff/distamp.toml` took 5 min 32 s, with the ten mismatch samples, the two power-on runs at a coarse step until shortly before the release, the model bench with its band sweeps at five corners and the sequencer's flow among them. The four planted faults of that configuration took 65 s and the core's own sign-off under half a minute.
 
 `make results` writes the table above from the last sign-off run, and `make plots` the plots of this page and of the datasheet. `make datasheet` runs `make plots` and then writes the electrical characteristics, the trim codes found at each corner and the figure captions into `doc/datasheet.rst` from the same run (`tools/datasheet.tcl`). results, plots and datasheet read the run folder given as `RUN`, by default `build/signoff/distamp`.
 
