@@ -552,7 +552,7 @@ The design holds no feedback amplifier and no self-biased block. The cells are o
 Cell model
 ----------
 
-The Verilog-A model of one gain cell carries gm, Cgs, Cds and ro, taken from single-cell runs of the core at each corner.
+The Verilog-A model of one gain cell carries gm with a single-pole lag tau on Y21, Cgs, Cds, ro, and a series branch rgate and cgate at the drain for the cascode's gate network, taken from single-cell runs of the core at each corner. gm and tau come from Y21 at 1 GHz, Cgs from Y11 at 1 GHz, and the drain's parameters from a fit of Y22 over 0.5 to 1.5 GHz. The model bench holds the model cell's Y11, Y21 and Y22 within 5 % of cell 1's over 0.5 to 1.5 GHz, and the model amplifier's S21 within 0.3 dB, S11 within 0.05 and group-delay variation within 2 ps of the transistor amplifier's over the band (``doc/model.rst``).
 
 .. model-parameters begin
 
