@@ -98,6 +98,7 @@ proc measure_eye {step prefix swing_mv {reference_mv {}} {title {}}} {
 set bias [run_transistors]
 set cell [run_cell $bias]
 set parameters [model_parameters $bias $cell]
+write_parameters $parameters
 
 # the ideal amplifier takes the model amplifier's gain at 1 GHz on the bench
 set agreement [run_model $bias $parameters]
@@ -132,5 +133,5 @@ report $eye
 report $ideal
 report $tee
 report [dict create s21_model_db [dict get $agreement s21_model_db]]
-report [dict filter $cell key gm_ms cgs_ff cds_ff ro_ohm]
+report [dict filter $cell key gm_ms tau_ps cgs_ff cds_ff ro_ohm rgate_ohm cgate_ff]
 report [dict create trim_code [dict get $bias trim_code]]
