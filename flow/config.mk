@@ -15,4 +15,8 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.4
 
+# the clock gate is held through the floorplan's buffer removal and every later repair, and released
+# only while the power grid connects the supply pins
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_gate.tcl
+export PRE_PDN_TCL       = $(PROJECT_ROOT)/flow/release_gate.tcl
+export POST_PDN_TCL      = $(PROJECT_ROOT)/flow/keep_gate.tcl

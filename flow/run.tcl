@@ -33,8 +33,14 @@ foreach name {FLOW_HOME PDK_ROOT} {
     }
 }
 
+if {[llength $argv] > 1} {
+    fail "usage: run.tcl ?WORK?"
+}
 set root [pwd]
 set work [file join $root build flow]
+if {[llength $argv] == 1} {
+    set work [file normalize [lindex $argv 0]]
+}
 set logs [file join $work logs sky130hd distamp_seq base]
 set results [file join $work results sky130hd distamp_seq base]
 
@@ -50,7 +56,7 @@ set command [list make -f [file join $::env(FLOW_HOME) Makefile] \
 if {[catch {exec {*}$command > [file join $work flow.log] 2>@1}]} {
     set lines [split [read_text [file join $work flow.log]] "\n"]
     puts [join [lrange $lines end-30 end] "\n"]
-    fail "the flow stopped, see build/flow/flow.log"
+    fail "the flow stopped, see [file join $work flow.log]"
 }
 set seconds [expr {[clock seconds] - $started}]
 
@@ -58,6 +64,69 @@ set seconds [expr {[clock seconds] - $started}]
 set netlist [read_text [file join $results 6_final.v]]
 if {![regexp {sky130_fd_sc_hd__and2b_1\s+clock_gate\s*\(\s*\.A_N\(pd\),\s*\.B\(clk\),\s*\.X\(gated_clk\)\)} $netlist]} {
     fail "the clock gate clock_gate is not an and2b_1 on pd and clk in 6_final.v"
+}
+
+# a dont_touch instance skipped by a global connection keeps its supply pins off every net
+foreach log [glob -nocomplain -directory $logs *.log] {
+    set skipped [regexp -all -line {^.*ODB-0383.*$} [read_text $log]]
+    if {$skipped > 0} {
+        fail "[file tail $log] holds $skipped ODB-0383 warnings, so some supply pins were left unconnected"
+    }
+}
+
+# every instance of the final DEF on both supply nets, tap and fill cells included. The DEF writes
+# ( * VPWR ) once every instance's pin of that name is on the net.
+set def [read_text [file join $results 6_final.def]]
+if {![regexp {\nCOMPONENTS\s+\d+\s*;(.*?)\nEND COMPONENTS} $def -> components]} {
+    fail "no COMPONENTS section in 6_final.def"
+}
+if {![regexp {\nSPECIALNETS\s+\d+\s*;(.*?)\nEND SPECIALNETS} $def -> special]} {
+    fail "no SPECIALNETS section in 6_final.def"
+}
+set instances [regexp -all -inline -line {^\s*-\s+(\S+)\s+\S+} $components]
+if {[llength $instances] == 0} {
+    fail "6_final.def places no instance"
+}
+foreach {use supply} {POWER VPWR GROUND VGND} {
+    set supplied [dict create]
+    foreach net [regexp -all -inline {\n\s*-\s+[^;]*?;} $special] {
+        if {![regexp "\\+\\s*USE\\s+$use\\y" $net]} {
+            continue
+        }
+        foreach {match instance pin} [regexp -all -inline {\(\s*(\S+)\s+(\S+)\s*\)} $net] {
+            if {$pin eq $supply} {
+                dict set supplied $instance 1
+            }
+        }
+    }
+    if {[dict exists $supplied *]} {
+        continue
+    }
+    set unsupplied {}
+    foreach {match instance} $instances {
+        if {![dict exists $supplied $instance]} {
+            lappend unsupplied $instance
+        }
+    }
+    if {[llength $unsupplied] > 0} {
+        fail "[llength $unsupplied] instances have no $supply on the [string tolower $use] net in 6_final.def: [lrange $unsupplied 0 9]"
+    }
+}
+
+# every supply pin in the final database, VPB and VNB included
+set ::env(SUPPLY_ODB) [file join $results 6_final.odb]
+if {[catch {exec openroad -exit -no_init [file join $root flow supplies.tcl] 2>@1} supply_log]} {
+    puts $supply_log
+    fail "the supply check of 6_final.odb stopped"
+}
+if {![regexp -line {^supply_pins = (\d+)$} $supply_log -> supply_pins] || $supply_pins == 0
+        || ![regexp -line {^unsupplied_pins = (\d+)$} $supply_log -> unsupplied_pins]} {
+    puts $supply_log
+    fail "the supply check of 6_final.odb printed no count"
+}
+if {$unsupplied_pins > 0} {
+    puts [join [regexp -all -inline -line {^unsupplied .*$} $supply_log] "\n"]
+    fail "$unsupplied_pins supply pins of 6_final.odb are on no supply net"
 }
 
 # both corners loaded and the derate in force when the last timing was taken
