@@ -9,31 +9,46 @@ LIBERTY  = $(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS    = $(CELL_KIT)/spice/sky130_fd_sc_hd.spice
 
 SEQ := build/seq
+SEQ_ROUTE := build/seq_route
+ROUTED := $(SEQ_ROUTE)/results/sky130hd/distamp_seq/base
+SEQ_PORTS := clk,pd,bias_en,cas_pre,cas_en,ready
+SEQ_FLOW := rtl/distamp_seq.sv $(wildcard flow/*.tcl) flow/config.mk flow/distamp_seq.sdc
 PACKAGES := build/packages.stamp
 LAYOUT := build/layout
 MODEL := build/model
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq seq-sim seq-flow model packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
+.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout model
 
-seq: $(SEQ)/distamp_seq.spice
+# the decks simulate the routed block, so seq is the routed GDS and its netlist on the kit's cells
+seq: seq-route
+
+seq-route: $(SEQ)/distamp_seq.gds $(SEQ)/distamp_seq.spice
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -r "$(LIBERTY)" || { echo "missing Liberty $(LIBERTY)" >&2; exit 1; }
 	@test -r "$(CELLS)" || { echo "missing cell SPICE $(CELLS)" >&2; exit 1; }
 
-# yosys runs abc in TMPDIR, and abc hangs when that path is long
-$(SEQ)/distamp_seq.v: rtl/distamp_seq.sv syn/distamp_seq.tcl | kit
+# one run of the stock flow in a folder of its own, because the seq_flow bench empties build/flow
+$(ROUTED)/6_final.gds $(ROUTED)/6_final.v &: $(SEQ_FLOW) | kit
 	mkdir -p $(SEQ)
-	TMPDIR=/tmp yosys -q -l $(SEQ)/yosys.log -c syn/distamp_seq.tcl
+	tclsh flow/run.tcl $(SEQ_ROUTE) > $(SEQ)/route.log 2>&1 || { tail -n 20 $(SEQ)/route.log; exit 1; }
+	cat $(SEQ)/route.log
 
-$(SEQ)/distamp_seq.spice: $(SEQ)/distamp_seq.v tools/verilog_to_spice.tcl | kit
-	tclsh tools/verilog_to_spice.tcl $< $(CELLS) $(LIBERTY) $@
+$(SEQ)/distamp_seq.gds: $(ROUTED)/6_final.gds layout/seq_gds.py
+	$(PYTHON_EXE) layout/seq_gds.py $< $@ $(SEQ_PORTS),vdd,vss
+
+$(SEQ)/distamp_seq.spice: $(ROUTED)/6_final.v tools/verilog_to_spice.tcl | kit
+	tclsh tools/verilog_to_spice.tcl $< $(CELLS) $(LIBERTY) $@ $(SEQ_PORTS)
+
+seq-png: $(SEQ)/distamp_seq.gds layout/png.py
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/png.py $< doc/plots/distamp_seq_layout.png 600 600
 
 # the sequencer's bench and reset test in Icarus, and its run through the stock OpenROAD flow
 seq-sim:
