@@ -42,7 +42,7 @@ xreceiver ready 0 0 vdd vdd ready_bar sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(clk) v(pd) v(ready)
-tran 10p 120n 0 10p
+tran 50p 100n 0 50p
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply / 2
 meas tran pd_fall when v(pd)=$&half fall=1

@@ -15,6 +15,10 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.4
 
+# the kit's clkdlybuf4s cells fail Magic's licon.8a inside the cell, and the flow took
+# clkdlybuf4s15_1 for every output buffer
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s*
+
 # the clock gate is held through the floorplan's buffer removal and every later repair, and released
 # only while the power grid connects the supply pins
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_gate.tcl
