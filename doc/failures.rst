@@ -66,6 +66,15 @@ Release in the clock-high half
 cas_pre ahead of cas_en
    With cas_en and cas_pre raised by the same clock edge, cas_pre rose 40 to 55 ps before cas_en on transistors, which let the precharge boost run while the pull-down was still on. Fix: cas_en rises one cycle ahead of cas_pre, which moves ready from 65 ns to 75 ns after pd falls. That order holds at wake-up only. A power-down inside the precharge still clears cas_en first on transistors (see Boost against the pull-down).
 
+Clock gate without supplies
+   The routed block's clock gate had its four supply pins on no net, while the flow script reported the block clean (ODB-0383 four times in the grid's log, and no VPWR or VGND for clock_gate in the final DEF). Cause: dont_touch was set on the gate before the floorplan, and the grid's global connection skips a dont_touch instance. Fix: the gate is released while the grid is built and held again after it, and ``flow/run.tcl`` fails on any ODB-0383 and on any supply pin off its net in the final DEF and database.
+
+Pins on no metal
+   The first match of the routed block reported the signal ports without their devices (``signoff extract signoff/distamp_seq.toml distamp_seq``). Cause: the flow writes each pin on the pin purpose of its metal alone, which is no mask layer, and the extraction reads drawn metal only, so the labels lay on nothing. Fix: ``layout/seq_gds.py`` draws every pin on its metal and labels the supplies vdd and vss, and the block then matched.
+
+Delay buffers against Magic's rules
+   The routed block failed Magic's DRC with eight licon.8a markers, two inside each of the four clkdlybuf4s15_1 output buffers (``signoff run signoff/distamp_seq.toml``). Cause: the kit's own layout of that cell. Fix: the flow keeps every clkdlybuf4s cell out and takes buf_1 for the output buffers.
+
 Measurement
 -----------
 

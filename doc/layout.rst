@@ -1,7 +1,7 @@
 Drawn core
 ==========
 
-The core (the four gain cells and the bias mirror of ``ip/distamp_core.spice``) is drawn by one Magic script, ``layout/distamp_core.tcl``, from the kit's device generators. ``make layout`` runs it in batch and writes ``build/layout/distamp_core.gds``. The script places generator cells and paints its own wires on metal1 to metal4. The lines, terminations, decoupling, cascode bias and sequencer stay schematic.
+The core (the four gain cells and the bias mirror of ``ip/distamp_core.spice``) is drawn by one Magic script, ``layout/distamp_core.tcl``, from the kit's device generators. ``make layout`` runs it in batch and writes ``build/layout/distamp_core.gds``. The script places generator cells and paints its own wires on metal1 to metal4. The lines, terminations, decoupling and cascode bias stay schematic. The sequencer is the routed block of the stock flow (Routed sequencer, below).
 
 The drawn core is 377 um wide and 27 um high. Its sign-off configuration is ``signoff/distamp_core.toml``, and ``signoff/distamp.toml`` simulates the extraction in every locked row through the layout key of the distamp_core cell (capacitance only, because Magic extracts no inductance).
 
@@ -135,3 +135,15 @@ Checks
 ``signoff run signoff/distamp_core.toml`` (or ``make layout-check``) runs DRC in KLayout and Magic, LVS with Magic and netgen, the extraction, and the core's own row. The row is the four cells' total current at tt from ``benches/core_dc.sp``, which holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. It must lie between 12 mA and 28 mA. The lower bound keeps S21 at tt above 7 dB even if gm falls in proportion to the current, and the upper bound keeps the power below 60 mW and the drain line's overshoot at power-down entry within the 1.95 V that the models cover. The extracted core carries 17.44 mA.
 
 The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via between cell 3's cascode gate fingers and its damping resistor unpainted. The configuration rebuilds the layout with ``make layout`` and requires LVS to fail.
+
+Routed sequencer
+----------------
+
+The sequencer is not drawn by hand. ``make seq-route`` runs the kit's stock OpenROAD flow on ``rtl/distamp_seq.sv`` into ``build/seq_route`` and writes ``build/seq/distamp_seq.gds`` from its routed GDS, with each pin drawn on its metal and the ports labelled clk, pd, bias_en, cas_pre, cas_en, ready, vdd and vss. The block is 60 um by 60 um with a 50 um by 50 um core of 18 standard-cell rows, of which the logic cells cover 462 um2 (19%). The signal pins leave on metal2 at the bottom edge (bias_en, cas_pre) and on metal3 at the side edges (clk, pd, cas_en, ready). The grid has metal1 rails along the rows, three metal4 straps and three metal5 stripes, which carry the vdd and vss labels.
+
+.. image:: plots/distamp_seq_layout.png
+   :alt: Layout of the routed sequencer
+
+The image is written by ``make seq-png`` from ``build/seq/distamp_seq.gds`` with the same layers as the core's (metal5 hidden).
+
+The block holds 44 logic cells, 30 tap cells and 280 fill cells. Every instance has its VPWR on vdd and its VGND on vss in the routed database, the clock gate included, which ``flow/run.tcl`` checks in the final DEF and database. ``signoff/distamp.toml`` lists distamp_seq with this GDS as its layout and the netlist written from ``6_final.v`` as its schematic, with capacitance extracted. The tap and fill cells hold no device, so the schematic leaves them out, and LVS sees their wells and taps on the rails. ``signoff run signoff/distamp_seq.toml -j 2`` passes DRC in KLayout and Magic and LVS, and its row holds the extracted block to the designed count of clock edges from release to ready (Sequencer, Block sign-off).

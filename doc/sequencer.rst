@@ -164,7 +164,7 @@ These changes to the RTL were also tried by hand on a copy, and none is kept in 
 Flow
 ----
 
-``make seq-flow`` runs ``flow/run.tcl``, which runs the kit's stock OpenROAD-flow-scripts (``$FLOW_HOME``, platform sky130hd) on the RTL from synthesis to the final report, with ``flow/config.mk`` and ``flow/distamp_seq.sdc``. Every file of the run is written below ``build/flow``, which is emptied first, and HOME is set to ``build/flow/home`` for the run because KLayout and Python write there. The script then reads the flow's own metrics and prints ``route_violations`` (the detailed router's DRC count), ``setup_slack_ns`` and ``hold_slack_ns`` (the worst over both corners, with the derate, after extraction of the routed block). It fails unless the final netlist still holds clock_gate as an and2b_1 on pd and clk, the final report read both corners, and the final SDC carries the derate. The bench seq_flow in ``signoff/distamp.toml`` runs the same script once, without corners.
+``make seq-flow`` runs ``flow/run.tcl``, which runs the kit's stock OpenROAD-flow-scripts (``$FLOW_HOME``, platform sky130hd) on the RTL from synthesis to the final report, with ``flow/config.mk`` and ``flow/distamp_seq.sdc``. Every file of the run is written below ``build/flow``, which is emptied first, and HOME is set to ``build/flow/home`` for the run because KLayout and Python write there. The script then reads the flow's own metrics and prints ``route_violations`` (the detailed router's DRC count), ``setup_slack_ns`` and ``hold_slack_ns`` (the worst over both corners, with the derate, after extraction of the routed block). It fails unless the final netlist still holds clock_gate as an and2b_1 on pd and clk, the final report read both corners, and the final SDC carries the derate. It also fails on any ODB-0383 warning in the flow's logs, on any instance of ``6_final.def`` that has no VPWR on the power net or no VGND on the ground net, and on any supply pin of ``6_final.odb`` that is on no supply net of its own kind (``flow/supplies.tcl``, run in openroad). The bench seq_flow in ``signoff/distamp.toml`` runs the same script once, without corners. Given a folder, as ``make seq-route`` does, the script writes there in place of ``build/flow``.
 
 .. list-table:: Settings
    :header-rows: 1
@@ -188,11 +188,17 @@ Flow
    * - die and core
      - 60 um by 60 um, core 50 um by 50 um
    * - clock gate
-     - dont_touch (``flow/keep_gate.tcl``), so it is neither resized nor buffered on pd
+     - dont_touch (``flow/keep_gate.tcl``) before the floorplan, so it is neither resized nor buffered on pd, released (``flow/release_gate.tcl``) while the power grid is built and held again after it
+   * - cells not used
+     - sky130_fd_sc_hd__clkdlybuf4s*, besides the platform's own list
    * - threads
      - 2
 
 The two corners bound the product's supply (1.71 to 1.89 V) and temperature (-20 to 85 C). pd is asynchronous by design. The state and count registers load their reset values on a racing edge, and the synchronizer absorbs the rest, so the SDC cuts pd's paths, and the release-phase sweep on transistors is the check of this input. With the clock traced through the gate and no generated clock, OpenSTA infers a clock-gating hold check at clock_gate that pd, with a 2 ns input delay, fails by 3.00 ns at the slow corner. Hold repair would then pad pd with buffers that the simulated netlist lacks. With the generated clock in place, OpenSTA inferred no gating check, and pd's removal and recovery checks at the registers read 0.84 ns and 8.17 ns. These three figures come from OpenSTA in openroad, run by hand on the routed database with pd's paths left in.
+
+The grid's global connection skips an instance that is dont_touch, which had left the gate's four supply pins on no net (ODB-0383 four times in the grid's log) while the script still reported the block clean. The gate is therefore released for that one step, through the flow's PRE_PDN_TCL and POST_PDN_TCL hooks.
+
+The kit's clkdlybuf4s cells fail Magic's licon.8a inside the cell (two markers in each), and the flow had taken clkdlybuf4s15_1 for all four output buffers, so the drawn block failed DRC with eight markers. With those cells kept out, the flow takes buf_1 there.
 
 .. list-table:: Results (``signoff sim signoff/distamp.toml seq_flow --corner tt``, routed and extracted block)
    :header-rows: 1
@@ -204,15 +210,163 @@ The two corners bound the product's supply (1.71 to 1.89 V) and temperature (-20
      - 0
      - detailed route
    * - setup_slack_ns
-     - 5.8604
+     - 6.0391
      - slow corner, state[2] to the output cas_pre
    * - hold_slack_ns
-     - 0.2012
+     - 0.2017
      - fast corner, sync_first to sync_second
 
-The worst register-to-register setup slack is 7.02 ns at the slow corner. The flow ran in 56 to 67 s on two threads in five runs, which all gave the same figures.
+The worst register-to-register setup slack is 7.11 ns at the slow corner. The bench took 69 s on two threads (``signoff sim signoff/distamp.toml seq_flow -j 1 --out build/try/seq_flow``), and ``make seq-route`` gave the same figures in 67 s.
 
-Netlists
---------
+Routed block
+------------
 
-The transistor decks simulate the project's own netlist, ``build/seq/distamp_seq.v`` from ``syn/distamp_seq.tcl`` (``make seq``), converted to ``build/seq/distamp_seq.spice`` on the kit's cells. The flow's netlist comes from the same RTL, read by read_slang in the same Yosys, but through the flow's own synthesis script and its own copy of the typical Liberty, so the logic is mapped differently: 32 cells in the simulated netlist against 37 from the flow's synthesis. Both hold the same clock gate, clock_gate as an and2b_1 on pd and clk, and eight sky130_fd_sc_hd__dfrtp_1 registers reset from pd through one inverter. The routed netlist adds a clock tree of three clkbuf_8 behind the gate and four clkdlybuf4s15_1 buffers on the outputs. pd has no buffer in either netlist, and the simulated netlist has no clock tree and no output buffers. Run by hand through the self-checking bench with the kit's zero-delay models, the flow's final netlist gave 0 failures. The simulated netlist matched it in every release with the clock low and every pd assertion, and counted the 44 releases with the clock high one cycle later, because there the gate's edge at release and the registers' reset change in the same time step (Design failures, Release in the clock-high half). The timing above therefore belongs to the routed block, and the figures of the wake decks belong to the simulated netlist.
+The transistor decks simulate the routed block, with its clock tree and output buffers. ``make seq-route`` (part of ``make all``) runs ``flow/run.tcl`` once into ``build/seq_route``, apart from ``build/flow``, which the seq_flow bench empties on every run. Two files are then written from the flow's results.
+
+.. list-table:: Built files
+   :header-rows: 1
+
+   * - File
+     - Written by
+     - Contents
+   * - ``build/seq/distamp_seq.gds``
+     - ``layout/seq_gds.py`` from ``6_final.gds``
+     - the routed layout, with each pin drawn on its metal and the ports labelled in the schematic's names
+   * - ``build/seq/distamp_seq.spice``
+     - ``tools/verilog_to_spice.tcl`` from ``6_final.v``
+     - ``distamp_seq clk pd bias_en cas_pre cas_en ready vdd vss`` on the kit's cells
+
+The flow writes each pin on the pin purpose of its metal (69/16 and 70/16) alone, with no drawn metal under the label, and names the grid's nets VDD and VSS. The pin purpose is no mask layer, and signoff's extraction reads drawn metal only, so ``layout/seq_gds.py`` copies every pin shape onto the drawing purpose (69/20, 70/20, 72/20) and renames the labels VDD and VSS to vdd and vss. It fails if a label is no port of the block, lies off its pin, or is missing. Without this step the signal labels lay on no metal, and the match reported every signal port without its devices.
+
+``tools/verilog_to_spice.tcl`` reads the structural Verilog as tokens. An escaped name runs from its backslash to the next white space, so ``\state[4] `` is one net and ``\state[0]$_DFFE_PP0P_ `` one instance. In the SPICE a name keeps its letters, digits and underscores, a trailing bit index becomes ``_N``, and every other character becomes an underscore (``state_4``, ``Xstate_0___DFFE_PP0P_``). A name that two Verilog nets, or two instances, would share is refused. Each cell's pins follow the kit's SPICE subcircuit, with VPWR and VPB on vdd and VGND and VNB on vss, and an output that the netlist leaves open gets a net of its own. The subcircuit's ports take the order given on the command line. The script exits non-zero on a bus, a constant, an undeclared net, an unbalanced statement or text after endmodule.
+
+Cells whose kit subcircuit holds no device, the tap and fill cells, are left out, and a decap would be kept. ``6_final.v`` lists neither, and the GDS holds 30 tapvpwrvgnd_1 and 280 fill cells, which LVS sees only as wells, taps and rails. The routed netlist holds 44 cells.
+
+.. list-table:: Cells of the routed block
+   :header-rows: 1
+
+   * - Cells
+     - Count
+   * - sky130_fd_sc_hd__dfrtp_1 registers
+     - 8
+   * - and2b_1 clock gate
+     - 1
+   * - clkbuf_8 clock tree behind the gate
+     - 3
+   * - buf_1 output buffers
+     - 4
+   * - conb_1 tie cell for the first synchronizer flop
+     - 1
+   * - logic gates
+     - 27
+
+``tests/test_verilog_to_spice.py`` converts ``tests/cases/routed/routed.v``, a small netlist in the flow's style with escaped nets and instances, a tie cell, a tap, a fill cell and a decap, and compares the result with ``tests/cases/routed/routed.spice``. Six garbled copies must fail: an escaped name that runs into its closing parenthesis, a missing semicolon, two nets that would share one SPICE name, a bit of a bus, an undeclared net, and a netlist cut off inside an instance.
+
+The synthesised netlist that the decks simulated before (``syn/distamp_seq.tcl``) is gone. Its 32 cells had no clock tree and no output buffers, and it counted the releases in the clock-high half one cycle later than the RTL (Design failures, Release in the clock-high half).
+
+Drawn leaf
+----------
+
+``signoff/distamp.toml`` lists distamp_seq as a cell with the routed GDS as its layout, the routed SPICE as its schematic and capacitance extracted, so every row that runs the sequencer (wake, power_on, pd, precharge and the faults on those rows) simulates the extraction. ``ip/distamp.spice`` includes ``build/seq/distamp_seq.spice``, which signoff replaces with that extraction. ``signoff extract signoff/distamp_seq.toml distamp_seq`` matches the block in about two seconds. The extraction holds 496 transistors (464 nfet_01v8 and pfet_01v8_hvt, 32 special_nfet_01v8 in the registers), the tie cell's two poly resistors and 1581 wiring capacitors.
+
+Block sign-off
+--------------
+
+``signoff/distamp_seq.toml`` (kind analog, corners tt, ss_hot and ff_cold as in the core's configuration) runs DRC in KLayout and Magic, LVS, the extraction and one row on the block alone. Its deck, ``benches/seq_ready.sp``, clocks the extracted block at 100 MHz from a pulse source with 100 ps edges behind 50 ohm, and releases pd with a 100 ps fall from 50 ohm, starting 0.2 ns after the falling clock edge at 15 ns. Each output is loaded with the gates it drives in the amplifier, the same devices as in ``ip/bias_mirror.spice`` and ``ip/cascode_bias.spice`` with their drains and sources on their own rail, and ready with a kit inv_1 for the gate that receives it. The deck counts the rising clock edges at the block's clk pin from pd's fall through vdd/2 up to ready's rise, and prints that count as ready_edges with the time as ready_ns.
+
+.. list-table:: Row of ``signoff/distamp_seq.toml``
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corner
+   * - ready_count
+     - seq_ready.ready_edges
+     - exactly 8
+     - tt
+
+The eighth edge is the designed count, two synchronizer edges and then 1, 1, 2 and 1 cycles, from the first rising edge after the release. The count is set by the logic, and the corners move only the flops' delay within the cycle, so the row runs at tt.
+
+.. list-table:: Results (``signoff run signoff/distamp_seq.toml -j 2``, extracted block)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ready_edges
+     - 8
+   * - ready_ns
+     - 75.899
+
+The run ended SIGNOFF PASS in 17 s, of which the deck took 16 s. ready rises 1.1 ns after the eighth edge at the pin, through the clock tree, the register and its output buffer. The deck's step is capped at 50 ps, as in the wake deck.
+
+Wake-up with the extracted block
+--------------------------------
+
+Each figure below is from one run of ``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0 -j 1``, with the extracted core and the cascode bias's schematic in both columns. The first column is the synthesised netlist on the kit's cells, run in a copy of the project before this change, and the second is the extracted routed block.
+
+.. list-table:: Wake-up figures, synthesised netlist against the extracted routed block
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Synthesised netlist
+     - Extracted routed block
+   * - wake, tt
+     - wake_ns
+     - 75.589 ns
+     - 76.225 ns
+   * - 
+     - ready_ns
+     - 75.589 ns
+     - 76.225 ns
+   * - 
+     - tone_ns
+     - 54.1 ns
+     - 54.1 ns
+   * - 
+     - tone_gain_db
+     - 10.767 dB
+     - 10.767 dB
+   * - 
+     - power_mw
+     - 36.014 mW
+     - 36.078 mW
+   * - 
+     - run time
+     - 64 s
+     - 61 s
+   * - power_on, tt
+     - wake_ns
+     - 75.589 ns
+     - 76.225 ns
+   * - 
+     - ready_ns
+     - 75.589 ns
+     - 76.225 ns
+   * - 
+     - tone_ns
+     - 57.1 ns
+     - 58.1 ns
+   * - 
+     - run time
+     - 185 s
+     - 230 s
+   * - pd, ff_hot
+     - pd_current_ua
+     - 0.22877 uA
+     - 0.23611 uA
+   * - 
+     - drain_peak_v
+     - 1.9186 V
+     - 1.9185 V
+   * - 
+     - turn_off_ns
+     - 395.8 ns
+     - 395.93 ns
+   * - 
+     - run time
+     - 91 s
+     - 114 s
+
+ready now rises 0.64 ns later in both wake decks, where the release is 0.15 ns before a falling clock edge and the first counted edge is at 20 ns. The routed block's clock tree and output buffers add that delay, against the synthesised netlist's bare registers. The tone comes within 1 dB at the same time in the wake deck and one 1 ns window later after power-on, so wake_ns is ready's in both columns, 23.8 ns inside the specification's 100 ns. The routed block draws 0.06 mW more at tt, and 0.007 uA more in power-down at ff_hot. The run times were taken with two runs side by side on an otherwise shared machine, so they vary by some seconds from run to run.

@@ -16,7 +16,7 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
 
 ## Results
 
-Every figure below is from the whole sign-off run. The core (the four cells and the bias mirror) is drawn and extracted with its capacitance, and every row that simulates the core runs on that extraction. The lines, terminations, decoupling and cascode bias stay SPICE netlists (schematic), and the sequencer is its synthesised netlist on the kit's transistors. Each deck finds the termination trim code from the IP's pins at 27 C before it runs. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
+Every figure below is from the whole sign-off run. The core (the four cells and the bias mirror) is drawn and extracted with its capacitance, and every row that simulates the core runs on that extraction. The sequencer is its block routed by the stock OpenROAD flow, extracted with its capacitance in the same way. The lines, terminations, decoupling and cascode bias stay SPICE netlists (schematic). Each deck finds the termination trim code from the IP's pins at 27 C before it runs. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
 
 <!-- results begin -->
 Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF PASS). The Source column says what each figure comes from. For the analog rows it is the netlist of the core that the run simulated, read from the run's own copy. The model row compares the Verilog-A model with that netlist, and the sequencer's rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow. signoff's status says "on the schematic" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row.
@@ -96,6 +96,7 @@ The drawn core, 377 um by 27 um, is shown below (`make layout-png`). Its floorpl
 | lumped comparison amplifier | `ip/distamp_lumped.spice` |
 | sequencer | `rtl/distamp_seq.sv` |
 | layout of the core | `layout/distamp_core.tcl` |
+| layout of the sequencer, routed by the stock flow | `flow/config.mk`, `layout/seq_gds.py` |
 | cell model, Verilog-A | `model/distamp_cell.va` |
 | model amplifier, four model cells on the lines | `model/distamp_model.spice` |
 
@@ -105,7 +106,7 @@ The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electr
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, netgen, KLayout, Tcl, Python 3 with pip, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Build the sequencer netlist, the core's layout and the cell model, and simulate every bench at the typical corner side by side, one folder and log each in `build/tt`, printing their figures:
+Build the routed sequencer, the core's layout and the cell model, and simulate every bench at the typical corner side by side, one folder and log each in `build/tt`, printing their figures:
 
 ```
 make tt
@@ -113,7 +114,7 @@ make tt
 
 The power_on deck runs its 2990 ns of power-down at a 1 ns step and then the last 210 ns, with the tone and the wake-up, from that state at the wake deck's 50 ps step, which gives the same figures as one run at 50 ps (wake_ns within 0.2 ps at tt). On a fresh clone with an empty HOME and 8 cores, with the Python packages already installed, `make tt` took 2 min 12 s, set by the power_on deck, which ended about two minutes after the benches started.
 
-Run the measurement tests and the whole sign-off of each configuration in `signoff/` (`distamp.toml`, every row over the corners and the mismatch samples; `distamp_core.toml`, DRC, LVS and extraction of the drawn core with its own row), then print the open list:
+Run the measurement tests and the whole sign-off of each configuration in `signoff/` (`distamp.toml`, every row over the corners and the mismatch samples; `distamp_core.toml`, DRC, LVS and extraction of the drawn core with its own row; `distamp_seq.toml`, the same for the routed sequencer), then print the open list:
 
 ```
 make check
@@ -127,7 +128,7 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 
 `make compression` measures the output 1 dB compression point at 1 GHz on the extracted core at tt and ss_hot (`benches/compression.sp` through `records/compression.toml`, which includes `signoff/distamp.toml`) and writes its table into the datasheet. It takes about eight minutes with one core for each corner, and CI never runs it. `make touchstone` runs the sparam bench at the five corners and leaves `build/touchstone/distamp_CORNER.s2p` for system simulation, which is not committed. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
 
-`make seq-sim` runs the sequencer's self-checking bench and its reset test in Icarus on the RTL, in under a second. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow for sky130hd at 100 MHz with a slow and a fast corner, in about a minute, and writes only below `build/flow`. Both are benches of `signoff/distamp.toml` that run once, without corners, and `doc/sequencer.rst` describes them with their figures.
+`make seq-sim` runs the sequencer's self-checking bench and its reset test in Icarus on the RTL, in under a second. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow for sky130hd at 100 MHz with a slow and a fast corner, in about a minute, and writes only below `build/flow`. Both are benches of `signoff/distamp.toml` that run once, without corners, and `doc/sequencer.rst` describes them with their figures. `make seq-route`, part of `make all`, runs the same flow once into `build/seq_route` and writes the routed GDS `build/seq/distamp_seq.gds` and its netlist on the kit's cells `build/seq/distamp_seq.spice`, which every deck that holds the sequencer simulates as an extraction. `signoff run signoff/distamp_seq.toml` signs off the routed block alone, with its DRC, LVS and a row on its ready count.
 
 `make model` compiles the cell model `model/distamp_cell.va` with OpenVAF into `build/model/distamp_cell.osdi`, which every simulation of `signoff/distamp.toml` loads. `make model-table` writes the model bench's parameters at the five corners from the last whole sign-off run into `doc/datasheet.rst` (another page with `MODEL_TABLE=FILE`), and fails if a corner's figures are missing. `make eye` runs the PRBS7 eye of the model amplifier at the five corners, beside an ideal amplifier of the same gain on the same bench networks and the model amplifier on ideal bias tees (never in CI), and writes `doc/plots/eye_tt.png`. Its record is in `doc/eye.rst`.
 
