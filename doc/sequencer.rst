@@ -93,7 +93,7 @@ The gated clock's edges are counted from the release. The first edge is the rele
      - 8
      - until pd rises
 
-At wake-up, cas_en rises one cycle ahead of cas_pre, so that cas_pre does not rise before cas_en (Design failures, cas_pre ahead of cas_en), and the self-checking bench below checks in zero-delay simulation that cas_pre is never high while cas_en is low. When pd rises, both flops are reset at once, so on transistors a power-down raised inside the precharge can leave cas_pre high for some tens of picoseconds after cas_en falls. The precharge bench measures 28.7 to 48.9 ps over the five corners (``signoff sim signoff/distamp.toml precharge --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0``, extracted core, schematic cascode bias). The overlap is harmless because the cascode bias feeds its precharge boost only while cas_en is high, through a NAND of cas_pre and cas_en on the boost's gate and a switch in series that shares the pull-down's gate. In the same runs the boost passed at most 0.04 fC while the pull-down was on (row precharge_interlock), against 39.9 fC at tt with the former inverter on cas_pre and no switch. Unused codes return to IDLE. In the RTL, ready rises 65.0 ns after a release just before a falling clock edge and 75.0 ns after one just after it. The timing on transistors over the release phase is given in Crossings, Release phase of pd.
+At wake-up, cas_en rises one cycle ahead of cas_pre, so that cas_pre does not rise before cas_en (Design failures, cas_pre ahead of cas_en), and the self-checking bench below checks in zero-delay simulation that cas_pre is never high while cas_en is low. When pd rises, both flops are reset at once, so on transistors a power-down raised inside the precharge can leave cas_pre high for some tens of picoseconds after cas_en falls. The precharge bench measures 28.7 to 48.9 ps over the five corners (``signoff sim signoff/distamp.toml precharge --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0``, extracted core, schematic cascode bias) with the synthesised netlist, and 76.8 ps at tt with the extracted routed block (Wake-up with the extracted block). The overlap is harmless because the cascode bias feeds its precharge boost only while cas_en is high, through a NAND of cas_pre and cas_en on the boost's gate and a switch in series that shares the pull-down's gate. In the same runs the boost passed at most 0.04 fC while the pull-down was on (row precharge_interlock), against 39.9 fC at tt with the former inverter on cas_pre and no switch. Unused codes return to IDLE. In the RTL, ready rises 65.0 ns after a release just before a falling clock edge and 75.0 ns after one just after it. The timing on transistors over the release phase is given in Crossings, Release phase of pd.
 
 Self-checking bench
 -------------------
@@ -194,7 +194,7 @@ Flow
    * - threads
      - 2
 
-The two corners bound the product's supply (1.71 to 1.89 V) and temperature (-20 to 85 C). pd is asynchronous by design. The state and count registers load their reset values on a racing edge, and the synchronizer absorbs the rest, so the SDC cuts pd's paths, and the release-phase sweep on transistors is the check of this input. With the clock traced through the gate and no generated clock, OpenSTA infers a clock-gating hold check at clock_gate that pd, with a 2 ns input delay, fails by 3.00 ns at the slow corner. Hold repair would then pad pd with buffers that the simulated netlist lacks. With the generated clock in place, OpenSTA inferred no gating check, and pd's removal and recovery checks at the registers read 0.84 ns and 8.17 ns. These three figures come from OpenSTA in openroad, run by hand on the routed database with pd's paths left in.
+The two corners bound the product's supply (1.71 to 1.89 V) and temperature (-20 to 85 C). pd is asynchronous by design. The state and count registers load their reset values on a racing edge, and the synchronizer absorbs the rest, so the SDC cuts pd's paths, and the release-phase sweep on transistors is the check of this input. With the clock traced through the gate and no generated clock, OpenSTA infers a clock-gating hold check at clock_gate that pd, with a 2 ns input delay, fails by 3.00 ns at the slow corner. Hold repair would then pad pd with buffers to meet it. With the generated clock in place, OpenSTA inferred no gating check, and pd's removal and recovery checks at the registers read 0.84 ns and 8.17 ns. These three figures come from OpenSTA in openroad, run by hand on the routed database with pd's paths left in.
 
 The grid's global connection skips an instance that is dont_touch, which had left the gate's four supply pins on no net (ODB-0383 four times in the grid's log) while the script still reported the block clean. The gate is therefore released for that one step, through the flow's PRE_PDN_TCL and POST_PDN_TCL hooks.
 
@@ -236,7 +236,7 @@ The transistor decks simulate the routed block, with its clock tree and output b
      - ``tools/verilog_to_spice.tcl`` from ``6_final.v``
      - ``distamp_seq clk pd bias_en cas_pre cas_en ready vdd vss`` on the kit's cells
 
-The flow writes each pin on the pin purpose of its metal (69/16 and 70/16) alone, with no drawn metal under the label, and names the grid's nets VDD and VSS. The pin purpose is no mask layer, and signoff's extraction reads drawn metal only, so ``layout/seq_gds.py`` copies every pin shape onto the drawing purpose (69/20, 70/20, 72/20) and renames the labels VDD and VSS to vdd and vss. It fails if a label is no port of the block, lies off its pin, or is missing. Without this step the signal labels lay on no metal, and the match reported every signal port without its devices.
+The flow writes each pin on the pin purpose of its metal (69/16 and 70/16 for the signals, 72/16 for the grid) alone, with no drawn metal under the label, and names the grid's nets VDD and VSS. The pin purpose is no mask layer, and signoff's extraction reads drawn metal only, so ``layout/seq_gds.py`` copies every pin shape onto the drawing purpose (69/20, 70/20, 72/20) and renames the labels VDD and VSS to vdd and vss. It fails if a label is no port of the block, lies off its pin, or is missing. Without this step the signal labels lay on no metal, and the match reported the signal ports without their devices.
 
 ``tools/verilog_to_spice.tcl`` reads the structural Verilog as tokens. An escaped name runs from its backslash to the next white space, so ``\state[4] `` is one net and ``\state[0]$_DFFE_PP0P_ `` one instance. In the SPICE a name keeps its letters, digits and underscores, a trailing bit index becomes ``_N``, and every other character becomes an underscore (``state_4``, ``Xstate_0___DFFE_PP0P_``). A name that two Verilog nets, or two instances, would share is refused. Each cell's pins follow the kit's SPICE subcircuit, with VPWR and VPB on vdd and VGND and VNB on vss, and an output that the netlist leaves open gets a net of its own. The subcircuit's ports take the order given on the command line. The script exits non-zero on a bus, a constant, an undeclared net, an unbalanced statement or text after endmodule.
 
@@ -286,7 +286,7 @@ Block sign-off
      - exactly 8
      - tt
 
-The eighth edge is the designed count, two synchronizer edges and then 1, 1, 2 and 1 cycles, from the first rising edge after the release. The count is set by the logic, and the corners move only the flops' delay within the cycle, so the row runs at tt.
+Counted from the first rising edge after the release, BIAS is entered at the third edge, after the two synchronizer edges, and BIAS, ENABLE, PRECHARGE and SETTLE last 1, 1, 2 and 1 cycles, so ready rises at the eighth. The count is set by the logic, and the corners move only the flops' delay within the cycle, so the row runs at tt.
 
 .. list-table:: Results (``signoff run signoff/distamp_seq.toml -j 2``, extracted block)
    :header-rows: 1
@@ -368,5 +368,17 @@ Each figure below is from one run of ``signoff sim signoff/distamp.toml BENCH --
      - run time
      - 91 s
      - 114 s
+   * - precharge, tt
+     - overlap_ps
+     - 37.64 ps
+     - 76.81 ps
+   * - 
+     - boost_charge_fc
+     - 0.0037 fC
+     - 0.0025 fC
+   * - 
+     - run time
+     - 35 s
+     - 38 s
 
-ready now rises 0.64 ns later in both wake decks, where the release is 0.15 ns before a falling clock edge and the first counted edge is at 20 ns. The routed block's clock tree and output buffers add that delay, against the synthesised netlist's bare registers. The tone comes within 1 dB at the same time in the wake deck and one 1 ns window later after power-on, so wake_ns is ready's in both columns, 23.8 ns inside the specification's 100 ns. The routed block draws 0.06 mW more at tt, and 0.007 uA more in power-down at ff_hot. The run times were taken with two runs side by side on an otherwise shared machine, so they vary by some seconds from run to run.
+ready now rises 0.64 ns later in both wake decks, where the release is 0.15 ns before a falling clock edge and the first counted edge is at 20 ns. The routed block's clock tree and output buffers add that delay, against the synthesised netlist's bare registers. The tone comes within 1 dB at the same time in the wake deck and one 1 ns window later after power-on, so wake_ns is ready's in both columns, 23.8 ns inside the specification's 100 ns. The routed block draws 0.06 mW more at tt, and 0.007 uA more in power-down at ff_hot. With pd raised inside the precharge, cas_pre stays high 76.8 ps after cas_en falls at tt, against 37.6 ps with the synthesised netlist, whose registers drove the loads directly, while the routed block drives each output through a buf_1. The boost still passes only 0.0025 fC while the pull-down is on, far below the 1 fC of the row precharge_interlock, because the cascode bias feeds its boost only while cas_en is high. The run times were taken with two runs side by side on an otherwise shared machine, so they vary by some seconds from run to run.

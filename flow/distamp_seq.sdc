@@ -9,7 +9,7 @@ set_timing_derate -late 1.05
 # pd is asynchronous by design. The state and count registers load their reset values on a
 # racing edge, and the release synchronizer absorbs the rest. With the clock traced through the
 # and2b gate, OpenSTA infers a clock-gating hold check there that pd fails by about 3 ns, and hold
-# repair would then pad pd with buffers that the simulated netlist lacks. pd's paths are cut,
+# repair would then pad pd with buffers to meet it. pd's paths are cut,
 # and the release-phase sweep on transistors is the check of this input.
 set_false_path -from [get_ports pd]
 

@@ -1,2 +1,2 @@
-# the simulated netlist carries the plain and2b_1 as the clock gate, so the flow must not resize or remove it
+# the clock gate is the plain and2b_1 on pd and clk that the RTL bench models, so the flow must not resize or remove it
 set_dont_touch [get_cells clock_gate]

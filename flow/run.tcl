@@ -60,7 +60,7 @@ if {[catch {exec {*}$command > [file join $work flow.log] 2>@1}]} {
 }
 set seconds [expr {[clock seconds] - $started}]
 
-# the clock gate must leave the flow as the and2b_1 that the simulated netlist carries
+# the clock gate must leave the flow as the and2b_1 on pd and clk that the RTL bench models
 set netlist [read_text [file join $results 6_final.v]]
 if {![regexp {sky130_fd_sc_hd__and2b_1\s+clock_gate\s*\(\s*\.A_N\(pd\),\s*\.B\(clk\),\s*\.X\(gated_clk\)\)} $netlist]} {
     fail "the clock gate clock_gate is not an and2b_1 on pd and clk in 6_final.v"
