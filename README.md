@@ -128,7 +128,7 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 
 `make compression` measures the output 1 dB compression point at 1 GHz on the extracted core at tt and ss_hot (`benches/compression.sp` through `records/compression.toml`, which includes `signoff/distamp.toml`) and writes its table into the datasheet. It takes about eight minutes with one core for each corner, and CI never runs it. `make touchstone` runs the sparam bench at the five corners and leaves `build/touchstone/distamp_CORNER.s2p` for system simulation, which is not committed. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
 
-`make seq-sim` runs the sequencer's self-checking bench and its reset test in Icarus on the RTL, in under a second. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow for sky130hd at 100 MHz with a slow and a fast corner, in about a minute, and writes only below `build/flow`. Both are benches of `signoff/distamp.toml` that run once, without corners, and `doc/sequencer.rst` describes them with their figures. `make seq-route`, part of `make all`, runs the same flow once into `build/seq_route` and writes the routed GDS `build/seq/distamp_seq.gds` and its netlist on the kit's cells `build/seq/distamp_seq.spice`, which every deck that holds the sequencer simulates as an extraction. `signoff run signoff/distamp_seq.toml` signs off the routed block alone, with its DRC, LVS and a row on its ready count.
+`make seq-sim` runs the sequencer's self-checking bench and its reset test in Icarus on the RTL, in under a second. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow for sky130hd at 100 MHz with a slow and a fast corner, in about a minute, and writes only below `build/flow`. Both are benches of `signoff/distamp.toml` that run once, without corners, and `doc/sequencer.rst` describes them with their figures. `make seq-route`, part of `make all`, runs the same flow once into `build/seq_route`, in about 70 s, and writes the routed GDS `build/seq/distamp_seq.gds` and its netlist on the kit's cells `build/seq/distamp_seq.spice`, which every deck that holds the sequencer simulates as an extraction. `signoff run signoff/distamp_seq.toml` signs off the routed block alone, with its DRC, LVS and a row on its ready count.
 
 `make model` compiles the cell model `model/distamp_cell.va` with OpenVAF into `build/model/distamp_cell.osdi`, which every simulation of `signoff/distamp.toml` loads. `make model-table` writes the model bench's parameters at the five corners from the last whole sign-off run into `doc/datasheet.rst` (another page with `MODEL_TABLE=FILE`), and fails if a corner's figures are missing. `make eye` runs the PRBS7 eye of the model amplifier at the five corners, beside an ideal amplifier of the same gain on the same bench networks and the model amplifier on ideal bias tees (never in CI), and writes `doc/plots/eye_tt.png`. Its record is in `doc/eye.rst`.
 
@@ -151,6 +151,7 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 | seq_sim | `tests/seq/run.tcl`, Icarus on the RTL | failures, unknown_outputs |
 | seq_flow | `flow/run.tcl`, the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns |
 | core_dc | `benches/core_dc.sp` | cell_current_ma of the core alone (`signoff/distamp_core.toml`) |
+| seq_ready | `benches/seq_ready.sp` | ready_edges and ready_ns of the extracted sequencer alone (`signoff/distamp_seq.toml`) |
 | compression | `benches/compression.sp` | gain_small_db, p1db_in_dbm, p1db_out_dbm, drain_p1db_v, drain_limit_in_dbm (`records/compression.toml`, outside CI) |
 
 Every deck that holds the amplifier includes `benches/trim.spice`, which finds the termination trim code as a tester would, from the pins alone. With the amplifier in power-down, the choke opened and 1 mA drawn from `out`, it reads Rd = (V(vdd) - V(out)) / 1 mA less the drain line's 13.33 ohm at each code, every reading at 27 C, and keeps the code nearest 50 ohm. The corner's temperature is then restored with that code held, and the deck prints trim_code and rd_ohm with its figures. The run is void if a reading was not taken at 27 C or none is finite.
