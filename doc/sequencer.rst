@@ -298,7 +298,9 @@ Counted from the first rising edge after the release, BIAS is entered at the thi
    * - ready_ns
      - 75.899
 
-The run ended SIGNOFF PASS in 17 s, of which the deck took 16 s. ready rises 1.1 ns after the eighth edge at the pin, through the clock tree, the register and its output buffer. The deck's step is capped at 50 ps, as in the wake deck.
+The run ended SIGNOFF PASS in 1 min 49 s, of which the row took 18 s and the planted fault 91 s. ready rises 1.1 ns after the eighth edge at the pin, through the clock tree, the register and its output buffer. The deck's step is capped at 50 ps, as in the wake deck.
+
+The planted fault ``tests/faults/seq_ready_early_routed.patch`` is the RTL change of ``tests/faults/seq_ready_early.patch``, which gives the SETTLE code the ready bit. The configuration routes the patched copy again with ``make seq-route``, and the extracted block then counts 7 edges (ready_ns 65.85), which fails the row. The same change in ``signoff/distamp.toml`` is aimed at the self-checking bench, which compiles the RTL at every run and needs no rebuild.
 
 Wake-up with the extracted block
 --------------------------------
