@@ -132,7 +132,7 @@ Review of the built IP and of the plan for the final circuit
 
 Once the whole specification signed off, three reviewers who had no part in the design read one area each of the built IP as a designer would: the drawn core, the model with its bench and eye, and the sequencer with its bench and flow. They ran single benches, the core's own sign-off, the sequencer's flow and hand-made variants in their own copies. L1 was confirmed by a run of the core's own configuration with resistance extracted, and F1 and F2 come from reading the whole run's Touchstone files with scikit-rf and from signoff's own notes. The plan for the final circuit and for drawing the remaining blocks was then given, with these findings, to one reviewer who had no part in it, working by reading and with a nodal model of the lines, terminations, vgb network, ideal cells and bench (V1 to V6).
 
-The circuit was made final first, so that no block is drawn before its circuit is settled. Findings whose fix is the drawing of the remaining blocks (L1 to L4, Q1, Q3, F2, V5 and V6) are not built yet, and their rows name the check that will cover them. V4 concerns a low-power mode that is not built yet either.
+The circuit was made final first, so that no block is drawn before its circuit is settled. Findings whose fix is the drawing of the remaining blocks (L1 to L4, F2, V5 and V6) are not built yet, apart from the routed sequencer (Q1, Q3), and their rows name the check that will cover them. V4 concerns a low-power mode that is not built yet either.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - The clock gate is set dont_touch before the power grid is connected, so its supply pins are on no net in the routed database (ODB-0383 in the floorplan log), while the flow reports the block clean.
      - serious
      - Set dont_touch after the grid's global connection, and let ``flow/run.tcl`` fail on ODB-0383 or on any instance without supply connections.
-     - Not built yet. The routed block is to be extracted and matched by LVS as a leaf of its own.
+     - The gate is released while the grid is built and held again after it (``flow/release_gate.tcl``, ``flow/keep_gate.tcl``). ``flow/run.tcl`` fails on any ODB-0383 in the flow's logs, on any instance of ``6_final.def`` without VPWR and VGND on the supply nets, and on any supply pin of ``6_final.odb`` off its net. The routed block is extracted and matched by LVS in ``signoff/distamp_seq.toml``, which signs off with DRC, LVS, its ready-count row and a planted fault.
    * - Q2
      - The sequencer's zero-delay bench showed cas_pre never high while cas_en is low, but on transistors at tt pd raised inside the precharge left cas_pre high 46.6 ps after cas_en fell, so the precharge boost fought the power-down pull-down.
      - moderate
@@ -177,7 +177,7 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - The transistor decks simulate the synthesised netlist, not the routed block, which has three clock buffers and four output buffers more, and ``tools/verilog_to_spice.tcl`` cannot read the routed Verilog's escaped names.
      - moderate
      - The routed block, drawn by the stock flow, extracted and simulated in every row that runs the sequencer.
-     - Not built yet. The wake, power_on, pd and precharge rows are to simulate the extracted routed block.
+     - ``tools/verilog_to_spice.tcl`` reads the routed Verilog's escaped names, with known-answer and garbled cases in ``tests/test_verilog_to_spice.py``. distamp_seq is a cell of ``signoff/distamp.toml`` with the routed GDS and that netlist, so the wake, power_on, pd and precharge rows simulate the extracted routed block (wake_ns 76.225 ns at tt, ``signoff sim``, extracted core and block).
    * - M1
      - model_agreement sees only gm. With Cgs doubled it reads 0.494 dB and passes, while the eye's jitter rises from 18.1 to 25.1 ps, and the model's group delay is 7.9 ps short of the transistors', because the phase of Y21 is left out.
      - serious
