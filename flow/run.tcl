@@ -67,7 +67,11 @@ if {![regexp {sky130_fd_sc_hd__and2b_1\s+clock_gate\s*\(\s*\.A_N\(pd\),\s*\.B\(c
 }
 
 # a dont_touch instance skipped by a global connection keeps its supply pins off every net
-foreach log [glob -nocomplain -directory $logs *.log] {
+set flow_logs [glob -nocomplain -directory $logs *.log]
+if {[file join $logs 2_4_floorplan_pdn.log] ni $flow_logs} {
+    fail "the power grid's log 2_4_floorplan_pdn.log is missing"
+}
+foreach log $flow_logs {
     set skipped [regexp -all -line {^.*ODB-0383.*$} [read_text $log]]
     if {$skipped > 0} {
         fail "[file tail $log] holds $skipped ODB-0383 warnings, so some supply pins were left unconnected"
