@@ -93,7 +93,7 @@ The gated clock's edges are counted from the release. The first edge is the rele
      - 8
      - until pd rises
 
-At wake-up, cas_en rises one cycle ahead of cas_pre, so that cas_pre does not rise before cas_en (Design failures, cas_pre ahead of cas_en), and the self-checking bench below checks in zero-delay simulation that cas_pre is never high while cas_en is low. When pd rises, both flops are reset at once, so on transistors a power-down raised inside the precharge can leave cas_pre high for some tens of picoseconds after cas_en falls. The precharge bench measures 28.7 to 48.9 ps over the five corners (``signoff sim signoff/distamp.toml precharge --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0``, extracted core, schematic cascode bias) with the synthesised netlist, and 76.8 ps at tt with the extracted routed block (Wake-up with the extracted block). The overlap is harmless because the cascode bias feeds its precharge boost only while cas_en is high, through a NAND of cas_pre and cas_en on the boost's gate and a switch in series that shares the pull-down's gate. In the same runs the boost passed at most 0.04 fC while the pull-down was on (row precharge_interlock), against 39.9 fC at tt with the former inverter on cas_pre and no switch. Unused codes return to IDLE. In the RTL, ready rises 65.0 ns after a release just before a falling clock edge and 75.0 ns after one just after it. The timing on transistors over the release phase is given in Crossings, Release phase of pd.
+At wake-up, cas_en rises one cycle ahead of cas_pre, so that cas_pre does not rise before cas_en (Design failures, cas_pre ahead of cas_en), and the self-checking bench below checks in zero-delay simulation that cas_pre is never high while cas_en is low. When pd rises, both flops are reset at once, so on transistors a power-down raised inside the precharge can leave cas_pre high for some tens of picoseconds after cas_en falls. The precharge bench measures 28.7 to 48.9 ps over the five corners (``signoff sim signoff/distamp.toml precharge --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0``, extracted core, schematic cascode bias) with the synthesised netlist, and 60.6 to 108.4 ps with the extracted routed block (Wake-up with the extracted block). The overlap is harmless because the cascode bias feeds its precharge boost only while cas_en is high, through a NAND of cas_pre and cas_en on the boost's gate and a switch in series that shares the pull-down's gate. In the same runs the boost passed at most 0.04 fC while the pull-down was on (row precharge_interlock), against 39.9 fC at tt with the former inverter on cas_pre and no switch. Unused codes return to IDLE. In the RTL, ready rises 65.0 ns after a release just before a falling clock edge and 75.0 ns after one just after it. The timing on transistors over the release phase is given in Crossings, Release phase of pd.
 
 Self-checking bench
 -------------------
@@ -383,4 +383,22 @@ Each figure below is from one run of ``signoff sim signoff/distamp.toml BENCH --
      - 35 s
      - 38 s
 
-ready now rises 0.64 ns later in both wake decks, where the release is 0.15 ns before a falling clock edge and the first counted edge is at 20 ns. The routed block's clock tree and output buffers add that delay, against the synthesised netlist's bare registers. The tone comes within 1 dB at the same time in the wake deck and one 1 ns window later after power-on, so wake_ns is ready's in both columns, 23.8 ns inside the specification's 100 ns. The routed block draws 0.06 mW more at tt, and 0.007 uA more in power-down at ff_hot. With pd raised inside the precharge, cas_pre stays high 76.8 ps after cas_en falls at tt, against 37.6 ps with the synthesised netlist, whose registers drove the loads directly, while the routed block drives each output through a buf_1. The boost still passes only 0.0025 fC while the pull-down is on, far below the 1 fC of the row precharge_interlock, because the cascode bias feeds its boost only while cas_en is high. The run times were taken with two runs side by side on an otherwise shared machine, so they vary by some seconds from run to run.
+ready now rises 0.64 ns later in both wake decks, where the release is 0.15 ns before a falling clock edge and the first counted edge is at 20 ns. The routed block's clock tree and output buffers add that delay, against the synthesised netlist's bare registers. The tone comes within 1 dB at the same time in the wake deck and one 1 ns window later after power-on, so wake_ns is ready's in both columns, 23.8 ns inside the specification's 100 ns. The routed block draws 0.06 mW more at tt, and 0.007 uA more in power-down at ff_hot. With pd raised inside the precharge, cas_pre stays high 76.8 ps after cas_en falls at tt, against 37.6 ps with the synthesised netlist, whose registers drove the loads directly, while the routed block drives each output through a buf_1. The boost still passes only 0.0025 fC while the pull-down is on, far below the 1 fC of the row precharge_interlock, because the cascode bias feeds its boost only while cas_en is high.
+
+The same command at the other corners, with the extracted routed block, gave the figures below.
+
+.. list-table:: Other corners, extracted routed block
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figures
+   * - wake, ss_cold
+     - wake_ns 76.694 ns (ready), tone_ns 60.1 ns, tone_gain_db 10.919 dB
+   * - power_on, ss_cold
+     - wake_ns 89.1 ns (tone), ready_ns 76.695 ns
+   * - pd, ff_cold
+     - drain_peak_v 1.9264 V, turn_off_ns 319.72 ns
+   * - precharge, ss_hot, ss_cold, ff_hot, ff_cold
+     - overlap_ps 108.39, 100.11, 60.65 and 60.64, boost_charge_fc 0.013, 1.4e-05, 0.0375 and 0.00055
+
+After power-on at ss_cold the tone settles last, 89.1 ns after release against 88.1 ns in the last whole run with the synthesised netlist, 10.9 ns inside the specification's 100 ns. The run times were taken with two runs side by side on an otherwise shared machine, so they vary by some seconds from run to run.
