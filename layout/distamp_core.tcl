@@ -28,26 +28,10 @@ proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# via1 strips along a finger or a guard ring
+# via1 strips along a finger or a guard ring, returning the cuts
 proc finger_via {x y1 y2} {
     rect m1 [expr {$x-0.13}] [expr {$y1-0.06}] [expr {$x+0.13}] [expr {$y2+0.06}]
-    rect via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
-}
-
-# source and drain vias of a common-source device under its cascode, centred on x;
-# top_low and top_high span the cascode's drain vias
-proc stack_vias {x fingers top_low top_high} {
-    global row_b
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set xf [expr {$x + ($i - $fingers / 2) * 0.48}]
-        if {$i % 2 == 0} {
-            finger_via $xf -1.9 -0.5
-            finger_via $xf [expr {$row_b - 1.9}] [expr {$row_b - 0.5}]
-        } else {
-            finger_via $xf 0.5 1.9
-            finger_via $xf $top_low $top_high
-        }
-    }
+    return [cut_area via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2]
 }
 
 proc ring_via {x1 x2 y} {
@@ -56,6 +40,13 @@ proc ring_via {x1 x2 y} {
     rect via1 $x1 [expr {$y-0.13}] $x2 [expr {$y+0.13}]
 }
 
+# a p-tap ring's bottom side down to a vss metal2 level at y_low; the ring must carry metal1 there (viagb)
+proc ring_tie {x y_ring y_low} {
+    via1 $x $y_ring
+    rect m2 [expr {$x-0.14}] $y_low [expr {$x+0.14}] [expr {$y_ring+0.2}]
+}
+
+# places a generator cell centred on x, y and returns its box in um
 proc place {device name x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
@@ -66,7 +57,32 @@ proc place {device name x y args} {
     set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0 * $scale}]
     if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
     if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    set b [box values]
     select clear
+    return [lmap value $b {expr {$value * $scale}}]
+}
+
+# cuts that Magic's GDS output puts in a contact area, from the squares-grid rules of the kit's tech file
+set cut_rule {mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}}
+
+proc cuts {layer width height} {
+    global cut_rule
+    lassign [dict get $cut_rule $layer] border size space
+    set across [expr {int(floor(($width - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+    set along [expr {int(floor(($height - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+    return [expr {max($across, 0) * max($along, 0)}]
+}
+
+# paints a contact area and returns its cut count
+proc cut_area {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    return [cuts $layer [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]]
+}
+
+set report {}
+proc note {args} {
+    global report
+    lappend report [join $args]
 }
 
 proc pin {name layer x y} {
@@ -105,83 +121,167 @@ proc riser {net x y0} {
     track_pin $net $x
 }
 
+
+# strips of 4 um fingers at l = 0.15: the generator's finger pitch, the gate's distance from the strip's
+# outer diffusion edge, and the guard ring's outer half width over the fingers
+set pitch 0.48
+set edge 0.31
+proc ring_half {fingers} {expr {$fingers * 0.24 + 0.655}}
+proc terminal {x fingers k} {expr {$x + ($k - $fingers / 2.0) * 0.48}}
+proc finger {x fingers f} {expr {$x + ($f - $fingers / 2.0 + 0.5) * 0.48}}
+
+# every strip carries one dummy gate at each end, in the same diffusion. Gates alternate their contacts
+# between the bottom and the top, so the dummy at the left end has its contact at the bottom and the one
+# at the right end at the top. Both dummy gates and both outer terminals join the guard ring on local
+# interconnect, which keeps them clear of the gate bars: the bottom bar leaves to the right and the top
+# bar to the left
+proc dummy_ties {x y fingers} {
+    set half [ring_half $fingers]
+    set first [terminal $x $fingers 0]
+    set last [terminal $x $fingers $fingers]
+    rect li [expr {$x - $half + 0.05}] [expr {$y - 0.3}] [expr {$first + 0.085}] [expr {$y + 0.3}]
+    rect li [expr {$last - 0.085}] [expr {$y - 0.3}] [expr {$x + $half - 0.05}] [expr {$y + 0.3}]
+    set left [finger $x $fingers 0]
+    set right [finger $x $fingers [expr {$fingers - 1}]]
+    rect li [expr {$left - 0.165}] [expr {$y - 2.8}] [expr {$left + 0.165}] [expr {$y - 2.25}]
+    rect li [expr {$right - 0.165}] [expr {$y + 2.25}] [expr {$right + 0.165}] [expr {$y + 2.8}]
+
+    # the dummies' own gate pads are under the minimum metal1 area
+    rect m1 [expr {$left - 0.2}] [expr {$y - 2.39}] [expr {$left + 0.2}] [expr {$y - 2.16}]
+    rect m1 [expr {$right - 0.2}] [expr {$y + 2.16}] [expr {$right + 0.2}] [expr {$y + 2.39}]
+}
+
+# gate bars over the active fingers, the bottom one out to x_right and the top one out to x_left
+proc gate_bars {x y fingers x_left x_right} {
+    set bottom_first [finger $x $fingers 2]
+    set top_last [finger $x $fingers [expr {$fingers - 3}]]
+    rect m1 [expr {$bottom_first - 0.145}] [expr {$y - 2.39}] [expr {$x_right + 0.15}] [expr {$y - 2.16}]
+    rect m1 [expr {$x_left - 0.15}] [expr {$y + 2.16}] [expr {$top_last + 0.145}] [expr {$y + 2.39}]
+}
+
+# terminal vias of a stacked pair: the lower device's odd terminals at its lower half, even ones at its
+# upper half, and the upper device's odd terminals at its lower half, even ones at its upper half.
+# Returns the cuts of the three paths: source, middle and drain
+proc pair_vias {x fingers} {
+    global row_a row_b
+    set source 0
+    set middle_low 0
+    set middle_high 0
+    set drain 0
+    for {set k 1} {$k < $fingers} {incr k} {
+        set xt [terminal $x $fingers $k]
+        if {$k % 2} {
+            incr source [finger_via $xt [expr {$row_a - 1.9}] [expr {$row_a - 0.5}]]
+            incr middle_high [finger_via $xt [expr {$row_b - 1.9}] [expr {$row_b - 0.5}]]
+        } else {
+            incr middle_low [finger_via $xt [expr {$row_a + 0.5}] [expr {$row_a + 1.9}]]
+            incr drain [finger_via $xt [expr {$row_b + 0.5}] [expr {$row_b + 1.9}]]
+        }
+    }
+    return [list $source [expr {min($middle_low, $middle_high)}] $drain]
+}
+
 set row_a 0.0
 set row_b 5.57
-set bottom -4.5
 set top 22.5
-set column_pitch 58.0
-set cell_offset 12.8
+set column_pitch 62.2
+set cell_offset 15.0
 set gate_y 3.9
+
+# vss strap, metal3 and metal4 under the whole row
+set strap_low -10.0
+set strap_high -4.9
+set bottom [expr {$strap_low - 0.4}]
 
 # gain row trunks, metal2
 set vgb_trunk {9.0 9.5}
 set lvcas_trunk {9.9 10.4}
 set vcas_trunk {11.0 11.6}
 
-# metal1 only over the half of each finger that carries its vias, which halves the drain taps'
+# metal1 only over the half of each terminal that carries its vias, which halves the drain taps'
 # coupling to the cascode node
-set half_metal {viadrn +45 viasrc -45}
-set n4 {w 4 l 0.15 nf 4}
+set half_metal {viadrn -45 viasrc +45}
+set cell_fingers 42
+set replica_fingers 6
+set cell_half [ring_half $cell_fingers]
+set replica_half [ring_half $replica_fingers]
 
 # gain cells and replica groups
 for {set k 0} {$k < 4} {incr k} {
     set n [expr {$k + 1}]
     set xr [expr {$k * $column_pitch}]
     set xc [expr {$xr + $cell_offset}]
-
-    # the last column makes room for the row's right dummy
-    set shift [expr {$k == 3 ? 4.0 : 0.0}]
-    set xres [expr {$xc + 15.0 + $shift}]
+    set xres [expr {$xc + 15.7}]
     set xstack [expr {$xres + 4.0}]
     set xmim [expr {$xstack + 12.6}]
 
-    place sky130_fd_pr__nfet_01v8 replica$n $xr $row_a {*}$n4 viagb 100 {*}$half_metal
-    place sky130_fd_pr__nfet_01v8 repcas$n $xr $row_b {*}$n4 {*}$half_metal
-    place sky130_fd_pr__nfet_01v8 common$n $xc $row_a w 4 l 0.15 nf 40 viagb 100 {*}$half_metal
-    place sky130_fd_pr__nfet_01v8 cascode$n $xc $row_b w 4 l 0.15 nf 40 {*}$half_metal
-    place sky130_fd_pr__res_high_po_5p73 damp$n $xres $row_b l 2.33
-    place sky130_fd_pr__cap_mim_m3_1 gatecap$n $xmim 5.7 w 20 l 20
+    place sky130_fd_pr__nfet_01v8 replica$n $xr $row_a w 4 l 0.15 nf $replica_fingers viagb 100 {*}$half_metal
+    place sky130_fd_pr__nfet_01v8 repcas$n $xr $row_b w 4 l 0.15 nf $replica_fingers {*}$half_metal
+    place sky130_fd_pr__nfet_01v8 common$n $xc $row_a w 4 l 0.15 nf $cell_fingers viagb 100 {*}$half_metal
+    place sky130_fd_pr__nfet_01v8 cascode$n $xc $row_b w 4 l 0.15 nf $cell_fingers {*}$half_metal
+    set damp [place sky130_fd_pr__res_high_po_5p73 damp$n $xres $row_b l 2.33 viagb 100]
+    set mim [place sky130_fd_pr__cap_mim_m3_1 gatecap$n $xmim 5.7 w 20 l 20]
+    foreach {x fingers} [list $xr $replica_fingers $xc $cell_fingers] {
+        dummy_ties $x $row_a $fingers
+        dummy_ties $x $row_b $fingers
+    }
 
-    # replica fingers
-    stack_vias $xr 4 [expr {$row_b + 0.5}] [expr {$row_b + 1.9}]
-    rect m2 [expr {$xr - 1.1}] 0.3 [expr {$xr + 1.1}] [expr {$row_b - 0.3}]
+    # replica group: terminals, the middle node and the drain to the vgb trunk
+    pair_vias $xr $replica_fingers
+    set outer [expr {[terminal $xr $replica_fingers 1] - 0.14}]
+    rect m2 $outer [expr {$row_a + 0.3}] [expr {2 * $xr - $outer}] [expr {$row_b - 0.3}]
+    set outer [expr {[terminal $xr $replica_fingers 2] - 0.14}]
+    rect m2 $outer [expr {$row_b + 0.3}] [expr {2 * $xr - $outer}] [expr {$row_b + 1.9}]
     rect m2 [expr {$xr - 0.5}] [expr {$row_b + 0.3}] [expr {$xr + 0.5}] [lindex $vgb_trunk 1]
-    ring_via [expr {$xr - 1.09}] [expr {$xr + 1.09}] [expr {$row_a - 2.785}]
 
-    # replica gates, vgb on the left and lvcas on the right
-    rect m1 [expr {$xr - 2.15}] [expr {$row_a + 2.16}] [expr {$xr + 0.865}] [expr {$row_a + 2.39}]
-    rect m1 [expr {$xr - 2.15}] [expr {$row_a - 2.39}] [expr {$xr + 0.385}] [expr {$row_a - 2.16}]
-    rect m1 [expr {$xr - 2.15}] [expr {$row_a - 2.39}] [expr {$xr - 1.85}] [lindex $vgb_trunk 1]
-    via1 [expr {$xr - 2.0}] [expr {[lindex $vgb_trunk 0] + 0.25}]
-    rect m1 [expr {$xr - 0.385}] [expr {$row_b + 2.16}] [expr {$xr + 2.15}] [expr {$row_b + 2.39}]
-    rect m1 [expr {$xr - 0.865}] [expr {$row_b - 2.39}] [expr {$xr + 2.15}] [expr {$row_b - 2.16}]
-    rect m1 [expr {$xr + 1.85}] [expr {$row_b - 2.39}] [expr {$xr + 2.15}] [lindex $lvcas_trunk 1]
-    via1 [expr {$xr + 2.0}] [expr {[lindex $lvcas_trunk 0] + 0.25}]
+    # replica gates: both bars of the lower device rise on metal2 to vgb, both of the upper device on
+    # metal1 to lvcas
+    set x_vgb_left [expr {$xr - $replica_half - 0.45}]
+    set x_vgb_right [expr {$xr + $replica_half + 0.45}]
+    set x_lvcas_left [expr {$xr - $replica_half - 1.05}]
+    set x_lvcas_right [expr {$xr + $replica_half + 1.05}]
+    gate_bars $xr $row_a $replica_fingers $x_vgb_left $x_vgb_right
+    gate_bars $xr $row_b $replica_fingers $x_lvcas_left $x_lvcas_right
+    foreach x [list $x_vgb_left $x_vgb_right] y [list [expr {$row_a + 2.275}] [expr {$row_a - 2.275}]] {
+        via1 $x $y
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [lindex $vgb_trunk 1]
+    }
+    foreach x [list $x_lvcas_left $x_lvcas_right] y [list [expr {$row_b + 2.16}] [expr {$row_b - 2.39}]] {
+        rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [lindex $lvcas_trunk 1]
+        via1 $x [expr {[lindex $lvcas_trunk 0] + 0.25}]
+    }
 
-    # cell fingers: vss and out on the outer and inner sets, mid between the devices
-    stack_vias $xc 40 [expr {$row_b + 0.45}] [expr {$row_b + 1.05}]
-    rect m2 [expr {$xc - 9.8}] 0.3 [expr {$xc + 9.8}] [expr {$row_b - 0.3}]
-    rect m2 [expr {$xc - 9.8}] [expr {$row_b + 0.3}] [expr {$xc + 9.8}] [expr {$row_b + 1.9}]
-    ring_via [expr {$xc - 10.0}] [expr {$xc + 10.0}] [expr {$row_a - 2.785}]
+    # cell terminals, the middle node and the drain collector
+    lassign [pair_vias $xc $cell_fingers] source_cuts middle_cuts drain_cuts
+    set outer [expr {[terminal $xc $cell_fingers 1] - 0.14}]
+    rect m2 $outer [expr {$row_a + 0.3}] [expr {2 * $xc - $outer}] [expr {$row_b - 0.3}]
+    set outer [expr {[terminal $xc $cell_fingers 2] - 0.14}]
+    rect m2 $outer [expr {$row_b + 0.3}] [expr {2 * $xc - $outer}] [expr {$row_b + 1.9}]
+    set collector_height 1.6
 
     # drain tap
-    rect via2 [expr {$xc - 0.9}] [expr {$row_b + 1.25}] [expr {$xc + 0.9}] [expr {$row_b + 1.8}]
-    rect m3 [expr {$xc - 1.0}] [expr {$row_b + 0.3}] [expr {$xc + 1.0}] $top
+    set tap_cuts [cut_area via2 [expr {$xc - 1.1}] [expr {$row_b + 0.45}] [expr {$xc + 1.1}] [expr {$row_b + 1.75}]]
+    set tap_width 2.4
+    rect m3 [expr {$xc - $tap_width / 2}] [expr {$row_b + 0.3}] [expr {$xc + $tap_width / 2}] $top
     pin d$n m3 $xc [expr {$top - 0.2}]
 
-    # gate tap
-    set first [expr {$xc - 19.5 * 0.48}]
-    rect m1 [expr {$first + 0.48 - 0.145}] [expr {$row_a + 2.16}] [expr {$xc + 10.9}] [expr {$row_a + 2.39}]
-    rect m1 [expr {$first - 0.145}] [expr {$row_a - 2.39}] [expr {$xc + 10.9}] [expr {$row_a - 2.16}]
-    rect m1 [expr {$xc + 10.6}] $bottom [expr {$xc + 10.9}] [expr {$row_a + 2.39}]
-    pin g$n m1 [expr {$xc + 10.75}] [expr {$bottom + 0.2}]
+    # gate tap: the top bar loops round the lower device's guard ring to meet the bottom bar
+    set x_gate_left [expr {$xc - $cell_half - 0.45}]
+    set x_gate_right [expr {$xc + $cell_half + 0.45}]
+    gate_bars $xc $row_a $cell_fingers $x_gate_left $x_gate_right
+    rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_a - 3.45}] [expr {$x_gate_left + 0.15}] [expr {$row_a + 2.39}]
+    rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_a - 3.45}] [expr {$x_gate_right + 0.15}] [expr {$row_a - 3.15}]
+    rect m1 [expr {$x_gate_right - 0.15}] $bottom [expr {$x_gate_right + 0.15}] [expr {$row_a - 2.16}]
+    pin g$n m1 $x_gate_right [expr {$bottom + 0.2}]
 
-    # cascode gate to the damping resistor and the capacitor
-    rect m1 [expr {$first + 0.48 - 0.145}] [expr {$row_b + 2.16}] [expr {$xc + 11.6}] [expr {$row_b + 2.39}]
-    rect m1 [expr {$first - 0.145}] [expr {$row_b - 2.39}] [expr {$xc + 11.6}] [expr {$row_b - 2.16}]
-    rect m1 [expr {$xc + 11.3}] [expr {$row_b - 2.39}] [expr {$xc + 11.6}] [expr {$row_b + 2.39}]
-    via1 [expr {$xc + 11.45}] $gate_y
-    rect m2 [expr {$xc + 11.3}] [expr {$gate_y - 0.25}] [expr {$xstack + 0.14}] [expr {$gate_y + 0.25}]
+    # cascode gate: the top bar loops over the upper guard ring, then on to the damping resistor and
+    # the capacitor
+    gate_bars $xc $row_b $cell_fingers $x_gate_left $x_gate_right
+    rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_b + 2.16}] [expr {$x_gate_left + 0.15}] [expr {$row_b + 3.45}]
+    rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_b + 3.15}] [expr {$x_gate_right + 0.15}] [expr {$row_b + 3.45}]
+    rect m1 [expr {$x_gate_right - 0.15}] [expr {$row_b - 2.39}] [expr {$x_gate_right + 0.15}] [expr {$row_b + 3.45}]
+    via1 $x_gate_right $gate_y
+    rect m2 [expr {$x_gate_right - 0.25}] [expr {$gate_y - 0.25}] [expr {$xstack + 0.14}] [expr {$gate_y + 0.25}]
     via1 $xres $gate_y
     via2 $xstack $gate_y
     rect m3 [expr {$xstack - 0.25}] $gate_y [expr {$xstack + 0.25}] [expr {$gate_y + 0.8}]
@@ -192,32 +292,61 @@ for {set k 0} {$k < 4} {incr k} {
     rect m1 [expr {$xres - 0.3}] [expr {$row_b + 1.0}] [expr {$xres + 0.3}] [lindex $vcas_trunk 1]
     via1 $xres [expr {[lindex $vcas_trunk 0] + 0.3}]
 
-    # capacitor bottom plate to vss, outside the top plate
-    rect via2 [expr {$xmim + 9.45}] -2.75 [expr {$xmim + 10.3}] -0.45
+    # sources down to the strap: a metal2 collector under each strip, with via2 and via3 fields where
+    # it crosses the strap
+    set collectors {}
+    foreach {x half} [list $xr $replica_half $xc $cell_half] {
+        set x1 [expr {$x - $half + 0.1}]
+        set x2 [expr {$x + $half - 0.1}]
+        rect m2 $x1 [expr {$strap_low + 0.1}] $x2 [expr {$row_a - 0.3}]
+        ring_via [expr {$x - $half + 0.2}] [expr {$x + $half - 0.2}] [expr {$row_a - 2.785}]
+        set via2_cuts [cut_area via2 [expr {$x1 + 0.1}] [expr {$strap_low + 0.3}] [expr {$x2 - 0.1}] [expr {$strap_high - 0.3}]]
+        set via3_cuts [cut_area via3 [expr {$x1 + 0.1}] [expr {$strap_low + 0.3}] [expr {$x2 - 0.1}] [expr {$strap_high - 0.3}]]
+        lappend collectors [expr {$x2 - $x1}] $via2_cuts $via3_cuts
+    }
+    pin vss m4 $xc [expr {($strap_low + $strap_high) / 2}]
+
+    # damping resistor's guard ring down to the strap
+    set ring_y [expr {[lindex $damp 1] + 0.085}]
+    ring_tie $xres $ring_y [expr {$strap_low + 0.1}]
+    rect m2 [expr {$xres - 1.0}] [expr {$strap_low + 0.1}] [expr {$xres + 1.0}] [expr {$strap_high + 0.5}]
+    cut_area via2 [expr {$xres - 0.8}] [expr {$strap_low + 0.3}] [expr {$xres + 0.8}] [expr {$strap_high - 0.3}]
+
+    # capacitor bottom plate on metal3 and its metal4 edge, joined to the strap
+    rect m3 [lindex $mim 0] $strap_high [lindex $mim 2] [expr {[lindex $mim 1] + 0.3}]
+    rect m4 [expr {[lindex $mim 2] - 0.5}] $strap_high [lindex $mim 2] [expr {[lindex $mim 1] + 0.3}]
+
+    if {$k == 0} {
+        set first_column_left [expr {$x_lvcas_left - 0.5}]
+        lassign $collectors replica_width replica_via2 replica_via3 cell_width cell_via2 cell_via3
+        set terminals [expr {$cell_fingers - 2}]
+        note "path cell_source mcon [expr {($terminals / 2 + 1) * [cuts mcon 0.17 1.61]}] via1 $source_cuts metal1_um [expr {($terminals / 2 + 1) * 0.23}] metal2_um [format %.2f $cell_width] via2 $cell_via2 via3 $cell_via3 strap_um [format %.2f [expr {$strap_high - $strap_low}]]"
+        note "path cell_middle mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $middle_cuts metal1_um [expr {($terminals / 2) * 0.23}] metal2_um [format %.2f [expr {$row_b - 0.6}]]"
+        note "path cell_drain mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $drain_cuts metal1_um [expr {($terminals / 2) * 0.23}] metal2_um [format %.2f [expr {2 * $collector_height}]] via2 $tap_cuts metal3_um $tap_width"
+        note "path replica_source via1 [expr {($replica_fingers / 2) * [cuts via1 0.26 1.4]}] metal2_um [format %.2f $replica_width] via2 $replica_via2 via3 $replica_via3"
+    }
 }
 set xlast_mim $xmim
+set xright_mim [lindex $mim 2]
 
-# dummies closing the row
-foreach x [list -3.8 [expr {3 * $column_pitch + $cell_offset + 13.2}]] side {left right} {
-    place sky130_fd_pr__nfet_01v8 dummy_${side}_a $x $row_a {*}$n4
-    place sky130_fd_pr__nfet_01v8 dummy_${side}_b $x $row_b {*}$n4
-    rect m1 [expr {$x - 1.075}] [expr {$row_a - 2.39}] [expr {$x + 1.075}] [expr {$row_b + 2.39}]
-    rect via1 [expr {$x - 0.9}] -1.9 [expr {$x + 0.9}] -0.5
+# strip edges: the distance from each active gate to the diffusion's ends
+foreach {device fingers} [list cell $cell_fingers replica $replica_fingers] {
+    set near [expr {$edge + $pitch}]
+    set far [expr {$edge + ($fingers - 2) * $pitch}]
+    note "edges $device fingers $fingers active [expr {$fingers - 2}] nearest_um [format %.2f $near] farthest_um [format %.2f $far]"
 }
 
-# gain row buses
-set xbias [expr {$xlast_mim + 10.93 + 2.0}]
-rect m2 -5.5 -3.0 [expr {$xbias - 0.5}] -0.3
-rect m2 [expr {$xbias - 1.5}] -4.0 [expr {$xbias - 0.5}] -0.3
-rect m2 -5.5 [lindex $vgb_trunk 0] [expr {$xbias - 0.36}] [lindex $vgb_trunk 1]
-rect m2 -5.5 [lindex $lvcas_trunk 0] [expr {$xbias - 0.36}] [lindex $lvcas_trunk 1]
-rect m2 -5.5 [lindex $vcas_trunk 0] [expr {$xlast_mim}] [lindex $vcas_trunk 1]
+# gain row trunks
+set xbias [expr {$xright_mim + 2.0}]
+set left_end $first_column_left
+rect m2 $left_end [lindex $vgb_trunk 0] [expr {$xbias - 0.36}] [lindex $vgb_trunk 1]
+rect m2 $left_end [lindex $lvcas_trunk 0] [expr {$xbias - 0.36}] [lindex $lvcas_trunk 1]
+rect m2 $left_end [lindex $vcas_trunk 0] [expr {$xlast_mim}] [lindex $vcas_trunk 1]
 via2 [expr {$xbias - 0.5}] [expr {[lindex $vgb_trunk 0] + 0.25}]
 via2 [expr {$xbias - 0.5}] [expr {[lindex $lvcas_trunk 0] + 0.25}]
 track_pin vgb [expr {$xbias - 0.5}]
 track_pin lvcas [expr {$xbias - 0.5}]
-pin vcas m2 -5.0 [expr {[lindex $vcas_trunk 0] + 0.3}]
-pin vss m2 -5.0 -1.6
+pin vcas m2 [expr {$left_end + 0.4}] [expr {[lindex $vcas_trunk 0] + 0.3}]
 
 # bias nmos row: name, w, l, drain, gate, source
 set nmos_row {
@@ -257,7 +386,8 @@ foreach {name w l drain gate source} $nmos_row {
     set gx [expr {$x + $ring + 0.45}]
 
     if {$name eq "holdr"} {
-        place sky130_fd_pr__res_high_po_0p35 $name $x 0.0 l $l
+        set device [place sky130_fd_pr__res_high_po_0p35 $name $x 0.0 l $l viagb 100]
+        ring_tie $x [expr {[lindex $device 1] + 0.085}] -3.3
         via1 $x 3.0
         riser $drain $x 3.0
         rect m1 [expr {$x - 0.125}] -2.0 [expr {$gx + 0.15}] -1.6
@@ -267,10 +397,21 @@ foreach {name w l drain gate source} $nmos_row {
         continue
     }
 
-    place sky130_fd_pr__nfet_01v8 $name $x 0.0 w $w l $l nf 1
+    set device [place sky130_fd_pr__nfet_01v8 $name $x 0.0 w $w l $l nf 1 viagb 100]
     set h [expr {$w / 2.0}]
     set xd [expr {$x - $p / 2}]
     set xs [expr {$x + $p / 2}]
+
+    # the ring's tie shares a vss terminal's riser where there is one
+    set xtie $x
+    if {$drain eq "vss" && $gate eq "vss"} {
+        set xtie $x
+    } elseif {$source eq "vss"} {
+        set xtie $xs
+    } elseif {$drain eq "vss"} {
+        set xtie $xd
+    }
+    ring_tie $xtie [expr {[lindex $device 1] + 0.085}] -3.3
     if {$drain eq "vss" && $gate eq "vss"} {
         rect m1 [expr {$xd - 0.115}] [expr {-$h - 0.39}] [expr {$xs + 0.115}] [expr {$h + 0.39}]
         via1 $x [expr {-$h + 0.3}]
@@ -293,7 +434,14 @@ foreach {name w l drain gate source} $nmos_row {
     riser $gate $gx $gy
 }
 set xnmos_end [expr {$x + $previous + 0.5}]
-rect m2 [expr {$xbias - 1.5}] -4.0 $xnmos_end -3.3
+
+# bias row's vss rail down to the strap
+rect m2 [expr {$xbias - 1.5}] [expr {$strap_low + 0.1}] $xnmos_end -3.3
+set x1 [expr {$xbias - 1.3}]
+set x2 [expr {$xnmos_end - 0.2}]
+cut_area via2 $x1 [expr {$strap_low + 0.3}] $x2 [expr {$strap_high - 0.3}]
+cut_area via3 $x1 [expr {$strap_low + 0.3}] $x2 [expr {$strap_high - 0.3}]
+pin vss m4 [expr {($x1 + $x2) / 2}] [expr {($strap_low + $strap_high) / 2}]
 
 # pmos mirror, interdigitated by drain: d diode, r replica, l local cascode, c icas
 set half {r d r r r l r r d r r c r}
@@ -362,6 +510,10 @@ rect nwell [expr {$x_dummy_left - 1.4}] [expr {$p_row - 3.1}] $xpmos_end [expr {
 rect m2 [expr {$x_dummy_left - 1.4}] [expr {$p_row + 0.3}] $xpmos_end [expr {$p_row + 3.6}]
 pin vdd m2 [expr {$x_dummy_left}] [expr {$p_row + 3.2}]
 
+# vss strap
+rect m3 $left_end $strap_low $xpmos_end $strap_high
+rect m4 $left_end $strap_low $xpmos_end $strap_high
+
 # channel tracks
 foreach {net y} $track_y {
     rect m3 [expr {$track_min($net) - 0.3}] $y [expr {$track_max($net) + 0.3}] [expr {$y + 0.5}]
@@ -374,4 +526,11 @@ pin icas m3 [expr {$track_max(icas) + 0.26}] 11.05
 select top cell
 port makeall
 gds write build/layout/distamp_core.gds
+
+set file [open build/layout/distamp_core.paths w]
+foreach line $report {
+    puts $line
+    puts $file $line
+}
+close $file
 quit -noprompt
