@@ -1,4 +1,4 @@
-distamp_core cell current at dc
+distamp_core cell current at dc and cell 1's transadmittance at 1 GHz
 
 .include ip/distamp_core.spice
 .include ip/cascode_bias.spice
@@ -21,17 +21,35 @@ vtap2 d2 tap2 0
 vtap3 d3 tap3 0
 vtap4 d4 tap4 0
 
-xcore g1 g2 g3 g4 tap1 tap2 tap3 tap4 vcas vgb iref icas bias_en vdd 0 distamp_core
+* ideal bias tees on cell 1: the operating point is the network's, and at 1 GHz the gate is driven
+* alone and the drain is shorted
+lgate1 g1 gate1 1
+cgate1 drive1 gate1 1
+vdrive1 drive1 0 dc 0 ac 1
+ldrain1 tap1 drain1 1
+cdrain1 drain1 short1 1
+vshort1 short1 0 0
+
+xcore gate1 g2 g3 g4 drain1 tap2 tap3 tap4 vcas vgb iref icas bias_en vdd 0 distamp_core
 xcasbias icas cas_pre cas_en vcas vdd 0 cascode_bias
 
 .control
 op
-let cell_current_ma = (i(vtap1) + i(vtap2) + i(vtap3) + i(vtap4)) * 1000
 let cell1_ma = i(vtap1) * 1000
+let cell2_ma = i(vtap2) * 1000
+let cell3_ma = i(vtap3) * 1000
 let cell4_ma = i(vtap4) * 1000
+let cell_current_ma = cell1_ma + cell2_ma + cell3_ma + cell4_ma
+compose cells values $&cell1_ma $&cell2_ma $&cell3_ma $&cell4_ma
+let spread_percent = (vecmax(cells) - vecmin(cells)) / mean(cells) * 100
 let vgb_v = v(vgb)
 let vcas_v = v(vcas)
-print cell_current_ma cell1_ma cell4_ma vgb_v vcas_v
+print cell_current_ma cell1_ma cell2_ma cell3_ma cell4_ma spread_percent vgb_v vcas_v
+
+* the current into the drain is the one out of the short
+ac lin 1 1g 1g
+let y21_ms = real(-i(vshort1) / v(gate1)) * 1000
+print y21_ms
 .endc
 
 .end

@@ -63,7 +63,7 @@ proc place {device name x y args} {
 }
 
 # cuts that Magic's GDS output puts in a contact area, from the squares-grid rules of the kit's tech file
-set cut_rule {mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}}
+set cut_rule {mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2} via4 {0.19 0.8 0.8}}
 
 proc cuts {layer width height} {
     global cut_rule
@@ -188,25 +188,29 @@ set column_pitch 62.2
 set cell_offset 15.0
 set gate_y 3.9
 
-# vss strap, metal3 and metal4 under the whole row
-set strap_low -10.0
+# vss strap, metal3 to metal5 under the whole row
+set strap_low -15.0
 set strap_high -4.9
 set bottom [expr {$strap_low - 0.4}]
 
 # gain row trunks, metal2
 set vgb_trunk {9.0 9.5}
+set sense_trunk {8.0 8.4}
 set lvcas_trunk {9.9 10.4}
 set vcas_trunk {11.0 11.6}
 
 # metal1 only over the half of each terminal that carries its vias, which halves the drain taps'
-# coupling to the cascode node
+# coupling to the cascode node. The sources of the lower devices are contacted over their whole height:
+# with half-height metal their local interconnect puts about 60 ohm in series with each terminal
 set half_metal {viadrn -45 viasrc +45}
+set source_metal {viadrn 100 viasrc +45}
 set cell_fingers 42
 set replica_fingers 6
-set cell_half [ring_half $cell_fingers]
 set replica_half [ring_half $replica_fingers]
 
 # gain cells and replica groups
+set strap_fields {}
+set vss_pins {}
 for {set k 0} {$k < 4} {incr k} {
     set n [expr {$k + 1}]
     set xr [expr {$k * $column_pitch}]
@@ -214,16 +218,18 @@ for {set k 0} {$k < 4} {incr k} {
     set xres [expr {$xc + 15.7}]
     set xstack [expr {$xres + 4.0}]
     set xmim [expr {$xstack + 12.6}]
+    set fingers $cell_fingers
+    set half [ring_half $fingers]
 
-    place sky130_fd_pr__nfet_01v8 replica$n $xr $row_a w 4 l 0.15 nf $replica_fingers viagb 100 {*}$half_metal
+    place sky130_fd_pr__nfet_01v8 replica$n $xr $row_a w 4 l 0.15 nf $replica_fingers viagb 100 {*}$source_metal
     place sky130_fd_pr__nfet_01v8 repcas$n $xr $row_b w 4 l 0.15 nf $replica_fingers {*}$half_metal
-    place sky130_fd_pr__nfet_01v8 common$n $xc $row_a w 4 l 0.15 nf $cell_fingers viagb 100 {*}$half_metal
-    place sky130_fd_pr__nfet_01v8 cascode$n $xc $row_b w 4 l 0.15 nf $cell_fingers {*}$half_metal
+    place sky130_fd_pr__nfet_01v8 common$n $xc $row_a w 4 l 0.15 nf $fingers viagb 100 {*}$source_metal
+    place sky130_fd_pr__nfet_01v8 cascode$n $xc $row_b w 4 l 0.15 nf $fingers {*}$half_metal
     set damp [place sky130_fd_pr__res_high_po_5p73 damp$n $xres $row_b l 2.33 viagb 100]
     set mim [place sky130_fd_pr__cap_mim_m3_1 gatecap$n $xmim 5.7 w 20 l 20]
-    foreach {x fingers} [list $xr $replica_fingers $xc $cell_fingers] {
-        dummy_ties $x $row_a $fingers
-        dummy_ties $x $row_b $fingers
+    foreach {x strip} [list $xr $replica_fingers $xc $fingers] {
+        dummy_ties $x $row_a $strip
+        dummy_ties $x $row_b $strip
     }
 
     # replica group: terminals, the middle node and the drain to the vgb trunk
@@ -232,10 +238,13 @@ for {set k 0} {$k < 4} {incr k} {
     rect m2 $outer [expr {$row_a + 0.3}] [expr {2 * $xr - $outer}] [expr {$row_b - 0.3}]
     set outer [expr {[terminal $xr $replica_fingers 2] - 0.14}]
     rect m2 $outer [expr {$row_b + 0.3}] [expr {2 * $xr - $outer}] [expr {$row_b + 1.9}]
-    rect m2 [expr {$xr - 0.5}] [expr {$row_b + 0.3}] [expr {$xr + 0.5}] [lindex $vgb_trunk 1]
+    rect m2 [expr {$xr - 0.5}] [expr {$row_b + 0.3}] [expr {$xr + 0.5}] 7.8
+    rect m3 [expr {$xr - 0.45}] 7.3 [expr {$xr + 0.45}] 9.5
+    set jumper_cuts [cut_area via2 [expr {$xr - 0.35}] 7.35 [expr {$xr + 0.35}] 7.75]
+    cut_area via2 [expr {$xr - 0.35}] 9.05 [expr {$xr + 0.35}] 9.45
 
-    # replica gates: both bars of the lower device rise on metal2 to vgb, both of the upper device on
-    # metal1 to lvcas
+    # replica gates: both bars of the lower device rise on metal2 to the vgb sense trunk, both of the
+    # upper device on metal1 to lvcas
     set x_vgb_left [expr {$xr - $replica_half - 0.45}]
     set x_vgb_right [expr {$xr + $replica_half + 0.45}]
     set x_lvcas_left [expr {$xr - $replica_half - 1.05}]
@@ -244,7 +253,7 @@ for {set k 0} {$k < 4} {incr k} {
     gate_bars $xr $row_b $replica_fingers $x_lvcas_left $x_lvcas_right
     foreach x [list $x_vgb_left $x_vgb_right] y [list [expr {$row_a + 2.275}] [expr {$row_a - 2.275}]] {
         via1 $x $y
-        rect m2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [lindex $vgb_trunk 1]
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [lindex $sense_trunk 1]
     }
     foreach x [list $x_lvcas_left $x_lvcas_right] y [list [expr {$row_b + 2.16}] [expr {$row_b - 2.39}]] {
         rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [lindex $lvcas_trunk 1]
@@ -252,10 +261,10 @@ for {set k 0} {$k < 4} {incr k} {
     }
 
     # cell terminals, the middle node and the drain collector
-    lassign [pair_vias $xc $cell_fingers] source_cuts middle_cuts drain_cuts
-    set outer [expr {[terminal $xc $cell_fingers 1] - 0.14}]
+    lassign [pair_vias $xc $fingers] source_cuts middle_cuts drain_cuts
+    set outer [expr {[terminal $xc $fingers 1] - 0.14}]
     rect m2 $outer [expr {$row_a + 0.3}] [expr {2 * $xc - $outer}] [expr {$row_b - 0.3}]
-    set outer [expr {[terminal $xc $cell_fingers 2] - 0.14}]
+    set outer [expr {[terminal $xc $fingers 2] - 0.14}]
     rect m2 $outer [expr {$row_b + 0.3}] [expr {2 * $xc - $outer}] [expr {$row_b + 1.9}]
     set collector_height 1.6
 
@@ -266,9 +275,9 @@ for {set k 0} {$k < 4} {incr k} {
     pin d$n m3 $xc [expr {$top - 0.2}]
 
     # gate tap: the top bar loops round the lower device's guard ring to meet the bottom bar
-    set x_gate_left [expr {$xc - $cell_half - 0.45}]
-    set x_gate_right [expr {$xc + $cell_half + 0.45}]
-    gate_bars $xc $row_a $cell_fingers $x_gate_left $x_gate_right
+    set x_gate_left [expr {$xc - $half - 0.45}]
+    set x_gate_right [expr {$xc + $half + 0.45}]
+    gate_bars $xc $row_a $fingers $x_gate_left $x_gate_right
     rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_a - 3.45}] [expr {$x_gate_left + 0.15}] [expr {$row_a + 2.39}]
     rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_a - 3.45}] [expr {$x_gate_right + 0.15}] [expr {$row_a - 3.15}]
     rect m1 [expr {$x_gate_right - 0.15}] $bottom [expr {$x_gate_right + 0.15}] [expr {$row_a - 2.16}]
@@ -276,7 +285,7 @@ for {set k 0} {$k < 4} {incr k} {
 
     # cascode gate: the top bar loops over the upper guard ring, then on to the damping resistor and
     # the capacitor
-    gate_bars $xc $row_b $cell_fingers $x_gate_left $x_gate_right
+    gate_bars $xc $row_b $fingers $x_gate_left $x_gate_right
     rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_b + 2.16}] [expr {$x_gate_left + 0.15}] [expr {$row_b + 3.45}]
     rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_b + 3.15}] [expr {$x_gate_right + 0.15}] [expr {$row_b + 3.45}]
     rect m1 [expr {$x_gate_right - 0.15}] [expr {$row_b - 2.39}] [expr {$x_gate_right + 0.15}] [expr {$row_b + 3.45}]
@@ -295,16 +304,17 @@ for {set k 0} {$k < 4} {incr k} {
     # sources down to the strap: a metal2 collector under each strip, with via2 and via3 fields where
     # it crosses the strap
     set collectors {}
-    foreach {x half} [list $xr $replica_half $xc $cell_half] {
-        set x1 [expr {$x - $half + 0.1}]
-        set x2 [expr {$x + $half - 0.1}]
+    foreach {x strip_half} [list $xr $replica_half $xc $half] {
+        set x1 [expr {$x - $strip_half + 0.1}]
+        set x2 [expr {$x + $strip_half - 0.1}]
         rect m2 $x1 [expr {$strap_low + 0.1}] $x2 [expr {$row_a - 0.3}]
-        ring_via [expr {$x - $half + 0.2}] [expr {$x + $half - 0.2}] [expr {$row_a - 2.785}]
+        ring_via [expr {$x - $strip_half + 0.2}] [expr {$x + $strip_half - 0.2}] [expr {$row_a - 2.785}]
         set via2_cuts [cut_area via2 [expr {$x1 + 0.1}] [expr {$strap_low + 0.3}] [expr {$x2 - 0.1}] [expr {$strap_high - 0.3}]]
         set via3_cuts [cut_area via3 [expr {$x1 + 0.1}] [expr {$strap_low + 0.3}] [expr {$x2 - 0.1}] [expr {$strap_high - 0.3}]]
         lappend collectors [expr {$x2 - $x1}] $via2_cuts $via3_cuts
     }
-    pin vss m4 $xc [expr {($strap_low + $strap_high) / 2}]
+    lappend vss_pins $xc
+    lappend strap_fields [expr {$x_lvcas_left - 0.3}] [lindex $mim 2]
 
     # damping resistor's guard ring down to the strap
     set ring_y [expr {[lindex $damp 1] + 0.085}]
@@ -319,10 +329,11 @@ for {set k 0} {$k < 4} {incr k} {
     if {$k == 0} {
         set first_column_left [expr {$x_lvcas_left - 0.5}]
         lassign $collectors replica_width replica_via2 replica_via3 cell_width cell_via2 cell_via3
-        set terminals [expr {$cell_fingers - 2}]
-        note "path cell_source mcon [expr {($terminals / 2 + 1) * [cuts mcon 0.17 1.61]}] via1 $source_cuts metal1_um [expr {($terminals / 2 + 1) * 0.23}] metal2_um [format %.2f $cell_width] via2 $cell_via2 via3 $cell_via3 strap_um [format %.2f [expr {$strap_high - $strap_low}]]"
-        note "path cell_middle mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $middle_cuts metal1_um [expr {($terminals / 2) * 0.23}] metal2_um [format %.2f [expr {$row_b - 0.6}]]"
-        note "path cell_drain mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $drain_cuts metal1_um [expr {($terminals / 2) * 0.23}] metal2_um [format %.2f [expr {2 * $collector_height}]] via2 $tap_cuts metal3_um $tap_width"
+        set terminals [expr {$fingers - 2}]
+        note "path cell_source mcon [expr {($terminals / 2 + 1) * [cuts mcon 0.17 3.77]}] via1 $source_cuts metal1_um [format %.2f [expr {($terminals / 2 + 1) * 0.23}]] metal2_um [format %.2f $cell_width] via2 $cell_via2 via3 $cell_via3 strap_um [format %.2f [expr {$strap_high - $strap_low}]]"
+        note "path cell_middle mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $middle_cuts metal1_um [format %.2f [expr {($terminals / 2) * 0.23}]] metal2_um [format %.2f [expr {$row_b - 0.6}]]"
+        note "path cell_drain mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $drain_cuts metal1_um [format %.2f [expr {($terminals / 2) * 0.23}]] metal2_um [format %.2f [expr {2 * $collector_height}]] via2 $tap_cuts metal3_um $tap_width"
+        note "path replica_drain via2 $jumper_cuts"
         note "path replica_source via1 [expr {($replica_fingers / 2) * [cuts via1 0.26 1.4]}] metal2_um [format %.2f $replica_width] via2 $replica_via2 via3 $replica_via3"
     }
 }
@@ -336,10 +347,15 @@ foreach {device fingers} [list cell $cell_fingers replica $replica_fingers] {
     note "edges $device fingers $fingers active [expr {$fingers - 2}] nearest_um [format %.2f $near] farthest_um [format %.2f $far]"
 }
 
-# gain row trunks
+# gain row trunks. The replica's drain current flows on the force trunk, while the replica's gates sit on a
+# sense trunk that carries no current and meets the force trunk only at the vgb pin, so that the drop
+# along the row (some 60 mV on 0.5 um of metal2) does not lower the replica's gates below the cells'
 set xbias [expr {$xright_mim + 2.0}]
 set left_end $first_column_left
 rect m2 $left_end [lindex $vgb_trunk 0] [expr {$xbias - 0.36}] [lindex $vgb_trunk 1]
+rect m2 $left_end [lindex $sense_trunk 0] [expr {$xbias - 0.36}] [lindex $sense_trunk 1]
+rect m2 [expr {$xbias - 0.9}] [lindex $sense_trunk 0] [expr {$xbias - 0.36}] [lindex $vgb_trunk 1]
+pin vgb m2 [expr {$xbias - 0.63}] [expr {[lindex $sense_trunk 0] + 0.2}]
 rect m2 $left_end [lindex $lvcas_trunk 0] [expr {$xbias - 0.36}] [lindex $lvcas_trunk 1]
 rect m2 $left_end [lindex $vcas_trunk 0] [expr {$xlast_mim}] [lindex $vcas_trunk 1]
 via2 [expr {$xbias - 0.5}] [expr {[lindex $vgb_trunk 0] + 0.25}]
@@ -441,7 +457,7 @@ set x1 [expr {$xbias - 1.3}]
 set x2 [expr {$xnmos_end - 0.2}]
 cut_area via2 $x1 [expr {$strap_low + 0.3}] $x2 [expr {$strap_high - 0.3}]
 cut_area via3 $x1 [expr {$strap_low + 0.3}] $x2 [expr {$strap_high - 0.3}]
-pin vss m4 [expr {($x1 + $x2) / 2}] [expr {($strap_low + $strap_high) / 2}]
+set vss_pins [linsert $vss_pins 0 [expr {($x1 + $x2) / 2}]]
 
 # pmos mirror, interdigitated by drain: d diode, r replica, l local cascode, c icas
 set half {r d r r r l r r d r r c r}
@@ -513,12 +529,27 @@ pin vdd m2 [expr {$x_dummy_left}] [expr {$p_row + 3.2}]
 # vss strap
 rect m3 $left_end $strap_low $xpmos_end $strap_high
 rect m4 $left_end $strap_low $xpmos_end $strap_high
+rect m5 $left_end $strap_low $xpmos_end $strap_high
+set band [expr {($strap_low + $strap_high) / 2}]
+lappend strap_fields [expr {$xbias - 1.5}] $xpmos_end
+set strap_via3 0
+set strap_via4 0
+foreach {x1 x2} $strap_fields {
+    incr strap_via3 [cut_area via3 [expr {$x1 + 0.3}] [expr {$band - 1.0}] [expr {$x2 - 0.3}] [expr {$band + 1.0}]]
+    incr strap_via4 [cut_area via4 [expr {$x1 + 0.3}] [expr {$strap_low + 0.3}] [expr {$x2 - 0.3}] [expr {$strap_high - 0.3}]]
+}
+note "path strap metal3_um [format %.2f [expr {$strap_high - $strap_low}]] metal4_um [format %.2f [expr {$strap_high - $strap_low}]] metal5_um [format %.2f [expr {$strap_high - $strap_low}]] via3 $strap_via3 via4 $strap_via4"
+
+# Magic's resistance extraction takes the vss label painted last as the one port of the net, so the pin
+# of column 3 goes last: the strap then carries at most two columns' current past any cell
+foreach index {0 1 2 4 3} {
+    pin vss m4 [lindex $vss_pins $index] [expr {($strap_low + $strap_high) / 2}]
+}
 
 # channel tracks
 foreach {net y} $track_y {
     rect m3 [expr {$track_min($net) - 0.3}] $y [expr {$track_max($net) + 0.3}] [expr {$y + 0.5}]
 }
-pin vgb m3 [expr {$track_max(vgb) + 0.26}] 9.25
 pin iref m3 [expr {$track_max(iref) + 0.26}] 5.65
 pin bias_en m3 [expr {$track_max(bias_en) + 0.26}] 6.55
 pin icas m3 [expr {$track_max(icas) + 0.26}] 11.05
