@@ -1,0 +1,140 @@
+import os
+import sys
+
+import klayout.db as db
+
+# sky130 GDS layers
+TAP = (65, 44)
+PSDM = (94, 20)
+NWELL = (64, 20)
+CAPM = (89, 44)
+CONDUCTORS = [("li", (67, 20)), ("m1", (68, 20)), ("m2", (69, 20)), ("m3", (70, 20)), ("m4", (71, 20)), ("m5", (72, 20))]
+CUTS = [("licon", (66, 44)), ("mcon", (67, 44)), ("via1", (68, 44)), ("via2", (69, 44)), ("via3", (70, 44)), ("via4", (71, 44))]
+LABEL_PURPOSES = (5, 16)
+
+
+class CheckError(Exception):
+    pass
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise CheckError(f"no GDS at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        raise CheckError(f"cannot read {path}: {error}")
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise CheckError(f"{path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+def labels(layout, top, name):
+    """Places of the text labels called name, with the conductor each stands on."""
+    found = []
+    for conductor, (number, _) in CONDUCTORS:
+        for purpose in LABEL_PURPOSES:
+            index = layout.find_layer(number, purpose)
+            if index is None:
+                continue
+            shapes = top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text() and shape.text.string == name:
+                    found.append((conductor, shapes.trans() * (db.Point() + shape.text.trans.disp)))
+                shapes.next()
+    return found
+
+
+def untied_taps(path, pin="vss"):
+    """Centres in um of the p-tap regions with no metal path to a label called pin."""
+    layout, top = read(path)
+    layout.flatten(top.cell_index(), -1, True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(key, name):
+        index = layout.find_layer(*key)
+        if index is None:
+            index = layout.layer(*key)
+        return extractor.make_layer(index, name)
+
+    tap = layer(TAP, "tap")
+    psdm = layer(PSDM, "psdm")
+    nwell = layer(NWELL, "nwell")
+    capm = layer(CAPM, "capm")
+    ptap = (tap & psdm) - nwell
+    extractor.register(ptap, "ptap")
+    metals = {name: layer(key, name) for name, key in CONDUCTORS}
+    cuts = {name: layer(key, name) for name, key in CUTS}
+
+    # a via3 over the MIM's top plate lands on the plate, not on metal3
+    via3_on_metal3 = cuts["via3"] - capm
+    extractor.register(via3_on_metal3, "via3_on_metal3")
+
+    for region in [ptap, *metals.values()]:
+        extractor.connect(region)
+    for region in cuts.values():
+        extractor.connect(region)
+    stack = [
+        (ptap, cuts["licon"], metals["li"]),
+        (metals["li"], cuts["mcon"], metals["m1"]),
+        (metals["m1"], cuts["via1"], metals["m2"]),
+        (metals["m2"], cuts["via2"], metals["m3"]),
+        (metals["m3"], via3_on_metal3, metals["m4"]),
+        (metals["m4"], cuts["via4"], metals["m5"]),
+    ]
+    for lower, cut, upper in stack:
+        extractor.connect(lower, cut)
+        extractor.connect(cut, upper)
+    extractor.connect(cuts["via3"], metals["m4"])
+    extractor.extract_netlist()
+
+    pins = labels(layout, top, pin)
+    if not pins:
+        raise CheckError(f"{path} has no label {pin}")
+    tied = set()
+    for conductor, point in pins:
+        net = extractor.probe_net(metals[conductor], point)
+        if net is None:
+            raise CheckError(f"the label {pin} at ({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) is on no {conductor} shape")
+        tied.add(net.cluster_id)
+
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise CheckError(f"no circuit was extracted from {path}")
+    places = []
+    for net in circuit.each_net():
+        if net.cluster_id in tied:
+            continue
+        for polygon in extractor.shapes_of_net(net, ptap, True).each():
+            centre = polygon.bbox().center()
+            places.append((centre.x * layout.dbu, centre.y * layout.dbu))
+    return sorted(places), len(list(ptap.merged().each()))
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: tap_check.py GDS [PIN]", file=sys.stderr)
+        return 2
+    pin = argv[2] if len(argv) == 3 else "vss"
+    try:
+        places, regions = untied_taps(argv[1], pin)
+    except CheckError as error:
+        print(f"tap_check: {error}", file=sys.stderr)
+        return 2
+    if regions == 0:
+        print(f"tap_check: {argv[1]} has no p-tap", file=sys.stderr)
+        return 2
+    for x, y in places:
+        print(f"untied p-tap at ({x:.3f}, {y:.3f}) um")
+    if places:
+        print(f"tap_check: {len(places)} of {regions} p-tap regions have no metal path to {pin}")
+        return 1
+    print(f"tap_check: all {regions} p-tap regions reach {pin} on metal")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
