@@ -65,7 +65,10 @@ layout-caps: $(LAYOUT)/distamp_core.gds
 	signoff extract signoff/distamp_core.toml distamp_core
 	tclsh layout/tap_caps.tcl build/extracted/distamp_core.spice
 
-layout-check: $(LAYOUT)/distamp_core.gds
+# every p-tap ring must reach a vss pin on metal, which LVS cannot see because it joins the taps
+# through the substrate
+layout-check: $(LAYOUT)/distamp_core.gds layout/tap_check.py
+	$(PYTHON_EXE) layout/tap_check.py $(LAYOUT)/distamp_core.gds
 	signoff run signoff/distamp_core.toml
 
 # pip writes below HOME, which a bare machine may leave unset or read-only

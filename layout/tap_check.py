@@ -104,14 +104,15 @@ def untied_taps(path, pin="vss"):
     circuit = extractor.netlist().circuit_by_name(top.name)
     if circuit is None:
         raise CheckError(f"no circuit was extracted from {path}")
-    places = []
+    untied = db.Region()
     for net in circuit.each_net():
-        if net.cluster_id in tied:
-            continue
-        for polygon in extractor.shapes_of_net(net, ptap, True).each():
-            centre = polygon.bbox().center()
-            places.append((centre.x * layout.dbu, centre.y * layout.dbu))
-    return sorted(places), len(list(ptap.merged().each()))
+        if net.cluster_id not in tied:
+            untied += extractor.shapes_of_net(net, ptap, True)
+    places = []
+    for polygon in untied.merged().each():
+        centre = polygon.bbox().center()
+        places.append((centre.x * layout.dbu, centre.y * layout.dbu))
+    return sorted(places), ptap.merged().count()
 
 
 def main(argv):
