@@ -61,8 +61,10 @@ layout-png: $(LAYOUT)/distamp_core.gds layout/png.py
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/png.py $< doc/plots/distamp_core_layout.png
 
+# the amplifier's extraction, capacitance only: the core's own configuration extracts resistance too,
+# which splits every tap into many nodes
 layout-caps: $(LAYOUT)/distamp_core.gds
-	signoff extract signoff/distamp_core.toml distamp_core
+	signoff extract signoff/distamp.toml distamp_core
 	tclsh layout/tap_caps.tcl build/extracted/distamp_core.spice
 
 # every p-tap ring must reach a vss pin on metal, which LVS cannot see because it joins the taps

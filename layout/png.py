@@ -13,7 +13,7 @@ view.load_layout(gds, True)
 view.max_hier()
 
 # drawn layers only, the generators' markers stay hidden
-shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 
