@@ -203,7 +203,7 @@ set vcas_trunk {11.0 11.6}
 # coupling to the cascode node. The sources of the lower devices are contacted over their whole height:
 # with half-height metal their local interconnect puts about 60 ohm in series with each terminal
 set half_metal {viadrn -45 viasrc +45}
-set source_metal {viadrn 100 viasrc +45}
+set source_metal {viadrn -45 viasrc 100}
 set cell_fingers 42
 set replica_fingers 6
 set replica_half [ring_half $replica_fingers]
