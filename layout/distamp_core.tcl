@@ -264,6 +264,7 @@ for {set k 0} {$k < 4} {incr k} {
     lassign [pair_vias $xc $fingers] source_cuts middle_cuts drain_cuts
     set outer [expr {[terminal $xc $fingers 1] - 0.14}]
     rect m2 $outer [expr {$row_a + 0.3}] [expr {2 * $xc - $outer}] [expr {$row_b - 0.3}]
+    set middle_width [expr {2 * ($xc - $outer)}]
     set outer [expr {[terminal $xc $fingers 2] - 0.14}]
     rect m2 $outer [expr {$row_b + 0.3}] [expr {2 * $xc - $outer}] [expr {$row_b + 1.9}]
     set collector_height 1.6
@@ -331,7 +332,7 @@ for {set k 0} {$k < 4} {incr k} {
         lassign $collectors replica_width replica_via2 replica_via3 cell_width cell_via2 cell_via3
         set terminals [expr {$fingers - 2}]
         note "path cell_source mcon [expr {($terminals / 2 + 1) * [cuts mcon 0.17 3.77]}] via1 $source_cuts metal1_um [format %.2f [expr {($terminals / 2 + 1) * 0.23}]] metal2_um [format %.2f $cell_width] via2 $cell_via2 via3 $cell_via3 strap_um [format %.2f [expr {$strap_high - $strap_low}]]"
-        note "path cell_middle mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $middle_cuts metal1_um [format %.2f [expr {($terminals / 2) * 0.23}]] metal2_um [format %.2f [expr {$row_b - 0.6}]]"
+        note "path cell_middle mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $middle_cuts metal1_um [format %.2f [expr {($terminals / 2) * 0.23}]] metal2_um [format %.2f $middle_width]"
         note "path cell_drain mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $drain_cuts metal1_um [format %.2f [expr {($terminals / 2) * 0.23}]] metal2_um [format %.2f [expr {2 * $collector_height}]] via2 $tap_cuts metal3_um $tap_width"
         note "path replica_drain via2 $jumper_cuts"
         note "path replica_source via1 [expr {($replica_fingers / 2) * [cuts via1 0.26 1.4]}] metal2_um [format %.2f $replica_width] via2 $replica_via2 via3 $replica_via3"
