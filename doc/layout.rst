@@ -1,23 +1,25 @@
 Drawn core
 ==========
 
-The core (the four gain cells and the bias mirror of ``ip/distamp_core.spice``) is drawn by one Magic script, ``layout/distamp_core.tcl``, from the kit's device generators. ``make layout`` runs it in batch and writes ``build/layout/distamp_core.gds``. The script places generator cells and paints its own wires on metal1 to metal4. The lines, terminations, decoupling, cascode bias and sequencer stay schematic.
+The core (the four gain cells and the bias mirror of ``ip/distamp_core.spice``) is drawn by one Magic script, ``layout/distamp_core.tcl``, from the kit's device generators. ``make layout`` runs it in batch and writes ``build/layout/distamp_core.gds``, with the cut counts, widths and strip edges of the drawing in ``build/layout/distamp_core.paths`` beside it. The script places generator cells and paints its own wires on local interconnect and metal1 to metal5. The lines, terminations, decoupling, cascode bias and sequencer are not part of it.
 
-The drawn core is 377 um wide and 27 um high. Its sign-off configuration is ``signoff/distamp_core.toml``, and ``signoff/distamp.toml`` simulates the extraction in every locked row through the layout key of the distamp_core cell (capacitance only, because Magic extracts no inductance).
+The drawn core is 386.7 um wide and 37.9 um high. The amplifier's configuration, ``signoff/distamp.toml``, simulates the extraction with capacitance only in every locked row, because Magic extracts no inductance. The core's own configuration, ``signoff/distamp_core.toml``, extracts resistance as well and holds the core's currents and transadmittance against the schematic.
 
 .. image:: plots/distamp_core_layout.png
    :width: 100%
 
-The image is written by ``make layout-png`` from the GDS of the script, with metal1 to metal4, poly, diffusion, well and the MIM layers shown.
+The image is written by ``make layout-png`` from the GDS of the script, with metal1 to metal5, poly, diffusion, well and the MIM layers shown.
 
 Floorplan
 ---------
 
-The four cells sit in one row at a pitch of 58 um, in the order of the line taps. Each column holds, from left to right, a replica group, the cell, its 200 ohm damping resistor and its 0.8 pF MIM capacitor. The cell's common-source device (40 fingers of 4 um) is placed at the bottom and its cascode above it, and both share one guard-ring side. The resistor is a res_high_po of 5.73 um by 2.33 um. The capacitor is 20 um by 20 um, and its top plate is brought to the cascode gate on metal4.
+The four cells sit in one row at a pitch of 62.2 um, in the order of the line taps. Each column holds, from left to right, a replica group, the cell, its 200 ohm damping resistor and its 0.8 pF MIM capacitor. The cell's common-source device is placed at the bottom and its cascode above it, and both share one guard-ring side. Each device is one strip of 42 gates of 4 um, 40 active and one dummy at each end. The resistor is a res_high_po of 5.73 um by 2.33 um, and the capacitor is 20 um by 20 um with its top plate brought to the cascode gate on metal4.
 
-The gate taps g1 to g4 leave on metal1 at the bottom edge, and the drain taps d1 to d4 leave on metal3 at the top edge, both at the 58 um pitch, so that the lines can run outside the core. vss runs on metal2 along the bottom of the row and ties every common-source and replica source finger, the guard rings and the capacitors' bottom plates. The vgb, lvcas and vcas trunks run on metal2 above the cells.
+A vss strap of metal3, metal4 and metal5, each 10.1 um wide, runs under the whole row and under the bias block. Under every strip a metal2 collector takes the source fingers down to the strap through fields of via2 and via3, and the strap's layers are joined by via3 and via4 fields in every column. The guard rings, the damping resistors' rings and the capacitors' bottom plates are tied to the same strap.
 
-The bias mirror is placed at the right end of the row. Its NMOS devices stand in one row below a channel of metal3 tracks, one track a net, and the PMOS mirror stands above the channel. Every signal terminal reaches its track on a metal2 riser, and the sources go down to a vss rail or up to the vdd bus.
+The gate taps g1 to g4 leave on metal1 at the bottom edge, right of each cell, and the drain taps d1 to d4 leave on metal3 at the top edge over each cell's centre. The common-source device's gate bars leave its strip on opposite sides (the dummies' gate contacts block the other side), so the top bar loops round the guard ring under the device to meet the bottom bar. The cascode's bars meet in the same way over the upper ring. The vgb, lvcas and vcas trunks run on metal2 above the cells.
+
+The bias mirror is placed at the right end of the row. Its NMOS devices stand in one row below a channel of metal3 tracks, one track a net, and the PMOS mirror stands above the channel. Every signal terminal reaches its track on a metal2 riser. The NMOS sources and every NMOS guard ring go down to a metal2 rail, which joins the strap.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -31,32 +33,211 @@ The bias mirror is placed at the right end of the row. Its NMOS devices stand in
    * - d1, d2, d3, d4
      - metal3
      - top edge, over each cell's centre
-   * - vcas, vss
+   * - vss
+     - metal4 and metal5 strap
+     - one pin under each cell and one under the bias block
+   * - vcas
      - metal2
-     - left end of the trunk and the bus
-   * - vgb, iref, bias_en, icas
+     - left end of its trunk
+   * - vgb
+     - metal2
+     - where the sense trunk meets the force trunk, left of the bias block
+   * - iref, bias_en, icas
      - metal3
      - right end of each track in the bias channel
    * - vdd
      - metal2
      - supply bus over the PMOS mirror
 
+vgb force and sense
+-------------------
+
+The replica's 1.8 mA reaches its four groups on a force trunk, while the groups' gates sit on a separate sense trunk that carries no current. The two trunks meet only at the vgb pin, where the gate line also takes vgb. With one trunk, the 0.5 um metal2 dropped up to 96 mV along the row (resistance extracted, tt), the replica's gates sat below the cells' gates, and the cells carried up to 6.9 mA. Each group's drain crosses the sense trunk on a metal3 jumper with two via2 cuts at each end.
+
+Ground and current paths
+------------------------
+
+Every path is sized for 5.5 mA a column, the ff_hot current of a cell and its replica group with 3% added, and the strap for 22 mA in all. The limits are the kit's at 90 C (techlef of sky130_fd_sc_hd): mcon 0.36 mA a cut, via1 0.29, via2 and via3 0.48, via4 2.49, metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, metal5 10.17 mA/um. The cut counts and widths below are those printed by ``make layout`` into ``build/layout/distamp_core.paths``, for each cell (all four are drawn alike). The source terminals of the common-source strips are contacted over their whole height (11 mcon cuts a terminal), and the other terminals over the half that carries their via1 cuts (5 a terminal).
+
+.. list-table:: Current paths of one column at 5.5 mA
+   :header-rows: 1
+
+   * - Path
+     - Level
+     - Drawn
+     - Limit, mA
+     - Use
+   * - cell source
+     - mcon
+     - 231 cuts
+     - 83.2
+     - 7 %
+   * -
+     - metal1
+     - 21 terminals of 0.23 um, 4.83 um
+     - 13.5
+     - 41 %
+   * -
+     - via1
+     - 84 cuts
+     - 24.4
+     - 23 %
+   * -
+     - metal2 collector
+     - 21.27 um
+     - 59.6
+     - 9 %
+   * -
+     - via2
+     - 1248 cuts
+     - 599
+     - 1 %
+   * -
+     - via3
+     - 1196 cuts
+     - 574
+     - 1 %
+   * - middle node
+     - mcon
+     - 100 cuts
+     - 36.0
+     - 15 %
+   * -
+     - metal1
+     - 20 terminals of 0.23 um, 4.60 um
+     - 12.9
+     - 43 %
+   * -
+     - via1
+     - 80 cuts
+     - 23.2
+     - 24 %
+   * -
+     - metal2
+     - 19.48 um
+     - 54.5
+     - 10 %
+   * - cell drain
+     - mcon
+     - 100 cuts
+     - 36.0
+     - 15 %
+   * -
+     - metal1
+     - 20 terminals of 0.23 um, 4.60 um
+     - 12.9
+     - 43 %
+   * -
+     - via1
+     - 80 cuts
+     - 23.2
+     - 24 %
+   * -
+     - metal2 collector
+     - 1.6 um on each side of the tap, 3.20 um
+     - 8.96
+     - 61 %
+   * -
+     - via2 at the tap
+     - 15 cuts
+     - 7.2
+     - 76 %
+   * -
+     - metal3 tap
+     - 2.4 um
+     - 16.3
+     - 34 %
+   * - replica group source
+     - via1
+     - 12 cuts
+     - 3.48
+     - 158 % at 5.5 mA, 14 % at its 0.5 mA
+   * -
+     - metal2 collector
+     - 3.99 um
+     - 11.2
+     - 49 % at 5.5 mA
+   * -
+     - via2, via3
+     - 216 and 207 cuts
+     - 104, 99
+     - 6 %
+   * - replica group drain
+     - via2 of the jumper
+     - 2 cuts at each end
+     - 0.96
+     - 52 % at its 0.5 mA
+   * - strap, 22 mA
+     - metal3, metal4, metal5
+     - 10.1 um each
+     - 68.7, 68.7, 102.7
+     - 9 % on the three together
+   * -
+     - via3, via4
+     - 4750 and 1422 cuts
+     - 2280, 3541
+     - 1 %
+
+The replica group's own paths carry a quarter of the replica's 1.8 mA, so its column's 5.5 mA flows almost wholly in the cell's paths. The drain metal2 carries half the cell's current on each side of the tap.
+
+Magic's resistance extraction gives a net one port, at the label of that net painted last, so the script paints the pin of column 3 last. The strap then carries at most two columns' current past any cell, and the spread of the cells' currents from the strap alone is under 1 %. With the bias block's pin taken as the port, the spread read 1.4 % (at the bias end) and 2.0 % with one strap layer less.
+
 Matching
 --------
 
-The replica's 16 fingers are split into four groups of four, one left of each cell, each a 4-finger replica under a 4-finger cascode. They have the cells' orientation, finger width and length, and metal, so that a gradient along the row moves the replica and the cells alike. A 4-finger dummy with every terminal on vss closes each end of the row in both device rows.
+Every strip of the cells and the replica ends in a dummy gate in the same diffusion at each end, so no active finger lies at a diffusion edge and every active finger has a gate on both sides at the 0.48 um pitch. The dummies' gates and outer terminals are tied to the guard ring on local interconnect. The replica's 16 fingers are split into four groups of four beside the cells, so that a gradient along the row moves the replica and the cells alike.
 
-In the gain row, metal1 covers only the half of each finger that carries its vias, the lower half on the outer set of fingers and the upper half on the inner set. With full-height metal1 the drain taps coupled 31.6 fF to the cascode node, and with half-height metal1 they couple 14.7 fF.
+The distances below are from each active gate to the two ends of its diffusion, printed by the script and the same when read from the GDS with KLayout. They are the same in every column.
 
-The PMOS mirror is one 104-finger device of 4 um by 0.25 um with a shared source. Its 52 drain fingers are assigned to the diode (8), the replica source (36), the local cascode copy (4) and the icas copy (4) in the pattern ``r d r r r l r r d r r c r``, mirrored and repeated once, which is symmetric about the centre. A 2-finger dummy with every terminal on vdd closes each end.
+.. list-table:: Gate to diffusion edge, active fingers
+   :header-rows: 1
 
-The NMOS reference pair is placed as five single 4 um by 0.5 um fingers in the order copy, copy, ref, copy, copy, between two dummies with every terminal on vss.
+   * - Strip
+     - Gates
+     - Active
+     - Nearest, um
+     - Farthest, um
+     - Mean of 1/(sa + L/2) + 1/(sb + L/2), 1/um
+   * - cell, common-source and cascode
+     - 42
+     - 40
+     - 0.79
+     - 19.51
+     - 0.36
+   * - replica group, lower and cascode
+     - 6
+     - 4
+     - 0.79
+     - 2.23
+     - 1.44
+   * - first drawing, cell
+     - 40
+     - 40
+     - 0.31
+     - 19.03
+     - 0.49
+   * - first drawing, replica group
+     - 4
+     - 4
+     - 0.31
+     - 1.75
+     - 2.52
+
+The end fingers of every strip now see the same edge, but the replica's inner fingers lie at most 2.23 um from an edge while the cell's lie up to 19.5 um from one, so the stress term of the kit's model still differs between the replica and the cells (last column, computed from the distances with L = 0.15 um). Magic writes no sa or sb, so no simulation sees the difference. A replica group of four active fingers would need about eight dummy gates at each end to reach the cells' mean.
+
+The PMOS mirror is one 104-finger device of 4 um by 0.25 um with a shared source. Its 52 drain fingers are assigned to the diode (8), the replica source (36), the local cascode copy (4) and the icas copy (4) in the pattern ``r d r r r l r r d r r c r``, mirrored and repeated once, which is symmetric about the centre. A 2-finger dummy with every terminal on vdd closes each end. The NMOS reference pair is placed as five single 4 um by 0.5 um fingers in the order copy, copy, ref, copy, copy, between two dummies with every terminal on vss.
+
+Guard rings
+-----------
+
+Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 32 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied.
 
 Schematic changes for the match
 -------------------------------
 
 The schematic follows what is drawn, with the same devices and values:
 
+- Each cascode strip's dummy gates sit between the strip's end source (the middle node) and a terminal tied to the ring, so each appears in the schematic as an off device from the middle node to vss (xdummy_left and xdummy_right in each gain cell, xrepdummy1_left to xrepdummy4_right in the bias mirror). The lower strips' dummies have every terminal on vss, and signoff drops them.
 - The replica cell is four instances of four fingers (xreplica1 to xreplica4 under xrepcas1 to xrepcas4), each with its own cascode node.
 - The damping resistor is the generator's sky130_fd_pr__res_high_po_5p73 at l = 2.33 um (200 ohm). The 2.85 um generator's model gives about 300 ohm in its heads alone.
 - The hold resistor is sky130_fd_pr__res_high_po_0p35 at l = 2.48 um, which gives the value of the former generic resistor.
@@ -65,7 +246,7 @@ The schematic follows what is drawn, with the same devices and values:
 Extraction at the taps
 ----------------------
 
-The capacitances below are summed from the capacitors of the extracted netlist, written by ``make layout-caps`` (``signoff extract signoff/distamp_core.toml distamp_core``, then ``tclsh layout/tap_caps.tcl build/extracted/distamp_core.spice``). The mid column is the coupling to the cell's own cascode node, which the line sees almost as capacitance to ground because that node has a low impedance. The lines were designed with an estimate of 10 fF a tap.
+The capacitances below are summed from the capacitors of the amplifier's extraction (capacitance only), written by ``make layout-caps`` (``signoff extract signoff/distamp.toml distamp_core``, then ``tclsh layout/tap_caps.tcl build/extracted/distamp_core.spice``). The mid column is the coupling to the cell's own cascode node, which the line sees almost as capacitance to ground because that node has a low impedance. The lines were designed with an estimate of 10 fF a tap.
 
 .. list-table:: Extracted capacitance at the taps, fF
    :header-rows: 1
@@ -77,61 +258,123 @@ The capacitances below are summed from the capacitors of the extracted netlist, 
      - total
      - above 10 fF
    * - g1 to g4
-     - 13.4
-     - 5.5
+     - 21.4
+     - 5.1
      - 1.0
-     - 19.9
-     - 9.9
+     - 27.5
+     - 17.5
    * - d1 to d4
-     - 2.1 to 2.2
+     - 2.1
      - 14.7
-     - 5.5
-     - 22.4
-     - 12.4
+     - 6.4
+     - 23.2
+     - 13.2
 
-The four cells agree within 0.1 fF. No tap is more than 20 fF above the estimate, so the lines keep their own capacitance. Of the drain taps' other nets, 4.1 fF is to the cascode gate and 0.8 fF to vgb.
+The four cells agree within 0.1 fF. No tap is more than 20 fF above the estimate, so the lines keep their own capacitance. The gate taps gained 7.6 fF on the first drawing (19.9 fF), mostly to vss: the full-height metal1 on the source terminals beside every gate finger, and the gate loop under the source collector.
+
+Resistance extracted
+--------------------
+
+``signoff/distamp_core.toml`` extracts the core with resistance (Magic gives about 20,000 resistors) and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb.
+
+The bounds of the rows are 2% either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --out build/try/core_schematic``. The extracted column is from ``signoff run signoff/distamp_core.toml -j 2``.
+
+.. list-table:: Core at dc and cell 1 at 1 GHz
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt
+     - Extracted, tt
+     - Schematic, ff_hot
+     - Extracted, ff_hot
+   * - cell 1, mA
+     - 4.3566
+     - 4.1870 (-3.9 %)
+     - 4.7632
+     - 4.6221 (-3.0 %)
+   * - cell 2, mA
+     - 4.3575
+     - 4.2017 (-3.6 %)
+     - 4.7648
+     - 4.6389 (-2.6 %)
+   * - cell 3, mA
+     - 4.3601
+     - 4.2218 (-3.2 %)
+     - 4.7696
+     - 4.6630 (-2.2 %)
+   * - cell 4, mA
+     - 4.3644
+     - 4.2214 (-3.3 %)
+     - 4.7775
+     - 4.6658 (-2.3 %)
+   * - spread of the four, %
+     - 0.18
+     - 0.82
+     - 0.30
+     - 0.94
+   * - vgb, V
+     - 0.86694
+     - 0.87080 (+0.45 %)
+     - 0.82066
+     - 0.82296 (+0.28 %)
+   * - Re(Y21) of cell 1 at 1 GHz, mS
+     - 38.608
+     - 35.136 (-9.0 %)
+     - 37.158
+     - 33.885 (-8.8 %)
+
+The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. The loss is in the devices' own diffusion contacts, not in the drawn metal: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 60 ohm (1.6 ohm a cell). In the extracted netlist of this run at tt, setting every vss resistor to 1 mohm brings the cells to 2.2 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 0.9 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the contacts of the other nets. The schematic's models have no contact resistance, so no drawing of these devices at this finger size meets 2 %.
 
 Results with the extracted core
 -------------------------------
 
-Each figure below is from one run at tt with the trim code at 4. The extracted column is the layout's netlist with capacitance, and the schematic column is ``ip/distamp_core.spice`` as now changed (no wire loads).
+The amplifier on the new extraction (capacitance only) at tt, from ``signoff sim signoff/distamp.toml sparam --corner tt --samples 0 -j 1 --out build/try/sparam_tt`` and the same with ``model`` and ``--out build/try/model_tt``. The schematic column is the sparam command with ``--schematic`` and ``--out build/try/sparam_tt_schematic``. The trim search set code 4 in each run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Extracted
+     - Schematic, tt
+     - Extracted, tt
    * - S21 at 1 GHz
-     - 10.85 dB
-     - 10.78 dB
-   * - group-delay variation, 0.5 to 2.5 GHz
-     - 2.49 ps
-     - 1.77 ps
-   * - least Rollett K
-     - 5.44
-     - 4.37
+     - 10.923 dB
+     - 10.837 dB
    * - -3 dB bandwidth
-     - 8.66 GHz
-     - 8.47 GHz
-   * - gain of the 1 GHz tone after wake-up
-     - 10.77 dB
-     - 10.70 dB
-   * - wake-up time
-     - 75.24 ns
-     - 75.24 ns
-   * - power
-     - 36.01 mW
-     - 36.01 mW
-   * - cells' current at the operating point
-     - 17.44 mA
-     - 17.44 mA
+     - 8.786 GHz
+     - 8.516 GHz
+   * - flatness, 0.1 to 3 GHz
+     - 1.883 dB
+     - 1.949 dB
+   * - group-delay variation, 0.5 to 2.5 GHz
+     - 6.163 ps
+     - 8.899 ps
+   * - largest S11, 0.1 to 3 GHz
+     - -9.103 dB
+     - -9.095 dB
+   * - largest S22, 0.1 to 3 GHz
+     - -20.557 dB
+     - -20.607 dB
+   * - least Rollett K, largest abs(delta)
+     - 5.466, 0.591
+     - 4.498, 0.591
+   * - model against the transistors at 1 GHz
+     -
+     - 0.031 dB
+   * - model's Y11, Y21 and Y22 errors
+     -
+     - 0.58 %, 0.13 %, 0.12 %
+   * - model's band errors, S21 and S11
+     -
+     - 0.045 dB, 0.0071
+   * - model's delay error
+     -
+     - 1.28 ps
 
-The S-parameter figures are from ``signoff sim signoff/distamp.toml sparam --corner tt --samples 0 -j 1 --out build/core/sparam_tt`` and the wake figures from the same command with ``wake`` and ``--out build/core/wake_tt``. The schematic column adds ``--schematic``. With the extracted core, the pd bench (``signoff sim signoff/distamp.toml pd --corner ff_hot --samples 0 -j 1 --out build/core/pd_ff_hot``, and the same at ff_cold) gives a power-down current of 0.25 uA at ff_hot and a highest drain-line voltage of 1.922 V at ff_hot and 1.926 V at ff_cold. With the estimated wire loads, the schematic had given 10.7 dB, about 1.9 ps, 10.74 dB and 75.2 ns for S21, group-delay variation, tone gain and wake-up time.
+The model bench found cell 1 at 4.3565 mA with gm = Re(Y21) = 38.74 mS on the capacitance-only extraction, so the contact resistance that the core's own configuration sees is not in the amplifier's rows.
 
 Checks
 ------
 
-``signoff run signoff/distamp_core.toml`` (or ``make layout-check``) runs DRC in KLayout and Magic, LVS with Magic and netgen, the extraction, and the core's own row. The row is the four cells' total current at tt from ``benches/core_dc.sp``, which holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. It must lie between 12 mA and 28 mA. The lower bound keeps S21 at tt above 7 dB even if gm falls in proportion to the current, and the upper bound keeps the power below 60 mW and the drain line's overshoot at power-down entry within the 1.95 V that the models cover. The extracted core carries 17.44 mA.
+``make layout-check`` runs the tap check and then ``signoff run signoff/distamp_core.toml``, which runs DRC in KLayout and Magic, LVS with Magic and netgen, the extraction with resistance, the core's rows and its two planted faults. The row cell_current holds the four cells' total current at tt between 12 mA and 28 mA. The lower bound keeps S21 at tt above 7 dB even if gm falls in proportion to the current, and the upper bound keeps the power below 60 mW and the drain line's overshoot at power-down entry within the 1.95 V that the models cover.
 
-The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via between cell 3's cascode gate fingers and its damping resistor unpainted. The configuration rebuilds the layout with ``make layout`` and requires LVS to fail.
+The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via between cell 3's cascode gate fingers and its damping resistor unpainted, and LVS must fail. ``tests/faults/ground_via_single.patch`` draws the via2 and via3 fields under cell 2's source collector as one via of each kind. LVS still matches, cell 2 carries 3.72 mA against about 4.18 mA for the others at tt, and the spread row fails at 11.7 %. Both layout faults rebuild the layout with ``make layout``.
