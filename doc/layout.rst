@@ -323,7 +323,7 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - 37.158
      - 33.885 (-8.8 %)
 
-The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. The loss is in the devices' own diffusion contacts, not in the drawn metal: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 60 ohm (1.6 ohm a cell). In the extracted netlist of this run at tt, setting every vss resistor to 1 mohm brings the cells to 2.2 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 0.9 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the contacts of the other nets. The schematic's models have no contact resistance, so no drawing of these devices at this finger size meets 2 %.
+The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. The loss is in the devices' own diffusion contacts, not in the drawn metal: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 44 ohm (1.1 ohm a cell). In the extracted netlist of this run at tt, setting every vss resistor to 1 mohm brings the cells to 2.2 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 0.9 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the resistance of the other nets, which was not split further. The schematic's models have no contact resistance, so no drawing of these devices at this finger size meets 2 %.
 
 Results with the extracted core
 -------------------------------

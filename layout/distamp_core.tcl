@@ -200,8 +200,8 @@ set lvcas_trunk {9.9 10.4}
 set vcas_trunk {11.0 11.6}
 
 # metal1 only over the half of each terminal that carries its vias, which halves the drain taps'
-# coupling to the cascode node. The sources of the lower devices are contacted over their whole height:
-# with half-height metal their local interconnect puts about 60 ohm in series with each terminal
+# coupling to the cascode node. The sources of the lower devices are contacted over their whole height,
+# which takes the resistance that Magic extracts in series with each finger's source from 63 to 44 ohm
 set half_metal {viadrn -45 viasrc +45}
 set source_metal {viadrn -45 viasrc 100}
 set cell_fingers 42
