@@ -105,6 +105,21 @@ Unused gate contacts
 Drain-tap capacitance
    With the generator's full-height metal1 on every finger, each drain tap read 39.5 fF in the extraction, 31.6 fF of it to the cell's cascode node, which is 29.5 fF above the lines' 10 fF estimate. Fix: metal1 only over the half of each finger that carries its vias, which gives 22.4 fF.
 
+Replica current on the vgb trunk
+   With resistance extracted, the first redrawn core carried 6.43 to 6.89 mA a cell at tt against 4.36 mA on the schematic, with vgb at 0.951 V (``signoff sim signoff/distamp_core.toml core_dc --corner tt``). Cause: the replica's 1.8 mA reached its four groups on the same 0.5 um metal2 trunk that fed their gates, and the trunk dropped up to 88 mV, so the replica's gates sat well below the cells' gates at the pin. Fix: a force trunk for the drains and a sense trunk for the gates that meet only at the vgb pin.
+
+Split strap with joined pins
+   The strap was first drawn as one piece a column, each with its own vss pin, and ``joined = ["vss"]`` on the cell. LVS matched, but with resistance extracted only the piece of one pin reached the vss port, the others floated, and the cells read 0.004 to 0.13 mA with vgb at 1.796 V. Fix: one continuous strap with a pin under each cell.
+
+Strap and the extraction's port
+   Magic's resistance extraction gives a net one port, at the label painted last. With the bias block's pin last the four cells spread 1.4 % at tt, and with cell 3's pin last 0.8 %. Fix: the script paints cell 3's pin last.
+
+Source contacts at half height
+   Re(Y21) of cell 1 read 34.4 mS against 38.6 mS on the schematic at tt, and the cells 3.8 to 4.5 % low. Cause: the extraction puts 63 ohm in series with each finger's source, from the licon cuts and the local interconnect of the half-height metal (the generator's source and drain sides are its odd and even terminals depending on the finger count, so the first attempt at full height went on the drains). Fix: full-height metal on the source terminals, 44 ohm a finger, which gives 35.1 mS. The rest is the diffusion contact itself (see the Resistance extracted section of the drawn core's page), and the rows that hold the current and Re(Y21) within 2 % of the schematic are unmet.
+
+Ground via stack left out
+   A planted fault that left out the via2 and via3 fields under one cell's collector was caught by LVS, not by the spread row, because signoff refuses a source that reaches its net only through the substrate. Fix: the fault draws the fields as one via of each kind, which LVS passes and which moves the spread to 11.7 %.
+
 Set-up, faults and release phase
 --------------------------------
 

@@ -52,7 +52,7 @@ The bias mirror is placed at the right end of the row. Its NMOS devices stand in
 vgb force and sense
 -------------------
 
-The replica's 1.8 mA reaches its four groups on a force trunk, while the groups' gates sit on a separate sense trunk that carries no current. The two trunks meet only at the vgb pin, where the gate line also takes vgb. With one trunk, the 0.5 um metal2 dropped up to 96 mV along the row (resistance extracted, tt), the replica's gates sat below the cells' gates, and the cells carried up to 6.9 mA. Each group's drain crosses the sense trunk on a metal3 jumper with two via2 cuts at each end.
+The replica's 1.8 mA reaches its four groups on a force trunk, while the groups' gates sit on a separate sense trunk that carries no current. The two trunks meet only at the vgb pin, where the gate line also takes vgb. With one trunk, the 0.5 um metal2 dropped up to 88 mV along the row (resistance extracted, tt), the replica's gates sat below the cells' gates, and the cells carried up to 6.9 mA. Each group's drain crosses the sense trunk on a metal3 jumper with two via2 cuts at each end.
 
 Ground and current paths
 ------------------------
