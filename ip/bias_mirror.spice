@@ -27,25 +27,25 @@ xloff lvcas bias_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=
 
 * replica cell
 * 16 cell fingers, 1/gm about 64 ohm, in four groups of four drawn beside the cells so that they share the
-* cells' gradient. each group has its own cascode node, and each of its strips ends in a dummy gate at
-* each end as the cells' strips do. the cascode strips' dummies are listed, the lower strips' have every
-* terminal on vss
+* cells' gradient. each group has its own cascode node. each of its strips carries nine dummy gates at
+* each end on its own gate net, with every dummy terminal on the strip's end source, so that the stress
+* term over its active fingers matches the cells' 40-finger strips
 xrepcas1 vgb lvcas repmid1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 1
 xreplica1 repmid1 vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 1
-xrepdummy1_left repmid1 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.24 pd=0 ps=8.62 $ dummy gate, drain shared with the end source
-xrepdummy1_right repmid1 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.24 pd=0 ps=8.62 $ dummy gate, drain shared with the end source
+xrepdummy1 vss vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ nine dummy gates at each end of the lower strip
+xrepcasdummy1 repmid1 lvcas repmid1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ nine dummy gates at each end of the cascode strip
 xrepcas2 vgb lvcas repmid2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 2
 xreplica2 repmid2 vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 2
-xrepdummy2_left repmid2 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.24 pd=0 ps=8.62 $ dummy gate, drain shared with the end source
-xrepdummy2_right repmid2 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.24 pd=0 ps=8.62 $ dummy gate, drain shared with the end source
+xrepdummy2 vss vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ nine dummy gates at each end of the lower strip
+xrepcasdummy2 repmid2 lvcas repmid2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ nine dummy gates at each end of the cascode strip
 xrepcas3 vgb lvcas repmid3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 3
 xreplica3 repmid3 vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 3
-xrepdummy3_left repmid3 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.24 pd=0 ps=8.62 $ dummy gate, drain shared with the end source
-xrepdummy3_right repmid3 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.24 pd=0 ps=8.62 $ dummy gate, drain shared with the end source
+xrepdummy3 vss vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ nine dummy gates at each end of the lower strip
+xrepcasdummy3 repmid3 lvcas repmid3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ nine dummy gates at each end of the cascode strip
 xrepcas4 vgb lvcas repmid4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 4
 xreplica4 repmid4 vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ beside cell 4
-xrepdummy4_left repmid4 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.24 pd=0 ps=8.62 $ dummy gate, drain shared with the end source
-xrepdummy4_right repmid4 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.24 pd=0 ps=8.62 $ dummy gate, drain shared with the end source
+xrepdummy4 vss vgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ nine dummy gates at each end of the lower strip
+xrepcasdummy4 repmid4 lvcas repmid4 vss sky130_fd_pr__nfet_01v8 l=0.15 w=72 nf=18 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ nine dummy gates at each end of the cascode strip
 
 * power-down hold
 * iref alone drives one cell finger at the replica's current density, and the result is tied to vgb

@@ -151,10 +151,11 @@ proc dummy_ties {x y fingers} {
     rect m1 [expr {$right - 0.2}] [expr {$y + 2.16}] [expr {$right + 0.2}] [expr {$y + 2.39}]
 }
 
-# gate bars over the active fingers, the bottom one out to x_right and the top one out to x_left
-proc gate_bars {x y fingers x_left x_right} {
-    set bottom_first [finger $x $fingers 2]
-    set top_last [finger $x $fingers [expr {$fingers - 3}]]
+# gate bars over the fingers from skip on, the bottom one out to x_right and the top one out to x_left.
+# skip 2 leaves out the dummies of a strip whose dummy gates are tied to the guard ring
+proc gate_bars {x y fingers x_left x_right {skip 2}} {
+    set bottom_first [finger $x $fingers $skip]
+    set top_last [finger $x $fingers [expr {$fingers - 1 - $skip}]]
     rect m1 [expr {$bottom_first - 0.145}] [expr {$y - 2.39}] [expr {$x_right + 0.15}] [expr {$y - 2.16}]
     rect m1 [expr {$x_left - 0.15}] [expr {$y + 2.16}] [expr {$top_last + 0.145}] [expr {$y + 2.39}]
 }
@@ -181,11 +182,35 @@ proc pair_vias {x fingers} {
     return [list $source [expr {min($middle_low, $middle_high)}] $drain]
 }
 
+# terminal vias of a replica group. Its dummy gates are on the group's own gate nets, vgb below and lvcas
+# above, with every dummy terminal on the strip's end source (vss below, the middle node above), so
+# that each dummy is shorted. Odd terminals are sources; the even dummy terminals get metal1 down to
+# the source half
+proc replica_vias {x} {
+    global row_a row_b replica_fingers replica_dummies
+    for {set k 0} {$k <= $replica_fingers} {incr k} {
+        set xt [terminal $x $replica_fingers $k]
+        set active [expr {$k > $replica_dummies && $k < $replica_fingers - $replica_dummies}]
+        if {$k % 2 == 0 && !$active} {
+            foreach y [list $row_a $row_b] {
+                rect m1 [expr {$xt - 0.115}] [expr {$y - 1.915}] [expr {$xt + 0.115}] [expr {$y + 1.915}]
+            }
+        }
+        if {$k % 2 || !$active} {
+            finger_via $xt [expr {$row_a - 1.9}] [expr {$row_a - 0.5}]
+            finger_via $xt [expr {$row_b - 1.9}] [expr {$row_b - 0.5}]
+        } else {
+            finger_via $xt [expr {$row_a + 0.5}] [expr {$row_a + 1.9}]
+            finger_via $xt [expr {$row_b + 0.5}] [expr {$row_b + 1.9}]
+        }
+    }
+}
+
 set row_a 0.0
 set row_b 5.57
 set top 22.5
-set column_pitch 62.2
-set cell_offset 15.0
+set column_pitch 70.0
+set cell_offset 18.9
 set gate_y 3.9
 
 # vss strap, metal3 to metal5 under the whole row
@@ -205,7 +230,10 @@ set vcas_trunk {11.0 11.6}
 set half_metal {viadrn -45 viasrc +45}
 set source_metal {viadrn -45 viasrc 100}
 set cell_fingers 42
-set replica_fingers 6
+# the replica's strips carry nine dummy gates at each end, so that the mean of the kit's stress term over
+# its four active fingers comes within 4% of the cells'
+set replica_dummies 9
+set replica_fingers [expr {4 + 2 * $replica_dummies}]
 set replica_half [ring_half $replica_fingers]
 
 # gain cells and replica groups
@@ -227,16 +255,14 @@ for {set k 0} {$k < 4} {incr k} {
     place sky130_fd_pr__nfet_01v8 cascode$n $xc $row_b w 4 l 0.15 nf $fingers {*}$half_metal
     set damp [place sky130_fd_pr__res_high_po_5p73 damp$n $xres $row_b l 2.33 viagb 100]
     set mim [place sky130_fd_pr__cap_mim_m3_1 gatecap$n $xmim 5.7 w 20 l 20]
-    foreach {x strip} [list $xr $replica_fingers $xc $fingers] {
-        dummy_ties $x $row_a $strip
-        dummy_ties $x $row_b $strip
-    }
+    dummy_ties $xc $row_a $fingers
+    dummy_ties $xc $row_b $fingers
 
     # replica group: terminals, the middle node and the drain to the vgb trunk
-    pair_vias $xr $replica_fingers
-    set outer [expr {[terminal $xr $replica_fingers 1] - 0.14}]
+    replica_vias $xr
+    set outer [expr {[terminal $xr $replica_fingers 0] - 0.14}]
     rect m2 $outer [expr {$row_a + 0.3}] [expr {2 * $xr - $outer}] [expr {$row_b - 0.3}]
-    set outer [expr {[terminal $xr $replica_fingers 2] - 0.14}]
+    set outer [expr {[terminal $xr $replica_fingers $replica_dummies] - 0.14}]
     rect m2 $outer [expr {$row_b + 0.3}] [expr {2 * $xr - $outer}] [expr {$row_b + 1.9}]
     rect m2 [expr {$xr - 0.5}] [expr {$row_b + 0.3}] [expr {$xr + 0.5}] 7.8
     rect m3 [expr {$xr - 0.45}] 7.3 [expr {$xr + 0.45}] 9.5
@@ -249,8 +275,8 @@ for {set k 0} {$k < 4} {incr k} {
     set x_vgb_right [expr {$xr + $replica_half + 0.45}]
     set x_lvcas_left [expr {$xr - $replica_half - 1.05}]
     set x_lvcas_right [expr {$xr + $replica_half + 1.05}]
-    gate_bars $xr $row_a $replica_fingers $x_vgb_left $x_vgb_right
-    gate_bars $xr $row_b $replica_fingers $x_lvcas_left $x_lvcas_right
+    gate_bars $xr $row_a $replica_fingers $x_vgb_left $x_vgb_right 0
+    gate_bars $xr $row_b $replica_fingers $x_lvcas_left $x_lvcas_right 0
     foreach x [list $x_vgb_left $x_vgb_right] y [list [expr {$row_a + 2.275}] [expr {$row_a - 2.275}]] {
         via1 $x $y
         rect m2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [lindex $sense_trunk 1]
@@ -335,17 +361,24 @@ for {set k 0} {$k < 4} {incr k} {
         note "path cell_middle mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $middle_cuts metal1_um [format %.2f [expr {($terminals / 2) * 0.23}]] metal2_um [format %.2f $middle_width]"
         note "path cell_drain mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $drain_cuts metal1_um [format %.2f [expr {($terminals / 2) * 0.23}]] metal2_um [format %.2f [expr {2 * $collector_height}]] via2 $tap_cuts metal3_um $tap_width"
         note "path replica_drain via2 $jumper_cuts"
-        note "path replica_source via1 [expr {($replica_fingers / 2) * [cuts via1 0.26 1.4]}] metal2_um [format %.2f $replica_width] via2 $replica_via2 via3 $replica_via3"
+        note "path replica_source via1 [expr {3 * [cuts via1 0.26 1.4]}] metal2_um [format %.2f $replica_width] via2 $replica_via2 via3 $replica_via3"
     }
 }
 set xlast_mim $xmim
 set xright_mim [lindex $mim 2]
 
 # strip edges: the distance from each active gate to the diffusion's ends
-foreach {device fingers} [list cell $cell_fingers replica $replica_fingers] {
-    set near [expr {$edge + $pitch}]
-    set far [expr {$edge + ($fingers - 2) * $pitch}]
-    note "edges $device fingers $fingers active [expr {$fingers - 2}] nearest_um [format %.2f $near] farthest_um [format %.2f $far]"
+foreach {device fingers dummies} [list cell $cell_fingers 1 replica $replica_fingers $replica_dummies] {
+    set near [expr {$edge + $dummies * $pitch}]
+    set far [expr {$edge + ($fingers - 1 - $dummies) * $pitch}]
+    set stress 0.0
+    for {set f $dummies} {$f < $fingers - $dummies} {incr f} {
+        set sa [expr {$edge + $f * $pitch}]
+        set sb [expr {$edge + ($fingers - 1 - $f) * $pitch}]
+        set stress [expr {$stress + 1.0 / ($sa + 0.075) + 1.0 / ($sb + 0.075)}]
+    }
+    set active [expr {$fingers - 2 * $dummies}]
+    note "edges $device fingers $fingers active $active nearest_um [format %.2f $near] farthest_um [format %.2f $far] stress_per_um [format %.3f [expr {$stress / $active}]]"
 }
 
 # gain row trunks. The replica's drain current flows on the force trunk, while the replica's gates sit on a
