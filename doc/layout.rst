@@ -3,7 +3,7 @@ Drawn core
 
 The core (the four gain cells and the bias mirror of ``ip/distamp_core.spice``) is drawn by one Magic script, ``layout/distamp_core.tcl``, from the kit's device generators. ``make layout`` runs it in batch and writes ``build/layout/distamp_core.gds``, with the cut counts, widths and strip edges of the drawing in ``build/layout/distamp_core.paths`` beside it. The script places generator cells and paints its own wires on local interconnect and metal1 to metal5. The lines, terminations, decoupling, cascode bias and sequencer are not part of it.
 
-The drawn core is 386.7 um wide and 37.9 um high. The amplifier's configuration, ``signoff/distamp.toml``, simulates the extraction with capacitance only in every locked row, because Magic extracts no inductance. The core's own configuration, ``signoff/distamp_core.toml``, extracts resistance as well and holds the core's currents and transadmittance against the schematic.
+The drawn core is 417.9 um wide and 37.9 um high. The amplifier's configuration, ``signoff/distamp.toml``, simulates the extraction with capacitance only in every locked row, because Magic extracts no inductance. The core's own configuration, ``signoff/distamp_core.toml``, extracts resistance as well and holds the core's currents and transadmittance against the schematic.
 
 .. image:: plots/distamp_core_layout.png
    :width: 100%
@@ -13,7 +13,7 @@ The image is written by ``make layout-png`` from the GDS of the script, with met
 Floorplan
 ---------
 
-The four cells sit in one row at a pitch of 62.2 um, in the order of the line taps. Each column holds, from left to right, a replica group, the cell, its 200 ohm damping resistor and its 0.8 pF MIM capacitor. The cell's common-source device is placed at the bottom and its cascode above it, and both share one guard-ring side. Each device is one strip of 42 gates of 4 um, 40 active and one dummy at each end. The resistor is a res_high_po of 5.73 um by 2.33 um, and the capacitor is 20 um by 20 um with its top plate brought to the cascode gate on metal4.
+The four cells sit in one row at a pitch of 70.0 um, in the order of the line taps. Each column holds, from left to right, a replica group, the cell, its 200 ohm damping resistor and its 0.8 pF MIM capacitor. The cell's common-source device is placed at the bottom and its cascode above it, and both share one guard-ring side. Each cell device is one strip of 42 gates of 4 um, 40 active and one dummy at each end, and each replica device one strip of 22 gates, 4 active and nine dummies at each end. The resistor is a res_high_po of 5.73 um by 2.33 um, and the capacitor is 20 um by 20 um with its top plate brought to the cascode gate on metal4.
 
 A vss strap of metal3, metal4 and metal5, each 10.1 um wide, runs under the whole row and under the bias block. Under every strip a metal2 collector takes the source fingers down to the strap through fields of via2 and via3, and the strap's layers are joined by via3 and via4 fields in every column. The guard rings, the damping resistors' rings and the capacitors' bottom plates are tied to the same strap.
 
@@ -149,19 +149,19 @@ Every path is sized for 5.5 mA a column, the ff_hot current of a cell and its re
      - 34 %
    * - replica group source
      - via1
-     - 12 cuts
+     - 12 cuts on the active sources
      - 3.48
-     - 158 % at 5.5 mA, 14 % at its 0.5 mA
+     - 14 % at its 0.5 mA
    * -
      - metal2 collector
-     - 3.99 um
-     - 11.2
-     - 49 % at 5.5 mA
+     - 11.67 um
+     - 32.7
+     - 2 %
    * -
      - via2, via3
-     - 216 and 207 cuts
-     - 104, 99
-     - 6 %
+     - 672 and 644 cuts
+     - 323, 309
+     - under 1 %
    * - replica group drain
      - via2 of the jumper
      - 2 cuts at each end
@@ -174,20 +174,20 @@ Every path is sized for 5.5 mA a column, the ff_hot current of a cell and its re
      - 9 % on the three together
    * -
      - via3, via4
-     - 4750 and 1422 cuts
-     - 2280, 3541
+     - 5150 and 1542 cuts
+     - 2472, 3840
      - 1 %
 
 The replica group's own paths carry a quarter of the replica's 1.8 mA, so its column's 5.5 mA flows almost wholly in the cell's paths. The drain metal2 carries half the cell's current on each side of the tap.
 
-Magic's resistance extraction gives a net one port, at the label of that net painted last, so the script paints the pin of column 3 last. The strap then carries at most two columns' current past any cell, and the spread of the cells' currents from the strap alone is under 1 %. With the bias block's pin taken as the port, the spread read 1.4 % (at the bias end) and 2.0 % with one strap layer less.
+Magic's resistance extraction gives a net one port, at the label of that net painted last, so the script paints the pin of column 3 last. The strap then carries at most two columns' current past any cell, and the spread of the cells' currents is about 1 %. On an earlier drawing with the bias block's pin taken as the port it was 1.4 %.
 
 Matching
 --------
 
-Every strip of the cells and the replica ends in a dummy gate in the same diffusion at each end, so no active finger lies at a diffusion edge and every active finger has a gate on both sides at the 0.48 um pitch. The dummies' gates and outer terminals are tied to the guard ring on local interconnect. The replica's 16 fingers are split into four groups of four beside the cells, so that a gradient along the row moves the replica and the cells alike.
+Every strip of the cells and the replica ends in dummy gates in the same diffusion, so no active finger lies at a diffusion edge and every active finger has a gate on both sides at the 0.48 um pitch. The cells' strips carry one dummy at each end, with its gate and outer terminal tied to the guard ring on local interconnect. The replica's 16 fingers are split into four groups of four beside the cells, so that a gradient along the row moves the replica and the cells alike, and each group's strips carry nine dummies at each end. The replica's dummy gates sit on the strip's own gate net (vgb below, lvcas above) and every dummy terminal on the strip's end source (vss below, the group's middle node above), so each dummy has its drain and source on one net, and the gate bars run over every finger.
 
-The distances below are from each active gate to the two ends of its diffusion, printed by the script and the same when read from the GDS with KLayout. They are the same in every column.
+The kit's model moves a finger's current with the sum of 1/(sa + L/2) and 1/(sb + L/2), where sa and sb are the distances from the gate to the two ends of its diffusion. The nine dummies bring the replica's mean of that sum within 4 % of the cells'. The distances below are printed by the script and are the same when read from the GDS with KLayout (the first drawing's strips are shown for comparison). They are the same in every column.
 
 .. list-table:: Gate to diffusion edge, active fingers
    :header-rows: 1
@@ -203,27 +203,27 @@ The distances below are from each active gate to the two ends of its diffusion, 
      - 40
      - 0.79
      - 19.51
-     - 0.36
+     - 0.358
    * - replica group, lower and cascode
-     - 6
+     - 22
      - 4
-     - 0.79
-     - 2.23
-     - 1.44
+     - 4.63
+     - 6.07
+     - 0.372
    * - first drawing, cell
      - 40
      - 40
      - 0.31
      - 19.03
-     - 0.49
+     - 0.485
    * - first drawing, replica group
      - 4
      - 4
      - 0.31
      - 1.75
-     - 2.52
+     - 2.522
 
-The end fingers of every strip now see the same edge, but the replica's inner fingers lie at most 2.23 um from an edge while the cell's lie up to 19.5 um from one, so the stress term of the kit's model still differs between the replica and the cells (last column, computed from the distances with L = 0.15 um). Magic writes no sa or sb, so no simulation sees the difference. A replica group of four active fingers would need about eight dummy gates at each end to reach the cells' mean.
+The last column is computed from the distances with L = 0.15 um. Magic writes no sa or sb, so no simulation sees these differences, and the figures are the geometry's only.
 
 The PMOS mirror is one 104-finger device of 4 um by 0.25 um with a shared source. Its 52 drain fingers are assigned to the diode (8), the replica source (36), the local cascode copy (4) and the icas copy (4) in the pattern ``r d r r r l r r d r r c r``, mirrored and repeated once, which is symmetric about the centre. A 2-finger dummy with every terminal on vdd closes each end. The NMOS reference pair is placed as five single 4 um by 0.5 um fingers in the order copy, copy, ref, copy, copy, between two dummies with every terminal on vss.
 
@@ -237,7 +237,8 @@ Schematic changes for the match
 
 The schematic follows what is drawn, with the same devices and values:
 
-- Each cascode strip's dummy gates sit between the strip's end source (the middle node) and a terminal tied to the ring, so each appears in the schematic as an off device from the middle node to vss (xdummy_left and xdummy_right in each gain cell, xrepdummy1_left to xrepdummy4_right in the bias mirror). The lower strips' dummies have every terminal on vss, and signoff drops them.
+- Each cell's cascode strip has a dummy gate at each end between the strip's end source (the middle node) and a terminal tied to the ring, so each appears in the schematic as an off device from the middle node to vss (xdummy_left and xdummy_right in each gain cell). The cell's lower strip's dummies have every terminal on vss, and signoff drops them.
+- Each replica group's dummies appear as one device a strip (xrepdummy1 to xrepdummy4 from vss to vss with the gate on vgb, xrepcasdummy1 to xrepcasdummy4 from the group's middle node to itself with the gate on lvcas), because signoff keeps a shorted device whose gate is on another net.
 - The replica cell is four instances of four fingers (xreplica1 to xreplica4 under xrepcas1 to xrepcas4), each with its own cascode node.
 - The damping resistor is the generator's sky130_fd_pr__res_high_po_5p73 at l = 2.33 um (200 ohm). The 2.85 um generator's model gives about 300 ohm in its heads alone.
 - The hold resistor is sky130_fd_pr__res_high_po_0p35 at l = 2.48 um, which gives the value of the former generic resistor.
@@ -289,41 +290,41 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - Extracted, ff_hot
    * - cell 1, mA
      - 4.3566
-     - 4.1870 (-3.9 %)
+     - 4.1633 (-4.4 %)
      - 4.7632
-     - 4.6221 (-3.0 %)
+     - 4.5967 (-3.5 %)
    * - cell 2, mA
      - 4.3575
-     - 4.2017 (-3.6 %)
+     - 4.1794 (-4.1 %)
      - 4.7648
-     - 4.6389 (-2.6 %)
+     - 4.6151 (-3.1 %)
    * - cell 3, mA
      - 4.3601
-     - 4.2218 (-3.2 %)
+     - 4.2047 (-3.6 %)
      - 4.7696
-     - 4.6630 (-2.2 %)
+     - 4.6450 (-2.6 %)
    * - cell 4, mA
      - 4.3644
-     - 4.2214 (-3.3 %)
-     - 4.7775
-     - 4.6658 (-2.3 %)
+     - 4.1998 (-3.8 %)
+     - 4.7776
+     - 4.6432 (-2.8 %)
    * - spread of the four, %
      - 0.18
-     - 0.82
+     - 0.99
      - 0.30
-     - 0.94
+     - 1.05
    * - vgb, V
      - 0.86694
-     - 0.87080 (+0.45 %)
+     - 0.87015 (+0.37 %)
      - 0.82066
-     - 0.82296 (+0.28 %)
+     - 0.82225 (+0.19 %)
    * - Re(Y21) of cell 1 at 1 GHz, mS
      - 38.608
-     - 35.136 (-9.0 %)
+     - 35.034 (-9.3 %)
      - 37.158
-     - 33.885 (-8.8 %)
+     - 33.779 (-9.1 %)
 
-The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. The loss is in the devices' own diffusion contacts, not in the drawn metal: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 44 ohm (1.1 ohm a cell). In the extracted netlist of this run at tt, setting every vss resistor to 1 mohm brings the cells to 2.2 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 0.9 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the resistance of the other nets, which was not split further. The schematic's models have no contact resistance, so no drawing of these devices at this finger size meets 2 %.
+The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. The loss is in the devices' own diffusion contacts, not in the drawn metal: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 44 ohm (1.1 ohm a cell). In the extracted netlist of this run at tt, run again by hand with signoff's deck, setting every vss resistor to 1 mohm brings the cells to 2.3 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 1.0 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the resistance of the other nets, which was not split further. The source contacts alone cost Re(Y21) about 6 % (37.48 against 35.39 mS in the two runs), and the schematic's models have no contact resistance, so that row cannot be met by the metal of the drawing.
 
 Results with the extracted core
 -------------------------------
@@ -338,37 +339,37 @@ The amplifier on the new extraction (capacitance only) at tt, from ``signoff sim
      - Extracted, tt
    * - S21 at 1 GHz
      - 10.923 dB
-     - 10.837 dB
+     - 10.836 dB
    * - -3 dB bandwidth
      - 8.786 GHz
-     - 8.516 GHz
+     - 8.512 GHz
    * - flatness, 0.1 to 3 GHz
      - 1.883 dB
-     - 1.949 dB
+     - 1.963 dB
    * - group-delay variation, 0.5 to 2.5 GHz
      - 6.163 ps
-     - 8.899 ps
+     - 8.579 ps
    * - largest S11, 0.1 to 3 GHz
      - -9.103 dB
-     - -9.095 dB
+     - -9.051 dB
    * - largest S22, 0.1 to 3 GHz
      - -20.557 dB
-     - -20.607 dB
+     - -20.609 dB
    * - least Rollett K, largest abs(delta)
      - 5.466, 0.591
      - 4.498, 0.591
    * - model against the transistors at 1 GHz
      -
-     - 0.031 dB
+     - 0.032 dB
    * - model's Y11, Y21 and Y22 errors
      -
      - 0.58 %, 0.13 %, 0.12 %
    * - model's band errors, S21 and S11
      -
-     - 0.045 dB, 0.0071
+     - 0.044 dB, 0.0070
    * - model's delay error
      -
-     - 1.28 ps
+     - 0.95 ps
 
 The model bench found cell 1 at 4.3565 mA with gm = Re(Y21) = 38.74 mS on the capacitance-only extraction, so the contact resistance that the core's own configuration sees is not in the amplifier's rows.
 
@@ -377,4 +378,4 @@ Checks
 
 ``make layout-check`` runs the tap check and then ``signoff run signoff/distamp_core.toml``, which runs DRC in KLayout and Magic, LVS with Magic and netgen, the extraction with resistance, the core's rows and its two planted faults. The row cell_current holds the four cells' total current at tt between 12 mA and 28 mA. The lower bound keeps S21 at tt above 7 dB even if gm falls in proportion to the current, and the upper bound keeps the power below 60 mW and the drain line's overshoot at power-down entry within the 1.95 V that the models cover.
 
-The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via between cell 3's cascode gate fingers and its damping resistor unpainted, and LVS must fail. ``tests/faults/ground_via_single.patch`` draws the via2 and via3 fields under cell 2's source collector as one via of each kind. LVS still matches, cell 2 carries 3.72 mA against about 4.18 mA for the others at tt, and the spread row fails at 11.7 %. Both layout faults rebuild the layout with ``make layout``.
+The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via between cell 3's cascode gate fingers and its damping resistor unpainted, and LVS must fail. ``tests/faults/ground_via_single.patch`` draws the via2 and via3 fields under cell 2's source collector as one via of each kind. LVS still matches, and the spread row fails at 12.03 % at tt and 11.98 % at ff_hot (the faults check of ``signoff run signoff/distamp_core.toml -j 2``). Both layout faults rebuild the layout with ``make layout``.

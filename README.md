@@ -63,7 +63,7 @@ The plot above shows `distamp_analog` with the extracted core at tt, with the be
 
 ![Group delay of the two ladders at tt](doc/plots/lines_tt.png)
 
-The drawn core, 386.7 um by 37.9 um, is shown below (`make layout-png`). Its floorplan, matching and extracted tap capacitances are described in `doc/layout.rst`.
+The drawn core, 417.9 um by 37.9 um, is shown below (`make layout-png`). Its floorplan, matching and extracted tap capacitances are described in `doc/layout.rst`.
 
 ![Layout of the core](doc/plots/distamp_core_layout.png)
 
