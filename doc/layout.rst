@@ -338,19 +338,19 @@ The amplifier on the new extraction (capacitance only) at tt, from ``signoff sim
      - Schematic, tt
      - Extracted, tt
    * - S21 at 1 GHz
-     - 10.923 dB
+     - 10.922 dB
      - 10.836 dB
    * - -3 dB bandwidth
-     - 8.786 GHz
+     - 8.782 GHz
      - 8.512 GHz
    * - flatness, 0.1 to 3 GHz
-     - 1.883 dB
+     - 1.897 dB
      - 1.963 dB
    * - group-delay variation, 0.5 to 2.5 GHz
-     - 6.163 ps
+     - 5.827 ps
      - 8.579 ps
    * - largest S11, 0.1 to 3 GHz
-     - -9.103 dB
+     - -9.063 dB
      - -9.051 dB
    * - largest S22, 0.1 to 3 GHz
      - -20.557 dB
