@@ -371,6 +371,8 @@ The amplifier on the new extraction (capacitance only) at tt, from ``signoff sim
      -
      - 0.95 ps
 
+At ss_hot the same sparam command (``--corner ss_hot``, ``--out build/try/sparam_ss_hot``) gives 10.196 dB, 8.480 GHz and 19.501 ps of group-delay variation with code 7, against 10.212 dB, 8.548 GHz and 19.315 ps in the results table of the README, which came from the first drawing.
+
 The model bench found cell 1 at 4.3565 mA with gm = Re(Y21) = 38.74 mS on the capacitance-only extraction, so the contact resistance that the core's own configuration sees is not in the amplifier's rows.
 
 Checks
