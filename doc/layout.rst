@@ -17,7 +17,7 @@ The four cells sit in one row at a pitch of 70.0 um, in the order of the line ta
 
 A vss strap of metal3, metal4 and metal5, each 10.1 um wide, runs under the whole row and under the bias block. Under every strip a metal2 collector takes the source fingers down to the strap through fields of via2 and via3, and the strap's layers are joined by via3 and via4 fields in every column. The guard rings, the damping resistors' rings and the capacitors' bottom plates are tied to the same strap.
 
-The gate taps g1 to g4 leave on metal1 at the bottom edge, right of each cell, and the drain taps d1 to d4 leave on metal3 at the top edge over each cell's centre. The common-source device's gate bars leave its strip on opposite sides (the dummies' gate contacts block the other side), so the top bar loops round the guard ring under the device to meet the bottom bar. The cascode's bars meet in the same way over the upper ring. The vgb, lvcas and vcas trunks run on metal2 above the cells.
+The gate taps g1 to g4 leave on metal1 at the bottom edge, right of each cell, and the drain taps d1 to d4 leave on metal3 at the top edge over each cell's centre. The gate bars of a cell's common-source strip leave it on opposite sides, because the dummies' gate contacts block the other side, so the top bar loops round the guard ring under the strip to meet the bottom bar. The cascode's bars meet in the same way over the upper ring. The vgb, lvcas and vcas trunks run on metal2 above the cells.
 
 The bias mirror is placed at the right end of the row. Its NMOS devices stand in one row below a channel of metal3 tracks, one track a net, and the PMOS mirror stands above the channel. Every signal terminal reaches its track on a metal2 riser. The NMOS sources and every NMOS guard ring go down to a metal2 rail, which joins the strap.
 
@@ -57,7 +57,7 @@ The replica's 1.8 mA reaches its four groups on a force trunk, while the groups'
 Ground and current paths
 ------------------------
 
-Every path is sized for 5.5 mA a column, the ff_hot current of a cell and its replica group with 3% added, and the strap for 22 mA in all. The limits are the kit's at 90 C (techlef of sky130_fd_sc_hd): mcon 0.36 mA a cut, via1 0.29, via2 and via3 0.48, via4 2.49, metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, metal5 10.17 mA/um. The cut counts and widths below are those printed by ``make layout`` into ``build/layout/distamp_core.paths``, for each cell (all four are drawn alike). The source terminals of the common-source strips are contacted over their whole height (11 mcon cuts a terminal), and the other terminals over the half that carries their via1 cuts (5 a terminal).
+Every path is sized for 5.5 mA a column, the ff_hot current of a cell and its replica group with 3% added, and the strap for 22 mA in all. The limits are the kit's at 90 C, from its technology LEF: mcon 0.36 mA a cut, via1 0.29, via2 and via3 0.48, via4 2.49, metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, metal5 10.17 mA/um. The cut counts and widths below are those printed by ``make layout`` into ``build/layout/distamp_core.paths``, for each cell (all four are drawn alike). The source terminals of the common-source strips are contacted over their whole height (11 mcon cuts a terminal), and the other terminals over the half that carries their via1 cuts (5 a terminal).
 
 .. list-table:: Current paths of one column at 5.5 mA
    :header-rows: 1
@@ -271,14 +271,14 @@ The capacitances below are summed from the capacitors of the amplifier's extract
      - 23.2
      - 13.2
 
-The four cells agree within 0.1 fF. No tap is more than 20 fF above the estimate, so the lines keep their own capacitance. The gate taps gained 7.6 fF on the first drawing (19.9 fF), mostly to vss: the full-height metal1 on the source terminals beside every gate finger, and the gate loop under the source collector.
+The four cells agree within 0.1 fF. No tap is more than 20 fF above the estimate, so the lines keep their own capacitance. The gate taps gained 7.6 fF on the first drawing (19.9 fF), mostly to vss. Of that, 1.7 fF is the tap's run across the strap to the bottom edge and 0.3 fF the full-height metal1 on the source terminals (each measured by drawing the script without it), and the rest lies in the gate loop and bars under the source collector.
 
 Resistance extracted
 --------------------
 
 ``signoff/distamp_core.toml`` extracts the core with resistance (Magic gives about 20,000 resistors) and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb.
 
-The bounds of the rows are 2% either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --out build/try/core_schematic``. The extracted column is from ``signoff run signoff/distamp_core.toml -j 2``.
+The bounds of the rows are 2% either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --out build/try/core_schematic``. The extracted column is from ``signoff run signoff/distamp_core.toml -j 2`` (SIGNOFF OPEN, with the rows below that fail listed in ``signoff/pending``). The trim code that the deck's include prints differs from run to run, which moves the figures in the fourth decimal.
 
 .. list-table:: Core at dc and cell 1 at 1 GHz
    :header-rows: 1
@@ -290,17 +290,17 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - Extracted, ff_hot
    * - cell 1, mA
      - 4.3566
-     - 4.1633 (-4.4 %)
+     - 4.1628 (-4.4 %)
      - 4.7632
      - 4.5967 (-3.5 %)
    * - cell 2, mA
      - 4.3575
-     - 4.1794 (-4.1 %)
+     - 4.1790 (-4.1 %)
      - 4.7648
      - 4.6151 (-3.1 %)
    * - cell 3, mA
      - 4.3601
-     - 4.2047 (-3.6 %)
+     - 4.2045 (-3.6 %)
      - 4.7696
      - 4.6450 (-2.6 %)
    * - cell 4, mA
@@ -310,7 +310,7 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - 4.6432 (-2.8 %)
    * - spread of the four, %
      - 0.18
-     - 0.99
+     - 1.00
      - 0.30
      - 1.05
    * - vgb, V
@@ -320,7 +320,7 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - 0.82225 (+0.19 %)
    * - Re(Y21) of cell 1 at 1 GHz, mS
      - 38.608
-     - 35.034 (-9.3 %)
+     - 35.030 (-9.3 %)
      - 37.158
      - 33.779 (-9.1 %)
 
