@@ -3,13 +3,18 @@ distamp_core cell current at dc and cell 1's transadmittance at 1 GHz
 .include ip/distamp_core.spice
 .include ip/cascode_bias.spice
 .include ip/distamp_network.spice
-.include benches/trim.spice
 
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
 vbias_en bias_en 0 {vdd}
 vcas_en cas_en 0 {vdd}
 vcas_pre cas_pre 0 0
+
+* trim held at code 4. The bench choke ties the drain line to vdd at dc, so a trim search here would
+* read no termination and keep an arbitrary code
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
 
 * lines and terminations, dc path to vgb, drain fed from vdd through Rd and the bench choke
 xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb trim0 trim1 trim2 vdd 0 distamp_network
