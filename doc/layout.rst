@@ -278,7 +278,7 @@ Resistance extracted
 
 ``signoff/distamp_core.toml`` extracts the core with resistance (Magic gives about 20,000 resistors) and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb.
 
-The bounds of the rows are 2% either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --out build/try/core_schematic``. The extracted column is from ``signoff run signoff/distamp_core.toml -j 2`` (SIGNOFF OPEN, with the rows below that fail listed in ``signoff/pending``). The trim code that the deck's include prints differs from run to run, which moves the figures in the fourth decimal.
+The bounds of the rows are 2% either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --out build/try/core_schematic``. The extracted column is from ``signoff run signoff/distamp_core.toml -j 2`` (SIGNOFF OPEN, with the rows below that fail listed in ``signoff/pending``). The deck holds the trim at code 4, because the bench choke ties the drain line to vdd at dc and leaves a trim search no termination to read.
 
 .. list-table:: Core at dc and cell 1 at 1 GHz
    :header-rows: 1
@@ -289,40 +289,40 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - Schematic, ff_hot
      - Extracted, ff_hot
    * - cell 1, mA
-     - 4.3566
-     - 4.1628 (-4.4 %)
-     - 4.7632
-     - 4.5967 (-3.5 %)
+     - 4.3565
+     - 4.1631 (-4.4 %)
+     - 4.7627
+     - 4.5973 (-3.5 %)
    * - cell 2, mA
-     - 4.3575
-     - 4.1790 (-4.1 %)
-     - 4.7648
-     - 4.6151 (-3.1 %)
+     - 4.3574
+     - 4.1792 (-4.1 %)
+     - 4.7644
+     - 4.6156 (-3.1 %)
    * - cell 3, mA
      - 4.3601
-     - 4.2045 (-3.6 %)
-     - 4.7696
-     - 4.6450 (-2.6 %)
+     - 4.2046 (-3.6 %)
+     - 4.7694
+     - 4.6453 (-2.6 %)
    * - cell 4, mA
      - 4.3644
      - 4.1998 (-3.8 %)
-     - 4.7776
-     - 4.6432 (-2.8 %)
+     - 4.7775
+     - 4.6433 (-2.8 %)
    * - spread of the four, %
      - 0.18
-     - 1.00
-     - 0.30
-     - 1.05
+     - 0.99
+     - 0.31
+     - 1.04
    * - vgb, V
      - 0.86694
      - 0.87015 (+0.37 %)
      - 0.82066
      - 0.82225 (+0.19 %)
    * - Re(Y21) of cell 1 at 1 GHz, mS
-     - 38.608
-     - 35.030 (-9.3 %)
-     - 37.158
-     - 33.779 (-9.1 %)
+     - 38.607
+     - 35.032 (-9.3 %)
+     - 37.154
+     - 33.784 (-9.1 %)
 
 The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. The loss is in the devices' own diffusion contacts, not in the drawn metal: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 44 ohm (1.1 ohm a cell). In the extracted netlist of this run at tt, run again by hand with signoff's deck, setting every vss resistor to 1 mohm brings the cells to 2.3 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 1.0 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the resistance of the other nets, which was not split further. The source contacts alone cost Re(Y21) about 6 % (37.48 against 35.39 mS in the two runs), and the schematic's models have no contact resistance, so that row cannot be met by the metal of the drawing.
 
