@@ -118,7 +118,7 @@ Source contacts at half height
    Re(Y21) of cell 1 read 34.4 mS against 38.6 mS on the schematic at tt, and the cells 3.8 to 4.5 % low. Cause: the extraction puts 63 ohm in series with each finger's source, from the licon cuts and the local interconnect of the half-height metal (the generator's source and drain sides are its odd and even terminals depending on the finger count, so the first attempt at full height went on the drains). Fix: full-height metal on the source terminals, 44 ohm a finger, which gives 35.1 mS. The rest is the diffusion contact itself (see the Resistance extracted section of the drawn core's page), and the rows that hold the current and Re(Y21) within 2 % of the schematic are unmet.
 
 Ground via stack left out
-   A planted fault that left out the via2 and via3 fields under one cell's collector was caught by LVS, not by the spread row, because signoff refuses a source that reaches its net only through the substrate. Fix: the fault draws the fields as one via of each kind, which LVS passes and which moves the spread to 11.7 %.
+   A planted fault that left out the via2 and via3 fields under one cell's collector was caught by LVS, not by the spread row, because signoff refuses a source that reaches its net only through the substrate. Fix: the fault draws the fields as one via of each kind, which LVS passes and which moves the spread to 12.0 % at tt.
 
 Set-up, faults and release phase
 --------------------------------
