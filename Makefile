@@ -49,12 +49,19 @@ $(MODEL)/distamp_cell.osdi: model/distamp_cell.va
 	openvaf $< -o $@ > $(MODEL)/openvaf.log 2>&1 || { cat $(MODEL)/openvaf.log; exit 1; }
 	test -s $@
 
-layout: $(LAYOUT)/distamp_core.gds
+layout: $(LAYOUT)/distamp_core.gds $(LAYOUT)/decoupling.gds
 
 $(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
 	mkdir -p $(LAYOUT)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/distamp_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 || { tail -n 20 $(LAYOUT)/magic.log; exit 1; }
+	test -s $@
+
+# the leaf blocks beside the core, one script and log each
+$(LAYOUT)/%.gds: layout/%.tcl | kit
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/$*.log 2>&1 || { tail -n 20 $(LAYOUT)/$*.log; exit 1; }
 	test -s $@
 
 layout-png: $(LAYOUT)/distamp_core.gds layout/png.py
