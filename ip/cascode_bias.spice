@@ -14,7 +14,7 @@ xpreenp pre_off cas_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 a
 xtop icas icas stack vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode density at 200 uA
 xbottom stack icas foot vss sky130_fd_pr__nfet_01v8 l=0.3 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ triode, about 0.4 V across, sets the cells' vds
 xensw foot cas_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 mV drop
-xjoin icas vcas vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 ohm, no dc current
+xjoin icas vcas vss sky130_fd_pr__res_high_po_2p85 l=0.52 $ 202 ohm, no dc current. the generator's cell at 0.5 um fails poly.1a
 
 * precharge
 * a four times larger stack is switched in with the boost current, so vcas charges fast to nearly its final level
@@ -30,7 +30,7 @@ xpresw footboost cas_pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.3
 * power-down pull-down
 * the cell current must fall over at least 150 ns, because a fast turn-off dumps the bench choke current
 * into the drain line and lifts it above 1.95 V. the rc of this path and the vcas capacitance sets that time
-xpulldown vcas weak vss sky130_fd_pr__res_high_po w=0.35 l=47 $ 49k
+xpulldown vcas weak vss sky130_fd_pr__res_high_po_0p35 l=47 $ 49k
 xpdsw weak en_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * low vcas clamp
@@ -39,7 +39,7 @@ xpdsw weak en_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.2
 xdetp low vcas vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, threshold near 0.55 V
 xdetn low vcas vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, threshold near 0.55 V
 xclamp vcas low clampmid vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-xclampr clampmid clampfoot vss sky130_fd_pr__res_high_po w=0.35 l=4.3 $ 5.6k limits the final step
+xclampr clampmid clampfoot vss sky130_fd_pr__res_high_po_0p35 l=4.3 $ 5.6k limits the final step
 xclampsw clampfoot en_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
 .ends

@@ -1,0 +1,295 @@
+drc off
+load cascode_bias -silent
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]
+    rect m2 [expr {$x-0.14}] [expr {$y-0.2}] [expr {$x+0.14}] [expr {$y+0.2}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+# via1 with its pads laid across, for a finger too short for the upright pads
+proc via1_across {x y} {
+    rect m1 [expr {$x-0.2}] [expr {$y-0.13}] [expr {$x+0.2}] [expr {$y+0.13}]
+    rect m2 [expr {$x-0.2}] [expr {$y-0.14}] [expr {$x+0.2}] [expr {$y+0.14}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x-0.14}] [expr {$y-0.23}] [expr {$x+0.14}] [expr {$y+0.23}]
+    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+# via1 along a guard ring side that the generator covers with metal1
+proc ring_via {x1 x2 y} {
+    rect m1 [expr {$x1-0.06}] [expr {$y-0.13}] [expr {$x2+0.06}] [expr {$y+0.13}]
+    rect m2 [expr {$x1-0.06}] [expr {$y-0.13}] [expr {$x2+0.06}] [expr {$y+0.13}]
+    rect via1 $x1 [expr {$y-0.13}] $x2 [expr {$y+0.13}]
+}
+
+proc place {device name x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set b [box values]
+    set scale [cif scale out]
+    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0 * $scale}]
+    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0 * $scale}]
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+}
+
+proc pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
+# diffusion pitch of a single finger, and half the width of its guard ring
+proc pitch {l} {
+    return [expr {$l + 0.29}]
+}
+
+proc half_ring {kind w l} {
+    switch $kind {
+        r0p35 {return 0.74}
+        r2p85 {return 1.99}
+        default {return [expr {[pitch $l] / 2 + 0.57}]}
+    }
+}
+
+# resistor generator cells: height of the body cell for each width, less the length
+array set resistor_head {r0p35 5.29 r2p85 5.29}
+array set resistor_device {r0p35 sky130_fd_pr__res_high_po_0p35 r2p85 sky130_fd_pr__res_high_po_2p85}
+
+# channel tracks, metal3, one a net
+set nets {icas stack foot cas_en en_off cas_pre pre_off prestack vcas boostfeed stackboost footboost
+    weak low clampmid clampfoot}
+set track_y {}
+set y 3.6
+foreach net $nets {
+    dict set track_y $net $y
+    set y [expr {$y + 0.9}]
+}
+set channel_top $y
+array set track_min {}
+array set track_max {}
+
+proc track_pin {net x} {
+    global track_min track_max
+    if {![info exists track_min($net)] || $x < $track_min($net)} {set track_min($net) $x}
+    if {![info exists track_max($net)] || $x > $track_max($net)} {set track_max($net) $x}
+}
+
+# metal2 riser from y0 to the net's track
+proc riser {net x y0} {
+    global track_y
+    set y [expr {[dict get $track_y $net] + 0.25}]
+    if {$y > $y0} {
+        rect m2 [expr {$x-0.14}] $y0 [expr {$x+0.14}] [expr {$y+0.23}]
+    } else {
+        rect m2 [expr {$x-0.14}] [expr {$y-0.23}] [expr {$x+0.14}] $y0
+    }
+    via2 $x $y
+    track_pin $net $x
+}
+
+set rail_top -3.3
+set rail_bottom -4.0
+set ring_bottom -2.785
+
+# nmos row: name, kind, w, l, drain, gate, source; resistors give their two ends as drain and source.
+# the main stack (top, bottom, enable switch) repeats the replica stack of the bias mirror in the core:
+# the same single fingers in the same order and pitch, between a 1 um and a 4 um device
+set nmos_row {
+    enn n 1 0.15 en_off cas_en vss
+    pren n 1 0.15 pre_off cas_pre prestack
+    preenn n 1 0.15 prestack cas_en vss
+    pdsw n 1 0.15 weak en_off vss
+    top_a n 4 0.15 icas icas stack
+    top_b n 4 0.15 icas icas stack
+    bottom n 1.5 0.3 stack icas foot
+    ensw_a n 4 0.15 foot cas_en vss
+    ensw_b n 4 0.15 foot cas_en vss
+    detn n 4 0.15 low vcas vss
+    clamp n 2 0.15 vcas low clampmid
+    clampsw n 2 0.15 clampfoot en_off vss
+    clampr r0p35 0.35 4.3 clampmid - clampfoot
+}
+for {set i 1} {$i <= 8} {incr i} {
+    lappend nmos_row topboost_$i n 4 0.15 vcas vcas stackboost
+}
+for {set i 1} {$i <= 4} {incr i} {
+    lappend nmos_row bottomboost_$i n 1.5 0.3 stackboost vcas footboost
+}
+for {set i 1} {$i <= 4} {incr i} {
+    lappend nmos_row presw_$i n 4 0.15 footboost cas_pre vss
+}
+lappend nmos_row join r2p85 2.85 0.52 icas - vcas
+
+set x 0.0
+set previous 0.0
+foreach {name kind w l drain gate source} $nmos_row {
+    set ring [half_ring $kind $w $l]
+    set x [expr {$x + $previous + $ring + 1.35}]
+    set previous $ring
+
+    if {$kind ne "n"} {
+        # body centred so that its ring's lower side lines up with the transistors'
+        set height [expr {$resistor_head($kind) + $l}]
+        set yc [expr {$ring_bottom + $height / 2}]
+        place $resistor_device($kind) $name $x $yc l $l viagb 100
+        set low_end [expr {$yc - $height / 2 + 1.65}]
+        set high_end [expr {$yc + $height / 2 - 1.65}]
+        ring_via [expr {$x - $ring + 0.3}] [expr {$x + $ring - 0.3}] $ring_bottom
+        rect m2 [expr {$x - 0.3}] $rail_top [expr {$x + 0.3}] $ring_bottom
+        if {$kind eq "r2p85"} {
+            via1 [expr {$x - 1.0}] $high_end
+            riser $drain [expr {$x - 1.0}] $high_end
+            via1 [expr {$x + 1.0}] $low_end
+            riser $source [expr {$x + 1.0}] $low_end
+        } else {
+            via1 $x $high_end
+            riser $drain $x $high_end
+            set jog [expr {$x + $ring + 0.6}]
+            rect m1 [expr {$x - 0.125}] [expr {$low_end - 0.115}] [expr {$jog + 0.13}] [expr {$low_end + 0.115}]
+            via1 $jog $low_end
+            riser $source $jog $low_end
+        }
+        continue
+    }
+
+    set p [pitch $l]
+    place sky130_fd_pr__nfet_01v8 $name $x 0.0 w $w l $l nf 1 viagb 100
+    set h [expr {$w / 2.0}]
+    set xd [expr {$x - $p / 2}]
+    set xs [expr {$x + $p / 2}]
+    set gx [expr {$x + $ring + 0.45}]
+    foreach net [list $drain $source] xf [list $xd $xs] {
+        if {$net eq "vss"} {
+            via1 $xf [expr {-$h + 0.25}]
+            rect m2 [expr {$xf - 0.14}] $rail_top [expr {$xf + 0.14}] [expr {-$h + 0.25}]
+        } else {
+            via1 $xf [expr {$h - 0.25}]
+            riser $net $xf [expr {$h - 0.25}]
+        }
+    }
+    set gy [expr {$h + 0.275}]
+    rect m1 [expr {$x - 0.3}] [expr {-$gy - 0.115}] [expr {$x + 0.3}] [expr {-$gy + 0.115}]
+    rect m1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$gx + 0.15}] [expr {$gy + 0.115}]
+    via1 $gx $gy
+    riser $gate $gx $gy
+
+    # ring to the vss rail
+    set ry [expr {-$h - 0.785}]
+    ring_via [expr {$x - $ring + 0.3}] [expr {$x + $ring - 0.3}] $ry
+    rect m2 [expr {$x - 0.3}] $rail_top [expr {$x + 0.3}] $ry
+}
+set xnmos_end [expr {$x + $previous + 0.5}]
+rect m2 -0.5 $rail_bottom $xnmos_end $rail_top
+
+# pmos row: name, w, l, drain, gate, source
+set p_row [expr {$channel_top + 3.9}]
+set pmos_row {
+    enp 2 0.15 en_off cas_en vdd
+    prep 2 0.15 pre_off cas_pre vdd
+    preenp 2 0.15 pre_off cas_en vdd
+    detp 0.42 2 low vcas vdd
+    boost_1 5 0.2 vcas pre_off boostfeed
+    boost_2 5 0.2 vcas pre_off boostfeed
+}
+for {set i 1} {$i <= 8} {incr i} {
+    lappend pmos_row boostsw_$i 4 0.15 boostfeed en_off vdd
+}
+
+# the pmos row follows the nmos row, so that risers from above and below never share an x
+set xpmos_start [expr {$xnmos_end + 1.0}]
+set x $xpmos_start
+set previous 0.0
+foreach {name w l drain gate source} $pmos_row {
+    set p [pitch $l]
+    set ring [half_ring p $w $l]
+    set x [expr {$x + $previous + $ring + 1.35}]
+    set previous $ring
+    set h [expr {$w / 2.0}]
+    set gx [expr {$x + $ring + 0.45}]
+    set xd [expr {$x - $p / 2}]
+    set xs [expr {$x + $p / 2}]
+    place sky130_fd_pr__pfet_01v8 $name $x $p_row w $w l $l nf 1 viagt 100
+
+    # a narrow device takes both vias across its centre
+    if {$w < 1} {
+        set low $p_row
+        set high $p_row
+        via1_across $xd $low
+        via1_across $xs $high
+    } else {
+        set low [expr {$p_row - $h + 0.25}]
+        set high [expr {$p_row + $h - 0.25}]
+        via1 $xd $low
+        via1 $xs [expr {$source eq "vdd" ? $high : $low}]
+    }
+    riser $drain $xd $low
+    if {$source eq "vdd"} {
+        rect m2 [expr {$xs - 0.14}] $high [expr {$xs + 0.14}] [expr {$p_row + 0.7}]
+    } else {
+        riser $source $xs $low
+    }
+    set ty [expr {$p_row + $h + 0.83}]
+    ring_via [expr {$x - $ring + 0.3}] [expr {$x + $ring - 0.3}] $ty
+    rect m1 [expr {$x - 0.3}] [expr {$p_row + $h + 0.205}] [expr {$x + 0.3}] [expr {$p_row + $h + 0.435}]
+    rect m2 [expr {$x - 0.3}] [expr {$p_row + 0.6}] [expr {$x + 0.3}] $ty
+    set gy [expr {$p_row - $h - 0.32}]
+    rect m1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$gx + 0.15}] [expr {$gy + 0.115}]
+    via1 $gx $gy
+    riser $gate $gx $gy
+}
+set xpmos_end [expr {$x + $previous + 0.5}]
+
+# pmos well and supply; the rail covers the upper half of every pmos, 0.6 um clear of the centre
+# line, because a rail wider than 3 um needs 0.28 um to the narrow device's drain pad
+rect nwell [expr {$xpmos_start - 0.6}] [expr {$p_row - 3.75}] $xpmos_end [expr {$p_row + 3.75}]
+rect m2 [expr {$xpmos_start - 0.5}] [expr {$p_row + 0.6}] $xpmos_end [expr {$p_row + 3.6}]
+
+# pull-down resistor, 47 um upright beyond both rows, centred on the channel
+set ring [half_ring r0p35 0.35 47]
+set xres [expr {$xpmos_end + 2.0 + $ring}]
+set height [expr {$resistor_head(r0p35) + 47}]
+set yc [expr {($channel_top + 3.6) / 2}]
+place sky130_fd_pr__res_high_po_0p35 pulldown $xres $yc l 47 viagb 100
+set high_end [expr {$yc + $height / 2 - 1.65}]
+set low_end [expr {$yc - $height / 2 + 1.65}]
+set ring_low [expr {$yc - $height / 2}]
+via1 $xres $high_end
+riser vcas $xres $high_end
+set jog [expr {$xres + $ring + 0.6}]
+rect m1 [expr {$xres - 0.125}] [expr {$low_end - 0.115}] [expr {$jog + 0.13}] [expr {$low_end + 0.115}]
+via1 $jog $low_end
+riser weak $jog $low_end
+ring_via [expr {$xres - $ring + 0.3}] [expr {$xres + $ring - 0.3}] $ring_low
+rect m2 [expr {$xres - $ring - 1.2}] [expr {$ring_low - 0.13}] [expr {$xres - $ring + 0.3}] [expr {$ring_low + 0.13}]
+rect m2 [expr {$xres - $ring - 1.2}] [expr {$ring_low - 0.13}] [expr {$xres - $ring - 0.6}] $rail_top
+rect m2 $xnmos_end $rail_bottom [expr {$xres - $ring - 0.6}] $rail_top
+
+# channel tracks
+foreach {net y} $track_y {
+    rect m3 [expr {$track_min($net) - 0.3}] $y [expr {$track_max($net) + 0.3}] [expr {$y + 0.5}]
+}
+foreach net {icas cas_pre cas_en vcas} {
+    pin $net m3 [expr {$track_min($net) - 0.04}] [expr {[dict get $track_y $net] + 0.25}]
+}
+pin vss m2 0.0 [expr {($rail_bottom + $rail_top) / 2}]
+pin vdd m2 $xpmos_start [expr {$p_row + 3.2}]
+
+select top cell
+port makeall
+gds write build/layout/cascode_bias.gds
+quit -noprompt
