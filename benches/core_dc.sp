@@ -3,6 +3,7 @@ distamp_core cell current at dc
 .include ip/distamp_core.spice
 .include ip/cascode_bias.spice
 .include ip/distamp_network.spice
+.include ip/decoupling.spice
 .include benches/trim.spice
 
 vsupply vdd 0 {vdd}
@@ -12,7 +13,7 @@ vcas_en cas_en 0 {vdd}
 vcas_pre cas_pre 0 0
 
 * lines and terminations, dc path to vgb, drain fed from vdd through Rd and the bench choke
-xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb trim0 trim1 trim2 vdd 0 distamp_network
+xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas trim0 trim1 trim2 vdd 0 distamp_network
 lchoke vdd out 0.4u
 
 * tap current sensors

@@ -9,10 +9,9 @@ vcas_pre cas_pre 0 0
 xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vgb iref icas bias_en vdd 0 distamp_core
 xcasbias icas cas_pre cas_en vcas vdd 0 cascode_bias
 
-* vcas decoupling, as in distamp_analog
-xcvcas1 vcas 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcvcas2 vcas 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
-xcvcas3 vcas 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+* vcas decoupling, as in distamp_analog. the vgb array is held on ground, so that the probe on vgb
+* reads the replica alone
+xdecoupling 0 vcas 0 decoupling
 
 * ports on cell 1 through ideal bias tees
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50

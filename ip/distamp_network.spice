@@ -1,7 +1,7 @@
 .include ip/line_section.spice
 .include ip/termination.spice
 
-.subckt distamp_network in out g1 g2 g3 g4 d1 d2 d3 d4 vgb trim0 trim1 trim2 vdd vss
+.subckt distamp_network in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas trim0 trim1 trim2 vdd vss
 
 * gate line
 * the half section at Rg gives up 65 fF of its own capacitance to the termination's switches
@@ -19,43 +19,17 @@ xdrain2 d2 d3 line_section l=2.653n c=0.955p r=3.333
 xdrain3 d3 d4 line_section l=2.653n c=0.955p r=3.333
 xdrain4 d4 out line_section l=1.326n c=0.478p r=1.667
 
-* terminations and vgb network
-xends gate_far drain_far vgb trim0 trim1 trim2 vdd vss distamp_ends
+* terminations, vgb network and vcas decoupling
+xends gate_far drain_far vgb vcas trim0 trim1 trim2 vdd vss distamp_ends
 
 .ends distamp_network
 
-.subckt distamp_ends gate_far drain_far vgb trim0 trim1 trim2 vdd vss
+.subckt distamp_ends gate_far drain_far vgb vcas trim0 trim1 trim2 vdd vss
 
 xrg gate_far vgb trim0 trim1 trim2 vdd vss termination
 xrd drain_far vdd trim0 trim1 trim2 vdd vss termination
 
-* vgb decoupling, 25 units of 1.78 pF
-* 44.5 pF lowers S11 at 0.1 GHz but cancels less of the bench's delay below 1 GHz. it balances the
-* S11 margin at ff_hot against the group-delay margin at ss_hot, and from about 34 units the delay row fails
-xcvgb1 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb2 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb3 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb4 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb5 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb6 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb7 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb8 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb9 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb10 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb11 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb12 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb13 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb14 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb15 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb16 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb17 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb18 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb19 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb20 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb21 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb22 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb23 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb24 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
-xcvgb25 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
+* vgb and vcas decoupling
+xdecoupling vgb vcas vss decoupling
 
 .ends distamp_ends

@@ -4,6 +4,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width, height = (int(value) for value in sys.argv[3:5]) if len(sys.argv) > 4 else (2000, 200)
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -18,4 +19,4 @@ for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 
 view.zoom_fit()
-view.save_image(png, 2000, 200)
+view.save_image(png, width, height)

@@ -1,0 +1,22 @@
+* pd raised inside the vcas precharge, with the sequencer acting
+.include ip/distamp.spice
+.include benches/bench_ports.spice
+.include benches/trim.spice
+
+vsupply vdd 0 {vdd}
+iiref 0 iref 100u
+
+* clock, 100 MHz, falling edges at 5 ns + k 10 ns
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+rclock clock_source clk 50
+
+* released at the wake deck's phase, so the precharge runs from the edge at 60 ns to the one at 80 ns,
+* and raised again 5.2 ns into it
+vpd pd_source 0 pwl(0 {vdd} 14.85n {vdd} 14.95n 0 65.2n 0 65.3n {vdd})
+rpd pd_source pd 50
+
+rsource source 0 50
+xinput source in input_network
+xdut in out clk pd ready trim0 trim1 trim2 iref vdd 0 distamp
+xoutput out load vdd output_network
+rload load 0 50
