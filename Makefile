@@ -49,7 +49,7 @@ $(MODEL)/distamp_cell.osdi: model/distamp_cell.va
 	openvaf $< -o $@ > $(MODEL)/openvaf.log 2>&1 || { cat $(MODEL)/openvaf.log; exit 1; }
 	test -s $@
 
-layout: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/decoupling.gds
+layout: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/termination.gds $(LAYOUT)/decoupling.gds
 
 $(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
 	mkdir -p $(LAYOUT)
@@ -64,10 +64,11 @@ $(LAYOUT)/%.gds: layout/%.tcl | kit
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/$*.log 2>&1 || { tail -n 20 $(LAYOUT)/$*.log; exit 1; }
 	test -s $@
 
-layout-png: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/decoupling.gds layout/png.py
+layout-png: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/termination.gds $(LAYOUT)/decoupling.gds layout/png.py
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/png.py $< doc/plots/distamp_core_layout.png
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/cascode_bias.gds doc/plots/cascode_bias_layout.png 1500 600
+	$(PYTHON_EXE) layout/png.py $(LAYOUT)/termination.gds doc/plots/termination_layout.png 2000 400
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/decoupling.gds doc/plots/decoupling_layout.png 800 1000
 
 layout-caps: $(LAYOUT)/distamp_core.gds

@@ -4,6 +4,7 @@ distamp_core cell current at dc
 .include ip/cascode_bias.spice
 .include ip/distamp_network.spice
 .include ip/decoupling.spice
+.include ip/termination.spice
 .include benches/trim.spice
 
 vsupply vdd 0 {vdd}

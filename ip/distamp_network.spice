@@ -1,5 +1,4 @@
 .include ip/line_section.spice
-.include ip/termination.spice
 
 .subckt distamp_network in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas trim0 trim1 trim2 vdd vss
 
