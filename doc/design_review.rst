@@ -132,7 +132,7 @@ Review of the built IP and of the plan for the final circuit
 
 Once the whole specification signed off, three reviewers who had no part in the design read one area each of the built IP as a designer would: the drawn core, the model with its bench and eye, and the sequencer with its bench and flow. They ran single benches, the core's own sign-off, the sequencer's flow and hand-made variants in their own copies. L1 was confirmed by a run of the core's own configuration with resistance extracted, and F1 and F2 come from reading the whole run's Touchstone files with scikit-rf and from signoff's own notes. The plan for the final circuit and for drawing the remaining blocks was then given, with these findings, to one reviewer who had no part in it, working by reading and with a nodal model of the lines, terminations, vgb network, ideal cells and bench (V1 to V6).
 
-The circuit was made final first, so that no block is drawn before its circuit is settled. Findings whose fix is the drawing of the remaining blocks (L1 to L4, Q1, Q3, F2, V5 and V6) are not built yet, and their rows name the check that will cover them. V4 concerns a low-power mode that is not built yet either.
+The circuit was made final first, so that no block is drawn before its circuit is settled. Findings whose fix is the drawing of the remaining blocks (L1 to L4, Q1, Q3, F2, V5 and V6) were not built then. V6 is now covered and F2 in part, and the rows of the others name the check that will cover them. V4 concerns a low-power mode that is not built yet either.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - signoff reports every analog row "met on the schematic", because the cascode bias, a listed cell, has no layout. The terminations, decoupling and sequencer are not drawn either.
      - moderate
      - Draw them.
-     - Not built yet. signoff's own status in the README's results table is to read extracted once every block but the line sections is drawn.
+     - Partly built. The cascode bias, the termination and the decoupling are drawn, each with its own configuration (``signoff/cascode_bias.toml``, ``signoff/termination.toml``, ``signoff/decoupling.toml``), and their layout keys in ``signoff/distamp.toml`` put every row on their extractions. signoff's notes on the sparam, wake, precharge and model benches at tt no longer name the cascode bias as schematic. The sequencer is not drawn yet.
    * - V1
      - A drain-termination network of the vgb network's kind worsens flatness to 3.85 dB, group-delay variation to 36 ps at tt and S22 to -8.7 dB, and leaves the drain line no DC path during the trim reading, so every code reads about 2.3 kohm and the search keeps an arbitrary code without voiding the run.
      - serious
@@ -232,4 +232,4 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - A decoupling block's row of "within 10 % of its design value" would fail at ss and ff for a perfect drawing, because the kit's MIM density moves by +11.6 % and -11.1 %.
      - moderate
      - Compare the extraction with the schematic at the same corner.
-     - Not built yet. The decoupling block's own row, within 3 % of the schematic's capacitance at 1 MHz at the same corner.
+     - Rows cvgb_CORNER and cvcas_CORNER of ``signoff/decoupling.toml`` at tt, ss_hot and ff_cold: the extraction within 3 % of the schematic's capacitance at 1 MHz at the same corner, with bounds from a recorded schematic run (``doc/layout.rst``, section Decoupling).

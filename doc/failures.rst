@@ -137,3 +137,27 @@ Sweep stopped on a failed row
 
 Eye bench after the model's change
    After the model bench's procedures took the model's parameters in place of the cell's figures, ``make eye`` stopped at every corner with "Formula() error" in the model amplifier's deck. Cause: the eye script still called the model amplifier's run with the cell's figures, so the deck's parameters had the wrong names. Fix: the eye script passes the parameters that it already builds for its own decks.
+
+Drawn blocks
+------------
+
+Precharge level over the corners
+   vcas was 62.1 mV below its final value at ss_hot and 50.5 mV above it at ff_cold 40 ns after cas_en rose, when ready is asserted, against 6.1 mV at tt (``signoff run signoff/cascode_bias.toml -j 2``, extracted, and 3.0 mV at tt on the schematic). Cause: the boost's current, from a pmos whose gate is pulled to vss, falls with the headroom from vdd to vcas (0.31 V at ss_hot, 0.64 V at ff_cold), so the level where the boost and the four-times stack balance does not track icas into the main stack. After cas_pre falls, the main stack alone pulls vcas in, with a time constant of about 27 ns read from the waveform at ss_hot against about 9 pF on vcas. Open: the row vcas_settle stands in ``signoff/pending``. The fix proposed, not yet tried, is a boost of four times icas mirrored from a four-times copy of the main stack, with the join resistor opened during the precharge so that icas sets its own node at once.
+
+Join resistor at its least length
+   Magic's full rules failed the cascode bias on P+ poly.1a, a 10 nm sliver of the 2.85 um resistor generator's cell at l = 0.5 um, which is that generator's least length. Fix: l = 0.52 um in the layout and the schematic, 202.5 ohm against 200.2 ohm, for a resistor that carries no DC current.
+
+Risers from two rows on one channel
+   The first cascode bias drawing had its PMOS row above its NMOS row on the same x, and LVS found en_off joined to weak and pre_off to prestack. Cause: a riser from below to a high track and one from above to a low track at the same x overlap. Fix: the PMOS row follows the NMOS row. The termination uses two channels instead, one for each row.
+
+MIM top plate in the extraction
+   The decoupling block read 2.06 pF of wiring between vgb and vss and 0.24 pF between vcas and vss, 4.6 % above its MIM devices (``signoff extract signoff/decoupling.toml decoupling``), which would fail the 3 % row for a faithful drawing. Cause: Magic's extraction takes the top plate's metal4 over the bottom plate's metal3 as capacitance as well as the MIM device, about 82 fF a unit with the generator's full contact cover. Fix: the top-plate contacts cover 20 % of each plate. The wiring is now 0.54 and 0.066 pF, 1.1 to 1.4 % above the schematic at every corner.
+
+Boost current after the extraction
+   The precharge deck read the boost's current as @m.xdut.xanalog.xcasbias.xboost.msky130_fd_pr__pfet_01v8[id], which the extraction renumbers, so the deck lost its figure once the cascode bias was drawn. Fix: the bench is a command (``benches/precharge.tcl``) that finds every pfet of cascode_bias gated by pre_off in the netlist that the run simulates and sums their currents. Its first run stopped on unknown subcircuits of the sequencer, because a command's deck does not get the kit's standard cells from signoff. The script includes them from the kit.
+
+Termination's temperature at the end of its deck
+   signoff refused the termination's DC deck at ss_hot and ff_cold with "the deck ran at 27 C, not 85 C". Cause: the deck's last analysis was the 27 C reading. Fix: a last ``reset`` restores the corner's temperature, and code 4 is read once more there (r_corner_code4).
+
+Termination's wiring at the line's end
+   The first termination drawing, with every switch finger in a ring of its own side by side and one channel of tracks about 130 um long, cut S21 at tt from 10.86 to 10.62 dB and raised the group-delay variation from 8.8 to 12.8 ps (``signoff sim signoff/distamp.toml sparam --corner tt``, every other block drawn). Cause: 50.6 and 77.7 fF of wiring on legs 0 and 1, which are off at code 4 and load the line's end through their resistors, 187 fF in effect at 1 GHz against the 65 fF that the half sections give up. Fix: multi-finger switches in two rows over one another, their drains joined straight through the channels, and the legs' tracks in one channel only. The legs now carry 15.4 and 26.2 fF, and S21 at tt reads 10.76 dB with 10.1 ps.

@@ -1,7 +1,7 @@
 Drawn core
 ==========
 
-The core (the four gain cells and the bias mirror of ``ip/distamp_core.spice``) is drawn by one Magic script, ``layout/distamp_core.tcl``, from the kit's device generators. ``make layout`` runs it in batch and writes ``build/layout/distamp_core.gds``. The script places generator cells and paints its own wires on metal1 to metal4. The lines, terminations, decoupling, cascode bias and sequencer stay schematic.
+The core (the four gain cells and the bias mirror of ``ip/distamp_core.spice``) is drawn by one Magic script, ``layout/distamp_core.tcl``, from the kit's device generators. ``make layout`` runs it in batch and writes ``build/layout/distamp_core.gds``. The script places generator cells and paints its own wires on metal1 to metal4. The cascode bias, the termination and the decoupling are drawn in the same way as leaf blocks of their own (see below). The line sections stay schematic, and the sequencer is its synthesised netlist on the kit's cells.
 
 The drawn core is 377 um wide and 27 um high. Its sign-off configuration is ``signoff/distamp_core.toml``, and ``signoff/distamp.toml`` simulates the extraction in every locked row through the layout key of the distamp_core cell (capacitance only, because Magic extracts no inductance).
 
@@ -135,3 +135,308 @@ Checks
 ``signoff run signoff/distamp_core.toml`` (or ``make layout-check``) runs DRC in KLayout and Magic, LVS with Magic and netgen, the extraction, and the core's own row. The row is the four cells' total current at tt from ``benches/core_dc.sp``, which holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. It must lie between 12 mA and 28 mA. The lower bound keeps S21 at tt above 7 dB even if gm falls in proportion to the current, and the upper bound keeps the power below 60 mW and the drain line's overshoot at power-down entry within the 1.95 V that the models cover. The extracted core carries 17.44 mA.
 
 The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via between cell 3's cascode gate fingers and its damping resistor unpainted. The configuration rebuilds the layout with ``make layout`` and requires LVS to fail.
+
+Cascode bias
+============
+
+The cascode bias of ``ip/cascode_bias.spice`` is drawn by ``layout/cascode_bias.tcl`` from the kit's generators, and ``make layout`` writes ``build/layout/cascode_bias.gds``. The block is 140.8 um wide and 52.7 um high. Its own sign-off configuration is ``signoff/cascode_bias.toml``, and ``signoff/distamp.toml`` simulates its extraction in every row through the layout key of its cell.
+
+.. image:: plots/cascode_bias_layout.png
+   :width: 100%
+
+Floorplan
+---------
+
+The NMOS devices stand in one row over a vss rail on metal2. The PMOS devices stand in a second row to the right of them, above a channel of metal3 tracks (one track a net) and under a vdd rail on metal2 that covers the upper half of every PMOS. Every terminal reaches its track on a metal2 riser. The PMOS row starts where the NMOS row ends, so that the risers from below and from above never share an x. Every device is drawn as single fingers, each in its own guard ring, and every ring is tied to its rail through the generator's metal1 on one side of the ring.
+
+From left to right the NMOS row holds the enable inverter, the NAND, the pull-down switch, the main stack, the detector, the clamp and its switch, the 5.6 kohm clamp resistor, the boost stack (eight top fingers, four bottom fingers and four switch fingers) and the join resistor. The PMOS row holds the enable inverter, the NAND's pull-ups, the detector, the boost (two fingers of 5 um) and the boost switch (eight fingers of 4 um). The 47 um pull-down resistor stands upright beyond both rows, centred on the channel, and its ring is tied to an extension of the vss rail.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - icas, cas_pre, cas_en, vcas
+     - metal3
+     - left end of each track in the channel
+   * - vss
+     - metal2
+     - left end of the rail under the NMOS row
+   * - vdd
+     - metal2
+     - left end of the rail over the PMOS row
+
+Matching
+--------
+
+The main stack (xtop, xbottom and xensw) repeats the replica stack of the bias mirror (xltop, xlbottom and xlfoot, drawn by ``layout/distamp_core.tcl``), so that vcas follows the replica's own cascode node. Both are drawn as two single top fingers of 4 um by 0.15 um, one bottom device of 1.5 um by 0.3 um and two single enable fingers of 4 um by 0.15 um, in that order, with the same orientation, the same 1.35 um between guard rings and the same terminal wiring. Both stand between a 1 um by 0.15 um device on the left (the pull-down switch xpdsw here, the replica's switch xloff in the core) and a 4 um by 0.15 um device on the right (the detector xdetn here, the hold switch xholdsw in the core). Two differences remain. The rings here are tied to vss, while the bias row of the core has untied rings today, and the right-hand neighbour's source is on vss here and on the hold resistor in the core.
+
+Schematic changes for the match
+-------------------------------
+
+The schematic follows what is drawn, with the same devices and values:
+
+- The resistors are named by the generator's device, sky130_fd_pr__res_high_po_2p85 for xjoin and sky130_fd_pr__res_high_po_0p35 for xpulldown and xclampr. At equal length these give the generic res_high_po's values exactly (200.2 ohm, 47.73 kohm and 5.24 kohm in an ngspice operating point at tt with the kit's models).
+- xjoin is 0.52 um long, 202.5 ohm, in place of 0.5 um and 200.2 ohm, because the generator's 2.85 um cell at 0.5 um fails Magic's P+ poly.1a rule by a 10 nm sliver. xjoin carries no DC current.
+- The multi-finger devices are drawn as single fingers, which LVS merges. The schematic keeps its instances.
+
+Row and results
+---------------
+
+The row vcas_settle holds the error of vcas against its final value 40 ns after cas_en rises, when ready is asserted, to at most 20 mV at tt, ss_hot and ff_cold. ``benches/cascode_wake.sp`` holds the block with the schematic core as its load on icas and vcas (the core's gates on vgb and drains on vdd, 100 uA into iref) and the decoupling block on vgb and vcas. bias_en, cas_en and cas_pre come from 50 ohm with 100 ps edges in the sequencer's order: bias_en at 5 ns, cas_en at 15 ns, and cas_pre from 25 ns to 45 ns, so that cas_pre falls 30 ns after cas_en as it does at wake-up. The final value is the mean of vcas from 395 ns to 415 ns.
+
+.. list-table:: vcas 40 ns after cas_en rises, from ``signoff run signoff/cascode_bias.toml -j 2``
+   :header-rows: 1
+
+   * - Corner
+     - Final vcas
+     - Error, extracted
+   * - tt
+     - 1.319 V
+     - 6.1 mV
+   * - ss_hot
+     - 1.397 V
+     - 62.1 mV
+   * - ff_cold
+     - 1.248 V
+     - 50.5 mV
+
+The schematic gives 3.0 mV at tt (``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt --schematic``). The row is missed at ss_hot and ff_cold and stands in ``signoff/pending``, so the configuration ends SIGNOFF OPEN. vcas comes within 20 mV of its final value 24 ns after cas_en at tt, 54 ns at ff_cold and 69 ns at ss_hot (the same runs). The cause is in the design, not the drawing (see Precharge level over the corners in ``doc/failures.rst``). DRC in KLayout and Magic, LVS and the extraction pass.
+
+Termination
+===========
+
+The termination of ``ip/termination.spice`` is one leaf, used for both Rg and Rd in ``ip/distamp_network.spice``. It is drawn by ``layout/termination.tcl``, and ``make layout`` writes ``build/layout/termination.gds``. The block is 102.9 um wide and 35.8 um high. Its own sign-off configuration is ``signoff/termination.toml``.
+
+.. image:: plots/termination_layout.png
+   :width: 100%
+
+Floorplan
+---------
+
+The resistor units stand in one row at the top, in two generator arrays of res_high_po of 1.41 um at a pitch of 1.89 um, each inside one guard ring tied to vss. The first array holds the 18 fixed units of 3.5 um between two dummy units. The second holds the legs' seven units of 2.8 um, in the order leg 2, leg 2, leg 1, leg 0, leg 1, leg 2, leg 2, between two dummy units. The legs take an array of their own because they are shorter by the switch resistance. Both arrays share their upper edge, so that one metal2 bar joins every hot end. Each cold end falls on a metal2 riser to its track. Both ends of every dummy are tied to vss, so that it is a shorted unit.
+
+The switches sit at the cold end, right of the resistors, as one multi-finger device a bit: 4, 8 and 16 fingers of 4 um by 0.15 um for bits 0, 1 and 2. The NMOS switches stand in one row in a p-well over deep n-well. The PMOS switches stand directly above them in an n-well. Every source finger, the NMOS ring in the isolated p-well, the PMOS ring in the n-well and a tap in the deep n-well's n-well ring are on the cold end by metal, as the schematic's bodies are. The drains of each pair are joined by one metal2 riser straight through the channels. The inverters stand at the right end, the NMOS over the substrate on vss and the PMOS in an n-well of its own on vdd.
+
+Two channels of metal3 tracks lie between the rows. The lower one takes the risers of the NMOS row and the upper one those of the PMOS row and the resistors, so that risers from below and above never meet. A net used in both channels is joined in a column of its own between the switches and the inverters. The legs have tracks in the upper channel alone, each from its resistor units to its switch pair, because through its resistors every femtofarad on a leg loads the line's end.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - hot
+     - metal2
+     - left end of the bar over the resistors' upper ends
+   * - cold, trim0, trim1, trim2
+     - metal3
+     - right end of each track in the lower channel
+   * - vss
+     - metal2
+     - right end of the rail under the NMOS row
+   * - vdd
+     - metal2
+     - right end of the rail over the inverters' PMOS
+
+Schematic changes for the match
+-------------------------------
+
+The resistors are named by the generator's device, sky130_fd_pr__res_high_po_1p41, at the same lengths. At equal length this gives the generic res_high_po's value exactly (1.084 kohm at 3.5 um and 922.8 ohm at 2.8 um in an ngspice operating point at tt). LVS drops the four shorted dummies. The extraction keeps them as shorted units on vss.
+
+Row and results
+---------------
+
+``benches/termination_dc.sp`` places the block as Rd, with its cold end on vdd and 1 mA drawn from its hot end, as the trim search reads it. For each code it sets ``option temp=27`` after the code's ``reset``, takes an operating point, and voids the run unless a ``v=temper`` B source reads 27 C. It prints the resistance at each code, the number of code steps that fail to lower it (steps_not_falling) and the code nearest 50 ohm (nearest_code). A last reading at code 4 is taken at the corner's own temperature. The row monotonic holds steps_not_falling at 0 at every corner, and the row code4_nearest holds nearest_code at 4 at tt.
+
+.. list-table:: Resistance at 27 C in ohm, extracted, from ``signoff run signoff/termination.toml -j 2``
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 60.22
+     - 67.87
+     - 52.00
+   * - 1
+     - 57.18
+     - 64.47
+     - 49.38
+   * - 2
+     - 54.43
+     - 61.40
+     - 47.01
+   * - 3
+     - 51.94
+     - 58.60
+     - 44.86
+   * - 4
+     - 49.66
+     - 56.05
+     - 42.90
+   * - 5
+     - 47.58
+     - 53.71
+     - 41.10
+   * - 6
+     - 45.66
+     - 51.56
+     - 39.44
+   * - 7
+     - 43.89
+     - 49.57
+     - 37.91
+
+The schematic gives the same values to 0.01 ohm at tt (``signoff sim signoff/termination.toml termination_dc --corner tt --schematic``). Code 4 reads 57.50 ohm at 85 C at ss_hot and 42.18 ohm at -20 C at ff_cold. DRC in KLayout and Magic, LVS, the extraction and both rows pass (SIGNOFF PASS).
+
+The wiring adds capacitance at the line's end. With the block as Rd at code 4 (cold end on vdd) the impedance at 1 GHz is 49.55 - j1.05 ohm for the schematic and 49.35 - j1.84 ohm for the extraction, and its imaginary part is -1.08 ohm for the extraction without its wiring capacitors (an AC deck of the block alone through ``signoff sim`` at tt, and the same netlist in ngspice with its wiring capacitors removed). The wiring thus adds about 50 fF in effect beyond the 65 fF that the terminated half sections give up. Of the wiring, 16.7 fF is on the hot end, and 15.4, 26.2 and 44.6 fF on legs 0, 1 and 2, which reach the line through their resistors when the leg is off. A first drawing with single-finger switches side by side and one channel put 50.6 and 77.7 fF on legs 0 and 1, and 187 fF in effect at the line's end.
+
+Decoupling
+==========
+
+The decoupling block ``decoupling`` of ``ip/decoupling.spice`` holds the 25 vgb units (xcvgb1 to xcvgb25, 30 um by 29.6 um, 44.5 pF) and the 3 vcas units (xcvcas1 to xcvcas3, 30 um by 28 um, 5 pF) of cap_mim_m3_1, which stood in distamp_ends and distamp_analog before. It is drawn by ``layout/decoupling.tcl`` from the kit's MIM generator, and ``make layout`` writes ``build/layout/decoupling.gds``. The block is 164.1 um wide and 190.8 um high. Its own sign-off configuration is ``signoff/decoupling.toml``.
+
+.. image:: plots/decoupling_layout.png
+   :width: 50%
+
+The vgb units form one generator array of 5 by 5 and the vcas units one array of 3 by 1 above it. The generator joins the plates within each column. The script joins the columns' bottom plates with metal3 across the gaps between them and carries each column's top-plate strip up to a metal4 bar above its array. A metal3 strip between the arrays joins both arrays' bottom plates and carries a substrate tap. The top-plate contacts cover 20 % of each plate, in a strip down its middle, because Magic's extraction takes the top plate's metal4 over the bottom plate as more capacitance, about 82 fF a unit (4.6 %) with the generator's full cover.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vgb
+     - metal4
+     - bar above the vgb array
+   * - vcas
+     - metal4
+     - bar above the vcas array
+   * - vss
+     - metal3
+     - substrate tap at the right of the strip between the arrays
+
+The block sits in distamp_ends of ``ip/distamp_network.spice``, which gains a vcas port, so distamp_analog, the lumped comparison and the model amplifier all use the one block. The model amplifier has no cascode gate, so it holds the network's vcas port on vss. The model bench's cell deck (``benches/model_cell.spice``) uses the block for its vcas decoupling with the vgb plates on ground, so that its probe on vgb still reads the replica alone.
+
+``benches/decoupling_ac.sp`` drives each array from 50 ohm at its operating level (vgb at 0.86 V, vcas at 1.2 V, the other array held) and prints the capacitance at 1 MHz from the current. The rows cvgb_CORNER and cvcas_CORNER hold the extraction within 3 % of the schematic at the same corner, with bounds from the recorded schematic run ``signoff sim signoff/decoupling.toml decoupling_ac --corner CORNER --schematic``, because the kit's MIM density itself moves about 11 % at ss and ff.
+
+.. list-table:: Capacitance at 1 MHz in pF, schematic from ``signoff sim ... --schematic``, extracted from ``signoff run signoff/decoupling.toml -j 2``
+   :header-rows: 1
+
+   * - Corner
+     - vgb, schematic
+     - vgb, extracted
+     - vcas, schematic
+     - vcas, extracted
+   * - tt
+     - 44.848
+     - 45.384
+     - 5.0923
+     - 5.1586
+   * - ss_hot
+     - 50.323
+     - 50.860
+     - 5.7151
+     - 5.7813
+   * - ff_cold
+     - 39.662
+     - 40.198
+     - 4.5027
+     - 4.5689
+
+The extraction lies 1.1 to 1.4 % above the schematic at every corner. DRC in KLayout and Magic, LVS, the extraction and the six rows pass (SIGNOFF PASS).
+
+Amplifier with every block drawn
+================================
+
+With the cascode bias, the termination and the decoupling drawn, ``signoff/distamp.toml`` lists all four analog leaf blocks with their layouts, so every row of the amplifier simulates their extractions with capacitance, and signoff's notes name only the sequencer's standard cells as schematic. The figures below come from single benches, ``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0 -j 1 --out build/try/NAME``. The column "core drawn" is the same command on the project before these blocks were drawn, with the extracted core and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Core drawn
+     - Every block drawn
+   * - S21 at 1 GHz
+     - tt
+     - 10.852 dB
+     - 10.760 dB
+   * - -3 dB bandwidth
+     - tt
+     - 8.586 GHz
+     - 8.615 GHz
+   * - flatness, 0.1 to 3 GHz
+     - tt
+     - 1.932 dB
+     - 1.946 dB
+   * - group-delay variation, 0.5 to 2.5 GHz
+     - tt
+     - 8.47 ps
+     - 10.12 ps
+   * - largest S11, 0.1 to 3 GHz
+     - tt
+     - -9.099 dB
+     - -9.136 dB
+   * - largest S22, 0.1 to 3 GHz
+     - tt
+     - -20.60 dB
+     - -20.65 dB
+   * - least Rollett K
+     - tt
+     - 4.366
+     - 4.397
+   * - S21 at 1 GHz
+     - ss_hot
+     - 10.212 dB
+     - 10.182 dB
+   * - -3 dB bandwidth
+     - ss_hot
+     - 8.548 GHz
+     - 8.520 GHz
+   * - group-delay variation
+     - ss_hot
+     - 19.32 ps
+     - 19.73 ps
+   * - largest S11
+     - ss_hot
+     - -9.293 dB
+     - -9.331 dB
+   * - gain of the 1 GHz tone after wake-up
+     - tt
+     - 10.767 dB
+     - 10.675 dB
+   * - wake-up time
+     - tt
+     - 75.589 ns
+     - 75.589 ns
+   * - power
+     - tt
+     - 36.014 mW
+     - 36.012 mW
+   * - boost charge while the pull-down is on
+     - tt
+     - 0.0037 fC
+     - 0.00019 fC
+   * - cas_pre high after cas_en falls
+     - tt
+     - 37.6 ps
+     - 46.9 ps
+   * - S21 of the model amplifier at 1 GHz
+     - tt
+     - 10.882 dB
+     - 10.789 dB
+   * - S21 of the transistor amplifier in the model bench
+     - tt
+     - 10.852 dB
+     - 10.760 dB
+   * - \|S21 of the model - S21 of the transistors\|
+     - tt
+     - 0.0298 dB
+     - 0.0292 dB
+
+The termination's wiring (see Termination) costs most of the 0.09 dB at tt and the 1.7 ps of group-delay variation. At ss_hot, where the search sets code 7 and every leg is on, it costs 0.03 dB and 0.4 ps. With the decoupling block and the drawn cascode bias alone, before the termination was drawn, the model bench gave 10.885 dB for the model amplifier, 10.855 dB for the transistors and an error of 0.0295 dB at tt, against 10.882, 10.852 and 0.0298 dB before, which shows that the move of the capacitors into their block kept the shared network.

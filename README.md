@@ -16,7 +16,7 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
 
 ## Results
 
-Every figure below is from the whole sign-off run. The core (the four cells and the bias mirror) is drawn and extracted with its capacitance, and every row that simulates the core runs on that extraction. The lines, terminations, decoupling and cascode bias stay SPICE netlists (schematic), and the sequencer is its synthesised netlist on the kit's transistors. Each deck finds the termination trim code from the IP's pins at 27 C before it runs. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
+Every figure below is from the whole sign-off run. The core (the four cells and the bias mirror) is drawn and extracted with its capacitance, and every row that simulates the core runs on that extraction. The table below was written before the cascode bias, the terminations and the decoupling were drawn too, and it shows them as SPICE netlists (schematic). Every row now runs on their extractions as well (`doc/layout.rst`, section Amplifier with every block drawn, gives the figures of single benches at tt and ss_hot). The line sections stay SPICE netlists, and the sequencer is its synthesised netlist on the kit's transistors. Each deck finds the termination trim code from the IP's pins at 27 C before it runs. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
 
 <!-- results begin -->
 Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF PASS). The Source column says what each figure comes from. For the analog rows it is the netlist of the core that the run simulated, read from the run's own copy. The model row compares the Verilog-A model with that netlist, and the sequencer's rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow. signoff's status says "on the schematic" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row.
@@ -89,17 +89,19 @@ The drawn core, 377 um by 27 um, is shown below (`make layout-png`). Its floorpl
 | core, four cells and the bias mirror | `ip/distamp_core.spice` |
 | cascode bias with precharge and weak pull-down | `ip/cascode_bias.spice` |
 | trimmed termination | `ip/termination.spice` |
+| vgb and vcas decoupling, MIM arrays | `ip/decoupling.spice` |
 | line section, eight-segment RLC ladder | `ip/line_section.spice` |
-| lines, terminations and vgb network, shared by the amplifier, the lumped ladder and the model amplifier | `ip/distamp_network.spice` |
+| lines, terminations, vgb network and decoupling, shared by the amplifier, the lumped ladder and the model amplifier | `ip/distamp_network.spice` |
 | analog amplifier | `ip/distamp_analog.spice` |
 | whole IP with the sequencer | `ip/distamp.spice` |
 | lumped comparison amplifier | `ip/distamp_lumped.spice` |
 | sequencer | `rtl/distamp_seq.sv` |
 | layout of the core | `layout/distamp_core.tcl` |
+| layouts of the cascode bias, the termination and the decoupling | `layout/cascode_bias.tcl`, `layout/termination.tcl`, `layout/decoupling.tcl` |
 | cell model, Verilog-A | `model/distamp_cell.va` |
 | model amplifier, four model cells on the lines | `model/distamp_model.spice` |
 
-The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics over the corners, the trim procedure, the 1 dB compression point and the application rules. The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core, `doc/model.rst` the cell model and its bench, `doc/eye.rst` the eye, `doc/sequencer.rst` the sequencer with its bench and flow, and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics over the corners, the trim procedure, the 1 dB compression point and the application rules. The line design and the terminations' trim are derived in `doc/lines.rst` (`tclsh tools/lines.tcl` prints its table). `doc/layout.rst` describes the drawn core and the other drawn blocks, `doc/model.rst` the cell model and its bench, `doc/eye.rst` the eye, `doc/sequencer.rst` the sequencer with its bench and flow, and `doc/crossings.rst` the runs outside the corners. `doc/design_review.rst` holds the findings of the plan's review and what covers each, and `doc/failures.rst` the design failures met so far.
 
 ## Use
 
@@ -113,7 +115,7 @@ make tt
 
 The power_on deck runs its 2990 ns of power-down at a 1 ns step and then the last 210 ns, with the tone and the wake-up, from that state at the wake deck's 50 ps step, which gives the same figures as one run at 50 ps (wake_ns within 0.2 ps at tt). On a fresh clone with an empty HOME and 8 cores, with the Python packages already installed, `make tt` took 2 min 12 s, set by the power_on deck, which ended about two minutes after the benches started.
 
-Run the measurement tests and the whole sign-off of each configuration in `signoff/` (`distamp.toml`, every row over the corners and the mismatch samples; `distamp_core.toml`, DRC, LVS and extraction of the drawn core with its own row), then print the open list:
+Run the measurement tests and the whole sign-off of each configuration in `signoff/` (`distamp.toml`, every row over the corners and the mismatch samples; `distamp_core.toml`, `cascode_bias.toml`, `termination.toml` and `decoupling.toml`, DRC, LVS and extraction of each drawn block with its own rows), then print the open list:
 
 ```
 make check
@@ -125,7 +127,7 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 
 `make results` writes the table above from the last sign-off run, and `make plots` the plots of this page and of the datasheet. `make datasheet` runs `make plots` and then writes the electrical characteristics, the trim codes found at each corner and the figure captions into `doc/datasheet.rst` from the same run (`tools/datasheet.tcl`). results, plots and datasheet read the run folder given as `RUN`, by default `build/signoff/distamp`.
 
-`make compression` measures the output 1 dB compression point at 1 GHz on the extracted core at tt and ss_hot (`benches/compression.sp` through `records/compression.toml`, which includes `signoff/distamp.toml`) and writes its table into the datasheet. It takes about eight minutes with one core for each corner, and CI never runs it. `make touchstone` runs the sparam bench at the five corners and leaves `build/touchstone/distamp_CORNER.s2p` for system simulation, which is not committed. `make layout` runs `layout/distamp_core.tcl` in Magic and writes `build/layout/distamp_core.gds`, `make layout-png` the layout plot, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
+`make compression` measures the output 1 dB compression point at 1 GHz on the extracted core at tt and ss_hot (`benches/compression.sp` through `records/compression.toml`, which includes `signoff/distamp.toml`) and writes its table into the datasheet. It takes about eight minutes with one core for each corner, and CI never runs it. `make touchstone` runs the sparam bench at the five corners and leaves `build/touchstone/distamp_CORNER.s2p` for system simulation, which is not committed. `make layout` runs `layout/distamp_core.tcl`, `layout/cascode_bias.tcl`, `layout/termination.tcl` and `layout/decoupling.tcl` in Magic and writes their GDS into `build/layout/`, `make layout-png` the layout plots, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
 
 `make seq-sim` runs the sequencer's self-checking bench and its reset test in Icarus on the RTL, in under a second. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow for sky130hd at 100 MHz with a slow and a fast corner, in about a minute, and writes only below `build/flow`. Both are benches of `signoff/distamp.toml` that run once, without corners, and `doc/sequencer.rst` describes them with their figures.
 
@@ -143,13 +145,16 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 | noise | `benches/noise.sp` | nf_1g_db |
 | wake | `benches/wake.sp` | wake_ns, ready_ns, tone_ns, tone_gain_db, power_mw |
 | pd | `benches/pd.sp` | pd_current_ua, drain_peak_v, turn_off_ns |
-| precharge | `benches/precharge.sp` | boost_charge_fc with pd raised inside the vcas precharge, overlap_ps of cas_pre high and cas_en low |
+| precharge | `benches/precharge.tcl` on `benches/precharge_circuit.spice` | boost_charge_fc with pd raised inside the vcas precharge, overlap_ps of cas_pre high and cas_en low |
 | lines | `benches/lines.sp` | gdv_line_ps, gdv_lumped_ps, gdv_saved_ps |
 | power_on | `benches/power_on.sp` | wake_ns of the first wake-up after power-on |
 | model | `benches/model.tcl` | s21_model_db, s21_transistor_db, s21_error_db, y11_error_percent, y21_error_percent, y22_error_percent, s21_band_error_db, s11_band_error, gdv_model_ps, gdv_transistor_ps, gdv_error_ps, gm_ms, tau_ps, cgs_ff, cds_ff, ro_ohm, rgate_ohm, cgate_ff, ids_ma, replica_ohm, trim_code |
 | seq_sim | `tests/seq/run.tcl`, Icarus on the RTL | failures, unknown_outputs |
 | seq_flow | `flow/run.tcl`, the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns |
 | core_dc | `benches/core_dc.sp` | cell_current_ma of the core alone (`signoff/distamp_core.toml`) |
+| cascode_wake | `benches/cascode_wake.sp` | vcas_error_mv of the cascode bias at ready (`signoff/cascode_bias.toml`) |
+| termination_dc | `benches/termination_dc.sp` | r_code0 to r_code7, steps_not_falling and nearest_code of the termination at 27 C (`signoff/termination.toml`) |
+| decoupling_ac | `benches/decoupling_ac.sp` | cvgb_pf and cvcas_pf of the decoupling at 1 MHz (`signoff/decoupling.toml`) |
 | compression | `benches/compression.sp` | gain_small_db, p1db_in_dbm, p1db_out_dbm, drain_p1db_v, drain_limit_in_dbm (`records/compression.toml`, outside CI) |
 
 Every deck that holds the amplifier includes `benches/trim.spice`, which finds the termination trim code as a tester would, from the pins alone. With the amplifier in power-down, the choke opened and 1 mA drawn from `out`, it reads Rd = (V(vdd) - V(out)) / 1 mA less the drain line's 13.33 ohm at each code, every reading at 27 C, and keeps the code nearest 50 ohm. The corner's temperature is then restored with that code held, and the deck prints trim_code and rd_ohm with its figures. The run is void if a reading was not taken at 27 C or none is finite.
