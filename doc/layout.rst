@@ -292,6 +292,8 @@ Row and results
 
 The schematic gives the same values to 0.01 ohm at tt (``signoff sim signoff/termination.toml termination_dc --corner tt --schematic``). Code 4 reads 57.50 ohm at 85 C at ss_hot and 42.18 ohm at -20 C at ff_cold. DRC in KLayout and Magic, LVS, the extraction and both rows pass (SIGNOFF PASS).
 
+The planted fault ``tests/faults/termination_leg_swapped.patch`` wires the second unit of leg 1 to leg 0 in the layout script, so that bit 0 switches two units and bit 1 one. The configuration rebuilds the layout with ``make layout`` and requires the row monotonic to fail. Under the fault two code steps fail to lower the resistance at every corner, and LVS fails as well.
+
 The wiring adds capacitance at the line's end. With the block as Rd at code 4 (cold end on vdd) the impedance at 1 GHz is 49.55 - j1.05 ohm for the schematic and 49.35 - j1.84 ohm for the extraction, and its imaginary part is -1.08 ohm for the extraction without its wiring capacitors (an AC deck of the block alone through ``signoff sim`` at tt, and the same netlist in ngspice with its wiring capacitors removed). The wiring thus adds about 50 fF in effect beyond the 65 fF that the terminated half sections give up. Of the wiring, 16.7 fF is on the hot end, and 15.4, 26.2 and 44.6 fF on legs 0, 1 and 2, which reach the line through their resistors when the leg is off. A first drawing with single-finger switches side by side and one channel put 50.6 and 77.7 fF on legs 0 and 1, and 187 fF in effect at the line's end.
 
 Decoupling
