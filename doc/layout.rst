@@ -441,4 +441,4 @@ With the cascode bias, the termination and the decoupling drawn, ``signoff/dista
      - 0.0298 dB
      - 0.0292 dB
 
-The termination's wiring (see Termination) costs most of the 0.09 dB at tt and the 1.7 ps of group-delay variation. At ss_hot, where the search sets code 7 and every leg is on, it costs 0.03 dB and 0.4 ps. With the decoupling block and the drawn cascode bias alone, before the termination was drawn, the model bench gave 10.885 dB for the model amplifier, 10.855 dB for the transistors and an error of 0.0295 dB at tt, against 10.882, 10.852 and 0.0298 dB before, which shows that the move of the capacitors into their block kept the shared network.
+The termination's wiring (see Termination) costs most of the 0.09 dB at tt and the 1.7 ps of group-delay variation. At ss_hot, where the search sets code 7 and every leg is on, it costs 0.03 dB and 0.4 ps. With the decoupling block and the drawn cascode bias alone, before the termination was drawn, the model bench gave 10.885 dB for the model amplifier, 10.855 dB for the transistors and an error of 0.0295 dB at tt, against 10.882, 10.852 and 0.0298 dB before, which shows that the move of the capacitors into their block kept the shared network. The eye bench at tt with every block drawn (``signoff sim eye/eye.toml eye --corner tt -j 1 --out build/try/eye_tt``, model amplifier) gives an eye of 234.4 mV, 381.7 ps and 18.3 ps of jitter (67.7 % of the swing, 126.8 % of the ideal amplifier's height), against 238.9 mV, 381.8 ps and 18.2 ps (68.2 %, 127.8 %) in the record of ``make eye`` (``doc/eye.rst``).
