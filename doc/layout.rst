@@ -240,6 +240,11 @@ Two channels of metal3 tracks lie between the rows. The lower one takes the rise
      - metal2
      - right end of the rail over the inverters' PMOS
 
+Matching
+--------
+
+Every active unit has a unit of its own length on both sides, a dummy at each end of its array. The legs' units are placed symmetrically about the centre of their array (leg 2 in positions 1, 2, 6 and 7, leg 1 in 3 and 5, leg 0 in 4), so that every leg has its centroid at that centre and a gradient along the row moves the three legs alike. Rg and Rd are two instances of this one leaf, so they are drawn alike by construction.
+
 Schematic changes for the match
 -------------------------------
 
@@ -321,6 +326,8 @@ The vgb units form one generator array of 5 by 5 and the vcas units one array of
    * - vss
      - metal3
      - substrate tap at the right of the strip between the arrays
+
+The two arrays hold different nets and are not matched to each other. Within each array every unit has the generator's spacing to its neighbours, and the contact strips are alike in every unit.
 
 The block sits in distamp_ends of ``ip/distamp_network.spice``, which gains a vcas port, so distamp_analog, the lumped comparison and the model amplifier all use the one block. The model amplifier has no cascode gate, so it holds the network's vcas port on vss. The model bench's cell deck (``benches/model_cell.spice``) uses the block for its vcas decoupling with the vgb plates on ground, so that its probe on vgb still reads the replica alone.
 
