@@ -3,6 +3,8 @@ distamp_core cell current at dc and cell 1's transadmittance at 1 GHz
 .include ip/distamp_core.spice
 .include ip/cascode_bias.spice
 .include ip/distamp_network.spice
+.include ip/decoupling.spice
+.include ip/termination.spice
 
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
@@ -17,7 +19,7 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 {vdd}
 
 * lines and terminations, dc path to vgb, drain fed from vdd through Rd and the bench choke
-xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb trim0 trim1 trim2 vdd 0 distamp_network
+xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas trim0 trim1 trim2 vdd 0 distamp_network
 lchoke vdd out 0.4u
 
 * tap current sensors
