@@ -16,41 +16,54 @@ proc scaled_length {length fraction} {
     format %.4f [expr {$length * (1 + $fraction) + 1.205 * $fraction}]
 }
 
+# the off-design block is a renamed copy of the schematic, defined where the network uses it, so it
+# is simulated as its netlist while the drawn blocks beside it stay extracted
 proc termination_off {folder instance fraction} {
-    set path $folder/ip/termination.spice
-    set text [read_text $path]
+    set text [read_text $folder/ip/termination.spice]
     if {![regexp {\.subckt termination .*?\.ends termination\n} $text original]} {
-        error "no termination subcircuit in $path"
+        error "no termination subcircuit in $folder/ip/termination.spice"
     }
     set copy [string map {".subckt termination " ".subckt termination_off " ".ends termination" ".ends termination_off"} $original]
     set edited ""
+    set scaled 0
     foreach line [split $copy \n] {
-        if {[regexp {^(x\S+ .*sky130_fd_pr__res_high_po w=\S+ l=)(\S+)(.*)$} $line -> head length tail]} {
+        if {[regexp {^(x\S+ .*sky130_fd_pr__res_high_po\S* (?:w=\S+ )?l=)(\S+)(.*)$} $line -> head length tail]} {
             set line "$head[scaled_length $length $fraction]$tail"
+            incr scaled
         }
         append edited $line \n
     }
-    write_text $path "$text\n[string trimright $edited \n]\n"
+    if {$scaled != 25} {
+        error "scaled $scaled of the 25 resistor units of the termination"
+    }
     set path $folder/ip/distamp_network.spice
     set text [read_text $path]
     set count [regsub -line "^($instance .* vss )termination$" $text {\1termination_off} text]
     if {$count != 1} {
         error "$instance not found once in $path"
     }
-    write_text $path $text
+    write_text $path "$text\n[string trimright $edited \n]\n"
 }
 
 proc vgb_capacitance_off {folder fraction} {
     # the MIM value is ca (w + 0.15) (l + 0.15)
     set length [format %.4f [expr {(29.6 + 0.15) * (1 + $fraction) - 0.15}]]
+    set text [read_text $folder/ip/decoupling.spice]
+    if {![regexp {\.subckt decoupling .*?\.ends decoupling\n} $text original]} {
+        error "no decoupling subcircuit in $folder/ip/decoupling.spice"
+    }
+    set copy [string map {".subckt decoupling " ".subckt decoupling_off " ".ends decoupling" ".ends decoupling_off"} $original]
+    set units [llength [regexp -all -inline -line {^xcvgb\d+ } $copy]]
+    set count [regsub -all -line {^(xcvgb\d+ vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=)29\.6$} $copy "\\1$length" copy]
+    if {$units == 0 || $count != $units} {
+        error "scaled $count of the $units vgb capacitors of the decoupling"
+    }
     set path $folder/ip/distamp_network.spice
     set text [read_text $path]
-    set units [llength [regexp -all -inline -line {^xcvgb\d+ } $text]]
-    set count [regsub -all -line {^(xcvgb\d+ vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=)29\.6$} $text "\\1$length" text]
-    if {$units == 0 || $count != $units} {
-        error "scaled $count of the $units vgb capacitors in $path"
+    if {[regsub -line {^(xdecoupling .* )decoupling$} $text {\1decoupling_off} text] != 1} {
+        error "xdecoupling not found once in $path"
     }
-    write_text $path $text
+    write_text $path "$text\n[string trimright $copy \n]\n"
 }
 
 proc make_copy {case} {

@@ -47,9 +47,11 @@ It is never run by CI. The whole set took 24 minutes. ``tclsh crossings/cases.tc
      - the same on Rd, with the code held by ``--at trim_force=N`` at the one that the nominal case found, because the search reads Rd and would otherwise absorb the change
    * - cvgb_high, cvgb_low
      - the five corners
-     - the length of the 18 vgb MIM units changed for 10 % more or less capacitance
+     - the length of every vgb MIM unit of the decoupling changed for 10 % more or less capacitance
 
 A res_high_po unit is about 0.96 um of head resistance plus a body of l + 0.247 um, so a change of d in resistance needs l (1 + d) + 1.205 d. The switches are not scaled, so the readings of Rd come out 2.85 to 2.96 % off its nominal value at the same code. A MIM unit is ca (w + 0.15) (l + 0.15), so the vgb change is exact.
+
+The termination and the decoupling are drawn, and a run simulates their extractions, so an edit to their netlists changes nothing that is simulated. Each off-design case therefore writes a renamed copy of the block's schematic (termination_off or decoupling_off) into ``ip/distamp_network.spice`` and points the one instance at it. That instance is simulated as its netlist, while every other block stays extracted. In a copy with Rd 3 % high, code 4 at tt reads 51.11 ohm against 49.67 ohm on the design (``signoff sim signoff/distamp.toml sparam --corner tt --samples 0 --at trim_force=4`` in the copy).
 
 Results
 -------

@@ -58,47 +58,63 @@ proc make_copy {point} {
     return [project_copy $root $top/$point]
 }
 
-# the vgb block of distamp_ends rewritten with the given units and series resistors
+# the decoupling rewritten with the given vgb units and series resistors, as a renamed copy of its
+# schematic defined in the network, because the drawn block's own netlist is not what a run simulates
 proc set_vgb_network {folder units series} {
+    set text [read_text $folder/ip/decoupling.spice]
+    if {![regexp {\.subckt decoupling .*?\.ends decoupling\n} $text original]} {
+        error "no decoupling subcircuit in $folder/ip/decoupling.spice"
+    }
     set path $folder/ip/distamp_network.spice
-    set text [read_text $path]
+    set network [read_text $path]
+    if {[regexp {\.subckt decoupling_swept .*?\.ends decoupling_swept\n} $network swept]} {
+        set original $swept
+    }
     if {$units eq ""} {
-        set units [regexp -all -line {^xcvgb\d+ } $text]
+        set units [regexp -all -line {^xcvgb\d+ } $original]
     }
     if {$series eq ""} {
-        set series [regexp -all -line {^xrvgb\d+ } $text]
+        set series [regexp -all -line {^xrvgb\d+ } $network]
     }
     if {$units < 1} {
-        error "no vgb capacitor in $path"
+        error "no vgb capacitor in the decoupling"
+    }
+    set vcas_units [regexp -all -inline -line {^xcvcas\d+ vcas vss .*$} $original]
+    if {[llength $vcas_units] == 0} {
+        error "no vcas capacitor in the decoupling"
     }
     set node [expr {$series > 0 ? "vgb_end" : "vgb"}]
-    set block ""
-    for {set index 1} {$index <= $series} {incr index} {
-        append block "xrvgb$index vgb vgb_end vss sky130_fd_pr__res_high_po w=5.73 l=1\n"
-    }
+
+    set block ".subckt decoupling_swept vgb vcas vss\n"
     for {set index 1} {$index <= $units} {incr index} {
-        append block "xcvgb$index $node vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6\n"
+        append block "xcvgb$index vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6\n"
+    }
+    append block [join $vcas_units \n] "\n.ends decoupling_swept\n"
+    set resistors ""
+    for {set index 1} {$index <= $series} {incr index} {
+        append resistors "xrvgb$index vgb vgb_end vss sky130_fd_pr__res_high_po w=5.73 l=1\n"
     }
 
+    regsub {\n?\.subckt decoupling_swept .*?\.ends decoupling_swept\n} $network "" network
     set kept ""
     set placed 0
-    foreach line [split [string trimright $text \n] \n] {
-        if {[regexp {^x[cr]vgb\d+ } $line]} {
+    foreach line [split [string trimright $network \n] \n] {
+        if {[regexp {^xrvgb\d+ } $line]} {
             continue
         }
         if {[regsub {^(xrg gate_far )\S+ } $line "\\1$node " line]} {
             incr placed
         }
-        append kept $line \n
-        if {[regexp {^xrd drain_far } $line]} {
-            append kept $block
+        if {[regsub {^xdecoupling \S+ (.*) decoupling(_swept)?$} $line "xdecoupling $node \\1 decoupling_swept" line]} {
+            append kept $resistors
             incr placed
         }
+        append kept $line \n
     }
     if {$placed != 2} {
-        error "xrg and xrd not found once each in $path"
+        error "xrg and xdecoupling not found once each in $path"
     }
-    write_text $path $kept
+    write_text $path "$kept\n$block"
 }
 
 # the capacitance of one half section
