@@ -18,7 +18,7 @@ Block diagram
     vcas <-- cascode_bias (cas_pre, cas_en)        clk, pd --> sequencer --> bias_en, cas_pre, cas_en, ready
     * Rg and Rd are trimmed together by trim[2:0]
 
-The core (the four cells and the bias mirror) is drawn and extracted. The lines, terminations, decoupling and cascode bias are SPICE netlists, and the sequencer is synthesised onto the kit's sky130_fd_sc_hd cells. The line design is derived in ``doc/lines.rst`` and the drawn core is described in ``doc/layout.rst``.
+Every block but the line sections is drawn and extracted: the core (the four cells and the bias mirror), the cascode bias, the termination (one block for Rg and Rd), the decoupling and the sequencer, which is routed onto the kit's sky130_fd_sc_hd cells by the stock OpenROAD flow. The line sections are RLC ladders outside the drawn blocks. The line design is derived in ``doc/lines.rst`` and the drawn blocks are described in ``doc/layout.rst``.
 
 Pins
 ----
@@ -130,7 +130,7 @@ Every characteristic below is simulated at five corners. The resistors and capac
 Electrical characteristics
 --------------------------
 
-The table gives every row of the sign-off with its limit, which is the specification's. Least and Greatest are taken over the corners at which the row is run (over the ten mismatch samples at tt for the mismatch row) and name that corner. Typical is the value at tt and is blank where the row is not run at tt alone. Each value says which netlist it comes from. "extracted" means that the core is its extraction with capacitance, while the lines, terminations, decoupling and cascode bias are SPICE netlists and the sequencer is its synthesised netlist. "schematic" means that the core is its SPICE netlist too, and "model against extracted" marks the comparison of the Verilog-A cell model with the extracted core. The sequencer's rows run once, at no corner: "RTL" marks the self-checking bench and reset test in Icarus, and "routed block" the block routed by the stock OpenROAD flow. signoff's own netlist column reads "schematic" for every row while any listed cell has no layout, and the cascode bias has none, so the core's netlist is read from the run's own copy of it. Every row is measured with the bench networks described under Application rules and with the trim code found at its corner.
+The table gives every row of the sign-off with its limit, which is the specification's. Least and Greatest are taken over the corners at which the row is run (over the ten mismatch samples at tt for the mismatch row) and name that corner. Typical is the value at tt and is blank where the row is not run at tt alone. Each value says which netlist it comes from. "extracted" means that every drawn block is its extraction with capacitance and the line sections are SPICE netlists, and "model against extracted" marks the comparison of the Verilog-A cell model with the extracted core. The sequencer's logic rows run once, at no corner: "RTL" marks the self-checking bench and reset test in Icarus, and "routed block" the block routed by the stock OpenROAD flow. Every row is measured with the bench networks described under Application rules and with the trim code found at its corner.
 
 .. characteristics begin
 

@@ -153,10 +153,14 @@ proc run_mode {run datasheet limits config} {
         fail "$run/report.json has no verdict"
     }
 
-    # signoff marks every row schematic while any listed cell has no layout, so the core's
-    # own netlist in the run's copy says whether it was extracted
-    set core_head [lindex [split [read_text $run/netlists/distamp_core.spice] \n] 0]
-    set core_extracted [string match *extracted* $core_head]
+    # the run's own copies of the drawn blocks' netlists say whether each was extracted
+    set schematic_cells {}
+    foreach path [lsort [glob -nocomplain -directory $run/netlists *.spice]] {
+        if {![string match *extracted* [lindex [split [read_text $path] \n] 0]]} {
+            lappend schematic_cells [file rootname [file tail $path]]
+        }
+    }
+    set core_extracted [expr {[file exists $run/netlists/distamp_core.spice] && [lsearch -exact $schematic_cells distamp_core] < 0}]
 
     set csv [split [string trim [read_text $run/spec/values.csv]] \n]
     if {[lindex $csv 0] ne "row,where,value,unit,netlist"} {
@@ -183,10 +187,10 @@ proc run_mode {run datasheet limits config} {
     }
 
     set body "Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``$run`` (verdict SIGNOFF $verdict)."
-    if {$core_extracted} {
-        append body " That run simulated the extracted core, as its own copy of the core's netlist shows."
+    if {[llength $schematic_cells] == 0} {
+        append body " That run simulated the extractions of every drawn block, as its own copies of their netlists show."
     } else {
-        append body " That run simulated the schematic of the core, as its own copy of the core's netlist shows."
+        append body " That run simulated [join $schematic_cells {, }] as schematic, as its own copies of the netlists show."
     }
     append body "\n\n.. list-table::\n   :header-rows: 1\n\n"
     append body "   * - Characteristic\n"

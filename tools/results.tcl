@@ -21,14 +21,20 @@ if {![string match "| Row | Limit |*" $table]} {
     exit 1
 }
 
-# which netlist of the core the run simulated
-set handle [open $core_path]
-set core_head [gets $handle]
-close $handle
-if {[string match "*extracted*" $core_head]} {
-    set core_source "extracted"
+# which netlists the run simulated, from the run's own copies beside the core's
+set schematic_cells {}
+foreach path [lsort [glob -directory [file dirname $core_path] *.spice]] {
+    set handle [open $path]
+    set head [gets $handle]
+    close $handle
+    if {![string match "*extracted*" $head]} {
+        lappend schematic_cells [file rootname [file tail $path]]
+    }
+}
+if {[llength $schematic_cells] == 0} {
+    set core_source "extracted blocks"
 } else {
-    set core_source "schematic"
+    set core_source "extracted blocks, [join $schematic_cells {, }] schematic"
 }
 
 # each row's figure, by the words that signoff's table shows
@@ -62,10 +68,10 @@ proc source_of {about} {
         exit 1
     }
     switch -glob -- [dict get $figures $about] {
-        model.* {return "model against the $core_source core"}
+        model.* {return "model against the $core_source"}
         seq_sim.* {return "RTL in Icarus"}
         seq_flow.* {return "routed block, stock flow"}
-        default {return "$core_source core"}
+        default {return $core_source}
     }
 }
 
@@ -107,7 +113,7 @@ if {$first < 0 || $last < $first} {
     exit 1
 }
 
-set stamp "Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF $verdict). The Source column says what each figure comes from. For the analog rows it is the netlist of the core that the run simulated, read from the run's own copy. The model row compares the Verilog-A model with that netlist, and the sequencer's rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow. signoff's status says \"on the schematic\" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row."
+set stamp "Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF $verdict). The Source column says what each figure comes from. For the analog rows it is the netlists that the run simulated, read from its own copies: the core, the cascode bias, the termination, the decoupling and the routed sequencer as their extractions with capacitance, and the line sections as SPICE netlists. The model rows compare the Verilog-A model with the extracted core, and the sequencer's logic rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow."
 set body "$begin\n$stamp\n\n$table\n$end"
 set readme "[string range $readme 0 [expr {$first - 1}]]$body[string range $readme [expr {$last + [string length $end]}] end]"
 
