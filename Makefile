@@ -19,7 +19,7 @@ MODEL := build/model
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
+.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check tap-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout model
@@ -98,6 +98,15 @@ layout-check: $(LAYOUT)/distamp_core.gds layout/tap_check.py
 	$(PYTHON_EXE) layout/tap_check.py $(LAYOUT)/distamp_core.gds
 	signoff run signoff/distamp_core.toml
 
+# every p-tap of every drawn block on metal to vss, or over deep n-well to a port of its own
+DRAWN_GDS := $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/termination.gds $(LAYOUT)/decoupling.gds $(SEQ)/distamp_seq.gds
+
+tap-check: layout seq layout/tap_check.py
+	@status=0; for gds in $(DRAWN_GDS); do \
+		echo "== tap check of $$gds"; \
+		$(PYTHON_EXE) layout/tap_check.py $$gds || status=1; \
+	done; exit $$status
+
 # pip writes below HOME, which a bare machine may leave unset or read-only
 packages: $(PACKAGES)
 
@@ -137,6 +146,7 @@ test: $(PACKAGES)
 check: all $(PACKAGES)
 	@mkdir -p build/check
 	@pytest_status=0; python3 -m pytest tests || pytest_status=1; \
+	tap_status=0; $(MAKE) --no-print-directory tap-check || tap_status=1; \
 	signoff_status=0; \
 	for config in $(CONFIGS); do \
 		log=build/check/$$(basename $$config .toml).log; \
@@ -152,7 +162,8 @@ check: all $(PACKAGES)
 	echo "== signoff/pending"; \
 	if [ -r signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \
 	if [ $$pytest_status -ne 0 ]; then echo "pytest failed" >&2; fi; \
-	exit $$(( pytest_status | signoff_status ))
+	if [ $$tap_status -ne 0 ]; then echo "the tap check failed" >&2; fi; \
+	exit $$(( pytest_status | tap_status | signoff_status ))
 
 # never run by CI; copies the project into build/crossings/CASE for the off-design cases,
 # then sweeps pd's release phase, and takes well over an hour

@@ -230,7 +230,7 @@ The PMOS mirror is one 104-finger device of 4 um by 0.25 um with a shared source
 Guard rings
 -----------
 
-Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 32 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied.
+Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 32 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied. A p-tap over deep n-well is the body tap of an isolated p-well (the termination's nfet switches, whose bodies sit on the cold end), so it must reach a labelled port instead of vss. ``make tap-check``, which ``make check`` runs, applies the check to the GDS of every drawn block. On the current drawings it finds every p-tap tied: 32 in the core, 31 in the cascode bias, 8 in the termination (3 of them over deep n-well, on cold), 1 in the decoupling and 30 in the routed sequencer.
 
 Schematic changes for the match
 -------------------------------

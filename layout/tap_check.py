@@ -7,6 +7,7 @@ import klayout.db as db
 TAP = (65, 44)
 PSDM = (94, 20)
 NWELL = (64, 20)
+DNWELL = (64, 18)
 CAPM = (89, 44)
 CONDUCTORS = [("li", (67, 20)), ("m1", (68, 20)), ("m2", (69, 20)), ("m3", (70, 20)), ("m4", (71, 20)), ("m5", (72, 20))]
 CUTS = [("licon", (66, 44)), ("mcon", (67, 44)), ("via1", (68, 44)), ("via2", (69, 44)), ("via3", (70, 44)), ("via4", (71, 44))]
@@ -31,8 +32,8 @@ def read(path):
     return layout, tops[0]
 
 
-def labels(layout, top, name):
-    """Places of the text labels called name, with the conductor each stands on."""
+def labels(layout, top, name=None):
+    """Places of the text labels called name (any name if None), with the conductor and name of each."""
     found = []
     for conductor, (number, _) in CONDUCTORS:
         for purpose in LABEL_PURPOSES:
@@ -42,8 +43,8 @@ def labels(layout, top, name):
             shapes = top.begin_shapes_rec(index)
             while not shapes.at_end():
                 shape = shapes.shape()
-                if shape.is_text() and shape.text.string == name:
-                    found.append((conductor, shapes.trans() * (db.Point() + shape.text.trans.disp)))
+                if shape.is_text() and name in (None, shape.text.string):
+                    found.append((conductor, shapes.trans() * (db.Point() + shape.text.trans.disp), shape.text.string))
                 shapes.next()
     return found
 
@@ -64,8 +65,13 @@ def untied_taps(path, pin="vss"):
     psdm = layer(PSDM, "psdm")
     nwell = layer(NWELL, "nwell")
     capm = layer(CAPM, "capm")
+    dnwell = layer(DNWELL, "dnwell")
     ptap = (tap & psdm) - nwell
     extractor.register(ptap, "ptap")
+
+    # a p-well over deep n-well is the body of its own devices, so its taps go to a port of its own
+    isolated = ptap & dnwell
+    extractor.register(isolated, "isolated")
     metals = {name: layer(key, name) for name, key in CONDUCTORS}
     cuts = {name: layer(key, name) for name, key in CUTS}
 
@@ -91,15 +97,17 @@ def untied_taps(path, pin="vss"):
     extractor.connect(cuts["via3"], metals["m4"])
     extractor.extract_netlist()
 
+    def net_of(conductor, point, name):
+        net = extractor.probe_net(metals[conductor], point)
+        if net is None:
+            raise CheckError(f"the label {name} at ({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) is on no {conductor} shape")
+        return net.cluster_id
+
     pins = labels(layout, top, pin)
     if not pins:
         raise CheckError(f"{path} has no label {pin}")
-    tied = set()
-    for conductor, point in pins:
-        net = extractor.probe_net(metals[conductor], point)
-        if net is None:
-            raise CheckError(f"the label {pin} at ({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) is on no {conductor} shape")
-        tied.add(net.cluster_id)
+    tied = {net_of(*place) for place in pins}
+    labelled = {net_of(*place) for place in labels(layout, top)}
 
     circuit = extractor.netlist().circuit_by_name(top.name)
     if circuit is None:
@@ -107,7 +115,9 @@ def untied_taps(path, pin="vss"):
     untied = db.Region()
     for net in circuit.each_net():
         if net.cluster_id not in tied:
-            untied += extractor.shapes_of_net(net, ptap, True)
+            untied += extractor.shapes_of_net(net, ptap, True) - isolated
+        if net.cluster_id not in labelled:
+            untied += extractor.shapes_of_net(net, ptap, True) & isolated
     places = []
     for polygon in untied.merged().each():
         centre = polygon.bbox().center()
@@ -131,9 +141,9 @@ def main(argv):
     for x, y in places:
         print(f"untied p-tap at ({x:.3f}, {y:.3f}) um")
     if places:
-        print(f"tap_check: {len(places)} of {regions} p-tap regions have no metal path to {pin}")
+        print(f"tap_check: {len(places)} of {regions} p-tap regions have no metal path to {pin}, or over deep n-well to a port")
         return 1
-    print(f"tap_check: all {regions} p-tap regions reach {pin} on metal")
+    print(f"tap_check: all {regions} p-tap regions reach {pin} on metal, or over deep n-well a port")
     return 0
 
 

@@ -68,3 +68,36 @@ def test_garbled_file_fails(tmp_path):
     result = run(path)
     assert result.returncode == 2
     assert "tap_check:" in result.stderr
+
+
+def write_isolated(path, tied):
+    """A tap tied to vss and a tap in a p-well over deep n-well, tied to the label cold or to nothing."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    tap(layout, top, 0, 0)
+    box(layout, top, (68, 20), 0.2, 0.2, 6.0, 0.8)
+    top.shapes(layout.layer(68, 5)).insert(db.DText("vss", db.DTrans(db.DVector(5.5, 0.5))))
+    box(layout, top, (64, 18), 8, -3, 14, 3)
+    tap(layout, top, 10, 0)
+    if tied:
+        box(layout, top, (68, 20), 10.2, 0.2, 13.0, 0.8)
+        top.shapes(layout.layer(68, 5)).insert(db.DText("cold", db.DTrans(db.DVector(12.5, 0.5))))
+    layout.write(str(path))
+
+
+def test_isolated_tap_on_its_own_port_passes(tmp_path):
+    path = tmp_path / "isolated.gds"
+    write_isolated(path, tied=True)
+    result = run(path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "all 2 p-tap regions" in result.stdout
+
+
+def test_isolated_tap_on_no_port_fails(tmp_path):
+    path = tmp_path / "floating.gds"
+    write_isolated(path, tied=False)
+    result = run(path)
+    assert result.returncode == 1
+    assert "untied p-tap at (10.500, 0.500) um" in result.stdout
+    assert "1 of 2 p-tap regions" in result.stdout
