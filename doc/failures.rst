@@ -58,7 +58,7 @@ First wake-up after power-on
    With pd released 200 ns after the supply came up, the tone came within 1 dB of its final amplitude 137 ns after release at tt, while ready rose at 75 ns (the power_on deck with the release moved to 215.2 ns, run once with signoff sim at tt on the schematic). Cause: in power-down only the 100 uA reference charges vgb, and with it the 159 pF input block and the 32 pF vgb capacitor, which takes about 1.6 us. Fix: pd must stay high for at least 3 us after power-on with iref flowing, and iref stays on in power-down. The power_on bench checks the first wake-up after that time.
 
 Flop reset inverters
-   Yosys ``dfflibmap`` put one inverter on pd in front of every reset pin. Cause: each flop was mapped on its own. Fix: ``opt_merge`` after the mapping leaves one shared inverter.
+   Yosys ``dfflibmap`` put one inverter on pd in front of every reset pin. Cause: each flop was mapped on its own. Fix: ``opt_merge`` after the mapping leaves one shared inverter. The decks no longer simulate that synthesised netlist, because they now take the stock flow's routed block.
 
 Release in the clock-high half
    The RTL and the gate-level netlist differed by one cycle when pd was released while the clock was high. Cause: the clock gate passes a rising edge at release, which is the race that the synchronizer absorbs. Releases in the clock-low half match exactly. The wake bench then released pd 0.2 ns after a falling edge, taken to be the worst phase (see Slowest release phase).
@@ -97,7 +97,7 @@ Drawn core
 ----------
 
 Damping resistor in the generator's model
-   The damping resistor was first drawn with the 2.85 um generator at l = 0.5 um, as in the schematic. Its device is extracted as sky130_fd_pr__res_high_po_2p85, whose model gives 364 ohm at that length against 198 ohm for the generic res_high_po (a plain ngspice operating point at tt). Cause: the 2.85 um model's heads alone come to about 300 ohm. Fix: the 5.73 um generator at l = 2.33 um, 200 ohm, in the layout and the schematic.
+   The damping resistor was first drawn with the 2.85 um generator at l = 0.5 um, as in the schematic. Its device is extracted as sky130_fd_pr__res_high_po_2p85, whose model gives 364 ohm at that length against 198 ohm for the generic res_high_po (a plain ngspice operating point at tt). Cause: the 2.85 um model's heads alone come to about 300 ohm. Fix: the 5.73 um generator at l = 2.33 um, 200 ohm, in the layout and the schematic. A later operating point at tt with the kit now installed does not reproduce the 364 ohm: sky130_fd_pr__res_high_po_2p85 at l = 0.5 um reads 206.9 ohm (with or without w = 2.85), the generic res_high_po 198.3 ohm and the 5.73 um device at l = 2.33 um 200.0 ohm (plain ngspice with the kit's tt library, with and without ngbehavior=hsa). The stated cause is therefore not confirmed. The 5.73 um device is kept, since it gives the designed 200 ohm.
 
 Resistor length at the match
    LVS first failed on both resistors' length, because the layout was drawn 0.16 um shorter than the schematic on the assumption that extraction adds the heads. netgen compares the drawn l. Fix: the same l in both.

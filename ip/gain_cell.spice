@@ -11,6 +11,6 @@ xdummy_right mid vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0 as=1.2
 * cascode gate
 * the local capacitor holds the gate at ac ground up to the line cutoff. without it the gate impedance
 * makes the input conductance negative near 8 GHz and Rollett K falls below 1
-xdamp vcas gate vss sky130_fd_pr__res_high_po_5p73 l=2.33 $ 200 ohm. the 2p85 model's heads alone give about 300 ohm
+xdamp vcas gate vss sky130_fd_pr__res_high_po_5p73 l=2.33 $ 200 ohm
 xgatecap gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 .ends
