@@ -152,17 +152,17 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - Each cell's drain tap is 4 via2 cuts carrying 4.4 mA, 1.1 mA a cut against about 0.48 mA, and the metal2 drain collector carries 1.4 to 1.6 mA/um.
      - serious
      - Enough cuts at every via level of the drain and source paths, and enough metal width, for 5.5 mA at the kit's limits at 90 C.
-     - Not built yet. The layout script is to print the cut counts and widths, and ``doc/layout.rst`` is to set each path's current against its limit.
+     - ``make layout`` prints the cut counts and widths of every path into ``build/layout/distamp_core.paths``, and ``doc/layout.rst`` (Ground and current paths) sets each path's current at 5.5 mA against the kit's limits at 90 C. The source path has 231 mcon, 84 via1, 1248 via2 and 1196 via3 cuts a cell, and the drain tap 15 via2 cuts on 2.4 um of metal3. The tightest path is the drain tap's via2, at 76 % of its limit.
    * - L3
      - 26 of the 34 p-tap rings (the bias row, the damping resistors' rings and the row-end dummies) have no metal path to vss. LVS merges them through the substrate.
      - serious
      - Every ring tied to the vss metal.
-     - Not built yet. A KLayout connectivity run in ``make layout-check`` is to fail on any tap region with no metal path to a vss pin.
+     - ``layout/tap_check.py`` (KLayout connectivity of tap, local interconnect, metal1 to metal5 and their cuts) fails with the places of any p-tap region that has no metal path to a vss label, or, over deep n-well, to a port of its own. ``make tap-check``, run by ``make check`` in CI, applies it to every drawn block, and ``tests/test_tap_check.py`` has tied, untied, isolated, missing and garbled cases. It finds all 32 p-tap regions of the core tied, and 26 of 34 untied on the first drawing.
    * - L4
      - Each replica group is a 4-finger island with half its fingers at a diffusion edge, against 2 of 40 in a cell, and the kit model's stress terms give about 102 against 122 uA a finger (an estimate, since Magic writes no sa and sb).
      - serious (estimate)
      - Every active finger of the cells and the replica sees the same diffusion edges and neighbours, with dummy gates in the same diffusion at both ends of every strip.
-     - Not built yet. ``doc/layout.rst`` is to tabulate the edge distances per device, read from the drawn geometry.
+     - Every strip of the cells and the replica ends in dummy gates in the same diffusion, one at each end of a cell strip and nine at each end of a replica strip. ``doc/layout.rst`` (Matching) tabulates the gate-to-edge distances per strip, printed by the layout script and read again from the GDS. The mean of the kit model's stress term 1/(sa + L/2) + 1/(sb + L/2) is 0.358/um for the cells and 0.372/um for the replica, within 4 %, against 2.522/um for the replica on the first drawing. This is computed from the geometry, since Magic writes no sa and sb, and no simulation sees it.
    * - Q1
      - The clock gate is set dont_touch before the power grid is connected, so its supply pins are on no net in the routed database (ODB-0383 in the floorplan log), while the flow reports the block clean.
      - serious
