@@ -63,7 +63,7 @@ The plot above shows `distamp_analog` with the extracted core at tt, with the be
 
 ![Group delay of the two ladders at tt](doc/plots/lines_tt.png)
 
-The drawn core, 417.9 um by 37.9 um, is shown below (`make layout-png`). Its floorplan, matching and extracted tap capacitances are described in `doc/layout.rst`.
+The drawn core, 417.9 um by 37.9 um, is shown below (`make layout-png`). Its floorplan, current paths, matching and extracted tap capacitances are described in `doc/layout.rst`, which also shows the cascode bias, the termination, the decoupling and the routed sequencer.
 
 ![Layout of the core](doc/plots/distamp_core_layout.png)
 
@@ -128,7 +128,7 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 
 `make results` writes the table above from the last sign-off run, and `make plots` the plots of this page and of the datasheet. `make datasheet` runs `make plots` and then writes the electrical characteristics, the trim codes found at each corner and the figure captions into `doc/datasheet.rst` from the same run (`tools/datasheet.tcl`). results, plots and datasheet read the run folder given as `RUN`, by default `build/signoff/distamp`.
 
-`make compression` measures the output 1 dB compression point at 1 GHz on the extracted core at tt and ss_hot (`benches/compression.sp` through `records/compression.toml`, which includes `signoff/distamp.toml`) and writes its table into the datasheet. It takes about eight minutes with one core for each corner, and CI never runs it. `make touchstone` runs the sparam bench at the five corners and leaves `build/touchstone/distamp_CORNER.s2p` for system simulation, which is not committed. `make layout` runs `layout/distamp_core.tcl`, `layout/cascode_bias.tcl`, `layout/termination.tcl` and `layout/decoupling.tcl` in Magic and writes their GDS into `build/layout/`, `make layout-png` the layout plots, `make layout-caps` the extracted capacitance at the taps, and `make layout-check` the core's sign-off alone.
+`make compression` measures the output 1 dB compression point at 1 GHz on the extracted core at tt and ss_hot (`benches/compression.sp` through `records/compression.toml`, which includes `signoff/distamp.toml`) and writes its table into the datasheet. It takes about eight minutes with one core for each corner, and CI never runs it. `make touchstone` runs the sparam bench at the five corners and leaves `build/touchstone/distamp_CORNER.s2p` for system simulation, which is not committed. `make layout` runs `layout/distamp_core.tcl`, `layout/cascode_bias.tcl`, `layout/termination.tcl` and `layout/decoupling.tcl` in Magic and writes their GDS into `build/layout/`, `make layout-png` the layout plots, `make layout-caps` the extracted capacitance at the taps, `make layout-check` the core's sign-off alone, and `make tap-check` the tap check of every drawn block (each p-tap on metal to vss, or over deep n-well to a port of its own), which `make check` runs.
 
 `make seq-sim` runs the sequencer's self-checking bench and its reset test in Icarus on the RTL, in under a second. `make seq-flow` runs the sequencer through the kit's stock OpenROAD flow for sky130hd at 100 MHz with a slow and a fast corner, in about a minute, and writes only below `build/flow`. Both are benches of `signoff/distamp.toml` that run once, without corners, and `doc/sequencer.rst` describes them with their figures. `make seq-route`, part of `make all`, runs the same flow once into `build/seq_route`, in about 70 s, and writes the routed GDS `build/seq/distamp_seq.gds` and its netlist on the kit's cells `build/seq/distamp_seq.spice`, which every deck that holds the sequencer simulates as an extraction. `signoff run signoff/distamp_seq.toml` signs off the routed block alone, with its DRC, LVS and a row on its ready count.
 
