@@ -19,7 +19,7 @@ MODEL := build/model
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
+.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check layout-contact tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout model
@@ -64,13 +64,33 @@ $(MODEL)/distamp_cell.osdi: model/distamp_cell.va
 	openvaf $< -o $@ > $(MODEL)/openvaf.log 2>&1 || { cat $(MODEL)/openvaf.log; exit 1; }
 	test -s $@
 
-layout: $(LAYOUT)/distamp_core.gds
+# the kit's tech file with no diffusion-contact resistance, because the device models carry the contacts in
+# rdsw, for the core's own extraction with resistance
+KIT_TECH = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+CONTACT_TECH := $(LAYOUT)/contact/sky130A.tech
+
+layout: $(LAYOUT)/distamp_core.gds $(CONTACT_TECH)
 
 $(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
 	mkdir -p $(LAYOUT)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/distamp_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 || { tail -n 20 $(LAYOUT)/magic.log; exit 1; }
 	test -s $@
+
+$(CONTACT_TECH): $(KIT_TECH) | kit
+	mkdir -p $(@D)
+	awk '/^extract/ {inside = 1} \
+		inside && /^end/ {inside = 0} \
+		inside && $$1 == "contact" && $$2 ~ /^(ndc|ndic|pdc|pdic|mvndc|mvpdc),/ && NF == 3 {sub(/[0-9]+[ \t]*$$/, "0"); changed++} \
+		{print} \
+		END {if (changed != 18) {print "expected 18 diffusion-contact lines, changed " changed > "/dev/stderr"; exit 1}}' $< > $@
+
+# the core's stand-in extraction by hand, which the core_contact bench runs at each corner itself
+layout-contact: $(LAYOUT)/distamp_core.gds $(CONTACT_TECH) layout/core_contact.tcl
+	CONTACT_TECH=$(CONTACT_TECH) CONTACT_GDS=$(LAYOUT)/distamp_core.gds CONTACT_DIR=$(LAYOUT)/contact \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/core_contact.tcl < /dev/null > $(LAYOUT)/contact/magic.log 2>&1 \
+		|| { tail -n 20 $(LAYOUT)/contact/magic.log; exit 1; }
+	grep '^core_contact:' $(LAYOUT)/contact/magic.log
 
 layout-png: $(LAYOUT)/distamp_core.gds layout/png.py
 	mkdir -p doc/plots
