@@ -129,6 +129,15 @@ Source contacts at half height
 Ground via stack left out
    A planted fault that left out the via2 and via3 fields under one cell's collector was caught by LVS, not by the spread row, because signoff refuses a source that reaches its net only through the substrate. Fix: the fault draws the fields as one via of each kind, which LVS passes and which moves the spread to 12.0 % at tt.
 
+Ports of the core's own extraction
+   The first extraction without diffusion-contact resistance gave the vss net a port node at each of its five labels, so the pins were joined ideally and the spread read 0.22 % at tt, against about 1 % on signoff's extraction, which keeps the label painted last as the only port. Cause: Magic run on the GDS makes every label of a net a port node of that name. Fix: ``layout/core_contact.tcl`` erases every vss label but the last painted, which the strap still joins, and fails unless the resistance extraction has exactly one vss node.
+
+Stand-in rows under the pending names
+   The first stand-in rows were named cell1_y21_tt_stand_in and so on, and their misses were reported open under the reason of the pending entry ``distamp_core:spec:cell1_y21_*``, which is about the contacts. Fix: the rows are named stand_in_*, which no pending entry matches.
+
+Re(Y21) without the contacts
+   On the extraction without diffusion-contact resistance, cell 1's Re(Y21) at 1 GHz reads 37.296 mS at tt and 36.185 mS at ff_hot, 3.40 % and 2.61 % below the schematic core, while every cell's current and vgb hold their 2 % (core_contact bench, ``signoff run signoff/distamp_core.toml -j 2``). Cause: the resistance of the drawn source path. In hand runs at tt the strap costs 1.16 %, via1 to via4 0.55 %, mcon 0.39 %, metal1 0.29 % and the diffusion's own sheet resistance 0.91 % (Extraction without diffusion-contact resistance, in the drawn core's page). Not fixed: with the strap at no resistance Re(Y21) would still read 2.3 % low, so no single level of the drawing brings the row within its bound, and the rows stand_in_cell1_y21_tt and stand_in_cell1_y21_ff_hot are unmet.
+
 Set-up, faults and release phase
 --------------------------------
 

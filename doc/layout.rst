@@ -324,7 +324,7 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - 37.154
      - 33.784 (-9.1 %)
 
-The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. The loss is in the devices' own diffusion contacts, not in the drawn metal: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 44 ohm (1.1 ohm a cell). In the extracted netlist of this run at tt, run again by hand with signoff's deck, setting every vss resistor to 1 mohm brings the cells to 2.3 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 1.0 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the resistance of the other nets, which was not split further. The source contacts alone cost Re(Y21) about 6 % (37.48 against 35.39 mS in the two runs), and the schematic's models have no contact resistance, so that row cannot be met by the metal of the drawing.
+The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. Most of the loss is in the devices' own diffusion contacts: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 44 ohm (1.1 ohm a cell). In the extracted netlist of this run at tt, run again by hand with signoff's deck, setting every vss resistor to 1 mohm brings the cells to 2.3 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 1.0 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the resistance of the other nets, which was not split further. The source contacts alone cost Re(Y21) about 6 % (37.48 against 35.39 mS in the two runs). The kit's device model already carries that contact resistance, so these rows count it twice (Extraction without diffusion-contact resistance, below).
 
 Results with the extracted core
 -------------------------------
@@ -381,6 +381,66 @@ Checks
 ``make layout-check`` runs the tap check and then ``signoff run signoff/distamp_core.toml``, which runs DRC in KLayout and Magic, LVS with Magic and netgen, the extraction with resistance, the core's rows and its two planted faults. The row cell_current holds the four cells' total current at tt between 12 mA and 28 mA. The lower bound keeps S21 at tt above 7 dB even if gm falls in proportion to the current, and the upper bound keeps the power below 60 mW and the drain line's overshoot at power-down entry within the 1.95 V that the models cover.
 
 The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via between cell 3's cascode gate fingers and its damping resistor unpainted, and LVS must fail. ``tests/faults/ground_via_single.patch`` draws the via2 and via3 fields under cell 2's source collector as one via of each kind. LVS still matches, and the spread row fails at 12.03 % at tt and 11.98 % at ff_hot (the faults check of ``signoff run signoff/distamp_core.toml -j 2``). Both layout faults rebuild the layout with ``make layout``.
+
+
+Extraction without diffusion-contact resistance
+-----------------------------------------------
+
+The ten rows that hold each cell's current and cell 1's Re(Y21) within 2 % of the schematic core, at tt and ff_hot, fail on signoff's extraction with resistance (the cells 3.6 to 4.4 % low at tt and 2.6 to 3.5 % low at ff_hot, Re(Y21) 9.3 % and 9.1 % low, in the table under Resistance extracted) and are listed in ``signoff/pending``. Most of the loss is in Magic's diffusion contacts. The extract section of the kit's Magic tech file gives 185 ohm a licon cut on n-diffusion and 585 ohm on p-diffusion, which the extraction puts in series with each 4 um finger's source as about 44 ohm (about 176 ohm·um). The kit's nfet_01v8 model already carries the series resistance of a contacted device in rdsw = 65.968 ohm·um for source and drain together (rdsmod = 0), so the extraction counts the contacts a second time, at about 2.7 times the model's whole series resistance.
+
+The core_contact bench stands in for those rows on an extraction without that second count. ``make layout`` writes ``build/layout/contact/sky130A.tech``, a copy of the kit's tech file whose 18 diffusion-contact lines in the extract section (ndc, nsc, ndic, pdc, psc, pdic, mvndc and mvpdc with their groups, in the nominal, high and low variants) are set to 0. Poly, local interconnect, metal, mcon and via resistance stay as the kit gives them. At each corner the bench runs ``layout/core_contact.tcl`` in Magic on ``build/layout/distamp_core.gds`` with that tech file (flattened, extract all, ext2sim, extresist, ext2spice with extresist on and every capacitor), checks that the netlist holds the same 650 devices by model and size as signoff's extraction, and runs ``benches/core_dc.sp`` on it with signoff's models for the corner. It prints the deck's figures with the suffix _stand_in, and the rows stand_in_* hold them to the same bounds as the ten rows. ``make layout-contact`` writes the same netlist into ``build/layout/contact`` by hand. The script fails when a port of the schematic is missing, when the netlist holds no resistor, or when the vss net has more than one port node.
+
+Magic run on the GDS makes every vss label a port node of the same name, so the five vss pins would be joined ideally, while signoff's extraction takes the vss label painted last (column 3) as the net's only port. The script keeps signoff's port: it erases the other vss labels, which the strap still joins, and checks that the resistance extraction has exactly one vss node, at column 3's pin. The netlist holds 8,839 resistors. At each corner the extraction takes about 5 s and the deck 7 to 11 s, against about 40 s for core_dc on signoff's extraction.
+
+.. list-table:: Core on the extraction without diffusion-contact resistance
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt
+     - Stand-in, tt
+     - Schematic, ff_hot
+     - Stand-in, ff_hot
+   * - cell 1, mA
+     - 4.3565
+     - 4.3082 (-1.11 %)
+     - 4.7627
+     - 4.7896 (+0.56 %)
+   * - cell 2, mA
+     - 4.3574
+     - 4.3258 (-0.73 %)
+     - 4.7644
+     - 4.8099 (+0.95 %)
+   * - cell 3, mA
+     - 4.3601
+     - 4.3536 (-0.15 %)
+     - 4.7694
+     - 4.8429 (+1.54 %)
+   * - cell 4, mA
+     - 4.3644
+     - 4.3484 (-0.37 %)
+     - 4.7775
+     - 4.8407 (+1.32 %)
+   * - spread of the four, %
+     - 0.18
+     - 1.05
+     - 0.31
+     - 1.10
+   * - vgb, V
+     - 0.86694
+     - 0.86917 (+0.26 %)
+     - 0.82066
+     - 0.82181 (+0.14 %)
+   * - Re(Y21) of cell 1 at 1 GHz, mS
+     - 38.607
+     - 37.296 (-3.40 %)
+     - 37.154
+     - 36.185 (-2.61 %)
+
+The schematic columns are the recorded run of the ten rows' bounds, and the stand-in columns are from ``signoff run signoff/distamp_core.toml -j 2``. The currents and vgb hold their 2 % at both corners. Re(Y21) does not, so the rows stand_in_cell1_y21_tt and stand_in_cell1_y21_ff_hot fail, and this loss is in the drawn source path, not in the contacts.
+
+The share of each part was found at tt by hand, with the stand-in netlist of that run in the bench's own deck, signoff's models and signoff's start-up file. With every resistor of the netlist at 1 mohm, Re(Y21) reads 38.598 mS, within 0.02 % of the schematic, so the devices and capacitors of the extraction agree with the schematic, and without the capacitors it reads 37.308 mS. With every vss resistor at 1 mohm it reads 38.218 mS (-1.01 %), and with only the vss resistors that touch no device terminal (the drawn vss metal) at 1 mohm it reads 37.976 mS (-1.63 %), so the drawn vss metal costs 1.8 % of Re(Y21) and the other nets about 1.0 %. Setting one layer's resistance at a time to 1 mohm in the tech copy raises Re(Y21) by 1.16 % for the strap (metal3 to metal5), 0.55 % for via1 to via4, 0.39 % for mcon, 0.29 % for metal1, 0.09 % for metal2 and 0.08 % for poly, and by 0.91 % for the diffusion's own sheet resistance, which the tech file keeps. With the five vss labels joined as Magic joins them, Re(Y21) reads 37.610 mS (-2.58 %) and the spread 0.22 %.
+
+The amplifier's configuration, ``signoff/distamp.toml``, extracts the core with capacitance only, so neither the contacts nor the source path's metal enters its rows.
 
 Routed sequencer
 ----------------
