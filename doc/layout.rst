@@ -436,9 +436,11 @@ Magic run on the GDS makes every vss label a port node of the same name, so the 
      - 37.154
      - 36.185 (-2.61 %)
 
-The schematic columns are the recorded run of the ten rows' bounds, and the stand-in columns are from ``signoff run signoff/distamp_core.toml -j 2``. The currents and vgb hold their 2 % at both corners. Re(Y21) does not, so the rows stand_in_cell1_y21_tt and stand_in_cell1_y21_ff_hot fail, and this loss is in the drawn source path, not in the contacts.
+The schematic columns are the recorded run of the ten rows' bounds, and the stand-in columns are from ``signoff run signoff/distamp_core.toml -j 2``. The currents and vgb hold their 2 % at both corners. Re(Y21) does not, so the rows stand_in_cell1_y21_tt and stand_in_cell1_y21_ff_hot fail. That loss is in the drawn wiring, the source path above all, and in the diffusion's sheet resistance, not in the contacts.
 
-The share of each part was found at tt by hand, with the stand-in netlist of that run in the bench's own deck, signoff's models and signoff's start-up file. With every resistor of the netlist at 1 mohm, Re(Y21) reads 38.598 mS, within 0.02 % of the schematic, so the devices and capacitors of the extraction agree with the schematic, and without the capacitors it reads 37.308 mS. With every vss resistor at 1 mohm it reads 38.218 mS (-1.01 %), and with only the vss resistors that touch no device terminal (the drawn vss metal) at 1 mohm it reads 37.976 mS (-1.63 %), so the drawn vss metal costs 1.8 % of Re(Y21) and the other nets about 1.0 %. Setting one layer's resistance at a time to 1 mohm in the tech copy raises Re(Y21) by 1.16 % for the strap (metal3 to metal5), 0.55 % for via1 to via4, 0.39 % for mcon, 0.29 % for metal1, 0.09 % for metal2 and 0.08 % for poly, and by 0.91 % for the diffusion's own sheet resistance, which the tech file keeps. With the five vss labels joined as Magic joins them, Re(Y21) reads 37.610 mS (-2.58 %) and the spread 0.22 %.
+The share of each part was found by hand in plain ngspice runs of the bench's own deck, with signoff's models and start-up file, on edited copies of the stand-in netlists written by ``signoff sim signoff/distamp_core.toml core_contact --samples 0 --corner tt -j 1 --out build/try/contact_tt`` and, for ff_hot, by the same command with ``--corner tt,ff_hot -j 2 --out build/try/contact_both``. They hold the resistors of the sign-off run's netlists and differ from them only in the last digit of a few capacitors. With every resistor of the netlist at 1 mohm, Re(Y21) at tt reads 38.598 mS, within 0.02 % of the schematic, so the extraction's devices and capacitors agree with the schematic. Without its capacitors the stand-in reads 37.308 mS, 0.03 % above its own figure. With every vss resistor at 1 mohm it reads 38.218 mS (-1.01 %), and with only the vss resistors that touch no device terminal (the drawn vss metal) at 1 mohm it reads 37.976 mS (-1.63 %), so the drawn vss metal costs 1.8 % of Re(Y21) and the other nets about 1.0 %. Extracting again with one layer's resistance at a time set to 1 mohm in a further copy of the tech file raises Re(Y21) by 1.16 % for the strap (metal3 to metal5), 0.55 % for via1 to via4, 0.39 % for mcon, 0.29 % for metal1, 0.09 % for metal2 and 0.08 % for poly, and by 0.91 % for the diffusion's own sheet resistance, which the tech file keeps. With the five vss labels kept, which Magic joins, Re(Y21) reads 37.610 mS (-2.58 %) and the spread 0.22 %. With the labels joined and the diffusion's sheet resistance also at 1 mohm, it reads 37.955 mS (-1.69 %).
+
+At ff_hot the same netlist with every resistor at 1 mohm reads cell 1 at 4.8253 mA (+1.3 %), vgb at 0.81869 V (-0.24 %) and Re(Y21) at 37.432 mS (+0.75 %) against the schematic core, while at tt it agrees within 0.02 %. The cause of that offset was not found. Measured from it, the wiring costs Re(Y21) 3.3 % at ff_hot as at tt, of which the drawn vss metal is 1.8 % and the nets other than vss 0.9 % (37.095 mS with every vss resistor at 1 mohm and 36.854 mS with the vss metal alone at 1 mohm).
 
 The amplifier's configuration, ``signoff/distamp.toml``, extracts the core with capacitance only, so neither the contacts nor the source path's metal enters its rows.
 
