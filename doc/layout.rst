@@ -390,7 +390,7 @@ The ten rows that hold each cell's current and cell 1's Re(Y21) within 2 % of th
 
 The core_contact bench stands in for those rows on an extraction without that second count. ``make layout`` writes ``build/layout/contact/sky130A.tech``, a copy of the kit's tech file whose 18 diffusion-contact lines in the extract section (ndc, nsc, ndic, pdc, psc, pdic, mvndc and mvpdc with their groups, in the nominal, high and low variants) are set to 0. Poly, local interconnect, metal, mcon and via resistance stay as the kit gives them. At each corner the bench runs ``layout/core_contact.tcl`` in Magic on ``build/layout/distamp_core.gds`` with that tech file (flattened, extract all, ext2sim, extresist, ext2spice with extresist on and every capacitor), checks that the netlist holds the same 650 devices by model and size as signoff's extraction, and runs ``benches/core_dc.sp`` on it with signoff's models for the corner. It prints the deck's figures with the suffix _stand_in, and the rows stand_in_* hold them to the same bounds as the ten rows. ``make layout-contact`` writes the same netlist into ``build/layout/contact`` by hand. The script fails when a port of the schematic is missing, when the netlist holds no resistor, or when the vss net has more than one port node.
 
-Magic run on the GDS makes every vss label a port node of the same name, so the five vss pins would be joined ideally, while signoff's extraction takes the vss label painted last (column 3) as the net's only port. The script keeps signoff's port: it erases the other vss labels, which the strap still joins, and checks that the resistance extraction has exactly one vss node, at column 3's pin. The netlist holds 8,839 resistors. At each corner the extraction takes about 5 s and the deck 7 to 11 s, against about 40 s for core_dc on signoff's extraction.
+Magic run on the GDS makes every vss label a port node of the same name, so the five vss pins would be joined ideally, while signoff's extraction takes the vss label painted last (column 3) as the net's only port. The script keeps signoff's port: it erases the other vss labels, which the strap still joins, and checks that the resistance extraction has exactly one vss node, at column 3's pin. The netlist holds 8,839 resistors. At each corner the extraction takes 4 to 7 s and the deck 7 to 17 s, and the spec stage of the whole run, core_dc and core_contact at both corners on two cores, takes 53 s.
 
 .. list-table:: Core on the extraction without diffusion-contact resistance
    :header-rows: 1
@@ -440,7 +440,7 @@ The schematic columns are the recorded run of the ten rows' bounds, and the stan
 
 The share of each part was found by hand in plain ngspice runs of the bench's own deck, with signoff's models and start-up file, on edited copies of the stand-in netlists written by ``signoff sim signoff/distamp_core.toml core_contact --samples 0 --corner tt -j 1 --out build/try/contact_tt`` and, for ff_hot, by the same command with ``--corner tt,ff_hot -j 2 --out build/try/contact_both``. They hold the resistors of the sign-off run's netlists and differ from them only in the last digit of a few capacitors. With every resistor of the netlist at 1 mohm, Re(Y21) at tt reads 38.598 mS, within 0.02 % of the schematic, so the extraction's devices and capacitors agree with the schematic. Without its capacitors the stand-in reads 37.308 mS, 0.03 % above its own figure. With every vss resistor at 1 mohm it reads 38.218 mS (-1.01 %), and with only the vss resistors that touch no device terminal (the drawn vss metal) at 1 mohm it reads 37.976 mS (-1.63 %), so the drawn vss metal costs 1.8 % of Re(Y21) and the other nets about 1.0 %. Extracting again with one layer's resistance at a time set to 1 mohm in a further copy of the tech file raises Re(Y21) by 1.16 % for the strap (metal3 to metal5), 0.55 % for via1 to via4, 0.39 % for mcon, 0.29 % for metal1, 0.09 % for metal2 and 0.08 % for poly, and by 0.91 % for the diffusion's own sheet resistance, which the tech file keeps. With the five vss labels kept, which Magic joins, Re(Y21) reads 37.610 mS (-2.58 %) and the spread 0.22 %. With the labels joined and the diffusion's sheet resistance also at 1 mohm, it reads 37.955 mS (-1.69 %).
 
-At ff_hot the same netlist with every resistor at 1 mohm reads cell 1 at 4.8253 mA (+1.3 %), vgb at 0.81869 V (-0.24 %) and Re(Y21) at 37.432 mS (+0.75 %) against the schematic core, while at tt it agrees within 0.02 %. The cause of that offset was not found. Measured from it, the wiring costs Re(Y21) 3.3 % at ff_hot as at tt, of which the drawn vss metal is 1.8 % and the nets other than vss 0.9 % (37.095 mS with every vss resistor at 1 mohm and 36.854 mS with the vss metal alone at 1 mohm).
+At ff_hot the same netlist with every resistor at 1 mohm reads cell 1 at 4.8253 mA (+1.3 %), vgb at 0.81869 V (-0.24 %) and Re(Y21) at 37.432 mS (+0.75 %) against the schematic core, while at tt it agrees within 0.02 %. The offset comes from the kit's ff models, because the extraction writes every finger as a device of its own. At ff_hot a 4 um finger at vgs = 0.82 V and vds = 0.6 V carries 131.4 uA as a device of one finger and 128.0 uA in a device of 40 fingers, while at tt the two agree (plain ngspice runs with signoff's header for each corner). Measured from it, the wiring costs Re(Y21) 3.3 % at ff_hot as at tt, of which the drawn vss metal is 1.8 % and the nets other than vss 0.9 % (37.095 mS with every vss resistor at 1 mohm and 36.854 mS with the vss metal alone at 1 mohm).
 
 The amplifier's configuration, ``signoff/distamp.toml``, extracts the core with capacitance only, so neither the contacts nor the source path's metal enters its rows.
 
