@@ -19,7 +19,7 @@ MODEL := build/model
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check layout-contact tap-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
+.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check tap-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout model
@@ -64,12 +64,13 @@ $(MODEL)/distamp_cell.osdi: model/distamp_cell.va
 	openvaf $< -o $@ > $(MODEL)/openvaf.log 2>&1 || { cat $(MODEL)/openvaf.log; exit 1; }
 	test -s $@
 
-# the kit's tech file with no diffusion resistance, contacts or sheet, because the device models carry
-# both in rdsw, for the core's own extraction with resistance
+# the core's own extraction with resistance, which its sign-off simulates, from a copy of the kit's tech
+# file with no diffusion resistance, contacts or sheet, because the device models carry both in rdsw
 KIT_TECH = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
-CONTACT_TECH := $(LAYOUT)/contact/sky130A.tech
+EXTRACT := $(LAYOUT)/extract
+EXTRACT_TECH := $(EXTRACT)/sky130A.tech
 
-layout: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/termination.gds $(LAYOUT)/decoupling.gds $(CONTACT_TECH)
+layout: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/termination.gds $(LAYOUT)/decoupling.gds $(EXTRACT)/distamp_core.spice
 
 $(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
 	mkdir -p $(LAYOUT)
@@ -84,7 +85,7 @@ $(LAYOUT)/%.gds: layout/%.tcl | kit
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/$*.log 2>&1 || { tail -n 20 $(LAYOUT)/$*.log; exit 1; }
 	test -s $@
 
-$(CONTACT_TECH): $(KIT_TECH) | kit
+$(EXTRACT_TECH): $(KIT_TECH) | kit
 	mkdir -p $(@D)
 	awk '/^extract/ {inside = 1} \
 		inside && /^end/ {inside = 0} \
@@ -93,12 +94,12 @@ $(CONTACT_TECH): $(KIT_TECH) | kit
 		{print} \
 		END {if (contacts != 18 || sheets != 12) {print "expected 18 diffusion-contact and 12 diffusion-sheet lines, changed " contacts " and " sheets > "/dev/stderr"; exit 1}}' $< > $@
 
-# the core's stand-in extraction by hand, which the core_contact bench runs at each corner itself
-layout-contact: $(LAYOUT)/distamp_core.gds $(CONTACT_TECH) layout/core_contact.tcl
-	CONTACT_TECH=$(CONTACT_TECH) CONTACT_GDS=$(LAYOUT)/distamp_core.gds CONTACT_DIR=$(LAYOUT)/contact \
-		magic -dnull -noconsole -rcfile $(MAGICRC) layout/core_contact.tcl < /dev/null > $(LAYOUT)/contact/magic.log 2>&1 \
-		|| { tail -n 20 $(LAYOUT)/contact/magic.log; exit 1; }
-	grep '^core_contact:' $(LAYOUT)/contact/magic.log
+$(EXTRACT)/distamp_core.spice: $(LAYOUT)/distamp_core.gds $(EXTRACT_TECH) layout/core_extract.tcl
+	EXTRACT_TECH=$(EXTRACT_TECH) EXTRACT_GDS=$(LAYOUT)/distamp_core.gds EXTRACT_DIR=$(EXTRACT) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/core_extract.tcl < /dev/null > $(EXTRACT)/magic.log 2>&1 \
+		|| { tail -n 20 $(EXTRACT)/magic.log; exit 1; }
+	grep '^core_extract:' $(EXTRACT)/magic.log
+	test -s $@
 
 layout-png: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/termination.gds $(LAYOUT)/decoupling.gds layout/png.py
 	mkdir -p doc/plots

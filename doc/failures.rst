@@ -129,8 +129,5 @@ Source contacts at half height
 Ground via stack left out
    A planted fault that left out the via2 and via3 fields under one cell's collector was caught by LVS, not by the spread row, because signoff refuses a source that reaches its net only through the substrate. Fix: the fault draws the fields as one via of each kind, which LVS passes and which moves the spread to 12.0 % at tt.
 
-Stand-in rows under the pending names
-   The first stand-in rows were named cell1_y21_tt_stand_in and so on, and their misses were reported open under the reason of the pending entry ``distamp_core:spec:cell1_y21_*``, which is about the extraction. Fix: the rows are named stand_in_*, which no pending entry matches.
-
-Re(Y21) on the first stand-in extraction
-   The first extraction without diffusion-contact resistance gave cell 1's Re(Y21) at 1 GHz 3.40 % below the schematic core at tt and 2.61 % at ff_hot, while every cell's current and vgb held their 2 % (core_contact bench, ``signoff run signoff/distamp_core.toml -j 2``). Cause: that extraction still held the diffusion's sheet resistance between the contacts and the gate (0.91 % of Re(Y21) at tt), which the device model carries in rdsw as it carries the contacts, and it kept one vss label as the only port, as signoff's extraction does, so the strap carried every column's current to column 3 (0.8 %). Fix: the stand-in's tech file sets the diffusion's sheet resistance to 0 as well, and every column's vss pin is a port, as the level above joins them. Re(Y21) now reads 1.61 % low at tt and 0.63 % at ff_hot.
+Re(Y21) on the core's extraction with resistance
+   On signoff's own extraction with resistance, the cells read 2.6 to 4.4 % below the schematic core and cell 1's Re(Y21) at 1 GHz about 9 % below, at tt and ff_hot (``signoff run signoff/distamp_core.toml -j 2``). Cause: Magic's tech file puts the kit's diffusion contacts (185 ohm a licon cut) and the diffusion's sheet resistance in series with every finger, about 44 ohm at each finger's source, while the kit's device model already carries that resistance in rdsw, and that extraction keeps one vss label as the only port. A first extraction of the project's own, with the contacts alone at 0 and the one port kept, still read Re(Y21) 3.40 % low at tt and 2.61 % at ff_hot, from the sheet resistance (0.91 %) and the strap carrying every column's current to column 3 (0.8 %). Fix: the configuration signs off on the project's own extraction (the ``extracted`` key), with the diffusion's contacts and sheet resistance at 0 and every column's vss pin a port. Re(Y21) now reads 1.61 % low at tt and 0.63 % at ff_hot.

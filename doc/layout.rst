@@ -276,11 +276,11 @@ The four cells agree within 0.1 fF. No tap is more than 20 fF above the estimate
 Resistance extracted
 --------------------
 
-``signoff/distamp_core.toml`` extracts the core with resistance (Magic gives about 20,000 resistors) and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb.
+``signoff/distamp_core.toml`` extracts the core with resistance and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb. The deck holds the trim at code 4, because the bench choke ties the drain line to vdd at dc and leaves a trim search no termination to read. The bounds of the rows are 2 % either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --out build/try/core_schematic``.
 
-The bounds of the rows are 2% either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --out build/try/core_schematic``. The extracted column is from ``signoff run signoff/distamp_core.toml -j 2`` (SIGNOFF OPEN, with the rows below that fail listed in ``signoff/pending``). The deck holds the trim at code 4, because the bench choke ties the drain line to vdd at dc and leaves a trim search no termination to read.
+The netlist that these rows simulate is the project's own extraction, given to signoff by the cell's ``extracted`` key, which signoff matches against the schematic before it is used. ``make layout`` writes it (``layout/core_extract.tcl``, into ``build/layout/extract/distamp_core.spice``) with Magic's resistance extraction (flattened, extract all, ext2sim, extresist, ext2spice with extresist on and every capacitor) from a copy of the kit's tech file in which the diffusion's resistance is set to 0. That copy has the 18 diffusion-contact lines (ndc, nsc, ndic, pdc, psc, pdic, mvndc and mvpdc with their groups) and the 12 diffusion sheet-resistance lines (n, p, mvn and mvp diffusion) of the extract section's nominal, high and low variants at 0. Poly, local interconnect, metal, mcon and via resistance stay as the kit gives them, and so do the resistor diffusions. The reason is that the kit's nfet_01v8 model already carries the series resistance of a contacted device, from the channel's edge through the diffusion and its contacts, in rdsw = 65.968 ohm·um for source and drain together (rdsmod = 0). Magic's tech file gives 185 ohm a licon cut on n-diffusion, 585 ohm on p-diffusion and 120 ohm a square of n-diffusion, which its extraction puts in series with each 4 um finger's source as about 44 ohm (about 176 ohm·um a side), so it counts that resistance a second time. Every column's vss pin is a port of the one vss net, as the amplifier joins them. The netlist holds 6,378 resistors. The script fails when a port of the schematic is missing, when the netlist holds no resistor, or when a vss pin is not a port node of the resistance extraction.
 
-.. list-table:: Core at dc and cell 1 at 1 GHz
+.. list-table:: Core at dc and cell 1 at 1 GHz, on the project's extraction
    :header-rows: 1
 
    * - Figure
@@ -288,6 +288,56 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - Extracted, tt
      - Schematic, ff_hot
      - Extracted, ff_hot
+   * - cell 1, mA
+     - 4.3565
+     - 4.3504 (-0.14 %)
+     - 4.7627
+     - 4.8452 (+1.73 %)
+   * - cell 2, mA
+     - 4.3574
+     - 4.3525 (-0.11 %)
+     - 4.7644
+     - 4.8484 (+1.76 %)
+   * - cell 3, mA
+     - 4.3601
+     - 4.3554 (-0.11 %)
+     - 4.7694
+     - 4.8537 (+1.77 %)
+   * - cell 4, mA
+     - 4.3644
+     - 4.3602 (-0.10 %)
+     - 4.7775
+     - 4.8626 (+1.78 %)
+   * - spread of the four, %
+     - 0.18
+     - 0.23
+     - 0.31
+     - 0.36
+   * - vgb, V
+     - 0.86694
+     - 0.86806 (+0.13 %)
+     - 0.82066
+     - 0.82077 (+0.01 %)
+   * - Re(Y21) of cell 1 at 1 GHz, mS
+     - 38.607
+     - 37.985 (-1.61 %)
+     - 37.154
+     - 36.919 (-0.63 %)
+
+The extracted columns are from ``signoff run signoff/distamp_core.toml -j 2`` (SIGNOFF PASS), and every row holds.
+
+At ff_hot the currents lie 1.7 to 1.8 % high and Re(Y21) is less low than at tt because of the kit's ff models. The extraction writes every finger as a device of its own, and at ff_hot a 4 um finger at vgs = 0.82 V and vds = 0.6 V carries 131.4 uA as a device of one finger and 128.0 uA in a device of 40 fingers, while at tt the two agree (plain ngspice runs with signoff's header for each corner). The extraction with every resistor at 1 mohm reads cell 1 at +1.3 % and Re(Y21) at +0.75 % against the schematic at ff_hot, and within 0.02 % at tt.
+
+Magic's own extraction with resistance, which signoff makes when the cell has no ``extracted`` key, gives the figures below (the same command before the key was set). It keeps one vss label (column 3's, the one painted last) as the net's only port, so every column's current runs along the strap to column 3.
+
+.. list-table:: Core on Magic's own extraction with resistance
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt
+     - Magic, tt
+     - Schematic, ff_hot
+     - Magic, ff_hot
    * - cell 1, mA
      - 4.3565
      - 4.1631 (-4.4 %)
@@ -324,7 +374,7 @@ The bounds of the rows are 2% either side of a recorded run of the schematic cor
      - 37.154
      - 33.784 (-9.1 %)
 
-The spread and vgb rows hold. The rows on each cell's current and on Re(Y21) do not, and stand in ``signoff/pending``. Most of the loss is in the devices' own diffusion contacts: Magic's tech file gives 185 ohm a licon cut on n-diffusion, which its extraction puts in series with each finger's source as about 44 ohm (1.1 ohm a cell). In the extracted netlist of this run at tt, run again by hand with signoff's deck, setting every vss resistor to 1 mohm brings the cells to 2.3 % low and Re(Y21) to 2.9 % low, while setting only the vss resistors that do not touch a device terminal (the drawn metal) raises Re(Y21) by 1.0 %, leaves the cells' total current within 0.1 % and brings the spread to 0.17 %. The remaining 2 to 3 % is in the resistance of the other nets, which was not split further. The source contacts alone cost Re(Y21) about 6 % (37.48 against 35.39 mS in the two runs). The kit's device model already carries that contact resistance, so these rows count it twice (Extraction without diffusion-contact resistance, below).
+On that netlist the spread and vgb hold their rows, but the cells read 2.6 to 4.4 % low and Re(Y21) about 9 % low. Setting every vss resistor of it to 1 mohm, by hand with signoff's deck, brings the cells to 2.3 % low and Re(Y21) to 2.9 % low, and the source contacts alone cost Re(Y21) about 6 % (37.48 against 35.39 mS).
 
 Results with the extracted core
 -------------------------------
@@ -383,62 +433,10 @@ Checks
 The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via between cell 3's cascode gate fingers and its damping resistor unpainted, and LVS must fail. ``tests/faults/ground_via_single.patch`` draws the via2 and via3 fields under cell 2's source collector as one via of each kind. LVS still matches, and the spread row fails at 12.03 % at tt and 11.98 % at ff_hot (the faults check of ``signoff run signoff/distamp_core.toml -j 2``). Both layout faults rebuild the layout with ``make layout``.
 
 
-Extraction without diffusion resistance
----------------------------------------
+Parts of the source path
+------------------------
 
-The ten rows that hold each cell's current and cell 1's Re(Y21) within 2 % of the schematic core, at tt and ff_hot, fail on signoff's extraction with resistance (the cells 3.6 to 4.4 % low at tt and 2.6 to 3.5 % low at ff_hot, Re(Y21) 9.3 % and 9.1 % low, in the table under Resistance extracted) and are listed in ``signoff/pending``. Most of the loss is in Magic's diffusion. The extract section of the kit's Magic tech file gives 185 ohm a licon cut on n-diffusion and 585 ohm on p-diffusion, and 120 ohm a square of n-diffusion, which the extraction puts in series with each 4 um finger's source as about 44 ohm (about 176 ohm·um). The kit's nfet_01v8 model already carries the series resistance of a contacted device, from the channel's edge through the diffusion and its contacts, in rdsw = 65.968 ohm·um for source and drain together (rdsmod = 0), so the extraction counts that resistance a second time. signoff's extraction of the core alone also keeps one vss label (column 3's, the one painted last) as the net's only port, so every column's current runs along the strap to column 3, while the amplifier joins the pin at each column.
-
-The core_contact bench stands in for those rows. ``make layout`` writes ``build/layout/contact/sky130A.tech``, a copy of the kit's tech file whose 18 diffusion-contact lines (ndc, nsc, ndic, pdc, psc, pdic, mvndc and mvpdc with their groups) and 12 diffusion sheet-resistance lines (n, p, mvn and mvp diffusion) in the extract section's nominal, high and low variants are set to 0. Poly, local interconnect, metal, mcon and via resistance stay as the kit gives them, and so do the resistor diffusions. At each corner the bench runs ``layout/core_contact.tcl`` in Magic on ``build/layout/distamp_core.gds`` with that tech file (flattened, extract all, ext2sim, extresist, ext2spice with extresist on and every capacitor). Every vss pin is a port node of the one vss net, as the level above joins them. The bench checks that the netlist holds the same 650 devices by model and size as signoff's extraction, and runs ``benches/core_dc.sp`` on it with signoff's models for the corner. It prints the deck's figures with the suffix _stand_in, and the rows stand_in_* hold them to the same bounds as the ten rows. ``make layout-contact`` writes the same netlist into ``build/layout/contact`` by hand. The script fails when a port of the schematic is missing, when the netlist holds no resistor, or when a vss pin is not a port node of the resistance extraction. The netlist holds 6,378 resistors, and at each corner the extraction takes about 5 s and the deck 5 to 10 s.
-
-.. list-table:: Core on the extraction without diffusion resistance
-   :header-rows: 1
-
-   * - Figure
-     - Schematic, tt
-     - Stand-in, tt
-     - Schematic, ff_hot
-     - Stand-in, ff_hot
-   * - cell 1, mA
-     - 4.3565
-     - 4.3504 (-0.14 %)
-     - 4.7627
-     - 4.8452 (+1.73 %)
-   * - cell 2, mA
-     - 4.3574
-     - 4.3525 (-0.11 %)
-     - 4.7644
-     - 4.8484 (+1.76 %)
-   * - cell 3, mA
-     - 4.3601
-     - 4.3554 (-0.11 %)
-     - 4.7694
-     - 4.8537 (+1.77 %)
-   * - cell 4, mA
-     - 4.3644
-     - 4.3602 (-0.10 %)
-     - 4.7775
-     - 4.8626 (+1.78 %)
-   * - spread of the four, %
-     - 0.18
-     - 0.23
-     - 0.31
-     - 0.36
-   * - vgb, V
-     - 0.86694
-     - 0.86806 (+0.13 %)
-     - 0.82066
-     - 0.82077 (+0.01 %)
-   * - Re(Y21) of cell 1 at 1 GHz, mS
-     - 38.607
-     - 37.985 (-1.61 %)
-     - 37.154
-     - 36.919 (-0.63 %)
-
-The schematic columns are the recorded run of the ten rows' bounds, and the stand-in columns are from ``signoff sim signoff/distamp_core.toml core_contact --corner tt,ff_hot --samples 0 -j 2``. Every figure holds its 2 %.
-
-At ff_hot the currents lie 1.7 to 1.8 % high and Re(Y21) is less low than at tt, because of the kit's ff models. The extraction writes every finger as a device of its own, and at ff_hot a 4 um finger at vgs = 0.82 V and vds = 0.6 V carries 131.4 uA as a device of one finger and 128.0 uA in a device of 40 fingers, while at tt the two agree (plain ngspice runs with signoff's header for each corner). The stand-in's netlist with every resistor at 1 mohm reads cell 1 at +1.3 % and Re(Y21) at +0.75 % against the schematic at ff_hot, and within 0.02 % at tt.
-
-The share of each part of the wiring was found by hand on the first form of the stand-in, which left the diffusion's sheet resistance in and kept column 3's vss label as the only port (Re(Y21) 37.296 mS at tt, -3.40 %, and 36.185 mS at ff_hot, -2.61 %). Those runs were plain ngspice runs of the bench's own deck, with signoff's models and start-up file, on edited copies of that netlist. With every resistor at 1 mohm, Re(Y21) at tt read 38.598 mS, within 0.02 % of the schematic. Extracting again with one layer's resistance at a time set to 1 mohm raised Re(Y21) by 1.16 % for the strap (metal3 to metal5), 0.55 % for via1 to via4, 0.39 % for mcon, 0.29 % for metal1, 0.09 % for metal2, 0.08 % for poly and 0.91 % for the diffusion's sheet resistance. With the five vss labels kept as ports, Re(Y21) read 37.610 mS (-2.58 %), and with the sheet resistance also at 1 mohm 37.955 mS (-1.69 %), which the stand-in as built reproduces within 0.1 %.
+The share of each part of the wiring was found by hand on a first form of the project's extraction, which set only the diffusion contacts to 0 and kept column 3's vss label as the only port (Re(Y21) 37.296 mS at tt, -3.40 %, and 36.185 mS at ff_hot, -2.61 %). Those runs were plain ngspice runs of the bench's own deck, with signoff's models and start-up file, on edited copies of that netlist. With every resistor at 1 mohm, Re(Y21) at tt read 38.598 mS, within 0.02 % of the schematic. Extracting again with one layer's resistance at a time set to 1 mohm raised Re(Y21) by 1.16 % for the strap (metal3 to metal5), 0.55 % for via1 to via4, 0.39 % for mcon, 0.29 % for metal1, 0.09 % for metal2, 0.08 % for poly and 0.91 % for the diffusion's sheet resistance. With the five vss labels kept as ports, Re(Y21) read 37.610 mS (-2.58 %), and with the sheet resistance also at 1 mohm 37.955 mS (-1.69 %), which the extraction as built reproduces within 0.1 %.
 
 The amplifier's configuration, ``signoff/distamp.toml``, extracts the core with capacitance only, so neither the diffusion nor the source path's metal enters its rows.
 

@@ -1,7 +1,7 @@
 set ports {g1 g2 g3 g4 d1 d2 d3 d4 vcas vgb iref icas bias_en vdd vss}
 
 proc fail {message} {
-    puts stderr "core_contact: $message"
+    puts stderr "core_extract: $message"
     exit 1
 }
 
@@ -15,14 +15,14 @@ proc read_file {path} {
     return $text
 }
 
-foreach name {CONTACT_TECH CONTACT_GDS CONTACT_DIR} {
+foreach name {EXTRACT_TECH EXTRACT_GDS EXTRACT_DIR} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
     }
 }
-set tech [file normalize $env(CONTACT_TECH)]
-set gds [file normalize $env(CONTACT_GDS)]
-set folder [file normalize $env(CONTACT_DIR)]
+set tech [file normalize $env(EXTRACT_TECH)]
+set gds [file normalize $env(EXTRACT_GDS)]
+set folder [file normalize $env(EXTRACT_DIR)]
 foreach path [list $tech $gds] {
     if {![file readable $path]} {
         fail "cannot read $path"
@@ -60,7 +60,7 @@ foreach line [split [read_file distamp_core_flat.ext] \n] {
 if {[llength $vss_points] < 5} {
     fail "the drawing has [llength $vss_points] vss labels, not one at each column and the bias block"
 }
-puts "core_contact: [llength $vss_points] vss pins, joined as the level above joins them"
+puts "core_extract: [llength $vss_points] vss pins, joined as the level above joins them"
 
 extract all
 ext2sim labels on
@@ -124,6 +124,6 @@ puts $handle ".subckt distamp_core $ports"
 puts $handle [join $body \n]
 puts $handle ".ends distamp_core"
 close $handle
-puts "core_contact: $resistors resistors in [file join $folder distamp_core.spice]"
+puts "core_extract: $resistors resistors in [file join $folder distamp_core.spice]"
 
 quit -noprompt
