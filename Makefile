@@ -67,7 +67,7 @@ $(LAYOUT)/%.gds: layout/%.tcl | kit
 layout-png: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/termination.gds $(LAYOUT)/decoupling.gds layout/png.py
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/png.py $< doc/plots/distamp_core_layout.png
-	$(PYTHON_EXE) layout/png.py $(LAYOUT)/cascode_bias.gds doc/plots/cascode_bias_layout.png 1500 600
+	$(PYTHON_EXE) layout/png.py $(LAYOUT)/cascode_bias.gds doc/plots/cascode_bias_layout.png 2000 200
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/termination.gds doc/plots/termination_layout.png 2000 400
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/decoupling.gds doc/plots/decoupling_layout.png 800 1000
 

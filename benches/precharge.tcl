@@ -22,8 +22,8 @@ if {![file readable $cells]} {
     fail "the kit's standard cells are not at $cells"
 }
 
-# the boost fingers, every pfet of cascode_bias gated by pre_off. an extraction renumbers its
-# devices, so their names are read from the netlist that this run simulates
+# the boost fingers, every pfet of cascode_bias between boostout and vcas. an extraction renumbers its
+# devices and may swap drain and source, so both are read from the netlist that this run simulates
 proc boost_fingers {path} {
     set handle [open $path]
     set text [read $handle]
@@ -36,20 +36,21 @@ proc boost_fingers {path} {
             set inside [expr {$name eq "cascode_bias"}]
         } elseif {[regexp {^\.ends} $words]} {
             set inside 0
-        } elseif {$inside && [llength $words] >= 6 && [lindex $words 5] eq "sky130_fd_pr__pfet_01v8"
-                  && [lindex $words 2] eq "pre_off"} {
-            lappend fingers [lindex $words 0]
+        } elseif {$inside && [llength $words] >= 6 && [string match sky130_fd_pr__pfet_01v8* [lindex $words 5]]
+                  && [lsort [list [lindex $words 1] [lindex $words 3]]] eq {boostout vcas}} {
+            lappend fingers [list [lindex $words 0] [lindex $words 5]]
         }
     }
     if {[llength $fingers] == 0} {
-        fail "no pfet gated by pre_off in cascode_bias of $path"
+        fail "no pfet between boostout and vcas in cascode_bias of $path"
     }
     return $fingers
 }
 
 set probes {}
 foreach finger [boost_fingers $netlist] {
-    lappend probes "@m.xdut.xanalog.xcasbias.$finger.msky130_fd_pr__pfet_01v8\[id\]"
+    lassign $finger name model
+    lappend probes "@m.xdut.xanalog.xcasbias.$name.m$model\[id\]"
 }
 
 set deck [open [file join $run_dir precharge.sp] w]

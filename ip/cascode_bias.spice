@@ -14,18 +14,36 @@ xpreenp pre_off cas_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 a
 xtop icas icas stack vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode density at 200 uA
 xbottom stack icas foot vss sky130_fd_pr__nfet_01v8 l=0.3 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ triode, about 0.4 V across, sets the cells' vds
 xensw foot cas_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 mV drop
-xjoin icas vcas vss sky130_fd_pr__res_high_po_2p85 l=0.52 $ 202 ohm, no dc current. the generator's cell at 0.5 um fails poly.1a
 
-* precharge
-* a four times larger stack is switched in with the boost current, so vcas charges fast to nearly its final level
-* the boost is fed through a switch on en_off, the pull-down's own gate, because the nand alone turns the
-* boost's large gate off some tens of picoseconds after the pull-down comes on when pd is raised inside
-* the precharge
-xboostsw boostfeed en_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ wide, a small drop in the boost path
-xboost vcas pre_off boostfeed vdd sky130_fd_pr__pfet_01v8 l=0.2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 10 um makes up for the switch, about 0.7 mA, charges vcas in 10 ns
-xtopboost vcas vcas stackboost vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4 times xtop
-xbottomboost stackboost vcas footboost vss sky130_fd_pr__nfet_01v8 l=0.3 w=6 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ 4 times xbottom
-xpresw footboost cas_pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 mV drop
+* join, opened during the precharge so that icas sets its own node within a few nanoseconds
+xjoin icas joinmid vss sky130_fd_pr__res_high_po_2p85 l=0.52 $ 202 ohm, no dc current. the generator's cell at 0.5 um fails poly.1a
+xjoinn joinmid pre_off vcas vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes vcas near vss in power-down
+xjoinp joinmid pre_on vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.5 kohm, small against the stack's 3 kohm
+
+* precharge follower
+* a pair compares vcas with icas and its mirror drives the boost, so vcas charges to the main stack's own
+* level. a boost mirrored from a copy of the stack alone misses that level by 30 to 50 mV, because only
+* 0.31 V lie between vdd and vcas at ss_hot
+xpreinvn pre_on pre_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+xpreinvp pre_on pre_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic only
+xtopcopy tail icas stackcopy vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 8 times xtop, a tail of 8 times icas slews 9 pF by 1 V in 8 ns
+xbottomcopy stackcopy icas footcopy vss sky130_fd_pr__nfet_01v8 l=0.3 w=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ 8 times xbottom
+xcopysw footcopy pre_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 8 times xensw
+xpairref mirror icas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 20 uA/um, wide for gain
+xpairout vcas vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as xpairref
+xdiode mirror mirror boostfeed vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ low vt holds the pair's drain above its tail
+xboost boostout mirror boostfeed vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ as xdiode, 0.65 mA at 0.3 V across
+xboostoff mirror pre_on boostfeed vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the boost stops with the tail
+
+* interlock
+* the boost is fed through a switch on en_off, the pull-down's own gate, and reaches vcas through a second
+* switch with an inverter of its own, which opens ahead of en_off. the second switch also keeps the low-vt
+* boost's leak off vcas. the boost's gate is held at its source, not at vdd, because the diode would
+* otherwise carry the leak from vdd past the first switch in power-down
+xoutinvn out_off cas_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output switch alone
+xoutinvp out_off cas_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast rise, the output switch is 128 um
+xboostout vcas out_off boostout vdd sky130_fd_pr__pfet_01v8 l=0.3 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ longer channel, less leak when off
+xboostsw boostfeed en_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ 40 mV drop at 1.3 mA
 
 * power-down pull-down
 * the cell current must fall over at least 150 ns, because a fast turn-off dumps the bench choke current

@@ -71,8 +71,8 @@ array set resistor_head {r0p35 5.29 r2p85 5.29}
 array set resistor_device {r0p35 sky130_fd_pr__res_high_po_0p35 r2p85 sky130_fd_pr__res_high_po_2p85}
 
 # channel tracks, metal3, one a net
-set nets {icas stack foot cas_en en_off cas_pre pre_off prestack vcas boostfeed stackboost footboost
-    weak low clampmid clampfoot}
+set nets {icas stack foot cas_en en_off cas_pre pre_off pre_on prestack vcas joinmid tail stackcopy footcopy
+    mirror boostfeed boostout out_off weak low clampmid clampfoot}
 set track_y {}
 set y 3.6
 foreach net $nets {
@@ -108,7 +108,8 @@ set ring_bottom -2.785
 
 # nmos row: name, kind, w, l, drain, gate, source; resistors give their two ends as drain and source.
 # the main stack (top, bottom, enable switch) repeats the replica stack of the bias mirror in the core:
-# the same single fingers in the same order and pitch, between a 1 um and a 4 um device
+# the same single fingers in the same order and pitch, between a 1 um and a 4 um device. the follower's
+# tail, an eight-times copy of that stack, follows it in the same order
 set nmos_row {
     enn n 1 0.15 en_off cas_en vss
     pren n 1 0.15 pre_off cas_pre prestack
@@ -119,21 +120,35 @@ set nmos_row {
     bottom n 1.5 0.3 stack icas foot
     ensw_a n 4 0.15 foot cas_en vss
     ensw_b n 4 0.15 foot cas_en vss
+}
+for {set i 1} {$i <= 16} {incr i} {
+    lappend nmos_row topcopy_$i n 4 0.15 tail icas stackcopy
+}
+for {set i 1} {$i <= 8} {incr i} {
+    lappend nmos_row bottomcopy_$i n 1.5 0.3 stackcopy icas footcopy
+}
+for {set i 1} {$i <= 16} {incr i} {
+    lappend nmos_row copysw_$i n 4 0.15 footcopy pre_on vss
+}
+lappend nmos_row {*}{
     detn n 4 0.15 low vcas vss
     clamp n 2 0.15 vcas low clampmid
     clampsw n 2 0.15 clampfoot en_off vss
     clampr r0p35 0.35 4.3 clampmid - clampfoot
+    preinvn n 1 0.15 pre_on pre_off vss
+    outinvn n 2 0.15 out_off cas_en vss
+    joinn n 2 0.15 joinmid pre_off vcas
 }
-for {set i 1} {$i <= 8} {incr i} {
-    lappend nmos_row topboost_$i n 4 0.15 vcas vcas stackboost
+
+# the pair's two sides interleaved, abba
+foreach side {ref out out ref ref out out ref ref out out ref ref out out ref} index {1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8} {
+    if {$side eq "ref"} {
+        lappend nmos_row pairref_$index n 4 0.15 mirror icas tail
+    } else {
+        lappend nmos_row pairout_$index n 4 0.15 vcas vcas tail
+    }
 }
-for {set i 1} {$i <= 4} {incr i} {
-    lappend nmos_row bottomboost_$i n 1.5 0.3 stackboost vcas footboost
-}
-for {set i 1} {$i <= 4} {incr i} {
-    lappend nmos_row presw_$i n 4 0.15 footboost cas_pre vss
-}
-lappend nmos_row join r2p85 2.85 0.52 icas - vcas
+lappend nmos_row join r2p85 2.85 0.52 icas - joinmid
 
 set x 0.0
 set previous 0.0
@@ -196,25 +211,48 @@ foreach {name kind w l drain gate source} $nmos_row {
 set xnmos_end [expr {$x + $previous + 0.5}]
 rect m2 -0.5 $rail_bottom $xnmos_end $rail_top
 
-# pmos row: name, w, l, drain, gate, source
-set p_row [expr {$channel_top + 3.9}]
+# pmos row: name, device, w, l, drain, gate, source. the row stands high enough for the 10 um fingers
+set half_height 5.0
+set p_row [expr {$channel_top + 1.4 + $half_height}]
 set pmos_row {
-    enp 2 0.15 en_off cas_en vdd
-    prep 2 0.15 pre_off cas_pre vdd
-    preenp 2 0.15 pre_off cas_en vdd
-    detp 0.42 2 low vcas vdd
-    boost_1 5 0.2 vcas pre_off boostfeed
-    boost_2 5 0.2 vcas pre_off boostfeed
+    enp pfet_01v8 2 0.15 en_off cas_en vdd
+    prep pfet_01v8 2 0.15 pre_off cas_pre vdd
+    preenp pfet_01v8 2 0.15 pre_off cas_en vdd
+    detp pfet_01v8 0.42 2 low vcas vdd
+    preinvp pfet_01v8 2 0.15 pre_on pre_off vdd
+    outinvp pfet_01v8 8 0.15 out_off cas_en vdd
+    joinp pfet_01v8 8 0.15 joinmid pre_on vcas
+    boostoff pfet_01v8 8 0.15 mirror pre_on boostfeed
 }
-for {set i 1} {$i <= 8} {incr i} {
-    lappend pmos_row boostsw_$i 4 0.15 boostfeed en_off vdd
+
+# the diode and the boost interleaved, abba
+for {set i 1} {$i <= 16} {incr i} {
+    set first [expr {2 * $i - 1}]
+    set second [expr {2 * $i}]
+    if {$i % 2} {
+        lappend pmos_row diode_$first pfet_01v8_lvt 10 0.5 mirror mirror boostfeed
+        lappend pmos_row boost_$first pfet_01v8_lvt 10 0.5 boostout mirror boostfeed
+        lappend pmos_row boost_$second pfet_01v8_lvt 10 0.5 boostout mirror boostfeed
+        lappend pmos_row diode_$second pfet_01v8_lvt 10 0.5 mirror mirror boostfeed
+    } else {
+        lappend pmos_row boost_$first pfet_01v8_lvt 10 0.5 boostout mirror boostfeed
+        lappend pmos_row diode_$first pfet_01v8_lvt 10 0.5 mirror mirror boostfeed
+        lappend pmos_row diode_$second pfet_01v8_lvt 10 0.5 mirror mirror boostfeed
+        lappend pmos_row boost_$second pfet_01v8_lvt 10 0.5 boostout mirror boostfeed
+    }
+}
+for {set i 1} {$i <= 16} {incr i} {
+    lappend pmos_row boostout_$i pfet_01v8 8 0.3 vcas out_off boostout
+}
+for {set i 1} {$i <= 16} {incr i} {
+    lappend pmos_row boostsw_$i pfet_01v8 8 0.15 boostfeed en_off vdd
 }
 
 # the pmos row follows the nmos row, so that risers from above and below never share an x
 set xpmos_start [expr {$xnmos_end + 1.0}]
 set x $xpmos_start
 set previous 0.0
-foreach {name w l drain gate source} $pmos_row {
+foreach {name device w l drain gate source} $pmos_row {
     set p [pitch $l]
     set ring [half_ring p $w $l]
     set x [expr {$x + $previous + $ring + 1.35}]
@@ -223,7 +261,7 @@ foreach {name w l drain gate source} $pmos_row {
     set gx [expr {$x + $ring + 0.45}]
     set xd [expr {$x - $p / 2}]
     set xs [expr {$x + $p / 2}]
-    place sky130_fd_pr__pfet_01v8 $name $x $p_row w $w l $l nf 1 viagt 100
+    place sky130_fd_pr__$device $name $x $p_row w $w l $l nf 1 viagt 100
 
     # a narrow device takes both vias across its centre
     if {$w < 1} {
@@ -256,7 +294,7 @@ set xpmos_end [expr {$x + $previous + 0.5}]
 
 # pmos well and supply; the rail covers the upper half of every pmos, 0.6 um clear of the centre
 # line, because a rail wider than 3 um needs 0.28 um to the narrow device's drain pad
-rect nwell [expr {$xpmos_start - 0.6}] [expr {$p_row - 3.75}] $xpmos_end [expr {$p_row + 3.75}]
+rect nwell [expr {$xpmos_start - 0.6}] [expr {$p_row - $half_height - 1.25}] $xpmos_end [expr {$p_row + $half_height + 1.25}]
 rect m2 [expr {$xpmos_start - 0.5}] [expr {$p_row + 0.6}] $xpmos_end [expr {$p_row + 3.6}]
 
 # pull-down resistor, 47 um upright beyond both rows, centred on the channel
