@@ -142,7 +142,13 @@ Drawn blocks
 ------------
 
 Precharge level over the corners
-   vcas was 62.1 mV below its final value at ss_hot and 50.5 mV above it at ff_cold 40 ns after cas_en rose, when ready is asserted, against 6.1 mV at tt (``signoff run signoff/cascode_bias.toml -j 2``, extracted, and 3.0 mV at tt on the schematic). Cause: the boost's current, from a pmos whose gate is pulled to vss, falls with the headroom from vdd to vcas (0.31 V at ss_hot, 0.64 V at ff_cold), so the level where the boost and the four-times stack balance does not track icas into the main stack. After cas_pre falls, the main stack alone pulls vcas in, with a time constant of about 27 ns read from the waveform at ss_hot against about 9 pF on vcas. Open: the row vcas_settle stands in ``signoff/pending``. The fix proposed, not yet tried, is a boost of four times icas mirrored from a four-times copy of the main stack, with the join resistor opened during the precharge so that icas sets its own node at once.
+   vcas was 62.1 mV below its final value at ss_hot and 50.5 mV above it at ff_cold 40 ns after cas_en rose, when ready is asserted, against 6.1 mV at tt (``signoff run signoff/cascode_bias.toml -j 2``, extracted, and 3.0 mV at tt on the schematic). Cause: the boost's current, from a pmos whose gate is pulled to vss, falls with the headroom from vdd to vcas (0.31 V at ss_hot, 0.64 V at ff_cold), so the level where the boost and the four-times stack balance does not track icas into the main stack. After cas_pre falls, the main stack alone pulls vcas in, with a time constant of about 27 ns read from the waveform at ss_hot against about 9 pF on vcas. Fix: a follower, described in the next note.
+
+Mirrored boost
+   A four-times copy of the main stack, its gates on icas and its foot switched by the precharge, drew four times icas from a pmos diode, the boost mirrored the diode 1:1 into the four-times stack on vcas, and the join was opened during the precharge. Both pmos were 240 um by 0.5 um behind a 128 um switch. vcas was 41.6 mV low at tt, 114.9 mV low at ss_hot and 9.5 mV low at ff_cold at ready (``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ff_cold --schematic``). It was not drawn, because the schematic already missed. Cause: the diode needs about 1.1 V for 650 uA, so the copy's drain falls to about 0.6 V, and the boost, with 0.33 V across it at ss_hot, gives 8 % less than the diode. With cas_pre held high to 200 ns in a copy of the bench, vcas still settled 37, 53 and 28 mV low at tt, ss_hot and ff_cold. Four times icas also charges 9 pF at only 65 mV/ns, so vcas was still 44 to 184 mV short of its final value when cas_pre fell. With the join closed the copy's gate would follow vcas, and its boost would then cancel its own stack. Fix: the boost is the output side of a pair's mirror, and the pair compares vcas with icas, which divides the mirror's error by the pair's gain. The pair's tail is an eight-times copy of the main stack, and the mirror is low-vt, so that the pair's drain stays above its tail. vcas is now 4.0, 8.8 and 15.6 mV from its final value at ready at tt, ss_hot and ff_cold (``signoff run signoff/cascode_bias.toml -j 2``, extracted), and 0.2, 11.3 and 10.2 mV on the schematic.
+
+Interlock with the follower
+   With the follower's boost behind the switch on en_off alone, and its gate pulled up only by the precharge, the boost put 87.6 fC into vcas while the pull-down was on at ff_hot (``signoff sim signoff/distamp.toml precharge --corner ff_hot --schematic``). Cause: the gates of the diode and the boost, 640 um at 0.5 um, rise only after the tail stops, two gates after cas_en, so the boost still carried about 300 uA at en_off's midpoint. Pulling the gate to vdd or to the boost's source from cas_en directly left 8.5 to 20 fC, because the low-vt boost leaks about 2.2 uA with no gate voltage at ff_hot over the rest of the run. A pull-down on boostfeed gave 31.6 fC and 9.4 uA in power-down, because the 128 um switch leaks at the full supply. Fix: the boost reaches vcas through a second switch with an inverter of its own on cas_en, which opens ahead of en_off. Its first cut gave 5.4 fC, because its gate's rise lifted boostout to 2.02 V, above the gate. A pull-down on boostout then gave 0.04 fC, but the power-down current rose to 1.16 uA at ff_hot, because the gate held at vdd let the diode carry the leak from vdd past the first switch. The gate is now held at the boost's source and the second switch is 0.3 um long, which gives 9.1e-6 fC and 0.305 uA in power-down on the schematic at ff_hot.
 
 Join resistor at its least length
    Magic's full rules failed the cascode bias on P+ poly.1a, a 10 nm sliver of the 2.85 um resistor generator's cell at l = 0.5 um, which is that generator's least length. Fix: l = 0.52 um in the layout and the schematic, 202.5 ohm against 200.2 ohm, for a resistor that carries no DC current.

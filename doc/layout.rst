@@ -139,7 +139,7 @@ The planted fault ``tests/faults/cascode_gate_open.patch`` leaves the via betwee
 Cascode bias
 ============
 
-The cascode bias of ``ip/cascode_bias.spice`` is drawn by ``layout/cascode_bias.tcl`` from the kit's generators, and ``make layout`` writes ``build/layout/cascode_bias.gds``. The block is 140.8 um wide and 52.7 um high. Its own sign-off configuration is ``signoff/cascode_bias.toml``, and ``signoff/distamp.toml`` simulates its extraction in every row through the layout key of its cell.
+The cascode bias of ``ip/cascode_bias.spice`` is drawn by ``layout/cascode_bias.tcl`` from the kit's generators, and ``make layout`` writes ``build/layout/cascode_bias.gds``. The block is 555.8 um wide and 52.7 um high. Its own sign-off configuration is ``signoff/cascode_bias.toml``, and ``signoff/distamp.toml`` simulates its extraction in every row through the layout key of its cell.
 
 .. image:: plots/cascode_bias_layout.png
    :width: 100%
@@ -147,9 +147,9 @@ The cascode bias of ``ip/cascode_bias.spice`` is drawn by ``layout/cascode_bias.
 Floorplan
 ---------
 
-The NMOS devices stand in one row over a vss rail on metal2. The PMOS devices stand in a second row to the right of them, above a channel of metal3 tracks (one track a net) and under a vdd rail on metal2 that covers the upper half of every PMOS. Every terminal reaches its track on a metal2 riser. The PMOS row starts where the NMOS row ends, so that the risers from below and from above never share an x. Every device is drawn as single fingers, each in its own guard ring, and every ring is tied to its rail through the generator's metal1 on one side of the ring.
+The NMOS devices stand in one row over a vss rail on metal2. The PMOS devices stand in a second row to the right of them, above a channel of metal3 tracks (one track a net) and under a vdd rail on metal2 that covers the upper half of every PMOS. The PMOS row stands 6.4 um above the channel's top, so that the gate contacts of its 10 um fingers clear the highest track. Every terminal reaches its track on a metal2 riser. The PMOS row starts where the NMOS row ends, so that the risers from below and from above never share an x. Every device is drawn as single fingers, each in its own guard ring, and every ring is tied to its rail through the generator's metal1 on one side of the ring.
 
-From left to right the NMOS row holds the enable inverter, the NAND, the pull-down switch, the main stack, the detector, the clamp and its switch, the 5.6 kohm clamp resistor, the boost stack (eight top fingers, four bottom fingers and four switch fingers) and the join resistor. The PMOS row holds the enable inverter, the NAND's pull-ups, the detector, the boost (two fingers of 5 um) and the boost switch (eight fingers of 4 um). The 47 um pull-down resistor stands upright beyond both rows, centred on the channel, and its ring is tied to an extension of the vss rail.
+From left to right the NMOS row holds the enable inverter, the NAND, the pull-down switch, the main stack, the follower's tail (sixteen top fingers, eight bottom fingers and sixteen switch fingers), the detector, the clamp and its switch, the 5.6 kohm clamp resistor, the inverters of the precharge and of the output switch, the join's NMOS switch, the pair (sixteen fingers of 4 um, the two sides interleaved ABBA) and the join resistor. The PMOS row holds the enable inverter, the NAND's pull-ups, the detector, the inverters of the precharge and of the output switch, the join's PMOS switch, the gate pull-up, the low-vt diode and boost (64 fingers of 10 um by 0.5 um, interleaved ABBA), the output switch (sixteen fingers of 8 um by 0.3 um) and the boost switch (sixteen fingers of 8 um by 0.15 um). The 47 um pull-down resistor stands upright beyond both rows, centred on the channel, and its ring is tied to an extension of the vss rail.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -170,7 +170,7 @@ From left to right the NMOS row holds the enable inverter, the NAND, the pull-do
 Matching
 --------
 
-The main stack (xtop, xbottom and xensw) repeats the replica stack of the bias mirror (xltop, xlbottom and xlfoot, drawn by ``layout/distamp_core.tcl``), so that vcas follows the replica's own cascode node. Both are drawn as two single top fingers of 4 um by 0.15 um, one bottom device of 1.5 um by 0.3 um and two single enable fingers of 4 um by 0.15 um, in that order, with the same orientation, the same 1.35 um between guard rings and the same terminal wiring. Both stand between a 1 um by 0.15 um device on the left (the pull-down switch xpdsw here, the replica's switch xloff in the core) and a 4 um by 0.15 um device on the right (the detector xdetn here, the hold switch xholdsw in the core). Two differences remain. The rings here are tied to vss, while the bias row of the core has untied rings today, and the right-hand neighbour's source is on vss here and on the hold resistor in the core.
+The main stack (xtop, xbottom and xensw) repeats the replica stack of the bias mirror (xltop, xlbottom and xlfoot, drawn by ``layout/distamp_core.tcl``), so that vcas follows the replica's own cascode node. Both are drawn as two single top fingers of 4 um by 0.15 um, one bottom device of 1.5 um by 0.3 um and two single enable fingers of 4 um by 0.15 um, in that order, with the same orientation, the same 1.35 um between guard rings and the same terminal wiring. Both stand between a 1 um by 0.15 um device on the left (the pull-down switch xpdsw here, the replica's switch xloff in the core) and a 4 um by 0.15 um device on the right (the first top finger of the follower's tail here, the hold switch xholdsw in the core). Two differences remain. The rings here are tied to vss, while the bias row of the core has untied rings today, and the right-hand neighbour's source is on the tail's own stack node here and on the hold resistor in the core. The tail, an eight-times copy of the main stack, follows it in the same order and orientation with the same fingers and the same 1.35 um between guard rings.
 
 Schematic changes for the match
 -------------------------------
@@ -186,23 +186,87 @@ Row and results
 
 The row vcas_settle holds the error of vcas against its final value 40 ns after cas_en rises, when ready is asserted, to at most 20 mV at tt, ss_hot and ff_cold. ``benches/cascode_wake.sp`` holds the block with the schematic core as its load on icas and vcas (the core's gates on vgb and drains on vdd, 100 uA into iref) and the decoupling block on vgb and vcas. bias_en, cas_en and cas_pre come from 50 ohm with 100 ps edges in the sequencer's order: bias_en at 5 ns, cas_en at 15 ns, and cas_pre from 25 ns to 45 ns, so that cas_pre falls 30 ns after cas_en as it does at wake-up. The final value is the mean of vcas from 395 ns to 415 ns.
 
+During the precharge the join is open, so the main stack sets icas by itself within a few nanoseconds. A pair compares vcas with icas, its tail draws eight times icas from a copy of the main stack, and the output side of its low-vt mirror is the boost, so vcas is driven to the main stack's own level at every corner. The boost reaches vcas through a switch with an inverter of its own on cas_en, which opens ahead of en_off, and it is fed through the switch on en_off. When cas_pre falls, the boost's gate is pulled to its source, the join closes and the main stack holds vcas.
+
 .. list-table:: vcas 40 ns after cas_en rises, from ``signoff run signoff/cascode_bias.toml -j 2``
    :header-rows: 1
 
    * - Corner
      - Final vcas
      - Error, extracted
+     - Error, schematic
    * - tt
      - 1.319 V
-     - 6.1 mV
+     - 4.0 mV
+     - 0.2 mV
    * - ss_hot
      - 1.397 V
-     - 62.1 mV
+     - 8.8 mV
+     - 11.3 mV
    * - ff_cold
      - 1.248 V
-     - 50.5 mV
+     - 15.6 mV
+     - 10.2 mV
 
-The schematic gives 3.0 mV at tt (``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt --schematic``). The row is missed at ss_hot and ff_cold and stands in ``signoff/pending``, so the configuration ends SIGNOFF OPEN. vcas comes within 20 mV of its final value 24 ns after cas_en at tt, 54 ns at ff_cold and 69 ns at ss_hot (the same runs). The cause is in the design, not the drawing (see Precharge level over the corners in ``doc/failures.rst``). DRC in KLayout and Magic, LVS and the extraction pass.
+The schematic column is ``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ff_cold --schematic``. In the extracted runs vcas comes within 20 mV of its final value 23.3 ns after cas_en at tt, 31.3 ns at ss_hot and 33.7 ns at ff_cold, and it rises without overshoot while the follower drives it. At ff_cold most of the error is a step of about 20 mV when the precharge ends, because the boost still conducts for a few hundred picoseconds after the tail stops, and it decays with the main stack's time constant of about 27 ns. DRC in KLayout and Magic, LVS, the extraction and the row pass, and the configuration ends SIGNOFF PASS.
+
+With the follower drawn, single benches of the amplifier (``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0 -j 1``, every block extracted) give the figures below, against the same benches with the former precharge (see Amplifier with every block drawn). The power-down current rises by 0.08 uA, the leak of the low-vt boost through the two switches that are off, and the turn-off takes 21 ns longer with the follower's wiring on vcas. cas_pre now falls before cas_en at tt and ff_hot when pd is raised inside the precharge, so the overlap reads 0 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Former precharge
+     - Follower
+   * - wake-up time
+     - tt
+     - 75.589 ns
+     - 75.589 ns
+   * - tone within 1 dB after release
+     - tt
+     - not recorded
+     - 55.1 ns
+   * - gain of the 1 GHz tone after wake-up
+     - tt
+     - 10.675 dB
+     - 10.675 dB
+   * - wake-up time
+     - ss_hot
+     - 75.75 ns
+     - 75.745 ns
+   * - tone within 1 dB after release
+     - ss_hot
+     - 59.1 ns
+     - 59.1 ns
+   * - gain of the 1 GHz tone after wake-up
+     - ss_hot
+     - 10.09 dB
+     - 10.094 dB
+   * - boost charge while the pull-down is on
+     - tt
+     - 0.00019 fC
+     - 9.0e-9 fC
+   * - boost charge while the pull-down is on
+     - ff_hot
+     - not recorded
+     - 1.2e-5 fC
+   * - cas_pre high after cas_en falls
+     - tt
+     - 46.9 ps
+     - 0 ps
+   * - power-down current
+     - ff_hot
+     - 0.229 uA
+     - 0.312 uA
+   * - highest drain-line voltage
+     - ff_hot
+     - 1.918 V
+     - 1.917 V
+   * - pd's rise to vcas below 0.2 V
+     - ff_hot
+     - 411 ns
+     - 432 ns
 
 Termination
 ===========
