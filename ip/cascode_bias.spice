@@ -18,7 +18,7 @@ xensw foot cas_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.3
 * join, opened during the precharge so that icas sets its own node within a few nanoseconds
 xjoin icas joinmid vss sky130_fd_pr__res_high_po_2p85 l=0.52 $ 202 ohm, no dc current. the generator's cell at 0.5 um fails poly.1a
 xjoinn joinmid pre_off vcas vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes vcas near vss in power-down
-xjoinp joinmid pre_on vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.5 kohm, small against the stack's 3 kohm
+xjoinp joinmid pre_on vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 1 kohm, small against the stack's 3 kohm
 
 * precharge follower
 * a pair compares vcas with icas and its mirror drives the boost, so vcas charges to the main stack's own
@@ -32,7 +32,7 @@ xcopysw footcopy pre_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.2
 xpairref mirror icas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 20 uA/um, wide for gain
 xpairout vcas vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as xpairref
 xdiode mirror mirror boostfeed vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ low vt holds the pair's drain above its tail
-xboost boostout mirror boostfeed vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ as xdiode, 0.65 mA at 0.3 V across
+xboost boostout mirror boostfeed vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ as xdiode, 0.6 mA with 0.3 V across at ss_hot
 xboostoff mirror pre_on boostfeed vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the boost stops with the tail
 
 * interlock
