@@ -131,3 +131,66 @@ Ground via stack left out
 
 Re(Y21) on the core's extraction with resistance
    On signoff's own extraction with resistance, the cells read 2.6 to 4.4 % below the schematic core and cell 1's Re(Y21) at 1 GHz about 9 % below, at tt and ff_hot (``signoff run signoff/distamp_core.toml -j 2``). Cause: Magic's tech file puts the kit's diffusion contacts (185 ohm a licon cut) and the diffusion's sheet resistance in series with every finger, about 44 ohm at each finger's source, while the kit's device model already carries that resistance in rdsw, and that extraction keeps one vss label as the only port. A first extraction of the project's own, with the contacts alone at 0 and the one port kept, still read Re(Y21) 3.40 % low at tt and 2.61 % at ff_hot, from the sheet resistance (0.91 %) and the strap carrying every column's current to column 3 (0.8 %). Fix: the configuration signs off on the project's own extraction (the ``extracted`` key), with the diffusion's contacts and sheet resistance at 0 and every column's vss pin a port. Re(Y21) now reads 1.61 % low at tt and 0.63 % at ff_hot.
+
+Set-up, faults and release phase
+--------------------------------
+
+Packages on a fresh machine
+   ``make tt``, the README's first command, stopped at the sparam post on a machine without scikit-rf. Cause: only the CI script installed the packages of ``requirements.txt``. Fix: every make target that runs Python installs them first, once, and again when the file changes (stamp ``build/packages.stamp``, with a throw-away HOME when HOME is unset or read-only).
+
+Fault that voided its run
+   The planted fault rg_to_vss was aimed at s21_1ghz and caught nothing. Cause: with the gate termination on vss the cells are off, the sparam post refuses such a run as every small-signal bench must, and signoff counts a refused run as no catch. An open row wrongly blamed the tool, and a separate test re-checked the refusal outside signoff. Fix: the fault fails function_tt, whose transient still measures the tone. Under the fault the tone's gain reads -56.9 dB at tt (``signoff run signoff/distamp.toml --only faults``, extracted core). The separate test is removed.
+
+Slowest release phase
+   The wake bench released pd 0.2 ns after a falling clock edge, taken to be the slowest phase, but the sweep over one clock cycle found releases up to 0.25 ns before that edge slower by up to 0.45 ns. Cause: the clock gate passes a short pulse from the release to the falling edge, which is not counted when it is narrower than about 0.2 ns (tt and ff) or 0.3 ns (ss), so the count waits for the next rising edge. The slowest release at ss, 0.25 ns before the edge (wake_ns 75.85 ns at ss_cold, wake deck with signoff sim, schematic), is counted at tt and ff, which then read about 10 ns fast. Fix: the wake and power_on decks release pd 0.15 ns before the falling edge, where every corner takes the slow path, within 0.12 ns of each corner's slowest (wake_up 75.52 to 75.75 ns in the whole sign-off run, extracted core).
+
+Final circuit
+-------------
+
+Boost against the pull-down
+   With pd raised 5.2 ns into the precharge, cas_pre stayed high 48 ps after cas_en fell at tt, and the precharge boost put 39.9 fC into vcas while the power-down pull-down was on (``signoff sim signoff/distamp.toml precharge --corner tt``, extracted core, in a copy with the former inverter on cas_pre). Cause: both flops are reset from one net and cas_pre drives more gate, so the sequencer's order of the two does not hold when they fall together. A NAND of cas_pre and cas_en at the boost's gate alone still let 14.2 fC through, because the boost's gate is about three times the load of the pull-down's and its NAND output rose after the pull-down switch had turned on. Fix: the NAND, and a pmos switch in series with the boost driven by the pull-down's own gate. The charge is now 0.037 fC or less at every corner, held by the row precharge_interlock.
+
+Boost switch drop
+   An 8 um switch in series with the boost moved the tone's settling at tt from 54.1 to 60.1 ns after release (wake bench, ``signoff sim``, extracted core). Cause: the switch's drop lowers the boost's source-gate voltage and with it the precharge current. Fix: a 32 um switch and a boost widened from 8 to 10 um, which give 54.1 ns at tt and 58.1 ns at ss_hot, as before the switch.
+
+Output conductance of the cell model
+   A model cell with 1/ro and Cds taken at 1 GHz missed Y22 of cell 1 at 0.5 GHz by 5.1 to 12.8 % over the corners (model bench, extracted core). Cause: Re(Y22) of the cascode cell rises across the band, because the drain reaches the cascode's gate node (200 ohm to vcas and 0.8 pF to vss, corner near 1 GHz) through the cascode's Cgd, and the cascode turns that gate swing back into drain current. A probe of the schematic cell with the cascode gate held at AC ground showed Re(Y22) flat. Fix: a series resistor and capacitor from the drain to vss in the model, fitted with ro and Cds over 0.5 to 1.5 GHz. The Y22 error is now at most 0.25 %.
+
+Eye with ideal bias tees
+   The eye of the model amplifier on bias tees of 1 F and 1 H read 166 ps of jitter at ff_cold (``make eye``). Cause: the transient cut its step to femtoseconds and lost part of a bit. Fix: 1 uF and 1 mH, whose corners near 8 kHz still lie far below the pattern's 19.7 MHz repetition.
+
+Sweep stopped on a failed row
+   The sweep of the vgb network stopped at the first point whose group-delay variation exceeded 25 ps. Cause: ``signoff sim`` exits non-zero when a row is missed, and the script took that for a failed run. Fix: the script records the point and its figures, and the negative margin shows the miss.
+
+Eye bench after the model's change
+   After the model bench's procedures took the model's parameters in place of the cell's figures, ``make eye`` stopped at every corner with "Formula() error" in the model amplifier's deck. Cause: the eye script still called the model amplifier's run with the cell's figures, so the deck's parameters had the wrong names. Fix: the eye script passes the parameters that it already builds for its own decks.
+
+Drawn blocks
+------------
+
+Precharge level over the corners
+   vcas was 62.1 mV below its final value at ss_hot and 50.5 mV above it at ff_cold 40 ns after cas_en rose, when ready is asserted, against 6.1 mV at tt (``signoff run signoff/cascode_bias.toml -j 2``, extracted, and 3.0 mV at tt on the schematic). Cause: the boost's current, from a pmos whose gate is pulled to vss, falls with the headroom from vdd to vcas (0.31 V at ss_hot, 0.64 V at ff_cold), so the level where the boost and the four-times stack balance does not track icas into the main stack. After cas_pre falls, the main stack alone pulls vcas in, with a time constant of about 27 ns read from the waveform at ss_hot against about 9 pF on vcas. Fix: a follower, described in the next note.
+
+Mirrored boost
+   A four-times copy of the main stack, its gates on icas and its foot switched by the precharge, drew four times icas from a pmos diode, the boost mirrored the diode 1:1 into the four-times stack on vcas, and the join was opened during the precharge. Both pmos were 240 um by 0.5 um behind a 128 um switch. vcas was 41.6 mV low at tt, 114.9 mV low at ss_hot and 9.5 mV low at ff_cold at ready (``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ff_cold --schematic``). It was not drawn, because the schematic already missed. Cause: the diode needs about 1.1 V for 650 uA, so the copy's drain falls to about 0.6 V, and the boost, with 0.33 V across it at ss_hot, gives 8 % less than the diode. With cas_pre held high to 200 ns in a copy of the bench, vcas still settled 37, 53 and 28 mV low at tt, ss_hot and ff_cold. Four times icas also charges 9 pF at only 65 mV/ns, so vcas was still 44 to 184 mV short of its final value when cas_pre fell. With the join closed the copy's gate would follow vcas, and its boost would then cancel its own stack. Fix: the boost is the output side of a pair's mirror, and the pair compares vcas with icas, which divides the mirror's error by the pair's gain. The pair's tail is an eight-times copy of the main stack, and the mirror is low-vt, so that the pair's drain stays above its tail. vcas is now 4.0, 8.8 and 15.6 mV from its final value at ready at tt, ss_hot and ff_cold (``signoff run signoff/cascode_bias.toml -j 2``, extracted), and 0.2, 11.3 and 10.2 mV on the schematic.
+
+Interlock with the follower
+   With the follower's boost behind the switch on en_off alone, and its gate pulled up only by the precharge, the boost put 87.6 fC into vcas while the pull-down was on at ff_hot (``signoff sim signoff/distamp.toml precharge --corner ff_hot --schematic``). Cause: the gates of the diode and the boost, 640 um at 0.5 um, rise only after the tail stops, two gates after cas_en, so the boost still carried about 300 uA at en_off's midpoint. Pulling the gate to vdd or to the boost's source from cas_en directly left 8.5 to 20 fC, because the low-vt boost leaks about 2.2 uA with no gate voltage at ff_hot over the rest of the run. A pull-down on boostfeed gave 31.6 fC and 9.4 uA in power-down, because the 128 um switch leaks at the full supply. Fix: the boost reaches vcas through a second switch with an inverter of its own on cas_en, which opens ahead of en_off. Its first cut gave 5.4 fC, because its gate's rise lifted boostout to 2.02 V, above the gate. A pull-down on boostout then gave 0.04 fC, but the power-down current rose to 1.16 uA at ff_hot, because the gate held at vdd let the diode carry the leak from vdd past the first switch. The gate is now held at the boost's source and the second switch is 0.3 um long, which gives 9.1e-6 fC and 0.305 uA in power-down on the schematic at ff_hot.
+
+Join resistor at its least length
+   Magic's full rules failed the cascode bias on P+ poly.1a, a 10 nm sliver of the 2.85 um resistor generator's cell at l = 0.5 um, which is that generator's least length. Fix: l = 0.52 um in the layout and the schematic, 202.5 ohm against 200.2 ohm, for a resistor that carries no DC current.
+
+Risers from two rows on one channel
+   The first cascode bias drawing had its PMOS row above its NMOS row on the same x, and LVS found en_off joined to weak and pre_off to prestack. Cause: a riser from below to a high track and one from above to a low track at the same x overlap. Fix: the PMOS row follows the NMOS row. The termination uses two channels instead, one for each row.
+
+MIM top plate in the extraction
+   The decoupling block read 2.06 pF of wiring between vgb and vss and 0.24 pF between vcas and vss, 4.6 % above its MIM devices (``signoff extract signoff/decoupling.toml decoupling``), which would fail the 3 % row for a faithful drawing. Cause: Magic's extraction takes the top plate's metal4 over the bottom plate's metal3 as capacitance as well as the MIM device, about 82 fF a unit with the generator's full contact cover. Fix: the top-plate contacts cover 20 % of each plate. The wiring is now 0.54 and 0.066 pF, 1.1 to 1.4 % above the schematic at every corner.
+
+Boost current after the extraction
+   The precharge deck read the boost's current as @m.xdut.xanalog.xcasbias.xboost.msky130_fd_pr__pfet_01v8[id], which the extraction renumbers, so the deck lost its figure once the cascode bias was drawn. Fix: the bench is a command (``benches/precharge.tcl``) that finds every pfet of cascode_bias gated by pre_off in the netlist that the run simulates and sums their currents. Its first run stopped on unknown subcircuits of the sequencer, because a command's deck does not get the kit's standard cells from signoff. The script includes them from the kit.
+
+Termination's temperature at the end of its deck
+   signoff refused the termination's DC deck at ss_hot and ff_cold with "the deck ran at 27 C, not 85 C". Cause: the deck's last analysis was the 27 C reading. Fix: a last ``reset`` restores the corner's temperature, and code 4 is read once more there (r_corner_code4).
+
+Termination's wiring at the line's end
+   The first termination drawing, with every switch finger in a ring of its own side by side and one channel of tracks about 130 um long, cut S21 at tt from 10.86 to 10.62 dB and raised the group-delay variation from 8.8 to 12.8 ps (``signoff sim signoff/distamp.toml sparam --corner tt``, every other block drawn). Cause: 50.6 and 77.7 fF of wiring on legs 0 and 1, which are off at code 4 and load the line's end through their resistors, 187 fF in effect at 1 GHz against the 65 fF that the half sections give up. Fix: multi-finger switches in two rows over one another, their drains joined straight through the channels, and the legs' tracks in one channel only. The legs now carry 15.4 and 26.2 fF, and S21 at tt reads 10.76 dB with 10.1 ps.
