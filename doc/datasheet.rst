@@ -547,7 +547,7 @@ Trim
 Stability
 ---------
 
-The design holds no feedback amplifier and no self-biased block. The cells are open-loop cascode stages, and the bias mirror and the cascode bias take their current from iref. No loop-stability or start-up row therefore applies, and stability is shown by Rollett K and \|delta\| of the whole amplifier from 10 MHz to 10 GHz at every corner.
+The design holds one feedback amplifier, the cascode bias's precharge follower, which drives vcas to the main stack's level while cas_pre and cas_en are high. Its loop gain, from a schematic copy of the block broken at the pair's vcas-side gate, has a phase margin of 89.2 to 95.0 degrees and a unity frequency of 78 to 143 MHz over the five corners, where the row precharge_phase_margin requires at least 45 degrees (``signoff run signoff/cascode_bias.toml -j 2``). The impedance at vcas of the extracted block shows no peak at any corner (Cascode bias, Precharge loop). The design holds no self-biased block. The cells are open-loop cascode stages, and the bias mirror and the cascode bias take their current from iref, so no start-up row applies. Stability of the amplifier itself is shown by Rollett K and \|delta\| of the whole amplifier from 10 MHz to 10 GHz at every corner.
 
 Cell model
 ----------

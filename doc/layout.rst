@@ -184,7 +184,7 @@ The schematic follows what is drawn, with the same devices and values:
 Row and results
 ---------------
 
-The row vcas_settle holds the error of vcas against its final value 40 ns after cas_en rises, when ready is asserted, to at most 20 mV at tt, ss_hot and ff_cold. ``benches/cascode_wake.sp`` holds the block with the schematic core as its load on icas and vcas (the core's gates on vgb and drains on vdd, 100 uA into iref) and the decoupling block on vgb and vcas. bias_en, cas_en and cas_pre come from 50 ohm with 100 ps edges in the sequencer's order: bias_en at 5 ns, cas_en at 15 ns, and cas_pre from 25 ns to 45 ns, so that cas_pre falls 30 ns after cas_en as it does at wake-up. The final value is the mean of vcas from 395 ns to 415 ns.
+The row vcas_settle holds the error of vcas against its final value 40 ns after cas_en rises, when ready is asserted, to at most 20 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold. ``benches/cascode_wake.sp`` holds the block with the schematic core as its load on icas and vcas (the core's gates on vgb and drains on vdd, 100 uA into iref) and the decoupling block on vgb and vcas. bias_en, cas_en and cas_pre come from 50 ohm with 100 ps edges in the sequencer's order: bias_en at 5 ns, cas_en at 15 ns, and cas_pre from 25 ns to 45 ns, so that cas_pre falls 30 ns after cas_en as it does at wake-up. The final value is the mean of vcas from 395 ns to 415 ns.
 
 During the precharge the join is open, so the main stack sets icas by itself within a few nanoseconds. A pair compares vcas with icas, its tail draws eight times icas from a copy of the main stack, and the output side of its low-vt mirror is the boost, so vcas is driven to the main stack's own level at every corner. The boost reaches vcas through a switch with an inverter of its own on cas_en, which opens ahead of en_off, and it is fed through the switch on en_off. When cas_pre falls, the boost's gate is pulled to its source, the join closes and the main stack holds vcas.
 
@@ -207,8 +207,16 @@ During the precharge the join is open, so the main stack sets icas by itself wit
      - 1.248 V
      - 15.6 mV
      - 10.2 mV
+   * - ss_cold
+     - 1.316 V
+     - 13.1 mV
+     - 17.5 mV
+   * - ff_hot
+     - 1.332 V
+     - 19.8 mV
+     - 15.5 mV
 
-The schematic column is ``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ff_cold --schematic``. In the extracted runs vcas comes within 20 mV of its final value 23.3 ns after cas_en at tt, 31.3 ns at ss_hot and 33.7 ns at ff_cold, and it rises without overshoot while the follower drives it. At ff_cold most of the error is a step of about 20 mV when the precharge ends, because the boost still conducts for a few hundred picoseconds after the tail stops, and it decays with the main stack's time constant of about 27 ns. DRC in KLayout and Magic, LVS, the extraction and the row pass, and the configuration ends SIGNOFF PASS.
+The schematic column is ``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ff_cold --schematic``, and the same command with ``--corner ss_cold,ff_hot`` for the last two rows. In the extracted runs vcas comes within 20 mV of its final value 23.3 ns after cas_en at tt, 31.3 ns at ss_hot and 33.7 ns at ff_cold, and it rises without overshoot while the follower drives it. At ff_cold most of the error is a step of about 20 mV when the precharge ends, because the boost still conducts for a few hundred picoseconds after the tail stops, and it decays with the main stack's time constant of about 27 ns. DRC in KLayout and Magic, LVS, the extraction and the row pass, and the configuration ends SIGNOFF PASS.
 
 With the follower drawn, single benches of the amplifier (``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0 -j 1``, every block extracted) give the figures below, against the same benches with the former precharge (see Amplifier with every block drawn). The power-down current rises by 0.08 uA, the leak of the low-vt boost through the two switches that are off, and the turn-off takes 21 ns longer with the follower's wiring on vcas. cas_pre now falls before cas_en at tt and ff_hot when pd is raised inside the precharge, so the overlap reads 0 ps.
 
@@ -267,6 +275,79 @@ With the follower drawn, single benches of the amplifier (``signoff sim signoff/
      - ff_hot
      - 411 ns
      - 432 ns
+
+Precharge loop
+--------------
+
+While cas_pre and cas_en are high, the follower is a closed loop. xpairout senses vcas on its gate, xpairref's drain drives the low-vt diode, and the boost returns the mirrored current to vcas through the two switches. xpairout's drain is on vcas too, so half of the pair's signal reaches vcas without passing the mirror. The dominant pole is at vcas, which carries the decoupling and the cells' gate networks. The mirror's gate, 640 um of low-vt gate at 0.5 um, adds a pole that the direct half of the signal turns into a pole-zero pair, so the phase of the loop gain turns back above the unity frequency.
+
+The loop gain is from the schematic. ``benches/cascode_loop.tcl`` writes a copy of ``ip/cascode_bias.spice`` named cascode_bias_loop, in which xpairout's gate is a port of its own, and ``benches/cascode_loop_circuit.spice`` holds the copy in the precharge state with the schematic core and the decoupling as in the wake bench. A 1 GH choke from vcas to that gate holds the operating point to which the loop settles, and a 1 F capacitor from the test source drives the gate. The loop gain is -v(vcas)/v(gate) over an AC sweep from 100 Hz to 10 GHz, and the ngspice measures of the deck read it at 1 kHz, at its unity crossing and at the phase there. The break is made in a renamed copy because signoff replaces the block's own name by its extraction.
+
+The same deck holds the block under test, the extraction in a sign-off run, on a core and decoupling of its own, with an AC test current into vcas. The impedance at vcas is the extracted check of the loop. A loop with little margin would show a peak near the unity frequency, and the -3 dB corner of the impedance lies near the unity frequency of the loop gain.
+
+.. list-table:: Precharge loop, from ``signoff run signoff/cascode_bias.toml -j 2``
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 1 kHz
+     - Unity frequency
+     - Phase margin
+     - vcas less icas
+     - vcas impedance at 1 kHz
+     - Impedance peak
+     - Impedance corner, extracted
+     - Impedance corner, schematic
+   * - tt
+     - 20.5 dB
+     - 106.0 MHz
+     - 90.9 deg
+     - -16.7 mV
+     - 146 ohm
+     - none
+     - 139.1 MHz
+     - 133.9 MHz
+   * - ss_hot
+     - 17.2 dB
+     - 78.4 MHz
+     - 95.0 deg
+     - -31.9 mV
+     - 170 ohm
+     - none
+     - 99.9 MHz
+     - 98.6 MHz
+   * - ss_cold
+     - 21.9 dB
+     - 92.9 MHz
+     - 92.0 deg
+     - -36.8 mV
+     - 155 ohm
+     - none
+     - 111.7 MHz
+     - 109.0 MHz
+   * - ff_hot
+     - 18.5 dB
+     - 117.4 MHz
+     - 90.2 deg
+     - 8.5 mV
+     - 141 ohm
+     - none
+     - 170.1 MHz
+     - 163.1 MHz
+   * - ff_cold
+     - 20.7 dB
+     - 143.3 MHz
+     - 89.2 deg
+     - -0.8 mV
+     - 121 ohm
+     - none
+     - 203.9 MHz
+     - 190.8 MHz
+
+The loop-gain columns and vcas less icas (at the operating point of the copy) are from the schematic copy, and the impedance columns from the extraction. The schematic impedance corner is ``signoff sim signoff/cascode_bias.toml cascode_loop --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --schematic -j 2``, whose loop-gain figures equal those of the sign-off run. The operating point of the copy agrees with the extracted block's within 0.6 mV at every corner.
+
+The row precharge_phase_margin holds the phase margin to at least 45 degrees at every corner. The margin is 89.2 to 95.0 degrees, and the phase is lowest, -95.7 to -102.0 degrees, between 376 and 531 MHz, above the unity frequency. The impedance at vcas has no peak at any corner (its largest value lies at 1 to 6 kHz, where the measure starts), so the drawn block's loop is as well damped as the schematic's, and no compensation is needed. A run is voided when a measure of the deck fails (no unity crossing, for example), and when the phase at 1 kHz is more than 20 degrees from zero, which would mean positive feedback.
+
+The loop gain of 17 to 22 dB leaves the precharge level up to 36.8 mV from icas. The main stack takes that up after cas_pre falls, and vcas_settle covers it.
 
 Termination
 ===========
