@@ -167,3 +167,6 @@ Termination's temperature at the end of its deck
 
 Termination's wiring at the line's end
    The first termination drawing, with every switch finger in a ring of its own side by side and one channel of tracks about 130 um long, cut S21 at tt from 10.86 to 10.62 dB and raised the group-delay variation from 8.8 to 12.8 ps (``signoff sim signoff/distamp.toml sparam --corner tt``, every other block drawn). Cause: 50.6 and 77.7 fF of wiring on legs 0 and 1, which are off at code 4 and load the line's end through their resistors, 187 fF in effect at 1 GHz against the 65 fF that the half sections give up. Fix: multi-finger switches in two rows over one another, their drains joined straight through the channels, and the legs' tracks in one channel only. The legs now carry 15.4 and 26.2 fF, and S21 at tt reads 10.76 dB with 10.1 ps.
+
+Loop figures' path in an ngspice variable
+   The test of the loop-gain measures found no figures when its folder came from mktemp, while the precharge loop bench under build/ read them. Cause: ngspice lowercases the value of a control variable, so a path held in one lost its capitals. Fix: the path is written into each echo line.

@@ -281,7 +281,7 @@ Precharge loop
 
 While cas_pre and cas_en are high, the follower is a closed loop. xpairout senses vcas on its gate, xpairref's drain drives the low-vt diode, and the boost returns the mirrored current to vcas through the two switches. xpairout's drain is on vcas too, so half of the pair's signal reaches vcas without passing the mirror. The dominant pole is at vcas, which carries the decoupling and the cells' gate networks. The mirror's gate, 640 um of low-vt gate at 0.5 um, adds a pole that the direct half of the signal turns into a pole-zero pair, so the phase of the loop gain turns back above the unity frequency.
 
-The loop gain is from the schematic. ``benches/cascode_loop.tcl`` writes a copy of ``ip/cascode_bias.spice`` named cascode_bias_loop, in which xpairout's gate is a port of its own, and ``benches/cascode_loop_circuit.spice`` holds the copy in the precharge state with the schematic core and the decoupling as in the wake bench. A 1 GH choke from vcas to that gate holds the operating point to which the loop settles, and a 1 F capacitor from the test source drives the gate. The loop gain is -v(vcas)/v(gate) over an AC sweep from 100 Hz to 10 GHz, and the ngspice measures of the deck read it at 1 kHz, at its unity crossing and at the phase there. The break is made in a renamed copy because signoff replaces the block's own name by its extraction.
+The loop gain is from the schematic. ``benches/cascode_loop.tcl`` writes a copy of ``ip/cascode_bias.spice`` named cascode_bias_loop, in which xpairout's gate is a port of its own, and ``benches/cascode_loop_circuit.spice`` holds the copy in the precharge state with the schematic core and the decoupling as in the wake bench. A 1 GH choke from vcas to that gate holds the operating point to which the loop settles, and a 1 F capacitor from the test source drives the gate. The loop gain is -v(vcas)/v(gate) over an AC sweep from 100 Hz to 10 GHz, and the ngspice measures of the deck read it at 1 kHz, at its unity crossing and at the phase there. The break is made in a renamed copy because signoff replaces the block's own name by its extraction. The measures are procedures of ``benches/loop_gain.tcl``. ``tests/test_loop_gain.py`` runs them on a loop of two poles broken in the same way, where they read the computed margins of 39.6 and 79.5 degrees within 0.2 degrees, and on a loop with no unity crossing and one with positive feedback, which both void the run.
 
 The same deck holds the block under test, the extraction in a sign-off run, on a core and decoupling of its own, with an AC test current into vcas. The impedance at vcas is the extracted check of the loop. A loop with little margin would show a peak near the unity frequency, and the -3 dB corner of the impedance lies near the unity frequency of the loop gain.
 

@@ -93,7 +93,7 @@ The gated clock's edges are counted from the release. The first edge is the rele
      - 8
      - until pd rises
 
-At wake-up, cas_en rises one cycle ahead of cas_pre, so that cas_pre does not rise before cas_en (Design failures, cas_pre ahead of cas_en), and the self-checking bench below checks in zero-delay simulation that cas_pre is never high while cas_en is low. When pd rises, both flops are reset at once, so on transistors a power-down raised inside the precharge can leave cas_pre high for some tens of picoseconds after cas_en falls. The precharge bench measures 28.7 to 48.9 ps over the five corners (``signoff sim signoff/distamp.toml precharge --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0``, extracted core, schematic cascode bias). The overlap is harmless because the cascode bias feeds its precharge boost only while cas_en is high, through a NAND of cas_pre and cas_en on the boost's gate and a switch in series that shares the pull-down's gate. In the same runs the boost passed at most 0.04 fC while the pull-down was on (row precharge_interlock), against 39.9 fC at tt with the former inverter on cas_pre and no switch. Unused codes return to IDLE. In the RTL, ready rises 65.0 ns after a release just before a falling clock edge and 75.0 ns after one just after it. The timing on transistors over the release phase is given in Crossings, Release phase of pd.
+At wake-up, cas_en rises one cycle ahead of cas_pre, so that cas_pre does not rise before cas_en (Design failures, cas_pre ahead of cas_en), and the self-checking bench below checks in zero-delay simulation that cas_pre is never high while cas_en is low. When pd rises, both flops are reset at once, so on transistors a power-down raised inside the precharge can leave cas_pre high after cas_en falls. With the former precharge the bench measured 28.7 to 48.9 ps over the five corners (extracted core, schematic cascode bias), and with the present cascode bias cas_pre falls first at every corner, so the overlap reads 0 ps (``signoff sim signoff/distamp.toml precharge --corner CORNER --samples 0 -j 1``, every block extracted). The interlock does not rely on that order. The precharge boost is the output side of the follower's mirror, whose tail and gate are switched from a NAND of cas_pre and cas_en, and it reaches vcas through two switches in series, one on the pull-down's own gate and one with an inverter of its own on cas_en that opens ahead of it. In the same runs the boost passed at most 1.2e-5 fC while the pull-down was on (row precharge_interlock), against 39.9 fC at tt with the former inverter on cas_pre and no switch. Unused codes return to IDLE. In the RTL, ready rises 65.0 ns after a release just before a falling clock edge and 75.0 ns after one just after it. The timing on transistors over the release phase is given in Crossings, Release phase of pd.
 
 Self-checking bench
 -------------------
