@@ -345,7 +345,7 @@ The same deck holds the block under test, the extraction in a sign-off run, on a
 
 The loop-gain columns and vcas less icas (at the operating point of the copy) are from the schematic copy, and the impedance columns from the extraction. The schematic impedance corner is ``signoff sim signoff/cascode_bias.toml cascode_loop --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --schematic -j 2``, whose loop-gain figures equal those of the sign-off run. The operating point of the copy agrees with the extracted block's within 0.6 mV at every corner.
 
-The row precharge_phase_margin holds the phase margin to at least 45 degrees at every corner. The margin is 89.2 to 95.0 degrees, and the phase is lowest, -95.7 to -102.0 degrees, between 376 and 531 MHz, above the unity frequency. The impedance at vcas has no peak at any corner (its largest value lies at 1 to 6 kHz, where the measure starts), so the drawn block's loop is as well damped as the schematic's, and no compensation is needed. The impedance does show a margin near the row's limit. In a trial schematic, not kept, with about 8 kohm of res_high_po and a 15 um by 15 um MIM as a low-pass in front of xpairout's gate, the margin at tt fell to 41.7 degrees and the impedance peaked 9.2 dB above its value at 1 kHz, at 63 MHz (``signoff sim signoff/cascode_bias.toml cascode_loop --corner tt --schematic -j 1``). With a 30 um by 30 um MIM it gave 35.3 degrees and 15.2 dB. A run is voided when a measure of the deck fails (no unity crossing, for example), and when the phase at 1 kHz is more than 20 degrees from zero, which would mean positive feedback.
+The row precharge_phase_margin holds the phase margin to at least 45 degrees at every corner. The margin is 89.2 to 95.0 degrees, and the phase is lowest, -95.7 to -102.0 degrees, between 376 and 531 MHz, above the unity frequency. The impedance at vcas has no peak at any corner (its largest value lies at 1 to 6 kHz, where the measure starts), so the drawn block's loop is as well damped as the schematic's, and no compensation is needed. A margin near the row's limit does show in the impedance. In a trial schematic, not kept, with about 8 kohm of res_high_po and a 15 um by 15 um MIM as a low-pass in front of xpairout's gate, the margin at tt fell to 41.7 degrees and the impedance peaked 9.2 dB above its value at 1 kHz, at 63 MHz (``signoff sim signoff/cascode_bias.toml cascode_loop --corner tt --schematic -j 1``). With a 30 um by 30 um MIM it gave 35.3 degrees and 15.2 dB. A run is voided when a measure of the deck fails (no unity crossing, for example), and when the phase at 1 kHz is more than 20 degrees from zero, which would mean positive feedback.
 
 The loop gain of 17 to 22 dB leaves the precharge level up to 36.8 mV from icas. The main stack takes that up after cas_pre falls, and vcas_settle covers it.
 
