@@ -147,7 +147,7 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - The cells' and replicas' sources return on one 2.7 um metal2 bus with one vss pin at its left end, 6.6 to 7.4 mA/um against the kit's 2.8 mA/um for metal2 at 90 C. With resistance extracted, the cells carry 8.25, 6.18, 5.01 and 4.46 mA at tt and vgb reads 0.996 V, against 4.36 mA each and 0.867 V with capacitance alone. The capacitance-only extraction hides this, and the 12 to 28 mA row still passes.
      - serious
      - vss on wide stacked metal under the whole row, tied to every column's sources and to each replica group where its cell is, with a vss pin at each column, every path sized for 5.5 mA a column (ff_hot plus 3 %).
-     - The vss strap (10.1 um on metal3 to metal5 under the whole row, a pin under each cell and one under the bias block, a metal2 collector from every strip) and the rows of ``signoff/distamp_core.toml`` on the core's extraction with resistance, at tt and ff_hot: the four cells' spread at most 3 % (0.23 % and 0.36 %), and each cell's current, vgb and cell 1's Re(Y21) within 2 % of the recorded schematic core (cells -0.14 to +1.78 %, Re(Y21) -1.61 % at tt). That extraction is the project's own (``layout/core_extract.tcl``, given by the ``extracted`` key), because Magic's tech file counts the diffusion's contacts and sheet resistance that the device model already carries in rdsw, and reads the cells 2.6 to 4.4 % and Re(Y21) about 9 % low (``doc/layout.rst``, Resistance extracted). The planted fault ``tests/faults/ground_via_single.patch``, one via of each kind in place of cell 2's via2 and via3 fields, fails the spread row (12.03 % at tt).
+     - The vss strap (10.1 um on metal3 to metal5 under the whole row, a pin under each cell and one under the bias block, a metal2 collector from every strip) and the rows of ``signoff/distamp_core.toml`` on the core's extraction with resistance, at tt and ff_hot: the four cells' spread at most 3 % (0.23 % and 0.36 %), and each cell's current, vgb and cell 1's Re(Y21) within 2 % of the recorded schematic core (cells -0.14 to +1.77 %, Re(Y21) -1.68 % at tt). That extraction is the project's own (``layout/core_extract.tcl``, given by the ``extracted`` key), because Magic's tech file counts the diffusion's contacts and sheet resistance that the device model already carries in rdsw, and reads the cells 2.6 to 4.4 % and Re(Y21) about 9 % low (``doc/layout.rst``, Resistance extracted). The planted fault ``tests/faults/ground_via_single.patch``, one via of each kind in place of cell 2's via2 and via3 fields, fails the spread row (12.03 % at tt).
    * - L2
      - Each cell's drain tap is 4 via2 cuts carrying 4.4 mA, 1.1 mA a cut against about 0.48 mA, and the metal2 drain collector carries 1.4 to 1.6 mA/um.
      - serious
@@ -227,7 +227,7 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - Resistance extracted only for a DC spread row at tt misses what hits all cells alike. About 0.94 ohm of cut resistance in each source costs 3.5 % of gm (-0.31 dB) and reads 0 % spread. At ff_hot a column carries 5.28 mA, 21.1 mA in all, above the 5 mA and 20 mA that the plan sized the metal for.
      - serious
      - Size every path for ff_hot plus 3 %, 5.5 mA a column and 22 mA in all. The core's resistance-extracted configuration holds each cell's current, vgb and cell 1's Re(Y21) at 1 GHz within 2 % of the schematic core's, at tt and ff_hot.
-     - Every path is sized for 5.5 mA a column and the strap for 22 mA (``doc/layout.rst``, Ground and current paths). The rows of ``signoff/distamp_core.toml`` hold each cell's current, vgb and cell 1's Re(Y21) within 2 % of the schematic core at tt and ff_hot, on the core's extraction with resistance, with bounds from the recorded run ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic``. The drawn source path costs Re(Y21) 1.61 % at tt, of which the strap, vias, mcon and metal1 were measured one layer at a time.
+     - Every path is sized for 5.5 mA a column and the strap for 22 mA (``doc/layout.rst``, Ground and current paths). The rows of ``signoff/distamp_core.toml`` hold each cell's current, vgb and cell 1's Re(Y21) within 2 % of the schematic core at tt and ff_hot, on the core's extraction with resistance, with bounds from the recorded run ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic``. The drawn source path costs Re(Y21) 1.68 % at tt, of which the strap, vias, mcon and metal1 were measured one layer at a time.
    * - V6
      - A decoupling block's row of "within 10 % of its design value" would fail at ss and ff for a perfect drawing, because the kit's MIM density moves by +11.6 % and -11.1 %.
      - moderate

@@ -130,7 +130,7 @@ Ground via stack left out
    A planted fault that left out the via2 and via3 fields under one cell's collector was caught by LVS, not by the spread row, because signoff refuses a source that reaches its net only through the substrate. Fix: the fault draws the fields as one via of each kind, which LVS passes and which moves the spread to 12.0 % at tt.
 
 Re(Y21) on the core's extraction with resistance
-   On signoff's own extraction with resistance, the cells read 2.6 to 4.4 % below the schematic core and cell 1's Re(Y21) at 1 GHz about 9 % below, at tt and ff_hot (``signoff run signoff/distamp_core.toml -j 2``). Cause: Magic's tech file puts the kit's diffusion contacts (185 ohm a licon cut) and the diffusion's sheet resistance in series with every finger, about 44 ohm at each finger's source, while the kit's device model already carries that resistance in rdsw, and that extraction keeps one vss label as the only port. A first extraction of the project's own, with the contacts alone at 0 and the one port kept, still read Re(Y21) 3.40 % low at tt and 2.61 % at ff_hot, from the sheet resistance (0.91 %) and the strap carrying every column's current to column 3 (0.8 %). Fix: the configuration signs off on the project's own extraction (the ``extracted`` key), with the diffusion's contacts and sheet resistance at 0 and every column's vss pin a port. Re(Y21) now reads 1.61 % low at tt and 0.63 % at ff_hot.
+   On signoff's own extraction with resistance, the cells read 2.6 to 4.4 % below the schematic core and cell 1's Re(Y21) at 1 GHz about 9 % below, at tt and ff_hot (``signoff run signoff/distamp_core.toml -j 2``). Cause: Magic's tech file puts the kit's diffusion contacts (185 ohm a licon cut) and the diffusion's sheet resistance in series with every finger, about 44 ohm at each finger's source, while the kit's device model already carries that resistance in rdsw, and that extraction keeps one vss label as the only port. A first extraction of the project's own, with the contacts alone at 0 and the one port kept, still read Re(Y21) 3.40 % low at tt and 2.61 % at ff_hot, from the sheet resistance (0.91 %) and the strap carrying every column's current to column 3 (0.8 %). Fix: the configuration signs off on the project's own extraction (the ``extracted`` key), with the diffusion's contacts and sheet resistance at 0 and every column's vss pin a port. Re(Y21) now reads 1.68 % low at tt and 0.75 % at ff_hot.
 
 Set-up, faults and release phase
 --------------------------------
@@ -197,3 +197,6 @@ Termination's wiring at the line's end
 
 Loop figures' path in an ngspice variable
    The test of the loop-gain measures found no figures when its folder came from mktemp, while the precharge loop bench under build/ read them. Cause: ngspice lowercases the value of a control variable, so a path held in one lost its capitals. Fix: the path is written into each echo line.
+
+Core bounds after the precharge follower
+   With the precharge follower in the cascode bias, the core's rows on each cell's current failed at ff_hot, 4.866 to 4.883 mA against at most 4.858 to 4.873 mA (``make check``). Cause: the bounds had been written from a schematic run with the former precharge, and core_dc holds the cascode bias as its schematic. The follower's low-vt boost leaks into vcas while awake, which raises vcas and the cells' current at ff_hot by 0.43 % on the schematic core (4.7627 to 4.7832 mA for cell 1). Fix: the bounds are written again from ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic`` with the present cascode bias.

@@ -291,23 +291,23 @@ The netlist that these rows simulate is the project's own extraction, given to s
    * - cell 1, mA
      - 4.3565
      - 4.3504 (-0.14 %)
-     - 4.7627
-     - 4.8452 (+1.73 %)
+     - 4.7832
+     - 4.8657 (+1.73 %)
    * - cell 2, mA
-     - 4.3574
-     - 4.3525 (-0.11 %)
-     - 4.7644
-     - 4.8484 (+1.76 %)
+     - 4.3575
+     - 4.3526 (-0.11 %)
+     - 4.7849
+     - 4.8689 (+1.75 %)
    * - cell 3, mA
-     - 4.3601
+     - 4.3602
      - 4.3554 (-0.11 %)
-     - 4.7694
-     - 4.8537 (+1.77 %)
+     - 4.7900
+     - 4.8743 (+1.76 %)
    * - cell 4, mA
-     - 4.3644
+     - 4.3645
      - 4.3602 (-0.10 %)
-     - 4.7775
-     - 4.8626 (+1.78 %)
+     - 4.7981
+     - 4.8832 (+1.77 %)
    * - spread of the four, %
      - 0.18
      - 0.23
@@ -319,16 +319,16 @@ The netlist that these rows simulate is the project's own extraction, given to s
      - 0.82066
      - 0.82077 (+0.01 %)
    * - Re(Y21) of cell 1 at 1 GHz, mS
-     - 38.607
-     - 37.985 (-1.61 %)
-     - 37.154
-     - 36.919 (-0.63 %)
+     - 38.633
+     - 37.985 (-1.68 %)
+     - 37.310
+     - 37.031 (-0.75 %)
 
-The extracted columns are from ``signoff run signoff/distamp_core.toml -j 2`` (SIGNOFF PASS), and every row holds.
+The schematic columns are from ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --samples 0 -j 2`` with the present cascode bias, and the extracted columns from ``signoff run signoff/distamp_core.toml -j 3`` (SIGNOFF PASS). Every row holds.
 
 At ff_hot the currents lie 1.7 to 1.8 % high and Re(Y21) is less low than at tt because of the kit's ff models. The extraction writes every finger as a device of its own, and at ff_hot a 4 um finger at vgs = 0.82 V and vds = 0.6 V carries 131.4 uA as a device of one finger and 128.0 uA in a device of 40 fingers, while at tt the two agree (plain ngspice runs with signoff's header for each corner). The extraction with every resistor at 1 mohm reads cell 1 at +1.3 % and Re(Y21) at +0.75 % against the schematic at ff_hot, and within 0.02 % at tt.
 
-Magic's own extraction with resistance, which signoff makes when the cell has no ``extracted`` key, gives the figures below (the same command before the key was set). It keeps one vss label (column 3's, the one painted last) as the net's only port, so every column's current runs along the strap to column 3.
+Magic's own extraction with resistance, which signoff makes when the cell has no ``extracted`` key, gives the figures below (the same command before the key was set, with the former precharge in the cascode bias, against the schematic run of that time). It keeps one vss label (column 3's, the one painted last) as the net's only port, so every column's current runs along the strap to column 3.
 
 .. list-table:: Core on Magic's own extraction with resistance
    :header-rows: 1
