@@ -134,7 +134,7 @@ The table gives every row of the sign-off with its limit, which is the specifica
 
 .. characteristics begin
 
-Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``build/signoff/distamp`` (verdict SIGNOFF PASS). That run simulated the extracted core, as its own copy of the core's netlist shows.
+Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``build/signoff/distamp`` (verdict SIGNOFF PASS). That run simulated the extractions of every drawn block, as its own copies of their netlists show.
 
 .. list-table::
    :header-rows: 1
@@ -148,121 +148,121 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - Status
    * - S21 at 1 GHz
      - at least 7
-     - 10.21 (ss_hot, extracted)
-     - 10.85 (extracted)
-     - 11.49 (ff_cold, extracted)
+     - 10.16 (ss_hot, configured)
+     - 10.74 (configured)
+     - 11.33 (ff_cold, configured)
      - dB
      - met
    * - S21 at 1 GHz, stretch
      - at least 9
-     - 10.21 (ss_hot, extracted)
-     - 10.85 (extracted)
-     - 11.49 (ff_cold, extracted)
+     - 10.16 (ss_hot, configured)
+     - 10.74 (configured)
+     - 11.33 (ff_cold, configured)
      - dB
      - met (stretch)
    * - S21 at 1 GHz over mismatch, every sample
      - at least 7
-     - 10.71 (tt sample 2, extracted)
+     - 10.65 (tt sample 8, configured)
      -
-     - 11.1 (tt sample 6, extracted)
+     - 10.89 (tt sample 10, configured)
      - dB
      - met
    * - -3 dB bandwidth above 1 GHz
      - at least 3
-     - 8.548 (ss_hot, extracted)
+     - 8.449 (ss_hot, configured)
      -
-     - 8.548 (ss_hot, extracted)
+     - 8.449 (ss_hot, configured)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz
      - at most 25
-     - 2.266 (ff_cold, extracted)
-     - 8.466 (extracted)
-     - 19.32 (ss_hot, extracted)
+     - 8.817 (ff_cold, configured)
+     - 10.35 (configured)
+     - 19.98 (ss_hot, configured)
      - ps
      - met
    * - largest S11, 0.1 to 3 GHz
      - at most -7
-     - -9.293 (ss_hot, extracted)
-     - -9.099 (extracted)
-     - -8.599 (ff_hot, extracted)
+     - -9.289 (ss_hot, configured)
+     - -9.088 (configured)
+     - -8.579 (ff_hot, configured)
      - dB
      - met
    * - largest S22, 0.1 to 3 GHz
      - at most -7
-     - -22.96 (ff_cold, extracted)
-     - -20.59 (extracted)
-     - -19.19 (ss_hot, extracted)
+     - -22.99 (ff_cold, configured)
+     - -20.63 (configured)
+     - -19.2 (ss_hot, configured)
      - dB
      - met
    * - least Rollett K, 10 MHz to 10 GHz
      - at least 1
-     - 3.304 (ff_cold, extracted)
-     - 4.366 (extracted)
-     - 6.001 (ss_hot, extracted)
+     - 3.289 (ff_cold, configured)
+     - 4.53 (configured)
+     - 6.421 (ss_hot, configured)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz
      - at most 1
-     - 0.5837 (ff_cold, extracted)
-     - 0.5911 (extracted)
-     - 0.6005 (ss_hot, extracted)
+     - 0.5838 (ff_cold, configured)
+     - 0.5913 (configured)
+     - 0.6007 (ss_hot, configured)
      -
      - met
    * - noise figure at 1 GHz, estimated from .noise
      - at most 7
-     - 4.255 (ff_cold, extracted)
-     - 4.785 (extracted)
-     - 5.45 (ss_hot, extracted)
+     - 4.28 (ff_cold, configured)
+     - 4.807 (configured)
+     - 5.462 (ss_hot, configured)
      - dB
      - met (stretch)
    * - gain of a 1 GHz tone after wake-up, transient
      - at least 7
-     - 10.77 (tt, extracted)
-     - 10.77 (extracted)
-     - 10.77 (tt, extracted)
+     - 10.66 (tt, configured)
+     - 10.66 (configured)
+     - 10.66 (tt, configured)
      - dB
      - met
    * - gain of a 1 GHz tone after wake-up, transient, every corner
      - at least 7
-     - 10.12 (ss_hot, extracted)
-     - 10.77 (extracted)
-     - 11.41 (ff_cold, extracted)
+     - 10.08 (ss_hot, configured)
+     - 10.66 (configured)
+     - 11.25 (ff_cold, configured)
      - dB
      - met
    * - power-down release to tone within 1 dB of final and ready asserted
      - at most 100
-     - 75.52 (ff_cold, extracted)
-     - 75.59 (extracted)
-     - 75.75 (ss_cold, extracted)
+     - 75.98 (ff_cold, configured)
+     - 76.23 (configured)
+     - 76.69 (ss_cold, configured)
      - ns
      - met
    * - power while amplifying
      - at most 60
-     - 36.01 (tt, extracted)
-     - 36.01 (extracted)
-     - 36.01 (tt, extracted)
+     - 36.09 (tt, configured)
+     - 36.09 (configured)
+     - 36.09 (tt, configured)
      - mW
      - met
    * - power-down current, bench reference excluded
      - at most 5
-     - 0.2288 (ff_hot, extracted)
+     - 0.3189 (ff_hot, configured)
      -
-     - 0.2288 (ff_hot, extracted)
+     - 0.3189 (ff_hot, configured)
      - uA
      - met
    * - group-delay variation saved against a lumped ladder
      - at least 1
-     - 5.62 (tt, extracted)
-     - 5.62 (extracted)
-     - 5.62 (tt, extracted)
+     - 5.023 (tt, configured)
+     - 5.023 (configured)
+     - 5.023 (tt, configured)
      - ps
      - met
    * - \|S21 of the model - S21 of the transistors\| at 1 GHz
      - at most 0.5
-     - 0.02638 (ss_cold, model against extracted)
-     - 0.02981 (model against extracted)
-     - 0.03283 (ff_hot, model against extracted)
+     - 0.02846 (ss_cold, model against configured)
+     - 0.03107 (model against configured)
+     - 0.03228 (ff_hot, model against configured)
      - dB
      - met
    * - self-checking bench failures
@@ -288,86 +288,86 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - worst setup slack, slow and fast
      - at least 0
-     - 5.86 (routed block)
+     - 6.039 (routed block)
      -
-     - 5.86 (routed block)
+     - 6.039 (routed block)
      - ns
      - met
    * - worst hold slack, slow and fast
      - at least 0
-     - 0.2012 (routed block)
+     - 0.2017 (routed block)
      -
-     - 0.2012 (routed block)
+     - 0.2017 (routed block)
      - ns
      - met
    * - \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.4333 (ff_cold, model against extracted)
-     - 0.5354 (model against extracted)
-     - 0.8384 (ss_hot, model against extracted)
+     - 0.4291 (ff_cold, model against configured)
+     - 0.5778 (model against configured)
+     - 0.8584 (ss_hot, model against configured)
      - %
      - met
    * - \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.1186 (ss_cold, model against extracted)
-     - 0.1302 (model against extracted)
-     - 0.1951 (ff_cold, model against extracted)
+     - 0.1194 (ss_cold, model against configured)
+     - 0.1301 (model against configured)
+     - 0.1954 (ff_cold, model against configured)
      - %
      - met
    * - \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.16 (ff_cold, model against extracted)
-     - 0.1877 (model against extracted)
-     - 0.2516 (ff_hot, model against extracted)
+     - 0.1626 (tt, model against configured)
+     - 0.1626 (model against configured)
+     - 0.3301 (ss_cold, model against configured)
      - %
      - met
    * - largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz
      - at most 0.3
-     - 0.03753 (ss_hot, model against extracted)
-     - 0.04396 (model against extracted)
-     - 0.07359 (ff_cold, model against extracted)
+     - 0.03662 (ss_hot, model against configured)
+     - 0.04313 (model against configured)
+     - 0.05632 (ff_cold, model against configured)
      - dB
      - met
    * - largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz
      - at most 0.05
-     - 0.005971 (ss_hot, model against extracted)
-     - 0.007275 (model against extracted)
-     - 0.007973 (ff_cold, model against extracted)
+     - 0.00565 (ss_hot, model against configured)
+     - 0.006826 (model against configured)
+     - 0.007334 (ff_cold, model against configured)
      -
      - met
    * - \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz
      - at most 2
-     - 0.504 (ff_cold, model against extracted)
-     - 1.287 (model against extracted)
-     - 1.287 (tt, model against extracted)
+     - 0.3675 (ff_cold, model against configured)
+     - 1.023 (model against configured)
+     - 1.064 (ss_cold, model against configured)
      - ps
      - met
    * - highest drain-line voltage after power-down is entered
      - at most 1.95
-     - 1.919 (ff_hot, extracted)
+     - 1.921 (ff_hot, configured)
      -
-     - 1.926 (ff_cold, extracted)
+     - 1.924 (ff_cold, configured)
      - V
      - met
    * - pd's rise to vcas below 0.2 V, ahead of the idle-current window
      - at most 800
-     - 319.5 (ff_cold, extracted)
-     - 449.8 (extracted)
-     - 629.2 (ss_hot, extracted)
+     - 353.7 (ff_cold, configured)
+     - 497.7 (configured)
+     - 697.3 (ss_hot, configured)
      - ns
      - met
    * - boost charge while the vcas pull-down is on, pd raised inside the precharge
      - at most 1
-     - 1.569e-05 (ss_cold, extracted)
-     - 0.003692 (extracted)
-     - 0.03707 (ff_hot, extracted)
+     - 2.774e-12 (ss_cold, configured)
+     - 8.269e-09 (configured)
+     - 1.254e-05 (ff_hot, configured)
      - fC
      - met
    * - first wake-up after power-on, pd released 3 us after the supply
      - at most 100
-     - 75.59 (tt, extracted)
-     - 75.59 (extracted)
-     - 88.1 (ss_cold, extracted)
+     - 76.23 (tt, configured)
+     - 76.23 (configured)
+     - 87.1 (ss_cold, configured)
      - ns
      - met
 
@@ -471,11 +471,11 @@ Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd ser
      - model, noise, pd, power_on, precharge, sparam, wake
    * - ff_hot
      - 1
-     - 49.39
+     - 49.38
      - model, noise, pd, precharge, sparam, wake
    * - ff_cold
      - 1
-     - 49.39
+     - 49.38
      - model, noise, pd, precharge, sparam, wake
 
 .. trim-codes end
@@ -577,78 +577,78 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - Error (dB)
      - Core
    * - tt
-     - 38.73
-     - 8.60
-     - 256.8
-     - 101.8
-     - 7556
-     - 11426
-     - 15.3
+     - 38.74
+     - 8.82
+     - 263.9
+     - 103.4
+     - 7678
+     - 11308
+     - 15.6
      - 4.36
      - 64.1
      - 4
-     - 10.852
-     - 10.882
-     - 0.030
+     - 10.744
+     - 10.775
+     - 0.031
      - extracted
    * - ss_hot
-     - 35.06
-     - 10.07
-     - 253.5
-     - 105.6
-     - 13779
-     - 22355
-     - 9.6
+     - 35.07
+     - 10.32
+     - 260.5
+     - 107.0
+     - 14038
+     - 21845
+     - 9.7
      - 4.22
      - 70.3
      - 7
-     - 10.212
-     - 10.240
-     - 0.028
+     - 10.165
+     - 10.193
+     - 0.029
      - extracted
    * - ss_cold
-     - 38.72
-     - 9.09
-     - 256.5
-     - 105.3
-     - 10746
-     - 16535
-     - 12.8
-     - 4.02
+     - 38.73
+     - 9.32
+     - 263.6
+     - 106.7
+     - 10937
+     - 16255
+     - 13.0
+     - 4.03
      - 63.8
      - 7
-     - 11.011
-     - 11.037
-     - 0.026
+     - 10.955
+     - 10.984
+     - 0.028
      - extracted
    * - ff_hot
-     - 37.56
-     - 8.03
-     - 255.0
-     - 97.6
-     - 4285
-     - 6309
-     - 22.7
-     - 4.83
+     - 37.67
+     - 8.22
+     - 262.1
+     - 99.4
+     - 4325
+     - 6268
+     - 23.2
+     - 4.85
      - 67.3
      - 1
-     - 10.441
-     - 10.473
-     - 0.033
+     - 10.306
+     - 10.338
+     - 0.032
      - extracted
    * - ff_cold
      - 42.80
-     - 6.82
-     - 255.7
-     - 95.4
-     - 4110
-     - 5152
-     - 27.4
+     - 6.98
+     - 262.8
+     - 97.0
+     - 4174
+     - 5143
+     - 28.0
      - 4.62
      - 59.7
      - 1
-     - 11.487
-     - 11.517
+     - 11.334
+     - 11.364
      - 0.030
      - extracted
 

@@ -202,7 +202,7 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - signoff reports every analog row "met on the schematic", because the cascode bias, a listed cell, has no layout. The terminations, decoupling and sequencer are not drawn either.
      - moderate
      - Draw them.
-     - Partly built. The cascode bias, the termination and the decoupling are drawn, each with its own configuration (``signoff/cascode_bias.toml``, ``signoff/termination.toml``, ``signoff/decoupling.toml``), and their layout keys in ``signoff/distamp.toml`` put every row on their extractions. signoff's notes on the sparam, wake, precharge and model benches at tt no longer name the cascode bias as schematic. The sequencer is not drawn yet.
+     - The cascode bias, the termination, the decoupling and the routed sequencer are drawn, each with its own configuration (``signoff/cascode_bias.toml``, ``signoff/termination.toml``, ``signoff/decoupling.toml``, ``signoff/distamp_seq.toml``), and their layout keys in ``signoff/distamp.toml`` put every row on their extractions. In the whole run of ``signoff/distamp.toml`` every analog row reads met, with no row on the schematic, and signoff's notes name no block simulated from its netlist for want of a layout. The line sections stay RLC ladders outside the drawn blocks.
    * - V1
      - A drain-termination network of the vgb network's kind worsens flatness to 3.85 dB, group-delay variation to 36 ps at tt and S22 to -8.7 dB, and leaves the drain line no DC path during the trim reading, so every code reads about 2.3 kohm and the search keeps an arbitrary code without voiding the run.
      - serious

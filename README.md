@@ -19,42 +19,42 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
 Every figure below is from the whole sign-off run. Every block but the line sections is drawn and extracted with its capacitance, and every row runs on those extractions: the core (the four cells and the bias mirror), the cascode bias, the termination (used for Rg and Rd), the decoupling, and the sequencer as its block routed by the stock OpenROAD flow. The line sections stay SPICE netlists of RLC ladders outside the drawn blocks. Each deck finds the termination trim code from the IP's pins at 27 C before it runs. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
 
 <!-- results begin -->
-Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF PASS). The Source column says what each figure comes from. For the analog rows it is the netlist of the core that the run simulated, read from the run's own copy. The model row compares the Verilog-A model with that netlist, and the sequencer's rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow. signoff's status says "on the schematic" while any listed cell has no layout, and the cascode bias has none, so it reads so even where the core is extracted. The lines, terminations and decoupling are SPICE netlists in every row.
+Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF PASS). The Source column says what each figure comes from. For the analog rows it is the netlists that the run simulated, read from its own copies: the core, the cascode bias, the termination, the decoupling and the routed sequencer as their extractions with capacitance, and the line sections as SPICE netlists. The model rows compare the Verilog-A model with the extracted core, and the sequencer's logic rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 | 10.212 | dB | ss_hot | 10.212 | 11.487 | met on the schematic | extracted core |
-| S21 at 1 GHz, stretch | at least 9 | 10.212 | dB | ss_hot | 10.212 | 11.487 | met on the schematic (stretch) | extracted core |
-| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.706 | dB | tt sample 2 | 10.706 | 11.103 | met on the schematic | extracted core |
-| -3 dB bandwidth above 1 GHz | at least 3 | 8.548 | GHz | ss_hot | 8.548 | 8.548 | met on the schematic | extracted core |
-| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 19.315 | ps | ss_hot | 2.2659 | 19.315 | met on the schematic | extracted core |
-| largest S11, 0.1 to 3 GHz | at most -7 | -8.5992 | dB | ff_hot | -9.2928 | -8.5992 | met on the schematic | extracted core |
-| largest S22, 0.1 to 3 GHz | at most -7 | -19.195 | dB | ss_hot | -22.958 | -19.195 | met on the schematic | extracted core |
-| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.3038 |  | ff_cold | 3.3038 | 6.0011 | met on the schematic | extracted core |
-| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.60054 |  | ss_hot | 0.58365 | 0.60054 | met on the schematic | extracted core |
-| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.4502 | dB | ss_hot | 4.2554 | 5.4502 | met on the schematic (stretch) | extracted core |
-| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.767 | dB | tt | 10.767 | 10.767 | met on the schematic | extracted core |
-| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.123 | dB | ss_hot | 10.123 | 11.406 | met on the schematic | extracted core |
-| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 75.754 | ns | ss_cold | 75.516 | 75.754 | met on the schematic | extracted core |
-| power while amplifying | at most 60 | 36.014 | mW | tt | 36.014 | 36.014 | met on the schematic | extracted core |
-| power-down current, bench reference excluded | at most 5 | 0.22877 | uA | ff_hot | 0.22877 | 0.22877 | met on the schematic | extracted core |
-| group-delay variation saved against a lumped ladder | at least 1 | 5.6196 | ps | tt | 5.6196 | 5.6196 | met on the schematic | extracted core |
-| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.032834 | dB | ff_hot | 0.026379 | 0.032834 | met on the schematic | model against the extracted core |
+| S21 at 1 GHz | at least 7 | 10.165 | dB | ss_hot | 10.165 | 11.334 | met | extracted blocks |
+| S21 at 1 GHz, stretch | at least 9 | 10.165 | dB | ss_hot | 10.165 | 11.334 | met (stretch) | extracted blocks |
+| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.645 | dB | tt sample 8 | 10.645 | 10.889 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz | at least 3 | 8.4487 | GHz | ss_hot | 8.4487 | 8.4487 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 19.977 | ps | ss_hot | 8.8175 | 19.977 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz | at most -7 | -8.5792 | dB | ff_hot | -9.2893 | -8.5792 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz | at most -7 | -19.197 | dB | ss_hot | -22.988 | -19.197 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.2885 |  | ff_cold | 3.2885 | 6.4215 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.60074 |  | ss_hot | 0.58381 | 0.60074 | met | extracted blocks |
+| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.4617 | dB | ss_hot | 4.2805 | 5.4617 | met (stretch) | extracted blocks |
+| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.66 | dB | tt | 10.66 | 10.66 | met | extracted blocks |
+| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.078 | dB | ss_hot | 10.078 | 11.249 | met | extracted blocks |
+| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 76.694 | ns | ss_cold | 75.978 | 76.694 | met | extracted blocks |
+| power while amplifying | at most 60 | 36.089 | mW | tt | 36.089 | 36.089 | met | extracted blocks |
+| power-down current, bench reference excluded | at most 5 | 0.31894 | uA | ff_hot | 0.31894 | 0.31894 | met | extracted blocks |
+| group-delay variation saved against a lumped ladder | at least 1 | 5.0227 | ps | tt | 5.0227 | 5.0227 | met | extracted blocks |
+| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.032284 | dB | ff_hot | 0.028459 | 0.032284 | met | model against the extracted blocks |
 | self-checking bench failures | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | outputs unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | detailed-route violations | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | routed block, stock flow |
-| worst setup slack, slow and fast | at least 0 | 5.8604 | ns | tt | 5.8604 | 5.8604 | met | routed block, stock flow |
-| worst hold slack, slow and fast | at least 0 | 0.2012 | ns | tt | 0.2012 | 0.2012 | met | routed block, stock flow |
-| \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.83835 | % | ss_hot | 0.43328 | 0.83835 | met on the schematic | model against the extracted core |
-| \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.19509 | % | ff_cold | 0.11857 | 0.19509 | met on the schematic | model against the extracted core |
-| \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.2516 | % | ff_hot | 0.16004 | 0.2516 | met on the schematic | model against the extracted core |
-| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.07359 | dB | ff_cold | 0.037534 | 0.07359 | met on the schematic | model against the extracted core |
-| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0079726 |  | ff_cold | 0.0059706 | 0.0079726 | met on the schematic | model against the extracted core |
-| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 1.2874 | ps | tt | 0.50403 | 1.2874 | met on the schematic | model against the extracted core |
-| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9264 | V | ff_cold | 1.9186 | 1.9264 | met on the schematic | extracted core |
-| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 629.21 | ns | ss_hot | 319.5 | 629.21 | met on the schematic | extracted core |
-| boost charge while the vcas pull-down is on, pd raised inside the precharge | at most 1 | 0.037072 | fC | ff_hot | 1.5693e-05 | 0.037072 | met on the schematic | extracted core |
-| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 88.1 | ns | ss_cold | 75.589 | 88.1 | met on the schematic | extracted core |
+| worst setup slack, slow and fast | at least 0 | 6.0391 | ns | tt | 6.0391 | 6.0391 | met | routed block, stock flow |
+| worst hold slack, slow and fast | at least 0 | 0.2017 | ns | tt | 0.2017 | 0.2017 | met | routed block, stock flow |
+| \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.85844 | % | ss_hot | 0.42906 | 0.85844 | met | model against the extracted blocks |
+| \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.19539 | % | ff_cold | 0.11944 | 0.19539 | met | model against the extracted blocks |
+| \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.33013 | % | ss_cold | 0.16259 | 0.33013 | met | model against the extracted blocks |
+| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.056321 | dB | ff_cold | 0.03662 | 0.056321 | met | model against the extracted blocks |
+| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0073335 |  | ff_cold | 0.0056502 | 0.0073335 | met | model against the extracted blocks |
+| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 1.064 | ps | ss_cold | 0.36745 | 1.064 | met | model against the extracted blocks |
+| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9243 | V | ff_cold | 1.9205 | 1.9243 | met | extracted blocks |
+| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 697.29 | ns | ss_hot | 353.7 | 697.29 | met | extracted blocks |
+| boost charge while the vcas pull-down is on, pd raised inside the precharge | at most 1 | 1.2542e-05 | fC | ff_hot | 2.7735e-12 | 1.2542e-05 | met | extracted blocks |
+| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 87.1 | ns | ss_cold | 76.225 | 87.1 | met | extracted blocks |
 <!-- results end -->
 
 ![S-parameters and group delay at tt](doc/plots/sparam_tt.png)
@@ -152,9 +152,10 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 | model | `benches/model.tcl` | s21_model_db, s21_transistor_db, s21_error_db, y11_error_percent, y21_error_percent, y22_error_percent, s21_band_error_db, s11_band_error, gdv_model_ps, gdv_transistor_ps, gdv_error_ps, gm_ms, tau_ps, cgs_ff, cds_ff, ro_ohm, rgate_ohm, cgate_ff, ids_ma, replica_ohm, trim_code |
 | seq_sim | `tests/seq/run.tcl`, Icarus on the RTL | failures, unknown_outputs |
 | seq_flow | `flow/run.tcl`, the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns |
-| core_dc | `benches/core_dc.sp` | cell_current_ma of the core alone (`signoff/distamp_core.toml`) |
+| core_dc | `benches/core_dc.sp` | cell_current_ma, each cell's current, spread_percent, vgb_v and y21_ms of the core alone, on its extraction with resistance (`signoff/distamp_core.toml`) |
 | seq_ready | `benches/seq_ready.sp` | ready_edges and ready_ns of the extracted sequencer alone (`signoff/distamp_seq.toml`) |
 | cascode_wake | `benches/cascode_wake.sp` | vcas_error_mv of the cascode bias at ready (`signoff/cascode_bias.toml`) |
+| cascode_loop | `benches/cascode_loop.tcl` | loop_gain_db, unity_mhz and phase_margin_deg of the precharge follower, and the vcas impedance of the extracted block (`signoff/cascode_bias.toml`) |
 | termination_dc | `benches/termination_dc.sp` | r_code0 to r_code7, steps_not_falling and nearest_code of the termination at 27 C (`signoff/termination.toml`) |
 | decoupling_ac | `benches/decoupling_ac.sp` | cvgb_pf and cvcas_pf of the decoupling at 1 MHz (`signoff/decoupling.toml`) |
 | compression | `benches/compression.sp` | gain_small_db, p1db_in_dbm, p1db_out_dbm, drain_p1db_v, drain_limit_in_dbm (`records/compression.toml`, outside CI) |
