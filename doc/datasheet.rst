@@ -148,121 +148,121 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - Status
    * - S21 at 1 GHz
      - at least 7
-     - 10.16 (ss_hot, configured)
-     - 10.74 (configured)
-     - 11.33 (ff_cold, configured)
+     - 10.16 (ss_hot, extracted)
+     - 10.74 (extracted)
+     - 11.33 (ff_cold, extracted)
      - dB
      - met
    * - S21 at 1 GHz, stretch
      - at least 9
-     - 10.16 (ss_hot, configured)
-     - 10.74 (configured)
-     - 11.33 (ff_cold, configured)
+     - 10.16 (ss_hot, extracted)
+     - 10.74 (extracted)
+     - 11.33 (ff_cold, extracted)
      - dB
      - met (stretch)
    * - S21 at 1 GHz over mismatch, every sample
      - at least 7
-     - 10.65 (tt sample 8, configured)
+     - 10.65 (tt sample 8, extracted)
      -
-     - 10.89 (tt sample 10, configured)
+     - 10.89 (tt sample 10, extracted)
      - dB
      - met
    * - -3 dB bandwidth above 1 GHz
      - at least 3
-     - 8.449 (ss_hot, configured)
+     - 8.449 (ss_hot, extracted)
      -
-     - 8.449 (ss_hot, configured)
+     - 8.449 (ss_hot, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz
      - at most 25
-     - 8.817 (ff_cold, configured)
-     - 10.35 (configured)
-     - 19.98 (ss_hot, configured)
+     - 8.817 (ff_cold, extracted)
+     - 10.35 (extracted)
+     - 19.98 (ss_hot, extracted)
      - ps
      - met
    * - largest S11, 0.1 to 3 GHz
      - at most -7
-     - -9.289 (ss_hot, configured)
-     - -9.088 (configured)
-     - -8.579 (ff_hot, configured)
+     - -9.289 (ss_hot, extracted)
+     - -9.088 (extracted)
+     - -8.579 (ff_hot, extracted)
      - dB
      - met
    * - largest S22, 0.1 to 3 GHz
      - at most -7
-     - -22.99 (ff_cold, configured)
-     - -20.63 (configured)
-     - -19.2 (ss_hot, configured)
+     - -22.99 (ff_cold, extracted)
+     - -20.63 (extracted)
+     - -19.2 (ss_hot, extracted)
      - dB
      - met
    * - least Rollett K, 10 MHz to 10 GHz
      - at least 1
-     - 3.289 (ff_cold, configured)
-     - 4.53 (configured)
-     - 6.421 (ss_hot, configured)
+     - 3.289 (ff_cold, extracted)
+     - 4.53 (extracted)
+     - 6.421 (ss_hot, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz
      - at most 1
-     - 0.5838 (ff_cold, configured)
-     - 0.5913 (configured)
-     - 0.6007 (ss_hot, configured)
+     - 0.5838 (ff_cold, extracted)
+     - 0.5913 (extracted)
+     - 0.6007 (ss_hot, extracted)
      -
      - met
    * - noise figure at 1 GHz, estimated from .noise
      - at most 7
-     - 4.28 (ff_cold, configured)
-     - 4.807 (configured)
-     - 5.462 (ss_hot, configured)
+     - 4.28 (ff_cold, extracted)
+     - 4.807 (extracted)
+     - 5.462 (ss_hot, extracted)
      - dB
      - met (stretch)
    * - gain of a 1 GHz tone after wake-up, transient
      - at least 7
-     - 10.66 (tt, configured)
-     - 10.66 (configured)
-     - 10.66 (tt, configured)
+     - 10.66 (tt, extracted)
+     - 10.66 (extracted)
+     - 10.66 (tt, extracted)
      - dB
      - met
    * - gain of a 1 GHz tone after wake-up, transient, every corner
      - at least 7
-     - 10.08 (ss_hot, configured)
-     - 10.66 (configured)
-     - 11.25 (ff_cold, configured)
+     - 10.08 (ss_hot, extracted)
+     - 10.66 (extracted)
+     - 11.25 (ff_cold, extracted)
      - dB
      - met
    * - power-down release to tone within 1 dB of final and ready asserted
      - at most 100
-     - 75.98 (ff_cold, configured)
-     - 76.23 (configured)
-     - 76.69 (ss_cold, configured)
+     - 75.98 (ff_cold, extracted)
+     - 76.23 (extracted)
+     - 76.69 (ss_cold, extracted)
      - ns
      - met
    * - power while amplifying
      - at most 60
-     - 36.09 (tt, configured)
-     - 36.09 (configured)
-     - 36.09 (tt, configured)
+     - 36.09 (tt, extracted)
+     - 36.09 (extracted)
+     - 36.09 (tt, extracted)
      - mW
      - met
    * - power-down current, bench reference excluded
      - at most 5
-     - 0.3189 (ff_hot, configured)
+     - 0.3189 (ff_hot, extracted)
      -
-     - 0.3189 (ff_hot, configured)
+     - 0.3189 (ff_hot, extracted)
      - uA
      - met
    * - group-delay variation saved against a lumped ladder
      - at least 1
-     - 5.023 (tt, configured)
-     - 5.023 (configured)
-     - 5.023 (tt, configured)
+     - 5.023 (tt, extracted)
+     - 5.023 (extracted)
+     - 5.023 (tt, extracted)
      - ps
      - met
    * - \|S21 of the model - S21 of the transistors\| at 1 GHz
      - at most 0.5
-     - 0.02846 (ss_cold, model against configured)
-     - 0.03107 (model against configured)
-     - 0.03228 (ff_hot, model against configured)
+     - 0.02846 (ss_cold, model against extracted)
+     - 0.03107 (model against extracted)
+     - 0.03228 (ff_hot, model against extracted)
      - dB
      - met
    * - self-checking bench failures
@@ -302,72 +302,72 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.4291 (ff_cold, model against configured)
-     - 0.5778 (model against configured)
-     - 0.8584 (ss_hot, model against configured)
+     - 0.4291 (ff_cold, model against extracted)
+     - 0.5778 (model against extracted)
+     - 0.8584 (ss_hot, model against extracted)
      - %
      - met
    * - \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.1194 (ss_cold, model against configured)
-     - 0.1301 (model against configured)
-     - 0.1954 (ff_cold, model against configured)
+     - 0.1194 (ss_cold, model against extracted)
+     - 0.1301 (model against extracted)
+     - 0.1954 (ff_cold, model against extracted)
      - %
      - met
    * - \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.1626 (tt, model against configured)
-     - 0.1626 (model against configured)
-     - 0.3301 (ss_cold, model against configured)
+     - 0.1626 (tt, model against extracted)
+     - 0.1626 (model against extracted)
+     - 0.3301 (ss_cold, model against extracted)
      - %
      - met
    * - largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz
      - at most 0.3
-     - 0.03662 (ss_hot, model against configured)
-     - 0.04313 (model against configured)
-     - 0.05632 (ff_cold, model against configured)
+     - 0.03662 (ss_hot, model against extracted)
+     - 0.04313 (model against extracted)
+     - 0.05632 (ff_cold, model against extracted)
      - dB
      - met
    * - largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz
      - at most 0.05
-     - 0.00565 (ss_hot, model against configured)
-     - 0.006826 (model against configured)
-     - 0.007334 (ff_cold, model against configured)
+     - 0.00565 (ss_hot, model against extracted)
+     - 0.006826 (model against extracted)
+     - 0.007334 (ff_cold, model against extracted)
      -
      - met
    * - \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz
      - at most 2
-     - 0.3675 (ff_cold, model against configured)
-     - 1.023 (model against configured)
-     - 1.064 (ss_cold, model against configured)
+     - 0.3675 (ff_cold, model against extracted)
+     - 1.023 (model against extracted)
+     - 1.064 (ss_cold, model against extracted)
      - ps
      - met
    * - highest drain-line voltage after power-down is entered
      - at most 1.95
-     - 1.921 (ff_hot, configured)
+     - 1.921 (ff_hot, extracted)
      -
-     - 1.924 (ff_cold, configured)
+     - 1.924 (ff_cold, extracted)
      - V
      - met
    * - pd's rise to vcas below 0.2 V, ahead of the idle-current window
      - at most 800
-     - 353.7 (ff_cold, configured)
-     - 497.7 (configured)
-     - 697.3 (ss_hot, configured)
+     - 353.7 (ff_cold, extracted)
+     - 497.7 (extracted)
+     - 697.3 (ss_hot, extracted)
      - ns
      - met
    * - boost charge while the vcas pull-down is on, pd raised inside the precharge
      - at most 1
-     - 2.774e-12 (ss_cold, configured)
-     - 8.269e-09 (configured)
-     - 1.254e-05 (ff_hot, configured)
+     - 2.774e-12 (ss_cold, extracted)
+     - 8.269e-09 (extracted)
+     - 1.254e-05 (ff_hot, extracted)
      - fC
      - met
    * - first wake-up after power-on, pd released 3 us after the supply
      - at most 100
-     - 76.23 (tt, configured)
-     - 76.23 (configured)
-     - 87.1 (ss_cold, configured)
+     - 76.23 (tt, extracted)
+     - 76.23 (extracted)
+     - 87.1 (ss_cold, extracted)
      - ns
      - met
 

@@ -227,6 +227,11 @@ proc run_mode {run datasheet limits config} {
                 if {$netlist eq "schematic" && $core_extracted && $cell eq "distamp_core"} {
                     set netlist extracted
                 }
+
+                # signoff says configured when every listed cell ran as its configuration gives it
+                if {$netlist eq "configured" && [llength $schematic_cells] == 0} {
+                    set netlist extracted
+                }
                 switch -glob -- [dict get $row figure] {
                     model.* {set netlist "model against $netlist"}
                     seq_sim.* {set netlist "RTL"}
