@@ -199,4 +199,4 @@ Loop figures' path in an ngspice variable
    The test of the loop-gain measures found no figures when its folder came from mktemp, while the precharge loop bench under build/ read them. Cause: ngspice lowercases the value of a control variable, so a path held in one lost its capitals. Fix: the path is written into each echo line.
 
 Core bounds after the precharge follower
-   With the precharge follower in the cascode bias, the core's rows on each cell's current failed at ff_hot, 4.866 to 4.883 mA against at most 4.858 to 4.873 mA (``make check``). Cause: the bounds had been written from a schematic run with the former precharge, and core_dc holds the cascode bias as its schematic. The follower's low-vt boost leaks into vcas while awake, which raises vcas and the cells' current at ff_hot by 0.43 % on the schematic core (4.7627 to 4.7832 mA for cell 1). Fix: the bounds are written again from ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic`` with the present cascode bias.
+   With the precharge follower in the cascode bias, the core's rows on each cell's current failed at ff_hot, 4.866 to 4.883 mA against at most 4.858 to 4.873 mA (``make check``). Cause: the bounds had been written from a schematic run with the former precharge, and core_dc holds the cascode bias as its schematic. The follower's low-vt boost leaks into vcas while awake, which raises vcas by 6.0 mV and the cells' current by 0.43 % at ff_hot on the schematic core (4.7627 to 4.7832 mA for cell 1). Fix: the bounds are written again from ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic`` with the present cascode bias.

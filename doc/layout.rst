@@ -532,7 +532,7 @@ During the precharge the join is open, so the main stack sets icas by itself wit
      - 19.8 mV
      - 15.5 mV
 
-The schematic column is ``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ff_cold --schematic``, and the same command with ``--corner ss_cold,ff_hot`` for the last two rows. In the extracted runs vcas comes within 20 mV of its final value 23.3 ns after cas_en at tt, 31.3 ns at ss_hot and 33.7 ns at ff_cold, and it rises without overshoot while the follower drives it. At ff_cold most of the error is a step of about 20 mV when the precharge ends, because the boost still conducts for a few hundred picoseconds after the tail stops, and it decays with the main stack's time constant of about 27 ns. DRC in KLayout and Magic, LVS, the extraction and the row pass, and the configuration ends SIGNOFF PASS. The margin at ff_hot is 0.2 mV, set by that step. The row holds at ready as the sequencer now counts, so a shorter wake-up needs a smaller step at the end of the precharge first. While awake the low-vt boost also leaks into vcas through the open output switch, which raises the cells' current at ff_hot by 0.43 % on the schematic core (core_dc, 4.7627 to 4.7832 mA for cell 1).
+The schematic column is ``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ff_cold --schematic``, and the same command with ``--corner ss_cold,ff_hot`` for the last two rows. In the extracted runs vcas comes within 20 mV of its final value 23.3 ns after cas_en at tt, 31.3 ns at ss_hot and 33.7 ns at ff_cold, and it rises without overshoot while the follower drives it. At ff_cold most of the error is a step of about 20 mV when the precharge ends, because the boost still conducts for a few hundred picoseconds after the tail stops, and it decays with the main stack's time constant of about 27 ns. DRC in KLayout and Magic, LVS, the extraction and the row pass, and the configuration ends SIGNOFF PASS. The margin at ff_hot is 0.2 mV, set by that step. The row holds at ready as the sequencer now counts, so a shorter wake-up needs a smaller step at the end of the precharge first. While awake the two interlock switches are on, so the low-vt boost, its gate held at its source, leaks into vcas. At ff_hot this raises vcas by 6.0 mV (1.3264 to 1.3324 V) and the cells' current by 0.43 % (4.7627 to 4.7832 mA for cell 1), from ``signoff sim signoff/distamp_core.toml core_dc --corner ff_hot --schematic`` with the former and the present cascode bias. In that state the pair's tail is off and the join carries no DC current, so the boost is the only new DC path into vcas.
 
 With the follower drawn, single benches of the amplifier (``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0 -j 1``, every block extracted) give the figures below, against the same benches with the former precharge (see Amplifier with every block drawn). The power-down current rises by 0.08 uA, the leak of the low-vt boost through the two switches that are off, and the turn-off takes 21 ns longer with the follower's wiring on vcas. cas_pre now falls before cas_en at tt and ff_hot when pd is raised inside the precharge, so the overlap reads 0 ps.
 
