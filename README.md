@@ -108,7 +108,7 @@ The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electr
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, netgen, KLayout, Tcl, Python 3 with pip, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Build the routed sequencer, the core's layout and the cell model, and simulate every bench at the typical corner side by side, one folder and log each in `build/tt`, printing their figures:
+Build the routed sequencer (the stock flow, about 70 s), the layouts of the drawn blocks, the core's own extraction with resistance and the cell model, and simulate every bench at the typical corner side by side, one folder and log each in `build/tt`, printing their figures:
 
 ```
 make tt
