@@ -72,14 +72,14 @@ EXTRACT_TECH := $(EXTRACT)/sky130A.tech
 
 layout: $(LAYOUT)/distamp_core.gds $(LAYOUT)/cascode_bias.gds $(LAYOUT)/termination.gds $(LAYOUT)/decoupling.gds $(EXTRACT)/distamp_core.spice
 
-$(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl | kit
+$(LAYOUT)/distamp_core.gds: layout/distamp_core.tcl layout/draw.tcl | kit
 	mkdir -p $(LAYOUT)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/distamp_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 || { tail -n 20 $(LAYOUT)/magic.log; exit 1; }
 	test -s $@
 
 # the leaf blocks beside the core, one script and log each
-$(LAYOUT)/%.gds: layout/%.tcl | kit
+$(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl | kit
 	mkdir -p $(LAYOUT)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT)/$*.log 2>&1 || { tail -n 20 $(LAYOUT)/$*.log; exit 1; }

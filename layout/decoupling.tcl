@@ -1,18 +1,7 @@
 drc off
 load decoupling -silent
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # an array of MIM units with its lower left corner at x, y; returns its bounds in um
 proc mim_array {name x y w l nx ny} {

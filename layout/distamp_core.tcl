@@ -1,26 +1,7 @@
 drc off
 load distamp_core -silent
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# vias with their metal pads
-proc via1 {x y} {
-    rect m1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]
-    rect m2 [expr {$x-0.14}] [expr {$y-0.2}] [expr {$x+0.14}] [expr {$y+0.2}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x-0.14}] [expr {$y-0.23}] [expr {$x+0.14}] [expr {$y+0.23}]
-    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via3 {x y} {
     rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
@@ -34,32 +15,10 @@ proc finger_via {x y1 y2} {
     return [cut_area via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2]
 }
 
-proc ring_via {x1 x2 y} {
-    rect m1 [expr {$x1-0.06}] [expr {$y-0.13}] [expr {$x2+0.06}] [expr {$y+0.13}]
-    rect m2 [expr {$x1-0.06}] [expr {$y-0.13}] [expr {$x2+0.06}] [expr {$y+0.13}]
-    rect via1 $x1 [expr {$y-0.13}] $x2 [expr {$y+0.13}]
-}
-
 # a p-tap ring's bottom side down to a vss metal2 level at y_low; the ring must carry metal1 there (viagb)
 proc ring_tie {x y_ring y_low} {
     via1 $x $y_ring
     rect m2 [expr {$x-0.14}] $y_low [expr {$x+0.14}] [expr {$y_ring+0.2}]
-}
-
-# places a generator cell centred on x, y and returns its box in um
-proc place {device name x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set b [box values]
-    set scale [cif scale out]
-    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0 * $scale}]
-    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0 * $scale}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    set b [box values]
-    select clear
-    return [lmap value $b {expr {$value * $scale}}]
 }
 
 # cuts that Magic's GDS output puts in a contact area, from the squares-grid rules of the kit's tech file
@@ -85,11 +44,6 @@ proc note {args} {
     lappend report [join $args]
 }
 
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
 # finger pitch of the kit's generator at w = 4
 proc pitch {l nf} {
     if {$nf > 1 && $l < 0.19} {return 0.48}
@@ -101,26 +55,6 @@ set track_y {refdrain 3.6 fold 4.5 iref 5.4 bias_en 6.3 bias_off 7.2 pgate 8.1 v
     lvcas 9.9 icas 10.8 lstack 11.7 lfoot 12.6 holdtop 13.5 holddrain 14.4}
 array set track_min {}
 array set track_max {}
-
-proc track_pin {net x} {
-    global track_min track_max
-    if {![info exists track_min($net)] || $x < $track_min($net)} {set track_min($net) $x}
-    if {![info exists track_max($net)] || $x > $track_max($net)} {set track_max($net) $x}
-}
-
-# metal2 riser from y0 to the net's track
-proc riser {net x y0} {
-    global track_y
-    set y [expr {[dict get $track_y $net] + 0.25}]
-    if {$y > $y0} {
-        rect m2 [expr {$x-0.14}] $y0 [expr {$x+0.14}] [expr {$y+0.23}]
-    } else {
-        rect m2 [expr {$x-0.14}] [expr {$y-0.23}] [expr {$x+0.14}] $y0
-    }
-    via2 $x $y
-    track_pin $net $x
-}
-
 
 # strips of 4 um fingers at l = 0.15: the generator's finger pitch, the gate's distance from the strip's
 # outer diffusion edge, and the guard ring's outer half width over the fingers

@@ -1,51 +1,7 @@
 drc off
 load termination -silent
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]
-    rect m2 [expr {$x-0.14}] [expr {$y-0.2}] [expr {$x+0.14}] [expr {$y+0.2}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x-0.14}] [expr {$y-0.23}] [expr {$x+0.14}] [expr {$y+0.23}]
-    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-
-# via1 along a guard ring side that the generator covers with metal1
-proc ring_via {x1 x2 y} {
-    rect m1 [expr {$x1-0.06}] [expr {$y-0.13}] [expr {$x2+0.06}] [expr {$y+0.13}]
-    rect m2 [expr {$x1-0.06}] [expr {$y-0.13}] [expr {$x2+0.06}] [expr {$y+0.13}]
-    rect via1 $x1 [expr {$y-0.13}] $x2 [expr {$y+0.13}]
-}
-
-# a generator cell centred on x, y
-proc place {device name x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set b [box values]
-    set scale [cif scale out]
-    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0 * $scale}]
-    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0 * $scale}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    select clear
-}
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # two channels of metal3 tracks, one track a net in each: the lower one for the nmos row below it, the
 # upper one for the pmos row and the resistors above it, so that risers from above and below never
@@ -185,7 +141,6 @@ proc switch_device {kind name fingers x y drain gate} {
     set xtie [expr {$x - $ring - 0.45}]
     rect m2 [expr {$xtie - 0.14}] [expr {$ring_y - 0.13}] [expr {$x - $ring + 0.3}] [expr {$ring_y + 0.13}]
     riser $channel.cold $xtie $ring_y
-
 
     # gate strips, joined on the right outside the ring
     set outer [expr {$gate_near + 0.23}]
