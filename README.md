@@ -124,7 +124,7 @@ make check
 
 Every target that runs Python (tt, test, check, crossings, plots, datasheet, touchstone and eye) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
-CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 15 min 00 s, of which the routed sequencer's flow in `make all` took 77 s. The spec rows of `signoff/distamp.toml` took 8 min 33 s, with the ten mismatch samples, the two power-on runs at a coarse step until shortly before the release, the model bench with its band sweeps at five corners and the sequencer's flow among them, and its four planted faults 100 s. The core's own sign-off took under a minute with its two faults, the routed sequencer's 100 s with its fault, and the cascode bias, the termination and the decoupling under half a minute each.
+CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 15 min 00 s and, in a second clean clone, 16 min 24 s, of which the routed sequencer's flow in `make all` took about 77 s. The spec rows of `signoff/distamp.toml` took 8 min 33 s to 9 min 27 s, with the ten mismatch samples, the two power-on runs at a coarse step until shortly before the release, the model bench with its band sweeps at five corners and the sequencer's flow among them, and its four planted faults 100 to 131 s. The core's own sign-off took under a minute with its two faults, the routed sequencer's 100 s with its fault, and the cascode bias, the termination and the decoupling under half a minute each.
 
 `make results` writes the table above from the last sign-off run, and `make plots` the plots of this page and of the datasheet. `make datasheet` runs `make plots` and then writes the electrical characteristics, the trim codes found at each corner and the figure captions into `doc/datasheet.rst` from the same run (`tools/datasheet.tcl`). results, plots and datasheet read the run folder given as `RUN`, by default `build/signoff/distamp`.
 
