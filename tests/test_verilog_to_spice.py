@@ -10,14 +10,25 @@ KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd
 CELLS = KIT / "spice" / "sky130_fd_sc_hd.spice"
 LIBERTY = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
+# each slip is an edit of the good case, made in the test: (old, new) pairs that must each match once
 GARBLED = {
-    "garbled_escape.v": "expected ')'",
-    "garbled_semicolon.v": "expected ';'",
-    "garbled_collision.v": "would both become a_b",
-    "garbled_bus.v": "buses are not supported",
-    "garbled_undeclared.v": "_01_",
-    "garbled_truncated.v": "ends inside a statement",
+    "escape": ([(".Q(\\state[0] ),", ".Q(\\state[0]),")], "expected ')'"),
+    "semicolon": ([(".X(clknet_0_gated_clk));", ".X(clknet_0_gated_clk))")], "expected ';'"),
+    "collision": ([(" wire tie;\n", " wire tie;\n wire a_b;\n"), (".X(net1));", ".X(a_b));")], "would both become a_b"),
+    "bus": ([("(.A(\\state[0] ),\n    .X(\\a.b ));", "(.A(state[0]),\n    .X(\\a.b ));")], "buses are not supported"),
+    "undeclared": ([(".Y(_00_));", ".Y(_01_));")], "_01_"),
+    "truncated": ([(" sky130_fd_sc_hd__decap_3 PHY_0 ();\n assign ready = net1;\nendmodule\n", " sky130_fd_sc_")], "ends inside a statement"),
 }
+
+
+def garbled(name, folder):
+    text = (ROOT / CASES / "routed.v").read_text()
+    for old, new in GARBLED[name][0]:
+        assert text.count(old) == 1, f"the {name} slip does not match the good case once: {old!r}"
+        text = text.replace(old, new)
+    path = folder / f"garbled_{name}.v"
+    path.write_text(text)
+    return path
 
 
 def convert(netlist, out, ports="clk,pd,ready"):
@@ -44,7 +55,7 @@ def test_port_order_must_name_every_port(tmp_path):
 @pytest.mark.parametrize("name", sorted(GARBLED))
 def test_garbled_netlist_fails(tmp_path, name):
     out = tmp_path / "out.spice"
-    result = convert(CASES / name, out)
+    result = convert(garbled(name, tmp_path), out)
     assert result.returncode != 0
-    assert GARBLED[name] in result.stderr
+    assert GARBLED[name][1] in result.stderr
     assert not out.exists()
