@@ -5,14 +5,8 @@ proc fail {message} {
     exit 1
 }
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set, so this is not a signoff run"
-    }
-    return $::env($name)
-}
-
 set root [pwd]
+source [file join $root benches command.tcl]
 source [file join $root benches/loop_gain.tcl]
 set run_dir [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
@@ -92,7 +86,7 @@ wrdata cascode_loop.txt loop_db loop_phase vcas_db
 close $deck
 
 set log [file join $run_dir cascode_loop.log]
-run_ngspice $run_dir cascode_loop.sp $log
+run_ngspice $run_dir cascode_loop.sp $log $loop_gain_log_errors
 set names [concat {vcas_loop_v loop_offset_mv vcas_v offset_mv} $loop_gain_names \
     {vcas_ohm vcas_peaking_db vcas_peak_mhz vcas_corner_mhz}]
 set values [loop_figures $figures $names $log]

@@ -1,4 +1,7 @@
-# procedures of the loop-gain benches. the caller defines fail
+# procedures of the loop-gain benches. the caller defines fail and sources benches/command.tcl
+
+# a failed measure or a missing vector in the log voids a loop-gain run
+set loop_gain_log_errors {failed|no such vector}
 
 set loop_gain_names {loop_gain_db unity_mhz phase_margin_deg loop_phase_low_deg}
 
@@ -62,23 +65,4 @@ proc loop_figures {path names log} {
         fail "the loop gain's phase at 1 kHz is $phase degrees, not near 0; see $log"
     }
     return $figures
-}
-
-# ngspice exits with 0 after many errors, so its log is read too
-proc run_ngspice {directory deck log} {
-    set here [pwd]
-    cd $directory
-    set status [catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    if {$status} {
-        fail "ngspice stopped ($message); see $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|failed} $line] || [regexp {singular matrix|Timestep too small|simulation\(s\) aborted|no such vector} $line]} {
-            fail "ngspice reported \"[string trim $line]\"; see $log"
-        }
-    }
 }

@@ -5,14 +5,8 @@ proc fail {message} {
     exit 1
 }
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set, so this is not a signoff run"
-    }
-    return $::env($name)
-}
-
 set root [pwd]
+source [file join $root benches command.tcl]
 set run_dir [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -43,23 +37,7 @@ proc simulate {step outputs} {
         file delete -force [file join $run_dir $output]
     }
     set log [file join $run_dir $step.log]
-    cd $run_dir
-    set status [catch {exec -ignorestderr ngspice -b $step.sp > $log 2>@1} message]
-    cd $::root
-    set text ""
-    if {[file exists $log]} {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-    }
-    if {$status} {
-        fail "ngspice stopped in $step.sp ($message); see $log"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line] || [regexp {singular matrix|Timestep too small|simulation\(s\) aborted} $line]} {
-            fail "ngspice reported \"[string trim $line]\" in $step.sp; see $log"
-        }
-    }
+    run_ngspice $run_dir $step.sp $log
     foreach output $outputs {
         set path [file join $run_dir $output]
         if {![file exists $path] || [file size $path] == 0} {

@@ -5,14 +5,8 @@ proc fail {message} {
     exit 1
 }
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set, so this is not a signoff run"
-    }
-    return $::env($name)
-}
-
 set root [pwd]
+source [file join $root benches command.tcl]
 set run_dir [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -87,22 +81,8 @@ echo "boost_charge_fc = $&boost_charge_fc" >> precharge_figures.txt
 .end}
 close $deck
 
-# ngspice exits with 0 after many errors, so the log and the figures are checked too
 set log [file join $run_dir precharge.log]
-cd $run_dir
-set status [catch {exec -ignorestderr ngspice -b precharge.sp > $log 2>@1} message]
-cd $root
-if {$status} {
-    fail "ngspice stopped ($message); see $log"
-}
-set handle [open $log]
-set text [read $handle]
-close $handle
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\s*error} $line] || [regexp {singular matrix|Timestep too small|simulation\(s\) aborted} $line]} {
-        fail "ngspice reported \"[string trim $line]\"; see $log"
-    }
-}
+set text [run_ngspice $run_dir precharge.sp $log]
 foreach line [split $text \n] {
     if {[regexp {^trim_code\s*=\s*(\S+)} $line -> value]} {set trim_code $value}
     if {[regexp {^rd_ohm\s*=\s*(\S+)} $line -> value]} {set rd_ohm $value}

@@ -7,6 +7,7 @@ proc fail {message} {
 
 lassign $argv directory a0 f1 f2 polarity
 set here [file dirname [file normalize [info script]]]
+source [file join $here ../../../benches/command.tcl]
 source [file join $here ../../../benches/loop_gain.tcl]
 
 # ngspice appends only to a file that exists
@@ -23,7 +24,7 @@ puts $deck ".end"
 close $deck
 
 set log [file join $directory loop.log]
-run_ngspice $directory loop.sp $log
+run_ngspice $directory loop.sp $log $loop_gain_log_errors
 set values [loop_figures $figures $loop_gain_names $log]
 foreach name $loop_gain_names {
     puts "$name = [dict get $values $name]"
