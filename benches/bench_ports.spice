@@ -1,3 +1,7 @@
+* modes, high gain at full power unless a row sets --at gain_lo=1 or lp=1
+.param gain_lo = 0
+.param lp = 0
+
 * dc block from the 50 ohm source, 10 MHz corner
 .subckt input_network source in
 cblock source in 159p

@@ -12,7 +12,7 @@ rbias_en_loop bias_en_source bias_en_loop 50
 rcas_en_loop cas_en_source cas_en_loop 50
 rcas_pre_loop cas_pre_source cas_pre_loop 50
 iiref_loop 0 iref_loop 100u
-xcore_loop vgb_loop vgb_loop vgb_loop vgb_loop vdd vdd vdd vdd vcas_loop vgb_loop iref_loop icas_loop bias_en_loop vdd 0 distamp_core
+xcore_loop vgb_loop vgb_loop vgb_loop vgb_loop vdd vdd vdd vdd vcas_loop 0 vgb_loop iref_loop icas_loop bias_en_loop 0 0 vdd 0 distamp_core
 xloop icas_loop cas_pre_loop cas_en_loop vcas_loop vdd 0 pair_gate cascode_bias_loop
 xdecoupling_loop vgb_loop vcas_loop 0 decoupling
 lbreak vcas_loop pair_gate 1g
@@ -24,7 +24,7 @@ rbias_en bias_en_source bias_en 50
 rcas_en cas_en_source cas_en 50
 rcas_pre cas_pre_source cas_pre 50
 iiref 0 iref 100u
-xcore vgb vgb vgb vgb vdd vdd vdd vdd vcas vgb iref icas bias_en vdd 0 distamp_core
+xcore vgb vgb vgb vgb vdd vdd vdd vdd vcas 0 vgb iref icas bias_en 0 0 vdd 0 distamp_core
 xdut icas cas_pre cas_en vcas vdd 0 cascode_bias
 xdecoupling vgb vcas 0 decoupling
 iprobe 0 vcas dc 0 ac 1

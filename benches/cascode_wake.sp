@@ -16,7 +16,7 @@ vcas_pre cas_pre_source 0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0)
 rcas_pre cas_pre_source cas_pre 50
 
 * the core with its gates on vgb and its drains on vdd, as at the amplifier's operating point
-xcore vgb vgb vgb vgb vdd vdd vdd vdd vcas vgb iref icas bias_en vdd 0 distamp_core
+xcore vgb vgb vgb vgb vdd vdd vdd vdd vcas 0 vgb iref icas bias_en 0 0 vdd 0 distamp_core
 xdut icas cas_pre cas_en vcas vdd 0 cascode_bias
 xdecoupling vgb vcas 0 decoupling
 

@@ -12,11 +12,16 @@ vbias_en bias_en 0 {vdd * (1 - trim_reading)}
 vcas_en cas_en 0 {vdd * (1 - trim_reading)}
 vcas_pre cas_pre 0 0
 
+* modes, cleared with the enables for the trim readings as the sequencer clears them in power-down
+vsteer_en steer_en 0 {vdd * gain_lo * (1 - trim_reading)}
+vlp_en lp_en 0 {vdd * lp * (1 - trim_reading)}
+vlp lp 0 {vdd * lp}
+
 * 1 GHz tone from 50 ohm, its emf set for each input power below
 vtone tone_emf 0 sin(0 0 1g)
 rtone tone_emf source 50
 xinput source in input_network
-xdut in out bias_en cas_pre cas_en trim0 trim1 trim2 iref vdd 0 distamp_analog
+xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref vdd 0 distamp_analog
 xoutput out load vdd output_network
 rload load 0 50
 

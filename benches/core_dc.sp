@@ -37,7 +37,7 @@ ldrain1 tap1 drain1 1
 cdrain1 drain1 short1 1
 vshort1 short1 0 0
 
-xcore gate1 g2 g3 g4 drain1 tap2 tap3 tap4 vcas vgb iref icas bias_en vdd 0 distamp_core
+xcore gate1 g2 g3 g4 drain1 tap2 tap3 tap4 vcas 0 vgb iref icas bias_en 0 0 vdd 0 distamp_core
 xcasbias icas cas_pre cas_en vcas vdd 0 cascode_bias
 
 .control

@@ -12,9 +12,14 @@ vbias_en bias_en 0 {vdd * (1 - trim_reading)}
 vcas_en cas_en 0 {vdd * (1 - trim_reading)}
 vcas_pre cas_pre 0 0
 
+* modes, cleared with the enables for the trim readings as the sequencer clears them in power-down
+vsteer_en steer_en 0 {vdd * gain_lo * (1 - trim_reading)}
+vlp_en lp_en 0 {vdd * lp * (1 - trim_reading)}
+vlp lp 0 {vdd * lp}
+
 vport1 source 0 dc 0 ac 1 portnum 1 z0 50
 xinput source in input_network
-xdut in out bias_en cas_pre cas_en trim0 trim1 trim2 iref vdd 0 distamp_analog
+xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref vdd 0 distamp_analog
 xoutput out load vdd output_network
 vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 

@@ -15,12 +15,17 @@ vbias_en bias_en 0 {vdd * (1 - trim_reading)}
 vcas_en cas_en 0 {vdd * (1 - trim_reading)}
 vcas_pre cas_pre 0 0
 
+* modes, cleared with the enables for the trim readings as the sequencer clears them in power-down
+vsteer_en steer_en 0 {vdd * gain_lo * (1 - trim_reading)}
+vlp_en lp_en 0 {vdd * lp * (1 - trim_reading)}
+vlp lp 0 {vdd * lp}
+
 * the source resistor sits at 290 K at every corner
 * the load is noiseless because its noise belongs to the next stage
 vsource source_emf 0 dc 0 ac 1
 rsource source_emf source 50 temp=16.85
 xinput source in input_network
-xdut in out bias_en cas_pre cas_en trim0 trim1 trim2 iref vdd 0 distamp_analog
+xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref vdd 0 distamp_analog
 xoutput out load vdd output_network
 rload load 0 50 noisy=0
 

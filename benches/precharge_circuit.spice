@@ -15,8 +15,13 @@ rclock clock_source clk 50
 vpd pd_source 0 pwl(0 {vdd} 14.85n {vdd} 14.95n 0 65.2n 0 65.3n {vdd})
 rpd pd_source pd 50
 
+* modes, static pins
+vgain_lo gain_lo 0 {vdd * gain_lo}
+vlp lp 0 {vdd * lp}
+
+
 rsource source 0 50
 xinput source in input_network
-xdut in out clk pd ready trim0 trim1 trim2 iref vdd 0 distamp
+xdut in out clk pd gain_lo lp ready trim0 trim1 trim2 iref vdd 0 distamp
 xoutput out load vdd output_network
 rload load 0 50

@@ -1,6 +1,6 @@
 .include ip/distamp_analog.spice
 
-.subckt distamp_lumped in out bias_en cas_pre cas_en trim0 trim1 trim2 iref vdd vss
+.subckt distamp_lumped in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref vdd vss
 
 * gate ladder, one l and one c a section
 rgate0 in gate0 1.197
@@ -38,7 +38,7 @@ ldrain4 drain4 out 0.952n
 xends gate_far drain_far vgb vcas trim0 trim1 trim2 vdd vss distamp_ends
 
 * core and cascode bias
-xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vgb iref icas bias_en vdd vss distamp_core
+xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vss vgb iref icas bias_en lp_en lp vdd vss distamp_core
 xcasbias icas cas_pre cas_en vcas vdd vss cascode_bias
 
 .ends distamp_lumped
