@@ -19,7 +19,7 @@ MODEL := build/model
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check tap-check tt test check crossings crossings-release results plots datasheet compression touchstone model-table eye sweep clean kit
+.PHONY: all seq seq-route seq-png seq-sim seq-flow model packages layout layout-png layout-caps layout-check tap-check tt test check crossings crossings-release results plots datasheet compression modes touchstone model-table eye sweep clean kit
 .DELETE_ON_ERROR:
 
 all: seq layout model
@@ -212,10 +212,25 @@ plots: $(PACKAGES)
 datasheet: plots
 	tclsh tools/datasheet.tcl run $(RUN) doc/datasheet.rst signoff/distamp.limits.toml signoff/distamp.toml
 
-# never run by CI; about eight minutes, one core for each corner
+# the modes of the datasheet's tables and the pin settings that select each
+MODES := high low lp
+MODE_high := --at gain_lo=0 --at lp=0
+MODE_low := --at gain_lo=1 --at lp=0
+MODE_lp := --at gain_lo=0 --at lp=1
+MODE_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+MODE_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+
+# never run by CI; the compression point at the five corners in each mode, one core for each run
 compression: all
-	signoff sim records/compression.toml compression --corner tt,ss_hot --samples 0 -j 2 --out build/compression
+	set -e; $(foreach mode,$(MODES),signoff sim records/compression.toml compression --corner $(MODE_CORNERS) \
+		--samples 0 -j $(MODE_JOBS) $(MODE_$(mode)) --out build/compression/$(mode);)
 	tclsh tools/datasheet.tcl compression build/compression doc/datasheet.rst
+
+# never run by CI; the datasheet's table for each mode at the five corners, after make compression
+modes: all $(PACKAGES)
+	set -e; $(foreach mode,$(MODES),signoff sim $(CONFIG) sparam noise wake --corner $(MODE_CORNERS) \
+		--samples 0 -j $(MODE_JOBS) $(MODE_$(mode)) --out build/modes/$(mode);)
+	tclsh tools/datasheet.tcl modes build/modes build/compression doc/datasheet.rst
 
 touchstone: all $(PACKAGES)
 	tclsh tools/touchstone.tcl

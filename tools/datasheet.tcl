@@ -222,6 +222,7 @@ proc run_mode {run datasheet limits config} {
         } else {
             set low {}
             set high {}
+            set typicals {}
             foreach item [dict get $values $name] {
                 lassign $item where value netlist
                 if {$netlist eq "schematic" && $core_extracted && $cell eq "distamp_core"} {
@@ -243,10 +244,14 @@ proc run_mode {run datasheet limits config} {
                 if {$high eq "" || $value > [lindex $high 1]} {
                     set high [list $where $value $netlist]
                 }
-                if {$where eq "tt"} {
-                    set typical "[shown $value] ($netlist)"
+                # a row set at several pin settings has one typical value for each
+                if {[lindex [split $where] 0] eq "tt" && ![string match "tt sample *" $where]} {
+                    set settings [lrange [split $where] 1 end]
+                    set shown_at [expr {[llength $settings] ? ", [join $settings { }]" : ""}]
+                    lappend typicals "[shown $value] ($netlist$shown_at)"
                 }
             }
+            set typical [join $typicals "; "]
             set least "[shown [lindex $low 1]] ([lindex $low 0], [lindex $low 2])"
             set greatest "[shown [lindex $high 1]] ([lindex $high 0], [lindex $high 2])"
 
@@ -330,30 +335,96 @@ proc run_mode {run datasheet limits config} {
     puts "datasheet: $datasheet written from $run"
 }
 
-proc compression_mode {folder datasheet} {
-    set names {gain_small_db p1db_in_dbm p1db_out_dbm drain_p1db_v trim_code}
-    set body "Written by ``make compression`` (``tools/datasheet.tcl``) from ``signoff sim records/compression.toml compression --corner tt,ss_hot`` in ``$folder``.\n\n"
-    append body ".. list-table::\n   :header-rows: 1\n\n"
-    append body "   * - Corner\n     - Small-signal gain (dB)\n     - Input P1dB (dBm)\n     - Output P1dB (dBm)\n"
-    append body "     - Drain line's peak at P1dB (V)\n     - Input at which the drain line passes 1.95 V (dBm)\n"
-    append body "     - Trim code\n     - Core\n"
-    foreach corner {tt ss_hot} {
-        set run $folder/spec/compression/$corner
-        set log $run/run.log
-        foreach name $names {
-            set value($name) [logged $log $name]
-            if {$value($name) eq ""} {
-                fail "$log gives no $name, so the run failed"
+# the modes, in the order of the datasheet, each with the settings that its runs were made at
+set modes {
+    high {gain_lo 0 lp 0} "High gain"
+    low {gain_lo 1 lp 0} "Low gain (gain_lo high)"
+    lp {gain_lo 0 lp 1} "Low power (lp high)"
+}
+
+# the one run folder of a bench at a corner in a mode's run, named by signoff from the settings
+proc mode_run {folder bench corner settings} {
+    set name $corner
+    foreach {setting value} $settings {
+        append name "_${setting}_$value.0"
+    }
+    set run $folder/spec/$bench/$name
+    if {![file isdirectory $run]} {
+        fail "$run is missing, so the mode's run did not reach $bench at $corner"
+    }
+    return $run
+}
+
+proc mode_figure {run name} {
+    set value ""
+    foreach log {post.log run.log} {
+        if {[file exists $run/$log]} {
+            set found [logged $run/$log $name]
+            if {$found ne ""} {
+                set value $found
             }
         }
-        append body "   * - $corner\n     - [format %.2f $value(gain_small_db)]\n     - [format %.1f $value(p1db_in_dbm)]\n"
-        set limit [logged $log drain_limit_in_dbm]
-        set limit [expr {$limit eq "" ? "not reached" : [format %.1f $limit]}]
-        append body "     - [format %.1f $value(p1db_out_dbm)]\n     - [format %.2f $value(drain_p1db_v)]\n     - $limit\n"
-        append body "     - [expr {int($value(trim_code))}]\n     - [core_netlist $run]\n"
+    }
+    if {$value eq ""} {
+        fail "$run gives no $name, so the run failed"
+    }
+    return $value
+}
+
+proc compression_mode {folder datasheet} {
+    global corners modes
+    set names {gain_small_db p1db_in_dbm p1db_out_dbm drain_p1db_v trim_code}
+    set body "Written by ``make compression`` (``tools/datasheet.tcl``) from ``signoff sim records/compression.toml compression`` at the five corners in each mode, in ``$folder/MODE``.\n\n"
+    append body ".. list-table::\n   :header-rows: 1\n\n"
+    append body "   * - Mode\n     - Corner\n     - Small-signal gain (dB)\n     - Input P1dB (dBm)\n     - Output P1dB (dBm)\n"
+    append body "     - Drain line's peak at P1dB (V)\n     - Input at which the drain line passes 1.95 V (dBm)\n"
+    append body "     - Trim code\n     - Core\n"
+    foreach {mode settings caption} $modes {
+        foreach corner $corners {
+            set run [mode_run $folder/$mode compression $corner $settings]
+            foreach name $names {
+                set value($name) [mode_figure $run $name]
+            }
+            append body "   * - $caption\n     - $corner\n     - [format %.2f $value(gain_small_db)]\n     - [format %.1f $value(p1db_in_dbm)]\n"
+            set limit [logged $run/run.log drain_limit_in_dbm]
+            set limit [expr {$limit eq "" ? "not reached" : [format %.1f $limit]}]
+            append body "     - [format %.1f $value(p1db_out_dbm)]\n     - [format %.2f $value(drain_p1db_v)]\n     - $limit\n"
+            append body "     - [expr {int($value(trim_code))}]\n     - [core_netlist $run]\n"
+        }
     }
     write_text $datasheet [replace_region [read_text $datasheet] compression $body]
     puts "datasheet: compression written into $datasheet from $folder"
+}
+
+# one table a mode at the five corners, from make modes and make compression
+proc modes_mode {folder compression datasheet} {
+    global corners modes
+    set body "Written by ``make modes`` (``tools/datasheet.tcl``) from ``signoff sim signoff/distamp.toml sparam noise wake`` at the five corners in each mode, in ``$folder/MODE``, and P1dB from ``make compression`` in ``$compression/MODE``. The wake-up is pd's release to the 1 GHz tone within 1 dB of its final amplitude and ready asserted, whichever is later, and the power is the supply's over the last 20 ns of the same run.\n\n"
+    foreach {mode settings caption} $modes {
+        append body ".. list-table:: $caption\n   :header-rows: 1\n\n"
+        append body "   * - Corner\n     - S21 at 1 GHz (dB)\n     - -3 dB bandwidth (GHz)\n     - S11 max (dB)\n     - S22 max (dB)\n"
+        append body "     - NF at 1 GHz (dB)\n     - Input P1dB (dBm)\n     - Power (mW)\n     - Wake-up (ns)\n     - Core\n"
+        foreach corner $corners {
+            set sparam [mode_run $folder/$mode sparam $corner $settings]
+            set noise [mode_run $folder/$mode noise $corner $settings]
+            set wake [mode_run $folder/$mode wake $corner $settings]
+            set large [mode_run $compression/$mode compression $corner $settings]
+            set netlists [lsort -unique [list [core_netlist $sparam] [core_netlist $noise] [core_netlist $wake] [core_netlist $large]]]
+            append body "   * - $corner\n"
+            append body "     - [format %.2f [mode_figure $sparam s21_1g_db]]\n"
+            append body "     - [format %.2f [mode_figure $sparam bw3db_ghz]]\n"
+            append body "     - [format %.2f [mode_figure $sparam s11_max_db]]\n"
+            append body "     - [format %.2f [mode_figure $sparam s22_max_db]]\n"
+            append body "     - [format %.2f [mode_figure $noise nf_1g_db]]\n"
+            append body "     - [format %.1f [mode_figure $large p1db_in_dbm]]\n"
+            append body "     - [format %.2f [mode_figure $wake power_mw]]\n"
+            append body "     - [format %.1f [mode_figure $wake wake_ns]]\n"
+            append body "     - [join $netlists {, }]\n"
+        }
+        append body "\n"
+    }
+    write_text $datasheet [replace_region [read_text $datasheet] modes [string trimright $body \n]]
+    puts "datasheet: modes written into $datasheet from $folder"
 }
 
 switch -- [lindex $argv 0] {
@@ -369,7 +440,13 @@ switch -- [lindex $argv 0] {
         }
         compression_mode {*}[lrange $argv 1 end]
     }
+    modes {
+        if {[llength $argv] != 4} {
+            fail "usage: datasheet.tcl modes FOLDER COMPRESSION DATASHEET"
+        }
+        modes_mode {*}[lrange $argv 1 end]
+    }
     default {
-        fail "usage: datasheet.tcl run|compression ..."
+        fail "usage: datasheet.tcl run|compression|modes ..."
     }
 }
