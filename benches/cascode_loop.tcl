@@ -52,6 +52,10 @@ puts $deck ".include $netlist"
 puts $deck ".include [file join $root ip/distamp_core.spice]"
 puts $deck ".include [file join $root ip/decoupling.spice]"
 puts $deck ".include $copy"
+
+# low gain with --at gain_lo=1, vsteer joined to vcas through its switch
+set gain_lo [expr {[info exists ::env(SIGNOFF_GAIN_LO)] ? $::env(SIGNOFF_GAIN_LO) : 0}]
+puts $deck ".param gain_lo = $gain_lo"
 puts $deck ".include [file join $root benches/cascode_loop_circuit.spice]"
 puts $deck ".control"
 puts $deck [string map [list FIGURES $figures] {save v(vcas_loop) v(pair_gate) v(icas_loop) v(vcas) v(icas)

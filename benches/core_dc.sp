@@ -19,7 +19,7 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 {vdd}
 
 * lines and terminations, dc path to vgb, drain fed from vdd through Rd and the bench choke
-xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas trim0 trim1 trim2 vdd 0 distamp_network
+xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas vsteer trim0 trim1 trim2 vdd 0 distamp_network
 lchoke vdd out 0.4u
 
 * tap current sensors
@@ -37,8 +37,8 @@ ldrain1 tap1 drain1 1
 cdrain1 drain1 short1 1
 vshort1 short1 0 0
 
-xcore gate1 g2 g3 g4 drain1 tap2 tap3 tap4 vcas 0 vgb iref icas bias_en 0 0 vdd 0 distamp_core
-xcasbias icas cas_pre cas_en vcas vdd 0 cascode_bias
+xcore gate1 g2 g3 g4 drain1 tap2 tap3 tap4 vcas vsteer vgb iref icas bias_en 0 0 vdd 0 distamp_core
+xcasbias icas cas_pre cas_en 0 vcas vsteer vdd 0 cascode_bias
 
 .control
 op

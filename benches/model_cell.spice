@@ -6,12 +6,12 @@ vbias_en bias_en 0 {vdd}
 vcas_en cas_en 0 {vdd}
 vcas_pre cas_pre 0 0
 
-xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas 0 vgb iref icas bias_en 0 0 vdd 0 distamp_core
-xcasbias icas cas_pre cas_en vcas vdd 0 cascode_bias
+xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vsteer vgb iref icas bias_en 0 0 vdd 0 distamp_core
+xcasbias icas cas_pre cas_en 0 vcas vsteer vdd 0 cascode_bias
 
-* vcas decoupling, as in distamp_analog. the vgb array is held on ground, so that the probe on vgb
-* reads the replica alone
-xdecoupling 0 vcas 0 decoupling
+* vcas and vsteer decoupling, as in distamp_analog. the vgb array is held on ground, so that the probe
+* on vgb reads the replica alone
+xdecoupling 0 vcas vsteer 0 decoupling
 
 * ports on cell 1 through ideal bias tees
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50

@@ -28,15 +28,44 @@ vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 .control
 op
 
-* cell current, both ends of the drain line
-let icells = @r.xdut.xnetwork.xdrain0.r1[i] - @r.xdut.xnetwork.xdrain4.r8[i]
+* drain-line current, both ends of the line, and supply current
+let idrain = @r.xdut.xnetwork.xdrain0.r1[i] - @r.xdut.xnetwork.xdrain4.r8[i]
+let isupply = -i(vsupply)
 let vcas = v(xdut.vcas)
-print icells vcas
-echo "icells $&icells" > op.txt
-echo "vcas $&vcas" >> op.txt
+set idrain_mode = "$&idrain"
+set isupply_mode = "$&isupply"
+set vcas_mode = "$&vcas"
 
 sp dec 200 10meg 10g
 wrs2p sparam.s2p
+
+* gain step, S21 at 1 GHz of this run's mode against high gain at the same trim code and power.
+* the steering gates are released for the second point, and in high gain the step reads 0
+sp lin 1 1g 1g
+let s21_mode = db(S_2_1)
+set s21_mode_db = "$&s21_mode"
+alterparam gain_lo = 0
+reset
+op
+let idrain_high = @r.xdut.xnetwork.xdrain0.r1[i] - @r.xdut.xnetwork.xdrain4.r8[i]
+let isupply_high = -i(vsupply)
+set idrain_high = "$&idrain_high"
+set isupply_high = "$&isupply_high"
+sp lin 1 1g 1g
+let s21_mode_db = $s21_mode_db
+let s21_high_db = db(S_2_1)
+let gain_step_db = s21_high_db - s21_mode_db
+print s21_mode_db s21_high_db gain_step_db
+
+* cell current. in low gain the steering cascodes take part of it from vdd past the drain line, so it is
+* the high-gain drain-line current and the supply's change from high gain to this run's mode, which the
+* bias blocks do not share
+let icells = $idrain_high + $isupply_mode - $isupply_high
+let idrain = $idrain_mode
+let vcas = $vcas_mode
+print icells idrain vcas
+echo "icells $&icells" > op.txt
+echo "vcas $&vcas" >> op.txt
 .endc
 
 .end

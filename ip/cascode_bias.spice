@@ -1,4 +1,4 @@
-.subckt cascode_bias icas cas_pre cas_en vcas vdd vss
+.subckt cascode_bias icas cas_pre cas_en steer_en vcas vsteer vdd vss
 
 * enable inverter
 xenn en_off cas_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
@@ -59,5 +59,33 @@ xdetn low vcas vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 p
 xclamp vcas low clampmid vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 xclampr clampmid clampfoot vss sky130_fd_pr__res_high_po_0p35 l=4.3 $ 5.6k limits the final step
 xclampsw clampfoot en_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+
+* steering gate
+* vsteer joins vcas through a transmission gate in low gain, so the precharge boost charges both. the
+* nmos side passes the start of the ramp and the pmos side its top
+xsteerinvn steer_off steer_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+xsteerinvp steer_off steer_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic only
+xsteern vsteer steer_en vcas vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ conducts while vcas is below about 0.9 V
+xsteerp vsteer steer_off vcas vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ about 250 ohm at the final vcas, so vsteer trails the boost by a few tens of mV
+
+* low-gain tail
+* vsteer adds about 60 % to the capacitance that the boost charges, so a 4 times copy of the main stack
+* joins the follower's tail while steer_en and the precharge are both on
+xtailnorn tail_steer pre_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+xtailnorn2 tail_steer steer_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+xtailnorp tail_steer pre_off norstack vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ logic only, two in series
+xtailnorp2 norstack steer_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ logic only, two in series
+xtopsteer tail icas stacksteer vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4 times xtop
+xbottomsteer stacksteer icas footsteer vss sky130_fd_pr__nfet_01v8 l=0.3 w=6 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ 4 times xbottom
+xsteertailsw footsteer tail_steer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 4 times xensw
+
+* steering pull-down
+* vsteer must fall with vcas in power-down. a fast pull-down would move the steering half of the cell
+* current onto the drain line at once, so this path has about the rc of the vcas pull-down, and a clamp
+* on the vcas detector ends the tail of both
+xsteerdown vsteer steerweak vss sky130_fd_pr__res_high_po_0p35 l=47 $ 49k, as xpulldown
+xsteerdownsw steerweak steer_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xsteerclamp vsteer low steerclampmid vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xclamp
+xsteerclampsw steerclampmid steer_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xclampsw
 
 .ends

@@ -1,4 +1,4 @@
-.subckt decoupling vgb vcas vss
+.subckt decoupling vgb vcas vsteer vss
 
 * vgb, 25 units of 1.78 pF
 * 44.5 pF lowers S11 at 0.1 GHz but cancels less of the bench's delay below 1 GHz. it balances the
@@ -34,5 +34,10 @@ xcvgb25 vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6
 xcvcas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 xcvcas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 xcvcas3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+* vsteer, 1 unit of 1.68 pF
+* the steering gates carry their own 0.8 pF each, and the precharge boost charges this array with vcas, so
+* it is kept small
+xcvsteer1 vsteer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
 .ends decoupling

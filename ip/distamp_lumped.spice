@@ -35,10 +35,10 @@ rdrain4 d4 drain4 1.197
 ldrain4 drain4 out 0.952n
 
 * terminations, vgb network and decoupling, as in the line amplifier
-xends gate_far drain_far vgb vcas trim0 trim1 trim2 vdd vss distamp_ends
+xends gate_far drain_far vgb vcas vsteer trim0 trim1 trim2 vdd vss distamp_ends
 
 * core and cascode bias
-xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vss vgb iref icas bias_en lp_en lp vdd vss distamp_core
-xcasbias icas cas_pre cas_en vcas vdd vss cascode_bias
+xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vsteer vgb iref icas bias_en lp_en lp vdd vss distamp_core
+xcasbias icas cas_pre cas_en steer_en vcas vsteer vdd vss cascode_bias
 
 .ends distamp_lumped

@@ -7,9 +7,9 @@
 .model cell distamp_cell gm={gm} tau={tau} cgs={cgs} cds={cds} ro={ro} rgate={rgate} cgate={cgate}
 + vgs={vgs} vds={vds} ids={ids}
 
-* lines, terminations and vgb network, as in distamp_analog. the model cells have no cascode gate
-* of their own, so the vcas decoupling is held on vss
-xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vss trim0 trim1 trim2 vdd vss distamp_network
+* lines, terminations and vgb network, as in distamp_analog. the model cells have no cascode or
+* steering gate of their own, so the vcas and vsteer decoupling is held on vss
+xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vss vss trim0 trim1 trim2 vdd vss distamp_network
 
 * cells
 ncell1 g1 d1 vss cell
