@@ -29,7 +29,8 @@ array set resistor_device {r0p35 sky130_fd_pr__res_high_po_0p35 r2p85 sky130_fd_
 
 # channel tracks, metal3, one a net
 set nets {icas stack foot cas_en en_off cas_pre pre_off pre_on prestack vcas joinmid tail stackcopy footcopy
-    mirror boostfeed boostout out_off weak low clampmid clampfoot}
+    mirror boostfeed boostout out_off weak low clampmid clampfoot steer_en steer_off vsteer tail_steer norstack
+    stacksteer footsteer steerweak steerclampmid}
 set track_y {}
 set y 3.6
 foreach net $nets {
@@ -68,6 +69,17 @@ for {set i 1} {$i <= 8} {incr i} {
 for {set i 1} {$i <= 16} {incr i} {
     lappend nmos_row copysw_$i n 4 0.15 footcopy pre_on vss
 }
+
+# the low-gain tail, a four-times copy of the main stack in the same order
+for {set i 1} {$i <= 8} {incr i} {
+    lappend nmos_row topsteer_$i n 4 0.15 tail icas stacksteer
+}
+for {set i 1} {$i <= 4} {incr i} {
+    lappend nmos_row bottomsteer_$i n 1.5 0.3 stacksteer icas footsteer
+}
+for {set i 1} {$i <= 8} {incr i} {
+    lappend nmos_row steertailsw_$i n 4 0.15 footsteer tail_steer vss
+}
 lappend nmos_row {*}{
     detn n 4 0.15 low vcas vss
     clamp n 2 0.15 vcas low clampmid
@@ -88,6 +100,19 @@ foreach side {ref out out ref ref out out ref ref out out ref ref out out ref} i
 }
 lappend nmos_row join r2p85 2.85 0.52 icas - joinmid
 
+# the steering gate's switch and logic, beyond the join so that the pair keeps its neighbours
+lappend nmos_row {*}{
+    steerinvn n 1 0.15 steer_off steer_en vss
+    tailnorn n 1 0.15 tail_steer pre_off vss
+    tailnorn2 n 1 0.15 tail_steer steer_off vss
+    steerdownsw n 1 0.15 steerweak steer_off vss
+    steerclamp n 2 0.15 vsteer low steerclampmid
+    steerclampsw n 2 0.15 steerclampmid steer_off vss
+}
+for {set i 1} {$i <= 4} {incr i} {
+    lappend nmos_row steern_$i nlvt 4 0.15 vsteer steer_en vcas
+}
+
 set x 0.0
 set previous 0.0
 foreach {name kind w l drain gate source} $nmos_row {
@@ -95,7 +120,7 @@ foreach {name kind w l drain gate source} $nmos_row {
     set x [expr {$x + $previous + $ring + 1.35}]
     set previous $ring
 
-    if {$kind ne "n"} {
+    if {$kind ni {n nlvt}} {
         # body centred so that its ring's lower side lines up with the transistors'
         set height [expr {$resistor_head($kind) + $l}]
         set yc [expr {$ring_bottom + $height / 2}]
@@ -121,7 +146,8 @@ foreach {name kind w l drain gate source} $nmos_row {
     }
 
     set p [pitch $l]
-    place sky130_fd_pr__nfet_01v8 $name $x 0.0 w $w l $l nf 1 viagb 100
+    set device [expr {$kind eq "nlvt" ? "nfet_01v8_lvt" : "nfet_01v8"}]
+    place sky130_fd_pr__$device $name $x 0.0 w $w l $l nf 1 viagb 100
     set h [expr {$w / 2.0}]
     set xd [expr {$x - $p / 2}]
     set xs [expr {$x + $p / 2}]
@@ -186,6 +212,16 @@ for {set i 1} {$i <= 16} {incr i} {
     lappend pmos_row boostsw_$i pfet_01v8 8 0.15 boostfeed en_off vdd
 }
 
+# the steering gate's switch and logic, beyond the boost switch
+lappend pmos_row {*}{
+    steerinvp pfet_01v8 2 0.15 steer_off steer_en vdd
+    tailnorp pfet_01v8 4 0.15 tail_steer pre_off norstack
+    tailnorp2 pfet_01v8 4 0.15 norstack steer_off vdd
+}
+for {set i 1} {$i <= 8} {incr i} {
+    lappend pmos_row steerp_$i pfet_01v8_lvt 8 0.35 vsteer steer_off vcas
+}
+
 # the pmos row follows the nmos row, so that risers from above and below never share an x
 set xpmos_start [expr {$xnmos_end + 1.0}]
 set x $xpmos_start
@@ -235,31 +271,43 @@ set xpmos_end [expr {$x + $previous + 0.5}]
 rect nwell [expr {$xpmos_start - 0.6}] [expr {$p_row - $half_height - 1.25}] $xpmos_end [expr {$p_row + $half_height + 1.25}]
 rect m2 [expr {$xpmos_start - 0.5}] [expr {$p_row + 0.6}] $xpmos_end [expr {$p_row + 3.6}]
 
-# pull-down resistor, 47 um upright beyond both rows, centred on the channel
+# pull-down resistors, 47 um upright beyond both rows, centred on the channel. the vcas one's ring is
+# tied to an extension of the vss rail, and the vsteer one's to the vcas one's ring along its lower side
+proc pulldown {name x top bottom} {
+    global resistor_head channel_top
+    set ring [half_ring r0p35 0.35 47]
+    set height [expr {$resistor_head(r0p35) + 47}]
+    set yc [expr {($channel_top + 3.6) / 2}]
+    place sky130_fd_pr__res_high_po_0p35 $name $x $yc l 47 viagb 100
+    set high_end [expr {$yc + $height / 2 - 1.65}]
+    set low_end [expr {$yc - $height / 2 + 1.65}]
+    set ring_low [expr {$yc - $height / 2}]
+    via1 $x $high_end
+    riser $top $x $high_end
+    set jog [expr {$x + $ring + 0.6}]
+    rect m1 [expr {$x - 0.125}] [expr {$low_end - 0.115}] [expr {$jog + 0.13}] [expr {$low_end + 0.115}]
+    via1 $jog $low_end
+    riser $bottom $jog $low_end
+    ring_via [expr {$x - $ring + 0.3}] [expr {$x + $ring - 0.3}] $ring_low
+    return $ring_low
+}
+
 set ring [half_ring r0p35 0.35 47]
 set xres [expr {$xpmos_end + 2.0 + $ring}]
-set height [expr {$resistor_head(r0p35) + 47}]
-set yc [expr {($channel_top + 3.6) / 2}]
-place sky130_fd_pr__res_high_po_0p35 pulldown $xres $yc l 47 viagb 100
-set high_end [expr {$yc + $height / 2 - 1.65}]
-set low_end [expr {$yc - $height / 2 + 1.65}]
-set ring_low [expr {$yc - $height / 2}]
-via1 $xres $high_end
-riser vcas $xres $high_end
-set jog [expr {$xres + $ring + 0.6}]
-rect m1 [expr {$xres - 0.125}] [expr {$low_end - 0.115}] [expr {$jog + 0.13}] [expr {$low_end + 0.115}]
-via1 $jog $low_end
-riser weak $jog $low_end
-ring_via [expr {$xres - $ring + 0.3}] [expr {$xres + $ring - 0.3}] $ring_low
+set ring_low [pulldown pulldown $xres vcas weak]
 rect m2 [expr {$xres - $ring - 1.2}] [expr {$ring_low - 0.13}] [expr {$xres - $ring + 0.3}] [expr {$ring_low + 0.13}]
 rect m2 [expr {$xres - $ring - 1.2}] [expr {$ring_low - 0.13}] [expr {$xres - $ring - 0.6}] $rail_top
 rect m2 $xnmos_end $rail_bottom [expr {$xres - $ring - 0.6}] $rail_top
+
+set xsteerres [expr {$xres + 2 * $ring + 2.6}]
+pulldown steerdown $xsteerres vsteer steerweak
+rect m2 [expr {$xres + $ring - 0.3}] [expr {$ring_low - 0.13}] [expr {$xsteerres - $ring + 0.3}] [expr {$ring_low + 0.13}]
 
 # channel tracks
 foreach {net y} $track_y {
     rect m3 [expr {$track_min($net) - 0.3}] $y [expr {$track_max($net) + 0.3}] [expr {$y + 0.5}]
 }
-foreach net {icas cas_pre cas_en vcas} {
+foreach net {icas cas_pre cas_en steer_en vcas vsteer} {
     pin $net m3 [expr {$track_min($net) - 0.04}] [expr {[dict get $track_y $net] + 0.25}]
 }
 pin vss m2 0.0 [expr {($rail_bottom + $rail_top) / 2}]

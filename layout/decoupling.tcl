@@ -55,13 +55,20 @@ set vcas_bottom [expr {[lindex $vgb_bounds 3] + 4.0}]
 set vcas_bounds [mim_array cvcas 0 $vcas_bottom 30 28 3 1]
 set vcas_bar [join_plates $vcas_bounds 30 3]
 
+# vsteer beside it as a fourth column, 1 unit of 30 um by 28 um, its bottom plate joined to the vcas
+# array's across the column gap
+set vsteer_left [expr {[lindex $vcas_bounds 0] + 3 * (30 + 3.06)}]
+set vsteer_bounds [mim_array cvsteer $vsteer_left $vcas_bottom 30 28 1 1]
+set vsteer_bar [join_plates $vsteer_bounds 30 1]
+rect m3 [expr {$vsteer_left - 1.2}] [expr {[lindex $vsteer_bounds 1] + 0.6}] $vsteer_left [expr {[lindex $vsteer_bounds 3] - 0.6}]
+
 # vss between the arrays, with a substrate tap under it
 set vss_low [expr {[lindex $vgb_bounds 3] - 0.6}]
 set vss_high [expr {$vcas_bottom + 0.6}]
-rect m3 0 $vss_low [lindex $vcas_bounds 2] $vss_high
-set tap_x [expr {[lindex $vcas_bounds 2] + 3.0}]
+rect m3 0 $vss_low [lindex $vsteer_bounds 2] $vss_high
+set tap_x [expr {[lindex $vsteer_bounds 2] + 3.0}]
 set tap_y [expr {($vss_low + $vss_high) / 2}]
-rect m3 [lindex $vcas_bounds 2] [expr {$tap_y - 0.6}] [expr {$tap_x + 0.6}] [expr {$tap_y + 0.6}]
+rect m3 [lindex $vsteer_bounds 2] [expr {$tap_y - 0.6}] [expr {$tap_x + 0.6}] [expr {$tap_y + 0.6}]
 rect psubdiff [expr {$tap_x - 0.5}] [expr {$tap_y - 0.5}] [expr {$tap_x + 0.5}] [expr {$tap_y + 0.5}]
 rect psubdiffcont [expr {$tap_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.085}] [expr {$tap_y + 0.085}]
 rect locali [expr {$tap_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.3}]
@@ -73,6 +80,7 @@ rect via2 [expr {$tap_x - 0.14}] [expr {$tap_y - 0.14}] [expr {$tap_x + 0.14}] [
 
 pin vgb m4 15.0 $vgb_bar
 pin vcas m4 15.0 $vcas_bar
+pin vsteer m4 [expr {$vsteer_left + 15.0}] $vsteer_bar
 pin vss m3 $tap_x $tap_y
 
 select top cell
