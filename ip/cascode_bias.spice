@@ -33,7 +33,7 @@ xpairref mirror icas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 a
 xpairout vcas vcas tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ as xpairref
 xdiode mirror mirror boostfeed vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ low vt holds the pair's drain above its tail
 xboost boostout mirror boostfeed vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ as xdiode, 0.6 mA with 0.3 V across at ss_hot
-xboostoff mirror pre_on boostfeed vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the boost stops with the tail
+xboostoff mirror pre_on boostfeed vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ strong, so the boost stops with the tail
 
 * interlock
 * the boost is fed through a switch on en_off, the pull-down's own gate, and reaches vcas through a second

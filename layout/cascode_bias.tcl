@@ -186,7 +186,8 @@ set pmos_row {
     preinvp pfet_01v8 2 0.15 pre_on pre_off vdd
     outinvp pfet_01v8 8 0.15 out_off cas_en vdd
     joinp pfet_01v8 8 0.15 joinmid pre_on vcas
-    boostoff pfet_01v8 8 0.15 mirror pre_on boostfeed
+    boostoff_a pfet_01v8 8 0.15 mirror pre_on boostfeed
+    boostoff_b pfet_01v8 8 0.15 mirror pre_on boostfeed
 }
 
 # the diode and the boost interleaved, abba
