@@ -19,6 +19,7 @@ vcas_pre cas_pre 0 0
 vsteer_en steer_en 0 {vdd * gain_lo * (1 - trim_reading)}
 vlp_en lp_en 0 {vdd * lp * (1 - trim_reading)}
 vlp lp 0 {vdd * lp}
+vmode mode 0 {gain_lo}
 
 * the source resistor sits at 290 K at every corner
 * the load is noiseless because its noise belongs to the next stage
@@ -35,8 +36,10 @@ let icells = @r.xdut.xnetwork.xdrain0.r1[i] - @r.xdut.xnetwork.xdrain4.r8[i]
 let vcas = v(xdut.vcas)
 print icells vcas
 
-* a noise figure of power-down feedthrough means nothing
-if icells < 10m
+* a noise figure of power-down feedthrough means nothing. in low gain the steering cascodes take half
+* of the cell current from vdd past the drain line, so the floor is halved there
+let icells_floor = 10m * (1 - 0.5 * v(mode))
+if icells < icells_floor
   echo "Error: the cells are off (icells = $&icells A), so the run is void"
   quit 1
 end
