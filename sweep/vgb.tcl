@@ -83,13 +83,17 @@ proc set_vgb_network {folder units series} {
     if {[llength $vcas_units] == 0} {
         error "no vcas capacitor in the decoupling"
     }
+    set vsteer_units [regexp -all -inline -line {^xcvsteer\d+ vsteer vss .*$} $original]
+    if {[llength $vsteer_units] == 0} {
+        error "no vsteer capacitor in the decoupling"
+    }
     set node [expr {$series > 0 ? "vgb_end" : "vgb"}]
 
-    set block ".subckt decoupling_swept vgb vcas vss\n"
+    set block ".subckt decoupling_swept vgb vcas vsteer vss\n"
     for {set index 1} {$index <= $units} {incr index} {
         append block "xcvgb$index vgb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.6\n"
     }
-    append block [join $vcas_units \n] "\n.ends decoupling_swept\n"
+    append block [join $vcas_units \n] "\n" [join $vsteer_units \n] "\n.ends decoupling_swept\n"
     set resistors ""
     for {set index 1} {$index <= $series} {incr index} {
         append resistors "xrvgb$index vgb vgb_end vss sky130_fd_pr__res_high_po w=5.73 l=1\n"
