@@ -230,7 +230,7 @@ The PMOS mirror is one 104-finger device of 4 um by 0.25 um with a shared source
 Guard rings
 -----------
 
-Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 32 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied. A p-tap over deep n-well is the body tap of an isolated p-well (the termination's nfet switches, whose bodies sit on the cold end), so it must reach a labelled port instead of vss. ``make tap-check``, which ``make check`` runs, applies the check to the GDS of every drawn block. On the current drawings it finds every p-tap tied: 32 in the core, 31 in the cascode bias, 8 in the termination (3 of them over deep n-well, on cold), 1 in the decoupling and 30 in the routed sequencer.
+Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 32 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied. A p-tap over deep n-well is the body tap of an isolated p-well (the termination's nfet switches, whose bodies sit on the cold end), so it must reach a labelled port instead of vss. ``make tap-check``, which ``make check`` runs, applies the check to the GDS of every drawn block. On the current drawings it finds every p-tap tied: 32 in the core, 105 in the cascode bias, 8 in the termination (3 of them over deep n-well, on cold), 1 in the decoupling and 30 in the routed sequencer.
 
 Schematic changes for the match
 -------------------------------
@@ -455,7 +455,7 @@ The block holds 44 logic cells, 30 tap cells and 280 fill cells. Every instance 
 Cascode bias
 ============
 
-The cascode bias of ``ip/cascode_bias.spice`` is drawn by ``layout/cascode_bias.tcl`` from the kit's generators, and ``make layout`` writes ``build/layout/cascode_bias.gds``. The block is 555.8 um wide and 52.7 um high. Its own sign-off configuration is ``signoff/cascode_bias.toml``, and ``signoff/distamp.toml`` simulates its extraction in every row through the layout key of its cell.
+The cascode bias of ``ip/cascode_bias.spice`` is drawn by ``layout/cascode_bias.tcl`` from the kit's generators, and ``make layout`` writes ``build/layout/cascode_bias.gds``. The block is 685.1 um wide and 53.0 um high. Its own sign-off configuration is ``signoff/cascode_bias.toml``, and ``signoff/distamp.toml`` simulates its extraction in every row through the layout key of its cell.
 
 .. image:: plots/cascode_bias_layout.png
    :width: 100%
@@ -465,7 +465,7 @@ Floorplan
 
 The NMOS devices stand in one row over a vss rail on metal2. The PMOS devices stand in a second row to the right of them, above a channel of metal3 tracks (one track a net) and under a vdd rail on metal2 that covers the upper half of every PMOS. The PMOS row stands 6.4 um above the channel's top, so that the gate contacts of its 10 um fingers clear the highest track. Every terminal reaches its track on a metal2 riser. The PMOS row starts where the NMOS row ends, so that the risers from below and from above never share an x. Every device is drawn as single fingers, each in its own guard ring, and every ring is tied to its rail through the generator's metal1 on one side of the ring.
 
-From left to right the NMOS row holds the enable inverter, the NAND, the pull-down switch, the main stack, the follower's tail (sixteen top fingers, eight bottom fingers and sixteen switch fingers), the detector, the clamp and its switch, the 5.6 kohm clamp resistor, the inverters of the precharge and of the output switch, the join's NMOS switch, the pair (sixteen fingers of 4 um, the two sides interleaved ABBA) and the join resistor. The PMOS row holds the enable inverter, the NAND's pull-ups, the detector, the inverters of the precharge and of the output switch, the join's PMOS switch, the gate pull-up, the low-vt diode and boost (64 fingers of 10 um by 0.5 um, interleaved ABBA), the output switch (sixteen fingers of 8 um by 0.3 um) and the boost switch (sixteen fingers of 8 um by 0.15 um). The 47 um pull-down resistor stands upright beyond both rows, centred on the channel, and its ring is tied to an extension of the vss rail.
+From left to right the NMOS row holds the enable inverter, the NAND, the pull-down switch, the main stack, the follower's tail (sixteen top fingers, eight bottom fingers and sixteen switch fingers), its low-gain share (eight, four and eight fingers), the detector, the clamp and its switch, the 5.6 kohm clamp resistor, the inverters of the precharge and of the output switch, the join's NMOS switch, the pair (sixteen fingers of 4 um, the two sides interleaved ABBA), the join resistor and then the steering gate's devices: its inverter, the NOR that enables the low-gain tail, the vsteer pull-down switch, the vsteer clamp and its switch, and the low-vt NMOS side of the vsteer switch (four fingers of 4 um by 0.15 um). The PMOS row holds the enable inverter, the NAND's pull-ups, the detector, the inverters of the precharge and of the output switch, the join's PMOS switch, the gate pull-up (two fingers of 8 um), the low-vt diode and boost (64 fingers of 10 um by 0.5 um, interleaved ABBA), the output switch (sixteen fingers of 8 um by 0.3 um) the boost switch (sixteen fingers of 8 um by 0.15 um), and then the pull-ups of the steering inverter and the NOR and the low-vt PMOS side of the vsteer switch (eight fingers of 8 um by 0.35 um). The two 47 um pull-down resistors, for vcas and for vsteer, stand upright beyond both rows, centred on the channel. The ring of the vcas resistor is tied to an extension of the vss rail, and the ring of the vsteer resistor to it by metal2 along their lower sides, below the end of the weak riser.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -473,7 +473,7 @@ From left to right the NMOS row holds the enable inverter, the NAND, the pull-do
    * - Port
      - Layer
      - Place
-   * - icas, cas_pre, cas_en, vcas
+   * - icas, cas_pre, cas_en, steer_en, vcas, vsteer
      - metal3
      - left end of each track in the channel
    * - vss
@@ -486,7 +486,7 @@ From left to right the NMOS row holds the enable inverter, the NAND, the pull-do
 Matching
 --------
 
-The main stack (xtop, xbottom and xensw) repeats the replica stack of the bias mirror (xltop, xlbottom and xlfoot, drawn by ``layout/distamp_core.tcl``), so that vcas follows the replica's own cascode node. Both are drawn as two single top fingers of 4 um by 0.15 um, one bottom device of 1.5 um by 0.3 um and two single enable fingers of 4 um by 0.15 um, in that order, with the same orientation, the same 1.35 um between guard rings and the same terminal wiring. Both stand between a 1 um by 0.15 um device on the left (the pull-down switch xpdsw here, the replica's switch xloff in the core) and a 4 um by 0.15 um device on the right (the first top finger of the follower's tail here, the hold switch xholdsw in the core). Two differences remain. The rings here are tied to vss, while the bias row of the core has untied rings today, and the right-hand neighbour's source is on the tail's own stack node here and on the hold resistor in the core. The tail, an eight-times copy of the main stack, follows it in the same order and orientation with the same fingers and the same 1.35 um between guard rings.
+The main stack (xtop, xbottom and xensw) repeats the replica stack of the bias mirror (xltop, xlbottom and xlfoot, drawn by ``layout/distamp_core.tcl``), so that vcas follows the replica's own cascode node. Both are drawn as two single top fingers of 4 um by 0.15 um, one bottom device of 1.5 um by 0.3 um and two single enable fingers of 4 um by 0.15 um, in that order, with the same orientation, the same 1.35 um between guard rings and the same terminal wiring. Both stand between a 1 um by 0.15 um device on the left (the pull-down switch xpdsw here, the replica's switch xloff in the core) and a 4 um by 0.15 um device on the right (the first top finger of the follower's tail here, the hold switch xholdsw in the core). Two differences remain. The rings here are tied to vss, while the bias row of the core has untied rings today, and the right-hand neighbour's source is on the tail's own stack node here and on the hold resistor in the core. The tail, an eight-times copy of the main stack, follows it in the same order and orientation with the same fingers and the same 1.35 um between guard rings, and the low-gain tail, a four-times copy, follows the tail in the same way. The steering gate's devices are placed beyond the join resistor and beyond the boost switch, so that the pair, the diode and the boost keep the neighbours that they had before the gain step.
 
 Schematic changes for the match
 -------------------------------
@@ -513,26 +513,26 @@ During the precharge the join is open, so the main stack sets icas by itself wit
      - Error, schematic
    * - tt
      - 1.319 V
-     - 4.0 mV
-     - 0.2 mV
+     - 1.3 mV
+     - 3.3 mV
    * - ss_hot
      - 1.397 V
-     - 8.8 mV
-     - 11.3 mV
+     - 11.0 mV
+     - 13.2 mV
    * - ff_cold
      - 1.248 V
-     - 15.6 mV
-     - 10.2 mV
+     - 14.0 mV
+     - 8.1 mV
    * - ss_cold
      - 1.316 V
-     - 13.1 mV
-     - 17.5 mV
+     - 12.8 mV
+     - 18.4 mV
    * - ff_hot
      - 1.332 V
-     - 19.8 mV
-     - 15.5 mV
+     - 14.1 mV
+     - 12.2 mV
 
-The schematic column is ``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ff_cold --schematic``, and the same command with ``--corner ss_cold,ff_hot`` for the last two rows. In the extracted runs vcas comes within 20 mV of its final value 23.3 ns after cas_en at tt, 31.3 ns at ss_hot and 33.7 ns at ff_cold, and it rises without overshoot while the follower drives it. At ff_cold most of the error is a step of about 20 mV when the precharge ends, because the boost still conducts for a few hundred picoseconds after the tail stops, and it decays with the main stack's time constant of about 27 ns. DRC in KLayout and Magic, LVS, the extraction and the row pass, and the configuration ends SIGNOFF PASS. The margin at ff_hot is 0.2 mV, set by that step. The row holds at ready as the sequencer now counts, so a shorter wake-up needs a smaller step at the end of the precharge first. While awake the two interlock switches are on, so the low-vt boost, its gate held at its source, leaks into vcas. At ff_hot this raises vcas by 6.0 mV (1.3264 to 1.3324 V) and the cells' current by 0.43 % (4.7627 to 4.7832 mA for cell 1), from ``signoff sim signoff/distamp_core.toml core_dc --corner ff_hot --schematic`` with the former and the present cascode bias. In that state the pair's tail is off and the join carries no DC current, so the boost is the only new DC path into vcas.
+The table is from the run with the steering gate drawn, in high gain. The schematic column is ``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 2 --schematic``. Most of the error at the fast corners is a step when the precharge ends, because the boost still conducts for a few hundred picoseconds after the tail stops, and it decays with the main stack's time constant of about 27 ns. The gate pull-up (xboostoff) that stops the boost is 16 um wide, which takes the step at ff_hot from 20.6 mV to 14.1 mV on the extraction. DRC in KLayout and Magic, LVS, the extraction and the row pass, and the configuration ends SIGNOFF PASS. The row holds at ready as the sequencer now counts, so a shorter wake-up needs a smaller step at the end of the precharge first. While awake the two interlock switches are on, so the low-vt boost, its gate held at its source, leaks into vcas. At ff_hot this raises vcas by 6.0 mV (1.3264 to 1.3324 V) and the cells' current by 0.43 % (4.7627 to 4.7832 mA for cell 1), from ``signoff sim signoff/distamp_core.toml core_dc --corner ff_hot --schematic`` with the former and the present cascode bias. In that state the pair's tail is off and the join carries no DC current, so the boost is the only new DC path into vcas.
 
 With the follower drawn, single benches of the amplifier (``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0 -j 1``, every block extracted) give the figures below, against the same benches with the former precharge (see Amplifier with every block drawn). The power-down current rises by 0.08 uA, the leak of the low-vt boost through the two switches that are off, and the turn-off takes 21 ns longer with the follower's wiring on vcas. cas_pre now falls before cas_en at tt and ff_hot when pd is raised inside the precharge, so the overlap reads 0 ps.
 
@@ -591,6 +591,51 @@ With the follower drawn, single benches of the amplifier (``signoff sim signoff/
      - ff_hot
      - 411 ns
      - 432 ns
+
+Steering gate
+-------------
+
+In low gain the steering cascodes of the cells take their gate from vsteer, which the block joins to vcas through a transmission gate on steer_en, so the two cascodes of a cell have equal gates and split its current in half. In high gain and in power-down the gate is open, and vsteer is pulled to vss through a 49 kohm res_high_po and a switch on the inverse of steer_en, with a clamp on the vcas detector. The sequencer raises steer_en as it leaves idle, with bias_en, so vsteer joins vcas while the pull-down still holds vcas near vss, and the precharge then charges both. Both sides of the gate are low-vt (NMOS 16 um by 0.15 um, PMOS 64 um by 0.35 um), because with standard devices neither side conducts well near 0.9 V at ss_cold and vsteer trailed vcas by 0.31 V in the middle of the precharge. vsteer with its decoupling and the cells' steering gates adds about 60 % to the capacitance on vcas, so a four-times copy of the main stack joins the follower's tail while steer_en and the precharge are both on, through a NOR of pre_off and the inverse of steer_en.
+
+The pull-down is the vcas pull-down's 49 kohm against about 60 % of vcas's capacitance, so in power-down vsteer falls over a few hundred nanoseconds, a little ahead of vcas, and the steering cascodes do not move their half of the current onto the drain line at once. The pd bench in low gain reads the same drain peak as in high gain (see the gain step's figures below). The clamp has a switch of its own, because a clamp sharing the vcas clamp's resistor joined vsteer to vcas through the two clamp devices whenever vcas was below the detector's threshold, and vsteer then rose to 0.31 V in high gain during the wake-up.
+
+``benches/cascode_wake.sp`` runs in low gain with ``--at gain_lo=1``, where steer_en rises with bias_en (``.param steer_rise`` moves the edge). It holds a second copy of the block, its core and its decoupling in high gain, which meets the first only at the ideal sources, and prints vcas_join_step_mv, the largest difference of vcas from that copy within 1 ns of steer_en's edge, and vsteer_offset_mv, vsteer against vcas at the check (against vss in high gain). The figures below are from ``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 2 --at gain_lo=1`` and the same with cascode_loop, every figure extracted.
+
+.. list-table:: Low gain, extracted
+   :header-rows: 1
+
+   * - Corner
+     - vcas error at ready
+     - vcas step at the join
+     - vsteer against vcas
+     - precharge phase margin
+   * - tt
+     - 9.3 mV
+     - 5.6 mV
+     - 0.10 mV
+     - 98.1 deg
+   * - ss_hot
+     - 39.8 mV
+     - 4.7 mV
+     - 0.45 mV
+     - 104.4 deg
+   * - ss_cold
+     - 42.0 mV
+     - 4.7 mV
+     - 0.47 mV
+     - 99.2 deg
+   * - ff_hot
+     - 7.1 mV
+     - 6.5 mV
+     - 0.08 mV
+     - 97.7 deg
+   * - ff_cold
+     - 5.4 mV
+     - 6.5 mV
+     - 0.05 mV
+     - 96.8 deg
+
+The join moves vcas by at most 6.5 mV, mostly the switch's own charge as steer_en rises. The vcas error at ready is above the 20 mV of the high-gain row at ss_hot and ss_cold, and no low-gain row is set on it. The precharge loop settles vcas 45 mV below icas at both ss corners in low gain (offset_mv of cascode_loop), against 32 and 37 mV in high gain, because the boost, whose headroom is about 0.31 V at ss_hot, carries the larger tail current in triode. After cas_pre falls, the main stack pulls vcas in alone against the larger capacitance. A tail of eight times icas in place of four gave 37.8 and 36.9 mV on the schematic, against 33.9 and 38.4 mV, so the tail is not what limits. With no low-gain tail the error was 72.3 and 95.3 mV.
 
 Precharge loop
 --------------

@@ -61,12 +61,12 @@ xclampr clampmid clampfoot vss sky130_fd_pr__res_high_po_0p35 l=4.3 $ 5.6k limit
 xclampsw clampfoot en_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
 * steering gate
-* vsteer joins vcas through a transmission gate in low gain, so the precharge boost charges both. the
-* nmos side passes the start of the ramp and the pmos side its top
+* vsteer joins vcas through a transmission gate in low gain, so the precharge boost charges both. both
+* sides are low vt, because standard devices leave a dead band near 0.9 V at ss_cold
 xsteerinvn steer_off steer_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 xsteerinvp steer_off steer_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic only
-xsteern vsteer steer_en vcas vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ conducts while vcas is below about 0.9 V
-xsteerp vsteer steer_off vcas vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ about 250 ohm at the final vcas, so vsteer trails the boost by a few tens of mV
+xsteern vsteer steer_en vcas vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ passes the start of the ramp
+xsteerp vsteer steer_off vcas vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ the lvt's least length, wide so that vsteer trails vcas by under 1 mV at ready
 
 * low-gain tail
 * vsteer adds about 60 % to the capacitance that the boost charges, so a 4 times copy of the main stack
@@ -81,8 +81,8 @@ xsteertailsw footsteer tail_steer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf
 
 * steering pull-down
 * vsteer must fall with vcas in power-down. a fast pull-down would move the steering half of the cell
-* current onto the drain line at once, so this path has about the rc of the vcas pull-down, and a clamp
-* on the vcas detector ends the tail of both
+* current onto the drain line at once, so this path is as weak as the vcas pull-down. the clamp has its
+* own switch, because one shared with the vcas clamp joins vsteer to vcas during the wake-up
 xsteerdown vsteer steerweak vss sky130_fd_pr__res_high_po_0p35 l=47 $ 49k, as xpulldown
 xsteerdownsw steerweak steer_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xsteerclamp vsteer low steerclampmid vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xclamp
