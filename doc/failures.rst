@@ -200,3 +200,24 @@ Loop figures' path in an ngspice variable
 
 Core bounds after the precharge follower
    With the precharge follower in the cascode bias, the core's rows on each cell's current failed at ff_hot, 4.866 to 4.883 mA against at most 4.858 to 4.873 mA (``make check``). Cause: the bounds had been written from a schematic run with the former precharge, and core_dc holds the cascode bias as its schematic. The follower's low-vt boost leaks into vcas while awake, which raises vcas by 6.0 mV and the cells' current by 0.43 % at ff_hot on the schematic core (4.7627 to 4.7832 mA for cell 1). Fix: the bounds are written again from ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic`` with the present cascode bias.
+
+Gain step
+---------
+
+vsteer through the vcas clamp
+   In high gain vsteer stood at 0.31 V 40 ns after cas_en rose, where it must stay at vss (``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt --schematic``). Cause: the first vsteer clamp shared the vcas clamp's resistor node, so while vcas was below the detector's threshold the two clamp devices joined vsteer to vcas, and the vcas switch to vss is off while awake. Fix: the vsteer clamp has a switch of its own on the inverse of steer_en. vsteer now reads 8 to 15 mV at that time in high gain, decaying through its pull-down.
+
+Dead band of the vsteer switch
+   With a transmission gate of standard devices (NMOS 16 um, PMOS 32 um at 0.15 um), vsteer trailed vcas by 0.31 V in the middle of the precharge at ss_cold, and vcas was 78.2 mV from its final value 40 ns after cas_en in low gain (``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --schematic --at gain_lo=1``). Cause: near 0.9 V at 1.71 V and -20 C neither side conducts well, the NMOS from its gate drive and the PMOS from its body effect. Fix: both sides low-vt, the PMOS 64 um at 0.35 um. The error at ss_cold fell to 38.4 mV.
+
+Precharge with vsteer joined
+   With vsteer joined to vcas, the precharge left vcas 72.3 mV from its final value at ss_hot and 95.3 mV at ss_cold 40 ns after cas_en (schematic, low-vt switch, same command). Cause: vsteer and the cells' steering gates add about 60 % to the capacitance that the follower's eight-times tail charges. Fix: a four-times copy of the main stack joins the tail while steer_en and the precharge are on, which gives 33.9 and 38.4 mV. An eight-times copy gave 37.8 and 36.9 mV. Open: the remaining error is the follower's offset, about 45 mV at both ss corners in low gain against 32 and 37 mV in high gain, which the main stack then pulls in against the larger capacitance. On the extraction it reads 39.8 and 42.0 mV, above the 20 mV of the high-gain row.
+
+Follower's step with the steering gate drawn
+   The high-gain row vcas_settle failed at ff_hot on the extraction, 20.57 mV against at most 20 mV (``signoff run signoff/cascode_bias.toml -j 2``), where the first drawing read 19.8 mV. Cause: the added devices and longer channel tracks grew the step of vcas as the precharge ends, while the boost still conducts after its tail stops. A smaller NOR input on pre_off changed it by 0.06 mV. Fix: the pull-up that stops the boost (xboostoff) is 16 um wide in place of 8 um. The row now reads 14.1 mV at ff_hot and at most 14.1 mV at every corner.
+
+Cells-off guard in low gain
+   The sparam and noise benches voided every low-gain run with "the cells are off" (``signoff sim signoff/distamp.toml sparam --corner tt --schematic --at gain_lo=1``). Cause: the guard read the drain-line current, 8.9 mA at tt, against a 10 mA floor, and in low gain the steering cascodes take half the cell current from vdd past the drain line. Fix: the sparam deck writes the cell current as the high-gain drain-line current plus the supply's change from high gain to the run's mode, and the noise deck halves its floor in low gain. The planted fault that ties vsteer to vcas in every mode halves the high-gain drain-line current as well, so it would void the sparam run, and it is aimed at the wake bench's tone instead.
+
+Vectors across plots in the sparam deck
+   The gain step first stopped the sparam deck with "indexing a scalar" and then with "vector is not available". Cause: a one-point ``sp`` makes S_2_1 a scalar, and each analysis starts a plot of its own, where the vectors of the previous one are not seen. Fix: the figures of each analysis are kept in control variables with ``set`` before the next one runs.

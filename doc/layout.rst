@@ -810,12 +810,12 @@ The wiring adds capacitance at the line's end. With the block as Rd at code 4 (c
 Decoupling
 ==========
 
-The decoupling block ``decoupling`` of ``ip/decoupling.spice`` holds the 25 vgb units (xcvgb1 to xcvgb25, 30 um by 29.6 um, 44.5 pF) and the 3 vcas units (xcvcas1 to xcvcas3, 30 um by 28 um, 5 pF) of cap_mim_m3_1, which stood in distamp_ends and distamp_analog before. It is drawn by ``layout/decoupling.tcl`` from the kit's MIM generator, and ``make layout`` writes ``build/layout/decoupling.gds``. The block is 164.1 um wide and 190.8 um high. Its own sign-off configuration is ``signoff/decoupling.toml``.
+The decoupling block ``decoupling`` of ``ip/decoupling.spice`` holds the 25 vgb units (xcvgb1 to xcvgb25, 30 um by 29.6 um, 44.5 pF) the 3 vcas units (xcvcas1 to xcvcas3, 30 um by 28 um, 5 pF) and the one vsteer unit (xcvsteer1, 30 um by 28 um, 1.7 pF) of cap_mim_m3_1, which stood in distamp_ends and distamp_analog before. It is drawn by ``layout/decoupling.tcl`` from the kit's MIM generator, and ``make layout`` writes ``build/layout/decoupling.gds``. The block is 164.1 um wide and 190.8 um high. Its own sign-off configuration is ``signoff/decoupling.toml``.
 
 .. image:: plots/decoupling_layout.png
    :width: 50%
 
-The vgb units form one generator array of 5 by 5 and the vcas units one array of 3 by 1 above it. The generator joins the plates within each column. The script joins the columns' bottom plates with metal3 across the gaps between them and carries each column's top-plate strip up to a metal4 bar above its array. A metal3 strip between the arrays joins both arrays' bottom plates and carries a substrate tap. The top-plate contacts cover 20 % of each plate, in a strip down its middle, because Magic's extraction takes the top plate's metal4 over the bottom plate as more capacitance, about 82 fF a unit (4.6 %) with the generator's full cover.
+The vgb units form one generator array of 5 by 5 and the vcas units one array of 3 by 1 above it. The vsteer unit stands beside the vcas array as a fourth column at the same pitch, with its bottom plate joined to theirs across the column gap, so the block keeps its size. The generator joins the plates within each column. The script joins the columns' bottom plates with metal3 across the gaps between them and carries each column's top-plate strip up to a metal4 bar above its array. A metal3 strip between the arrays joins both arrays' bottom plates and carries a substrate tap. The top-plate contacts cover 20 % of each plate, in a strip down its middle, because Magic's extraction takes the top plate's metal4 over the bottom plate as more capacitance, about 82 fF a unit (4.6 %) with the generator's full cover.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -829,15 +829,18 @@ The vgb units form one generator array of 5 by 5 and the vcas units one array of
    * - vcas
      - metal4
      - bar above the vcas array
+   * - vsteer
+     - metal4
+     - bar above the vsteer unit
    * - vss
      - metal3
      - substrate tap at the right of the strip between the arrays
 
-The two arrays hold different nets and are not matched to each other. Within each array every unit has the generator's spacing to its neighbours, and the contact strips are alike in every unit.
+The arrays hold different nets and are not matched to each other. Within each array every unit has the generator's spacing to its neighbours, and the contact strips are alike in every unit.
 
-The block sits in distamp_ends of ``ip/distamp_network.spice``, which gains a vcas port, so distamp_analog, the lumped comparison and the model amplifier all use the one block. The model amplifier has no cascode gate, so it holds the network's vcas port on vss. The model bench's cell deck (``benches/model_cell.spice``) uses the block for its vcas decoupling with the vgb plates on ground, so that its probe on vgb still reads the replica alone.
+The block sits in distamp_ends of ``ip/distamp_network.spice``, which gains vcas and vsteer ports, so distamp_analog, the lumped comparison and the model amplifier all use the one block. The model amplifier has no cascode or steering gate, so it holds the network's vcas and vsteer ports on vss. The model bench's cell deck (``benches/model_cell.spice``) uses the block for its vcas and vsteer decoupling with the vgb plates on ground, so that its probe on vgb still reads the replica alone.
 
-``benches/decoupling_ac.sp`` drives each array from 50 ohm at its operating level (vgb at 0.86 V, vcas at 1.2 V, the other array held) and prints the capacitance at 1 MHz from the current. The rows cvgb_CORNER and cvcas_CORNER hold the extraction within 3 % of the schematic at the same corner, with bounds from the recorded schematic run ``signoff sim signoff/decoupling.toml decoupling_ac --corner CORNER --schematic``, because the kit's MIM density itself moves about 11 % at ss and ff.
+``benches/decoupling_ac.sp`` drives each array from 50 ohm at its operating level (vgb at 0.86 V, vcas and vsteer at 1.2 V, the other arrays held) and prints the capacitance at 1 MHz from the current. The rows cvgb_CORNER, cvcas_CORNER and cvsteer_CORNER hold the extraction within 3 % of the schematic at the same corner, with bounds from the recorded schematic run ``signoff sim signoff/decoupling.toml decoupling_ac --corner CORNER --schematic``, because the kit's MIM density itself moves about 11 % at ss and ff.
 
 .. list-table:: Capacitance at 1 MHz in pF, schematic from ``signoff sim ... --schematic``, extracted from ``signoff run signoff/decoupling.toml -j 2``
    :header-rows: 1
@@ -847,23 +850,31 @@ The block sits in distamp_ends of ``ip/distamp_network.spice``, which gains a vc
      - vgb, extracted
      - vcas, schematic
      - vcas, extracted
+     - vsteer, schematic
+     - vsteer, extracted
    * - tt
      - 44.848
-     - 45.384
+     - 45.392
      - 5.0923
      - 5.1586
+     - 1.6974
+     - 1.7173
    * - ss_hot
      - 50.323
-     - 50.860
+     - 50.867
      - 5.7151
      - 5.7813
+     - 1.9050
+     - 1.9249
    * - ff_cold
      - 39.662
-     - 40.198
+     - 40.206
      - 4.5027
      - 4.5689
+     - 1.5009
+     - 1.5207
 
-The extraction lies 1.1 to 1.4 % above the schematic at every corner. DRC in KLayout and Magic, LVS, the extraction and the six rows pass (SIGNOFF PASS).
+The extraction lies 1.0 to 1.4 % above the schematic at every corner. DRC in KLayout and Magic, LVS, the extraction and the nine rows pass (SIGNOFF PASS).
 
 Amplifier with every block drawn
 ================================
