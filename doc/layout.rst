@@ -635,7 +635,9 @@ The pull-down is the vcas pull-down's 49 kohm against about 60 % of vcas's capac
      - 0.05 mV
      - 96.8 deg
 
-The join moves vcas by at most 6.5 mV, mostly the switch's own charge as steer_en rises. The vcas error at ready is above the 20 mV of the high-gain row at ss_hot and ss_cold, and no low-gain row is set on it. The precharge loop settles vcas 45 mV below icas at both ss corners in low gain (offset_mv of cascode_loop), against 32 and 37 mV in high gain, because the boost, whose headroom is about 0.31 V at ss_hot, carries the larger tail current in triode. After cas_pre falls, the main stack pulls vcas in alone against the larger capacitance. A tail of eight times icas in place of four gave 37.8 and 36.9 mV on the schematic, against 33.9 and 38.4 mV, so the tail is not what limits. With no low-gain tail the error was 72.3 and 95.3 mV.
+The join moves vcas by at most 6.5 mV, mostly the switch's own charge as steer_en rises, and the row vsteer_join holds it to at most 10 mV in low gain at every corner. In high gain the row vsteer_off holds vsteer to at most 50 mV at the same check, where it reads 11.4 to 18.7 mV (``signoff run signoff/cascode_bias.toml -j 2``, extracted), the charge coupled in during the wake-up, which decays through the pull-down.
+
+The planted fault ``tests/faults/steer_gate_vcas.patch`` wires the gate of the switch's PMOS side to en_off in place of steer_off, in the schematic and the layout script, so LVS still matches and vsteer is tied to vcas whenever the amplifier is awake, in every mode. vsteer_off fails at every corner with 1162.6 to 1320.4 mV (the faults check of the same run). On the whole amplifier the same patch takes the 1 GHz tone's gain after wake-up at tt from 10.826 dB to 4.377 dB (``signoff sim signoff/distamp.toml wake --corner tt --samples 0 -j 2 --schematic`` on a patched copy, schematic core), below the 7 dB of function_tt. The sparam bench does not see it, because its cells-off guard reads the high-gain drain-line current, which the fault halves, and voids the run. The vcas error at ready is above the 20 mV of the high-gain row at ss_hot and ss_cold, and no low-gain row is set on it. The precharge loop settles vcas 45 mV below icas at both ss corners in low gain (offset_mv of cascode_loop), against 32 and 37 mV in high gain, because the boost, whose headroom is about 0.31 V at ss_hot, carries the larger tail current in triode. After cas_pre falls, the main stack pulls vcas in alone against the larger capacitance. A tail of eight times icas in place of four gave 37.8 and 36.9 mV on the schematic, against 33.9 and 38.4 mV, so the tail is not what limits. With no low-gain tail the error was 72.3 and 95.3 mV.
 
 Precharge loop
 --------------
