@@ -26,7 +26,7 @@ vpd pd_source 0 pwl(0 {vdd * max(trim_reading, resumed)} 10n {vdd} {release - or
 vtone tone_emf 0 sin(0 63.246m 1g {2995n - origin})
 
 .control
-save v(load) v(pd) v(ready) v(vdd) i(vsupply) v(xdut.xanalog.vgb)
+save v(load) v(pd) v(ready) v(vdd) i(vsupply) v(xdut.bias_en) v(xdut.cas_en) v(xdut.cas_pre) v(xdut.xanalog.vcas) v(xdut.xanalog.vgb)
 tran 1n 2990n 0 1n uic
 let start_vgb = v(xdut.xanalog.vgb)[length(time) - 1]
 print start_vgb

@@ -16,7 +16,7 @@ vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 vtone tone_emf 0 sin(0 63.246m 1g)
 
 .control
-save v(load) v(pd) v(ready) v(vdd) i(vsupply)
+save v(load) v(pd) v(ready) v(vdd) i(vsupply) v(xdut.bias_en) v(xdut.cas_en) v(xdut.cas_pre) v(xdut.xanalog.vcas) v(xdut.xanalog.vgb)
 tran 25p 200n 0 50p
 wrdata wake.dat v(load) v(ready) v(pd)
 .endc

@@ -8,6 +8,29 @@ meas tran pd_fall when v(pd)=$&half fall=1
 meas tran ready_rise when v(ready)=$&half rise=1
 meas tran supply_current avg i(vsupply) from=$&power_start to=$&stop
 let power_mw = -supply_current * supply * 1e3
+
+* sequencer outputs after release
+meas tran bias_en_rise when v(xdut.bias_en)=$&half rise=1
+meas tran cas_en_rise when v(xdut.cas_en)=$&half rise=1
+meas tran cas_pre_rise when v(xdut.cas_pre)=$&half rise=1
+meas tran cas_pre_fall when v(xdut.cas_pre)=$&half fall=1
+let bias_en_ns = 1e9 * (bias_en_rise - pd_fall)
+let cas_en_ns = 1e9 * (cas_en_rise - pd_fall)
+let cas_pre_rise_ns = 1e9 * (cas_pre_rise - pd_fall)
+let cas_pre_fall_ns = 1e9 * (cas_pre_fall - pd_fall)
+
+* vcas within 1% of its final value from the point after the last one outside
+meas tran vcas_final avg v(xdut.xanalog.vcas) from=$&power_start to=$&stop
+let vcas_outside = abs(v(xdut.xanalog.vcas) - vcas_final) gt (0.01 * vcas_final)
+let point_index = vector(length(time))
+let vcas_last_outside = vecmax(vcas_outside * point_index)
+let vcas_settled_ns = 1e9 * (time[vcas_last_outside + 1] - pd_fall)
+
+* vgb held in power-down, 1 ns before bias_en rises, against its final value
+let hold_at = bias_en_rise - 1n
+meas tran vgb_hold find v(xdut.xanalog.vgb) at=$&hold_at
+meas tran vgb_final avg v(xdut.xanalog.vgb) from=$&power_start to=$&stop
+let vgb_error_mv = 1e3 * (vgb_hold - vgb_final)
 set tran_plot = $curplot
 let release_window = floor(pd_fall / 1n)
 
@@ -64,5 +87,12 @@ if ready_ns > tone_ns
 end
 let power_mw = {$tran_plot}.power_mw
 print tone_ns ready_ns wake_ns tone_gain_db power_mw
+let bias_en_ns = {$tran_plot}.bias_en_ns
+let cas_en_ns = {$tran_plot}.cas_en_ns
+let cas_pre_rise_ns = {$tran_plot}.cas_pre_rise_ns
+let cas_pre_fall_ns = {$tran_plot}.cas_pre_fall_ns
+let vcas_settled_ns = {$tran_plot}.vcas_settled_ns
+let vgb_error_mv = {$tran_plot}.vgb_error_mv
+print bias_en_ns cas_en_ns cas_pre_rise_ns cas_pre_fall_ns vcas_settled_ns vgb_error_mv
 .endc
 

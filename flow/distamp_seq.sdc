@@ -13,4 +13,7 @@ set_timing_derate -late 1.05
 # and the release-phase sweep on transistors is the check of this input.
 set_false_path -from [get_ports pd]
 
+# gain_lo and lp are steady around the edge that loads them, timed here as inputs from the clk domain
+set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {gain_lo lp}]
+
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]

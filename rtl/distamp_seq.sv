@@ -1,9 +1,13 @@
 module distamp_seq (
     input  logic clk,
     input  logic pd,
+    input  logic gain_lo,
+    input  logic lp,
     output logic bias_en,
     output logic cas_pre,
     output logic cas_en,
+    output logic steer_en,
+    output logic lp_en,
     output logic ready
 );
 
@@ -96,6 +100,20 @@ module distamp_seq (
                 count_next = '0;
             end
         endcase
+    end
+
+    // mode register
+    // the pins are taken on the edge that leaves IDLE, the one that raises bias_en, so the steering
+    // cascodes are on before the vcas precharge starts and vsteer charges with vcas. a pin that
+    // changes later acts at the next wake-up.
+    always_ff @(posedge gated_clk or posedge pd) begin
+        if (pd) begin
+            steer_en <= 1'b0;
+            lp_en    <= 1'b0;
+        end else if (state == IDLE && sync_second) begin
+            steer_en <= gain_lo;
+            lp_en    <= lp;
+        end
     end
 
     // state and count registers

@@ -12,15 +12,19 @@ module distamp_seq_tb;
     localparam int SETTLE_CYCLES    = 1;
 
     localparam int BIAS_EDGE          = SYNC_STAGES + 1;
+    localparam int MODE_EDGE          = BIAS_EDGE;
     localparam int CAS_EN_EDGE        = BIAS_EDGE + BIAS_CYCLES;
     localparam int CAS_PRE_EDGE       = CAS_EN_EDGE + 1;
     localparam int CAS_PRE_FALL_EDGE  = CAS_PRE_EDGE + PRECHARGE_CYCLES;
     localparam int READY_EDGE         = CAS_PRE_FALL_EDGE + SETTLE_CYCLES;
 
-    localparam int BIAS_EN = 0;
-    localparam int CAS_EN  = 1;
-    localparam int CAS_PRE = 2;
-    localparam int READY   = 3;
+    localparam int BIAS_EN  = 0;
+    localparam int CAS_EN   = 1;
+    localparam int CAS_PRE  = 2;
+    localparam int READY    = 3;
+    localparam int STEER_EN = 4;
+    localparam int LP_EN    = 5;
+    localparam int OUTPUTS  = 6;
 
     localparam int SEED = 130;
     localparam int RANDOM_WAKES = 40;
@@ -28,43 +32,53 @@ module distamp_seq_tb;
 
     logic clk = 1'b0;
     logic pd;
-    wire bias_en, cas_pre, cas_en, ready;
+    logic gain_lo = 1'b0;
+    logic lp = 1'b0;
+    wire bias_en, cas_pre, cas_en, steer_en, lp_en, ready;
 
     int failures = 0;
     bit watching = 0;
     int seed = SEED;
 
-    longint rise_at [4];
-    longint fall_at [4];
-    int rises [4];
-    int falls [4];
+    longint rise_at [OUTPUTS];
+    longint fall_at [OUTPUTS];
+    int rises [OUTPUTS];
+    int falls [OUTPUTS];
 
     distamp_seq dut (
-        .clk    (clk),
-        .pd     (pd),
-        .bias_en(bias_en),
-        .cas_pre(cas_pre),
-        .cas_en (cas_en),
-        .ready  (ready)
+        .clk     (clk),
+        .pd      (pd),
+        .gain_lo (gain_lo),
+        .lp      (lp),
+        .bias_en (bias_en),
+        .cas_pre (cas_pre),
+        .cas_en  (cas_en),
+        .steer_en(steer_en),
+        .lp_en   (lp_en),
+        .ready   (ready)
     );
 
     always #(HALF) clk = ~clk;
 
     function automatic string signal_name(input int index);
         case (index)
-            BIAS_EN: return "bias_en";
-            CAS_EN:  return "cas_en";
-            CAS_PRE: return "cas_pre";
-            default: return "ready";
+            BIAS_EN:  return "bias_en";
+            CAS_EN:   return "cas_en";
+            CAS_PRE:  return "cas_pre";
+            STEER_EN: return "steer_en";
+            LP_EN:    return "lp_en";
+            default:  return "ready";
         endcase
     endfunction
 
     function automatic logic level(input int index);
         case (index)
-            BIAS_EN: return bias_en;
-            CAS_EN:  return cas_en;
-            CAS_PRE: return cas_pre;
-            default: return ready;
+            BIAS_EN:  return bias_en;
+            CAS_EN:   return cas_en;
+            CAS_PRE:  return cas_pre;
+            STEER_EN: return steer_en;
+            LP_EN:    return lp_en;
+            default:  return ready;
         endcase
     endfunction
 
@@ -92,10 +106,12 @@ module distamp_seq_tb;
         end
     endtask
 
-    always @(bias_en) note(BIAS_EN);
-    always @(cas_en)  note(CAS_EN);
-    always @(cas_pre) note(CAS_PRE);
-    always @(ready)   note(READY);
+    always @(bias_en)  note(BIAS_EN);
+    always @(cas_en)   note(CAS_EN);
+    always @(cas_pre)  note(CAS_PRE);
+    always @(ready)    note(READY);
+    always @(steer_en) note(STEER_EN);
+    always @(lp_en)    note(LP_EN);
 
     // precharge interlock, at every change of either signal
     always @(cas_pre or cas_en)
@@ -103,7 +119,7 @@ module distamp_seq_tb;
             fail("cas_pre", $sformatf("is %b while cas_en is %b", cas_pre, cas_en));
 
     task automatic clear_history;
-        for (int index = 0; index < 4; index++) begin
+        for (int index = 0; index < OUTPUTS; index++) begin
             rises[index] = 0;
             falls[index] = 0;
             rise_at[index] = -1;
@@ -142,55 +158,90 @@ module distamp_seq_tb;
                  rising ? "rose" : "fell", count, ns(seen), ns(expected), n));
     endtask
 
+    // a mode output rises once at the load edge when its pin was high there, and never otherwise
+    task automatic expect_mode(input int index, input logic pin, input longint release_at,
+                               input bit clock_high);
+        if (pin)
+            expect_edge(index, 1, release_at, clock_high, MODE_EDGE);
+        else if (rises[index] != 0)
+            fail(signal_name(index), $sformatf("rose %0d times with its pin low at the load edge",
+                 rises[index]));
+    endtask
+
     task automatic expect_quiet(input string when);
-        for (int index = 0; index < 4; index++)
+        for (int index = 0; index < OUTPUTS; index++)
             if (rises[index] != 0 || level(index) !== 1'b0)
                 fail(signal_name(index), $sformatf("is %b and rose %0d times %s",
                      level(index), rises[index], when));
     endtask
 
-    // release pd at a phase after a rising clock edge and check the whole sequence
-    task automatic wake(input longint phase, input bit report);
+    // release pd at a phase after a rising clock edge and check the whole sequence. the pins are set
+    // to modes, {lp, gain_lo}, at the release, or to their complement when late is set and to modes
+    // 1 ps before the load edge. toggling set flips both pins 1 ps after the load edge and 1 ps on
+    // either side of every later edge.
+    task automatic wake(input longint phase, input logic [1:0] modes, input bit late, input bit toggling,
+                        input bit report);
         longint release_at;
+        longint load_at;
+        longint end_at;
         bit clock_high;
 
         go_to_phase(phase);
         expect_quiet("in power-down");
         clear_history();
+        {lp, gain_lo} = late ? ~modes : modes;
         pd = 1'b0;
         release_at = $time;
         clock_high = clk;
+        load_at = edge_time(release_at, clock_high, MODE_EDGE);
+        end_at = edge_time(release_at, clock_high, READY_EDGE) + 3 * PERIOD;
 
-        #(edge_time(release_at, clock_high, READY_EDGE) - $time + 3 * PERIOD);
+        if (late) begin
+            #(load_at - 1 - $time);
+            {lp, gain_lo} = modes;
+        end
+        #(load_at + 1 - $time);
+        if (toggling) begin
+            {lp, gain_lo} = ~{lp, gain_lo};
+            for (int n = MODE_EDGE + 1; n < READY_EDGE + 3; n++) begin
+                #(edge_time(release_at, clock_high, n) - 1 - $time);
+                {lp, gain_lo} = ~{lp, gain_lo};
+                #2;
+                {lp, gain_lo} = ~{lp, gain_lo};
+            end
+        end
+        #(end_at - $time);
 
         expect_edge(BIAS_EN, 1, release_at, clock_high, BIAS_EDGE);
         expect_edge(CAS_EN,  1, release_at, clock_high, CAS_EN_EDGE);
         expect_edge(CAS_PRE, 1, release_at, clock_high, CAS_PRE_EDGE);
         expect_edge(CAS_PRE, 0, release_at, clock_high, CAS_PRE_FALL_EDGE);
         expect_edge(READY,   1, release_at, clock_high, READY_EDGE);
-        for (int index = 0; index < 4; index++)
+        expect_mode(STEER_EN, modes[0], release_at, clock_high);
+        expect_mode(LP_EN,    modes[1], release_at, clock_high);
+        for (int index = 0; index < OUTPUTS; index++)
             if (index != CAS_PRE && falls[index] != 0)
                 fail(signal_name(index), $sformatf("fell %0d times while awake", falls[index]));
-        if ({ready, cas_pre, cas_en, bias_en} !== 4'b1011)
-            fail("outputs", $sformatf("read ready cas_pre cas_en bias_en = %b%b%b%b once awake",
-                 ready, cas_pre, cas_en, bias_en));
+        if ({lp_en, steer_en, ready, cas_pre, cas_en, bias_en} !== {modes, 4'b1011})
+            fail("outputs", $sformatf({"read lp_en steer_en ready cas_pre cas_en bias_en = %b%b%b%b%b%b ",
+                 "once awake, with modes %b"}, lp_en, steer_en, ready, cas_pre, cas_en, bias_en, modes));
 
         if (report)
-            $display("release %s after a rising edge: ready %s later", ns(phase),
+            $display("release %s after a rising edge, modes %b: ready %s later", ns(phase), modes,
                      ns(rise_at[READY] - release_at));
     endtask
 
     // raise pd and check that every high output fell in that same time step
     task automatic sleep(input string step);
-        logic [3:0] earlier;
+        logic [OUTPUTS-1:0] earlier;
         longint raised_at;
 
-        for (int index = 0; index < 4; index++) earlier[index] = level(index);
+        for (int index = 0; index < OUTPUTS; index++) earlier[index] = level(index);
         clear_history();
         pd = 1'b1;
         raised_at = $time;
         #1;
-        for (int index = 0; index < 4; index++) begin
+        for (int index = 0; index < OUTPUTS; index++) begin
             if (level(index) !== 1'b0)
                 fail(signal_name(index), $sformatf("is %b 1 ps after pd rose %s", level(index), step));
             else if (earlier[index] === 1'b1 && fall_at[index] != raised_at)
@@ -199,7 +250,8 @@ module distamp_seq_tb;
         end
     endtask
 
-    // release at a phase, then raise pd some time after gated edge number step (0 is the release)
+    // release at a phase with both pins high, then raise pd some time after gated edge number step
+    // (0 is the release)
     task automatic interrupt(input longint release_phase, input int step, input longint delay);
         longint release_at;
         bit clock_high;
@@ -208,6 +260,7 @@ module distamp_seq_tb;
         go_to_phase(release_phase);
         expect_quiet("in power-down");
         clear_history();
+        {lp, gain_lo} = 2'b11;
         pd = 1'b0;
         release_at = $time;
         clock_high = clk;
@@ -228,9 +281,11 @@ module distamp_seq_tb;
     endfunction
 
     longint phases [] = '{1, 10, 100, 1_000, 2_500, 4_900, 4_999, 5_001, 5_100, 7_500, 9_900, 9_990, 9_999};
+    longint mode_phases [] = '{1, 4_999, 5_001, 9_999};
     longint first_delays [] = '{1, 1_500, 2_999};
     longint step_delays [] = '{1, 2_500, 4_999, 5_001, 9_999};
     longint short_sleeps [] = '{1, 100, 1_000, 4_000, 12_000};
+    logic [1:0] mode_chain [] = '{2'b00, 2'b11, 2'b01, 2'b10, 2'b00};
 
     initial begin
         clear_history();
@@ -242,9 +297,40 @@ module distamp_seq_tb;
 
         $display("fixed release phases");
         foreach (phases[index]) begin
-            wake(phases[index], 1);
+            wake(phases[index], 2'b00, 0, 0, 1);
             sleep("after wake-up");
             #(2 * PERIOD);
+        end
+
+        // every mode with steady pins, with pins set just before the load edge, and with pins toggled
+        // while awake, at phases near both clock edges; the pins stay high in power-down
+        $display("modes latched at the load edge");
+        for (int modes = 0; modes < 4; modes++)
+            foreach (mode_phases[index]) begin
+                wake(mode_phases[index], modes, 0, 0, index == 0);
+                sleep("after wake-up");
+                {lp, gain_lo} = 2'b11;
+                #(2 * PERIOD);
+                wake(mode_phases[index], modes, 1, 0, 0);
+                sleep("after wake-up");
+                wake(mode_phases[index], modes, 0, 1, 0);
+                sleep("after wake-up");
+                {lp, gain_lo} = 2'b11;
+                #(2 * PERIOD);
+            end
+
+        // pins changed while awake act at the next wake-up, and only then
+        $display("pins changed while awake");
+        for (int index = 0; index + 1 < mode_chain.size(); index++) begin
+            wake(2_000, mode_chain[index], 0, 0, 0);
+            #(PERIOD / 3);
+            {lp, gain_lo} = mode_chain[index + 1];
+            #(2 * PERIOD);
+            if ({lp_en, steer_en} !== mode_chain[index])
+                fail("modes", $sformatf("read %b%b after the pins changed to %b while awake, expected %b",
+                     lp_en, steer_en, mode_chain[index + 1], mode_chain[index]));
+            sleep("after wake-up");
+            #(PERIOD / 2);
         end
 
         // the release at 7 ns leaves 3 ns to the first edge
@@ -257,21 +343,24 @@ module distamp_seq_tb;
 
         $display("repeated wakes with short sleeps");
         foreach (short_sleeps[index]) begin
-            wake(2_000, 0);
+            wake(2_000, 2'b11, 0, 0, 0);
             sleep("after wake-up");
-            wake(phase_after(short_sleeps[index]), 0);
+            wake(phase_after(short_sleeps[index]), 2'b01, 0, 0, 0);
             sleep("after wake-up");
-            wake(phase_after(short_sleeps[index]), 0);
+            wake(phase_after(short_sleeps[index]), 2'b10, 0, 0, 0);
             sleep("after wake-up");
         end
 
-        $display("%0d wakes at random phases, seed %0d", RANDOM_WAKES, SEED);
+        $display("%0d wakes at random phases and modes, seed %0d", RANDOM_WAKES, SEED);
         for (int count = 0; count < RANDOM_WAKES; count++) begin
             longint phase;
+            logic [1:0] modes;
             phase = 1 + $unsigned($random(seed)) % (PERIOD - 1);
             if (phase == HALF) phase += 1;
-            wake(phase, 0);
+            modes = $random(seed);
+            wake(phase, modes, 0, count % 2, 0);
             sleep("after wake-up");
+            {lp, gain_lo} = $random(seed);
             #(1 + $unsigned($random(seed)) % (3 * PERIOD));
         end
 
