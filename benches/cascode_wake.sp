@@ -6,13 +6,13 @@ cascode bias settling after cas_en, with the core's load and the vcas decoupling
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
 
-* the sequencer's order from 50 ohm with 100 ps edges: bias_en at 5 ns, cas_en one cycle later,
-* cas_pre one cycle after that for two cycles
+* the sequencer's order from 50 ohm with 100 ps edges: bias_en and cas_en at 5 ns, cas_pre one
+* cycle later for two cycles
 vbias_en bias_en_source 0 pwl(0 0 5n 0 5.1n {vdd})
 rbias_en bias_en_source bias_en 50
-vcas_en cas_en_source 0 pwl(0 0 15n 0 15.1n {vdd})
+vcas_en cas_en_source 0 pwl(0 0 5n 0 5.1n {vdd})
 rcas_en cas_en_source cas_en 50
-vcas_pre cas_pre_source 0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0)
+vcas_pre cas_pre_source 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0)
 rcas_pre cas_pre_source cas_pre 50
 
 * the core with its gates on vgb and its drains on vdd, as at the amplifier's operating point

@@ -10,9 +10,10 @@ iiref 0 iref 100u
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclock clock_source clk 50
 
-* released at the wake deck's phase, so the precharge runs from the edge at 60 ns to the one at 80 ns,
-* and raised again 5.2 ns into it
-vpd pd_source 0 pwl(0 {vdd} 14.85n {vdd} 14.95n 0 65.2n 0 65.3n {vdd})
+* released at the wake deck's phase, so the precharge runs from the edge at 50 ns to the one at 70 ns,
+* or from 40 ns to 60 ns where the clock gate's pulse at release is counted, and raised again at 55.2 ns,
+* inside it either way
+vpd pd_source 0 pwl(0 {vdd} 14.85n {vdd} 14.95n 0 55.2n 0 55.3n {vdd})
 rpd pd_source pd 50
 
 * modes, static pins

@@ -9,12 +9,17 @@ vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclock clock_source clk 50
 
 * pd's 100 ps fall starts 0.2 ns after the falling clock edge at 15 ns, so the first counted edge
-* is the rising edge at 20 ns and ready is designed for 75 ns after release
+* is the rising edge at 20 ns and ready is designed for 65 ns after release
 .param release = 15.2n
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 rpd pd_source pd 50
 
-xseq clk pd bias_en cas_pre cas_en ready vdd 0 distamp_seq
+* both mode pins high from 50 ohm, so that the mode register loads and drives its loads
+vmode mode_source 0 {vdd}
+rgain_lo mode_source gain_lo 50
+rlp mode_source lp 50
+
+xseq clk pd gain_lo lp bias_en cas_pre cas_en steer_en lp_en ready vdd 0 distamp_seq
 
 * gate loads as in the amplifier, each device with its drain and source on its own rail
 * bias_en drives the bias mirror's inverter, reference and fold switches, pull-up and foot
@@ -36,6 +41,12 @@ xen_ensw 0 cas_en 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd
 xpre_pren 0 cas_pre 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ xpren
 xpre_prep vdd cas_pre vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xprep
 xpre_presw 0 cas_pre 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ xpresw
+
+* steer_en and lp_en, each on an inverter's gate as the mode switches' drive
+xsteer_n 0 steer_en 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steer_en inverter
+xsteer_p vdd steer_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steer_en inverter
+xlp_n 0 lp_en 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lp_en inverter
+xlp_p vdd lp_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lp_en inverter
 
 * ready leaves the IP at its pin, and a kit inverter stands for the gate that receives it
 xreceiver ready 0 0 vdd vdd ready_bar sky130_fd_sc_hd__inv_1

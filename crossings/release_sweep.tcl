@@ -1,5 +1,12 @@
 set config signoff/distamp.toml
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
+
+# --schematic simulates every block as its schematic, for a design whose layouts are being redrawn
+set views {}
+if {[lindex $argv 0] eq "--schematic"} {
+    set views --schematic
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] > 0} {
     set corners $argv
 }
@@ -35,7 +42,7 @@ foreach corner $corners {
     puts stderr "release_sweep: wake at $corner, [llength $releases] releases"
 
     # signoff exits non-zero when a row misses, so its output is read either way
-    set command [list signoff sim $config wake --corner $corner --samples 0 -j 1 \
+    set command [list signoff sim $config wake --corner $corner --samples 0 -j 1 {*}$views \
         --at release=[join $releases ,] --out $folder]
     catch {exec {*}$command 2>@1} output
     set handle [open $folder.log w]

@@ -12,13 +12,10 @@ module distamp_seq (
 );
 
     // cycles spent in each step, at the 100 MHz bench clock
-    localparam int BIAS_CYCLES      = 1;
     localparam int PRECHARGE_CYCLES = 2;
     localparam int SETTLE_CYCLES    = 1;
 
-    localparam int MOST_CYCLES = BIAS_CYCLES > PRECHARGE_CYCLES
-        ? (BIAS_CYCLES > SETTLE_CYCLES ? BIAS_CYCLES : SETTLE_CYCLES)
-        : (PRECHARGE_CYCLES > SETTLE_CYCLES ? PRECHARGE_CYCLES : SETTLE_CYCLES);
+    localparam int MOST_CYCLES = PRECHARGE_CYCLES > SETTLE_CYCLES ? PRECHARGE_CYCLES : SETTLE_CYCLES;
     localparam int COUNT_WIDTH = MOST_CYCLES > 1 ? $clog2(MOST_CYCLES) : 1;
 
     // state bits are the outputs and a settle flag: {settle, ready, cas_pre, cas_en, bias_en}
@@ -26,8 +23,8 @@ module distamp_seq (
     // cas_pre rise some tens of picoseconds before cas_en. pd resets both flops at once, so on
     // transistors cas_pre can stay high some tens of picoseconds after cas_en falls. cascode_bias
     // feeds its precharge boost only while cas_en is high, which makes that overlap harmless.
+    // bias_en rises with cas_en, because vgb is held in power-down and the precharge waits a cycle.
     localparam logic [4:0] IDLE      = 5'b00000;
-    localparam logic [4:0] BIAS      = 5'b00001;
     localparam logic [4:0] ENABLE    = 5'b00011;
     localparam logic [4:0] PRECHARGE = 5'b00111;
     localparam logic [4:0] SETTLE    = 5'b10011;
@@ -66,14 +63,8 @@ module distamp_seq (
         case (state)
             IDLE: begin
                 count_next = '0;
-                if (sync_second) state_next = BIAS;
+                if (sync_second) state_next = ENABLE;
             end
-
-            BIAS:
-                if (count == COUNT_WIDTH'(BIAS_CYCLES - 1)) begin
-                    state_next = ENABLE;
-                    count_next = '0;
-                end
 
             ENABLE: begin
                 state_next = PRECHARGE;
@@ -103,7 +94,7 @@ module distamp_seq (
     end
 
     // mode register
-    // the pins are taken on the edge that leaves IDLE, the one that raises bias_en, so the steering
+    // the pins are taken on the edge that leaves IDLE, the one that raises bias_en and cas_en, so the steering
     // cascodes are on before the vcas precharge starts and vsteer charges with vcas. a pin that
     // changes later acts at the next wake-up.
     always_ff @(posedge gated_clk or posedge pd) begin

@@ -7,7 +7,7 @@ module distamp_seq_tb;
 
     // sequence as gated clock edges after release, the first edge being 1
     localparam int SYNC_STAGES      = 2;
-    localparam int BIAS_CYCLES      = 1;
+    localparam int BIAS_CYCLES      = 0;
     localparam int PRECHARGE_CYCLES = 2;
     localparam int SETTLE_CYCLES    = 1;
 
