@@ -75,6 +75,15 @@ Pins on no metal
 Delay buffers against Magic's rules
    The routed block failed Magic's DRC with eight licon.8a markers, two inside each of the four clkdlybuf4s15_1 output buffers (``signoff run signoff/distamp_seq.toml``). Cause: the kit's own layout of that cell. Fix: the flow keeps every clkdlybuf4s cell out and takes buf_1 for the output buffers.
 
+Ready at the end of the precharge
+   With bias_en and cas_en at edge 3 and ready raised at edge 6, the edge at which cas_pre falls, ready came 56.0 ns after release at ss_cold and ss_hot and 45.7 to 45.8 ns at tt and the fast corners, and the tone was within 1 dB 6.9 ns before it at ss_cold (wake bench at the five corners, ``signoff sim signoff/distamp.toml wake --schematic`` in a copy of the project with that sequencer routed). vcas, however, was still 41.0 mV from its final value at ss_cold and 35.8 mV at ss_hot 30 ns after cas_en, against the 20 mV of the cascode bias's row (a copy of ``benches/cascode_wake.sp`` with the drive times as deck parameters, ``signoff sim`` on a copy of the cascode bias's configuration, extracted cascode bias). Cause: at the slow corners the precharge follower has not brought vcas to the main stack's level by the end of its two cycles, and the main stack takes the rest slowly. Fix: none in the sequencer. ready stays one cycle after cas_pre falls, at edge 7, where vcas is within 14.2 mV at ss_cold and 19.7 mV at ff_hot. A ready at edge 6 needs a cascode bias that settles within 20 mV 30 ns after cas_en.
+
+One precharge cycle
+   A precharge of one cycle, with bias_en and cas_en together, left vcas 283 mV from its final value at ss_cold, 209 mV at ss_hot and 51 mV at tt 40 ns after cas_en, against 14.2, 9.7 and 2.9 mV with two cycles (the same copy of the cascode wake deck). Cause: one cycle brings vcas only to 0.80 V at ss_cold, against 1.316 V final, and the main stack then takes the rest slowly. Fix: two precharge cycles are kept.
+
+Toggled pins that hung the bench
+   The first version of the mode cases in the self-checking bench stopped at its watchdog. Cause: the loop that toggles the pins ran one edge past the time at which the wake ends, so the remaining delay was negative, and Icarus took it as a huge unsigned delay. Fix: the loop ends two cycles after ready, before the wake's last check.
+
 Measurement
 -----------
 

@@ -443,14 +443,14 @@ The amplifier's configuration, ``signoff/distamp.toml``, extracts the core with 
 Routed sequencer
 ================
 
-The sequencer is not drawn by hand. ``make seq-route`` runs the kit's stock OpenROAD flow on ``rtl/distamp_seq.sv`` into ``build/seq_route`` and writes ``build/seq/distamp_seq.gds`` from its routed GDS, with each pin drawn on its metal and the ports labelled clk, pd, bias_en, cas_pre, cas_en, ready, vdd and vss. The block is 60 um by 60 um with a 50 um by 50 um core of 18 standard-cell rows, of which the logic cells cover 462 um2 (19%). The signal pins leave on metal2 at the bottom edge (bias_en, cas_pre) and on metal3 at the side edges (clk, pd, cas_en, ready). The grid has metal1 rails along the rows, three metal4 straps and three metal5 stripes, which carry the vdd and vss labels.
+The sequencer is not drawn by hand. ``make seq-route`` runs the kit's stock OpenROAD flow on ``rtl/distamp_seq.sv`` into ``build/seq_route`` and writes ``build/seq/distamp_seq.gds`` from its routed GDS, with each pin drawn on its metal and the ports labelled clk, pd, gain_lo, lp, bias_en, cas_pre, cas_en, steer_en, lp_en, ready, vdd and vss. The block is 60 um by 60 um with a 50 um by 50 um core of 18 standard-cell rows, of which the logic cells cover 475 um2 (19%). The signal pins leave on metal2 at the bottom edge (clk, pd, ready, gain_lo, steer_en, lp, lp_en) and on metal3 at the right edge (bias_en, cas_en, cas_pre). The grid has metal1 rails along the rows, three metal4 straps and three metal5 stripes, which carry the vdd and vss labels.
 
 .. image:: plots/distamp_seq_layout.png
    :alt: Layout of the routed sequencer
 
 The image is written by ``make seq-png`` from ``build/seq/distamp_seq.gds`` with the same layers as the core's (metal5 hidden).
 
-The block holds 44 logic cells, 30 tap cells and 280 fill cells. Every instance has its VPWR on vdd and its VGND on vss in the routed database, the clock gate included, which ``flow/run.tcl`` checks in the final DEF and database. ``signoff/distamp.toml`` lists distamp_seq with this GDS as its layout and the netlist written from ``6_final.v`` as its schematic, with capacitance extracted. The tap and fill cells hold no device, so the schematic leaves them out, and LVS sees their wells and taps on the rails. ``signoff run signoff/distamp_seq.toml -j 2`` passes DRC in KLayout and Magic and LVS, and its row holds the extracted block to the designed count of clock edges from release to ready (Sequencer, Block sign-off).
+The block holds 40 logic cells, 30 tap cells and 262 fill cells. Every instance has its VPWR on vdd and its VGND on vss in the routed database, the clock gate included, which ``flow/run.tcl`` checks in the final DEF and database. ``signoff/distamp.toml`` lists distamp_seq with this GDS as its layout and the netlist written from ``6_final.v`` as its schematic, with capacitance extracted. The tap and fill cells hold no device, so the schematic leaves them out, and LVS sees their wells and taps on the rails. ``signoff run signoff/distamp_seq.toml -j 2`` passes DRC in KLayout and Magic and LVS, and its row holds the extracted block to the designed count of clock edges from release to ready (Sequencer, Block sign-off).
 
 Cascode bias
 ============
@@ -500,7 +500,7 @@ The schematic follows what is drawn, with the same devices and values:
 Row and results
 ---------------
 
-The row vcas_settle holds the error of vcas against its final value 40 ns after cas_en rises, when ready is asserted, to at most 20 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold. ``benches/cascode_wake.sp`` holds the block with the schematic core as its load on icas and vcas (the core's gates on vgb and drains on vdd, 100 uA into iref) and the decoupling block on vgb and vcas. bias_en, cas_en and cas_pre come from 50 ohm with 100 ps edges in the sequencer's order: bias_en at 5 ns, cas_en at 15 ns, and cas_pre from 25 ns to 45 ns, so that cas_pre falls 30 ns after cas_en as it does at wake-up. The final value is the mean of vcas from 395 ns to 415 ns.
+The row vcas_settle holds the error of vcas against its final value 40 ns after cas_en rises, when ready is asserted, to at most 20 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold. ``benches/cascode_wake.sp`` holds the block with the schematic core as its load on icas and vcas (the core's gates on vgb and drains on vdd, 100 uA into iref) and the decoupling block on vgb and vcas. bias_en, cas_en and cas_pre come from 50 ohm with 100 ps edges in the sequencer's order: bias_en and cas_en at 5 ns, and cas_pre from 15 ns to 35 ns, so that cas_pre falls 30 ns after cas_en as it does at wake-up. The figures below were taken with the former order, bias_en 10 ns ahead of cas_en. With the present order the row reads 2.916 mV at tt, 9.744 mV at ss_hot, 14.241 mV at ss_cold, 19.695 mV at ff_hot and 15.475 mV at ff_cold (``signoff sim signoff/cascode_bias.toml cascode_wake --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 1``, extracted cascode bias). The final value is the mean of vcas from 395 ns to 415 ns.
 
 During the precharge the join is open, so the main stack sets icas by itself within a few nanoseconds. A pair compares vcas with icas, its tail draws eight times icas from a copy of the main stack, and the output side of its low-vt mirror is the boost, so vcas is driven to the main stack's own level at every corner. The boost reaches vcas through a switch with an inverter of its own on cas_en, which opens ahead of en_off, and it is fed through the switch on en_off. When cas_pre falls, the boost's gate is pulled to its source, the join closes and the main stack holds vcas.
 
