@@ -189,9 +189,9 @@ The sweep is run by hand, never in CI, with ``make crossings-release``, which ca
    signoff sim signoff/distamp.toml wake --corner CORNER --samples 0 -j 1 \
        --at release=14.50n,14.55n,...,24.00n --out build/crossings/release/CORNER
 
-and prints wake_ns, ready_ns and tone_ns for every release, then the slowest release of each corner and of all corners. A release that gives no figures is listed as failed and makes the script exit with an error.
+and prints wake_ns, ready_ns and tone_ns for every release, then the slowest release of each corner and of all corners. A release that gives no figures is listed as failed and makes the script exit with an error. Given ``--schematic`` as its first argument, the script passes it to every run, so that every block is simulated as its schematic.
 
-The sweep was run before the trim search and the drawn core were in the design, so every figure in its tables is from the schematic (the cells' SPICE with estimated wire loads) with the trim code at its nominal 4, from one run of the script at each of tt, ss_hot, ss_cold, ff_hot and ff_cold (``tclsh crossings/release_sweep.tcl CORNER``, which ``make crossings-release`` runs for all five), 280 runs in all. Every run gave its figures. No phase stopped the sequencer or lost a clock edge, and every wake-up met the 100 ns limit, so the sequencer is unchanged.
+The sweep was run before the trim search and the drawn core were in the design, and before the present sequence (its ready rose at the eighth counted edge), so every figure in its tables is from the schematic (the cells' SPICE with estimated wire loads) with the trim code at its nominal 4, from one run of the script at each of tt, ss_hot, ss_cold, ff_hot and ff_cold (``tclsh crossings/release_sweep.tcl CORNER``, which ``make crossings-release`` runs for all five), 280 runs in all. Every run gave its figures. No phase stopped the sequencer or lost a clock edge, and every wake-up met the 100 ns limit, so the sequencer is unchanged.
 
 .. list-table:: Release phase at each corner
    :header-rows: 1
@@ -402,3 +402,56 @@ release  phase  wake    ready  tone   wake    ready  tone   wake    ready  tone 
 23.50    +8.50  66.94   66.94  44.45  67.09   67.09  49.45  67.10   67.10  50.45  66.88   66.88  42.45  66.87   66.87  42.45
 24.00    +9.00  66.44   66.44  43.95  66.59   66.59  48.95  66.60   66.60  49.95  66.38   66.38  41.95  66.37   66.37  41.95
 =======  =====  ======  =====  =====  ======  =====  =====  ======  =====  =====  ======  =====  =====  ======  =====  =====
+
+Release phase with the present sequence
+---------------------------------------
+
+With bias_en and cas_en raised together, ready rises at the seventh counted edge. The sweep was run again on this sequence, with every block as its schematic because the core's layout is being redrawn (``tclsh crossings/release_sweep.tcl --schematic CORNER``, one corner a run, two runs side by side, 280 runs in all). The sequencer's schematic is the routed block's netlist on the kit's cells, without the wiring capacitance of its extraction. Every run gave its figures, no phase stopped the sequencer or lost a clock edge, and wake_ns equals ready_ns at every release and corner.
+
+.. list-table:: Release phase at each corner, present sequence, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Fastest wake_ns
+     - Slowest wake_ns
+     - Slowest release
+     - Last release counted before the falling edge
+     - wake_ns, releases 19.50 to 20.50 ns
+     - ready after the tone
+   * - tt
+     - 55.76
+     - 65.70
+     - 14.90 ns
+     - 14.85 ns
+     - 60.10 to 61.10
+     - 20.65 ns
+   * - ss_hot
+     - 56.10
+     - 66.05
+     - 14.80 ns
+     - 14.75 ns
+     - 60.35 to 61.35
+     - 17.90 ns
+   * - ss_cold
+     - 56.05
+     - 66.00
+     - 14.85 ns
+     - 14.80 ns
+     - 60.35 to 61.35
+     - 16.90 ns
+   * - ff_hot
+     - 55.65
+     - 65.60
+     - 14.90 ns
+     - 14.85 ns
+     - 60.00 to 61.00
+     - 22.55 ns
+   * - ff_cold
+     - 55.64
+     - 65.59
+     - 14.90 ns
+     - 14.85 ns
+     - 59.99 to 60.99
+     - 21.54 ns
+
+The slowest release of all is 14.80 ns at ss_hot, 66.05 ns, 9.9 ns shorter than the former sequence's slowest. The point where the clock gate's pulse stops being counted lies 0.05 ns later on the schematic sequencer than on the extracted block of the former sweep at every corner, so the wake deck's release at 14.85 ns is counted at tt, ff_hot and ff_cold and reads about 10 ns fast there on the schematic. The deck's release was chosen on the extracted block, which the sign-off simulates, and is left unchanged until the sweep can run on the extracted blocks again. The tone is within 1 dB 16.9 ns (ss_cold) to 22.6 ns (ff_hot) before ready at every release. The per-release figures are in ``build/crossings/release/CORNER.log`` of the run and are not copied here.

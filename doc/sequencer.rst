@@ -235,6 +235,8 @@ The tables below come from ``signoff sim signoff/distamp.toml wake --corner tt,s
 
 The worst corner is ss_cold. Its present timeline is: release at 0, the first counted edge 5.15 ns later, the second synchronizer edge at 15.15 ns, bias_en and cas_en at 26.3 ns, cas_pre from 36.1 to 56.0 ns, the tone within 1 dB at 49.1 ns, ready at 66.0 ns, and vcas within 1 % at 72.7 ns. The tone settles 13.0 ns after cas_pre rises at ss_cold and 9.2 ns at tt, so it follows the precharge, and ready comes 16.9 to 22.6 ns after it. wake_ns is ready's at every corner, 10.1 ns shorter than with the former sequence. vcas comes within 1 % (13 mV) of its final value after ready at ss_cold and at both fast corners. At ss_cold it is still rising slowly on the main stack, and at the fast corners it settles from the step of about 20 mV at the end of the precharge. The row vcas_settle of the cascode bias, vcas within 20 mV 40 ns after cas_en, holds at every corner. vgb wakes about 4 mV high at the slow corners and 6.6 to 19.6 mV low at tt and the fast corners, the power-down hold's error in high gain.
 
+After power-on the tone is slower. ``signoff sim signoff/distamp.toml power_on --corner ss_cold --samples 0 -j 1 --schematic`` gives the same sequencer timeline, ready at 66.0 ns, and the tone within 1 dB at 85.1 ns, so wake_ns is the tone's, 14.9 ns inside the specification's 100 ns. vgb starts that wake-up at 0.716 V, 193 mV below its final value, because 3 us of iref alone do not charge it fully, and ready rises 19.1 ns before the tone has settled. This was so with the former sequence too (ready at 76.7 ns and the tone at 89.1 ns with the extracted routed block).
+
 The aim of ready at most 60 ns after release at every corner is not met. It would need ready at edge 6, 30 ns after cas_en, where vcas is still 36 to 41 mV from its final value at the slow corners (Design failures, Ready at the end of the precharge).
 
 Self-checking bench

@@ -94,9 +94,9 @@ module distamp_seq (
     end
 
     // mode register
-    // the pins are taken on the edge that leaves IDLE, the one that raises bias_en and cas_en, so the steering
-    // cascodes are on before the vcas precharge starts and vsteer charges with vcas. a pin that
-    // changes later acts at the next wake-up.
+    // the pins are taken on the edge that leaves IDLE, the one that raises bias_en and cas_en, so
+    // the steering cascodes are on before the vcas precharge starts and vsteer charges with vcas.
+    // a pin that changes later acts at the next wake-up.
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
             steer_en <= 1'b0;
