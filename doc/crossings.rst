@@ -454,4 +454,4 @@ With bias_en and cas_en raised together, ready rises at the seventh counted edge
      - 59.99 to 60.99
      - 21.54 ns
 
-The slowest release of all is 14.80 ns at ss_hot, 66.05 ns, 9.9 ns shorter than the former sequence's slowest. The point where the clock gate's pulse stops being counted lies 0.05 ns later on the schematic sequencer than on the extracted block of the former sweep at every corner, so the wake deck's release at 14.85 ns is counted at tt, ff_hot and ff_cold and reads about 10 ns fast there on the schematic. The deck's release was chosen on the extracted block, which the sign-off simulates, and is left unchanged until the sweep can run on the extracted blocks again. The tone is within 1 dB 16.9 ns (ss_cold) to 22.6 ns (ff_hot) before ready at every release. The per-release figures are in ``build/crossings/release/CORNER.log`` of the run and are not copied here.
+The slowest release of all is 14.80 ns at ss_hot, 66.05 ns, 9.9 ns shorter than the former sequence's slowest. The point where the clock gate's pulse stops being counted lies 0.05 ns later than in the former sweep at every corner (0.10 ns later at ss_cold), so the wake deck's release at 14.85 ns is counted at tt, ff_hot and ff_cold and reads about 10 ns fast there on the schematic. With the extracted routed block and the former sequence the same release took the slow path at tt (wake_ns 76.2 ns, Sequencer, Wake-up with the extracted block), so the deck's release is left unchanged until the sweep can run on the extracted blocks again. The tone is within 1 dB 16.9 ns (ss_cold) to 22.6 ns (ff_hot) before ready at every release. The per-release figures are in ``build/crossings/release/CORNER.log`` of the run and are not copied here.
