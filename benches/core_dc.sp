@@ -6,11 +6,19 @@ distamp_core cell current at dc and cell 1's transadmittance at 1 GHz
 .include ip/decoupling.spice
 .include ip/termination.spice
 
+.param gain_lo = 0
+.param lp = 0
+
 vsupply vdd 0 {vdd}
 iiref 0 iref 100u
 vbias_en bias_en 0 {vdd}
 vcas_en cas_en 0 {vdd}
 vcas_pre cas_pre 0 0
+vlp_en lp_en 0 {vdd * lp}
+vlp lp 0 {vdd * lp}
+
+* the steering gates follow vcas in low gain, as the cascode bias drives them
+esteer vsteer 0 vcas 0 {gain_lo}
 
 * trim held at code 4. The bench choke ties the drain line to vdd at dc, so a trim search here would
 * read no termination and keep an arbitrary code
@@ -37,7 +45,7 @@ ldrain1 tap1 drain1 1
 cdrain1 drain1 short1 1
 vshort1 short1 0 0
 
-xcore gate1 g2 g3 g4 drain1 tap2 tap3 tap4 vcas 0 vgb iref icas bias_en 0 0 vdd 0 distamp_core
+xcore gate1 g2 g3 g4 drain1 tap2 tap3 tap4 vcas vsteer vgb iref icas bias_en lp_en lp vdd 0 distamp_core
 xcasbias icas cas_pre cas_en vcas vdd 0 cascode_bias
 
 .control

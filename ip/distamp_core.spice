@@ -10,6 +10,6 @@ xcell3 g3 d3 vcas vsteer vdd vss gain_cell
 xcell4 g4 d4 vcas vsteer vdd vss gain_cell
 
 * bias
-xbias iref bias_en vgb icas vdd vss bias_mirror
+xbias iref bias_en lp_en lp vgb icas vdd vss bias_mirror
 
 .ends
