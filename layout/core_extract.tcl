@@ -1,4 +1,4 @@
-set ports {g1 g2 g3 g4 d1 d2 d3 d4 vcas vgb iref icas bias_en vdd vss}
+set ports {g1 g2 g3 g4 d1 d2 d3 d4 vcas vsteer vgb iref icas bias_en lp_en lp vdd vss}
 
 proc fail {message} {
     puts stderr "core_extract: $message"
@@ -87,7 +87,9 @@ if {[lsort $drive] ne [lsort $vss_points]} {
 set body {}
 set found {}
 set resistors 0
-foreach line [split [read_file distamp_core_magic.spice] \n] {
+# Magic continues a long port list on + lines
+regsub -all {\n\+} [read_file distamp_core_magic.spice] { } netlist
+foreach line [split $netlist \n] {
     if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
         set found $names
         continue

@@ -51,8 +51,10 @@ proc pitch {l nf} {
 }
 
 # channel tracks in the bias block, metal3
-set track_y {refdrain 3.6 fold 4.5 iref 5.4 bias_en 6.3 bias_off 7.2 pgate 8.1 vgb 9.0
-    lvcas 9.9 icas 10.8 lstack 11.7 lfoot 12.6 holdtop 13.5 holddrain 14.4}
+# holdfull and holdlow share the heights of lstack and lfoot, which end before the hold devices begin
+set track_y {lp_bar 2.7 refdrain 3.6 fold 4.5 iref 5.4 bias_en 6.3 bias_off 7.2 pgate 8.1 vgb 9.0
+    lvcas 9.9 icas 10.8 lstack 11.7 lfoot 12.6 holdtop 13.5 holddrain 14.4 holdfull 11.7 holdlow 12.6
+    pswitched 15.3 lp_en 16.15 lp_off 17.0 lp 17.85}
 array set track_min {}
 array set track_max {}
 
@@ -116,6 +118,22 @@ proc pair_vias {x fingers} {
     return [list $source [expr {min($middle_low, $middle_high)}] $drain]
 }
 
+# terminal vias of a steering strip: odd terminals on the middle node at the lower half, even ones on
+# vdd at the upper half. Returns the cuts of the two paths
+proc steer_vias {x y fingers} {
+    set middle 0
+    set drain 0
+    for {set k 1} {$k < $fingers} {incr k} {
+        set xt [terminal $x $fingers $k]
+        if {$k % 2} {
+            incr middle [finger_via $xt [expr {$y - 1.9}] [expr {$y - 0.5}]]
+        } else {
+            incr drain [finger_via $xt [expr {$y + 0.5}] [expr {$y + 1.9}]]
+        }
+    }
+    return [list $middle $drain]
+}
+
 # terminal vias of a replica group. Its dummy gates are on the group's own gate nets, vgb below and lvcas
 # above, with every dummy terminal on the strip's end source (vss below, the middle node above), so
 # that each dummy is shorted. Odd terminals are sources; the even dummy terminals get metal1 down to
@@ -142,8 +160,9 @@ proc replica_vias {x} {
 
 set row_a 0.0
 set row_b 5.57
-set top 22.5
-set column_pitch 70.0
+set row_c 15.3
+set top 24.5
+set column_pitch 102.0
 set cell_offset 18.9
 set gate_y 3.9
 
@@ -157,6 +176,10 @@ set vgb_trunk {9.0 9.5}
 set sense_trunk {8.0 8.4}
 set lvcas_trunk {9.9 10.4}
 set vcas_trunk {11.0 11.6}
+set vsteer_trunk {12.2 12.8}
+
+# vdd strap for the steering drains, metal4 over the whole row
+set vdd_strap {19.5 24.0}
 
 # metal1 only over the half of each terminal that carries its vias, which halves the drain taps'
 # coupling to the cascode node. The sources of the lower devices are contacted over their whole height,
@@ -180,6 +203,9 @@ for {set k 0} {$k < 4} {incr k} {
     set xres [expr {$xc + 15.7}]
     set xstack [expr {$xres + 4.0}]
     set xmim [expr {$xstack + 12.6}]
+    set xres2 [expr {$xmim + 15.3}]
+    set xstack2 [expr {$xres2 + 4.0}]
+    set xmim2 [expr {$xstack2 + 12.6}]
     set fingers $cell_fingers
     set half [ring_half $fingers]
 
@@ -189,8 +215,12 @@ for {set k 0} {$k < 4} {incr k} {
     place sky130_fd_pr__nfet_01v8 cascode$n $xc $row_b w 4 l 0.15 nf $fingers {*}$half_metal
     set damp [place sky130_fd_pr__res_high_po_5p73 damp$n $xres $row_b l 2.33 viagb 100]
     set mim [place sky130_fd_pr__cap_mim_m3_1 gatecap$n $xmim 5.7 w 20 l 20]
+    place sky130_fd_pr__nfet_01v8 steer$n $xc $row_c w 4 l 0.15 nf $fingers viagt 100 {*}$half_metal
+    set damp2 [place sky130_fd_pr__res_high_po_5p73 steerdamp$n $xres2 $row_b l 2.33 viagb 100]
+    set mim2 [place sky130_fd_pr__cap_mim_m3_1 steercap$n $xmim2 5.7 w 20 l 20]
     dummy_ties $xc $row_a $fingers
     dummy_ties $xc $row_b $fingers
+    dummy_ties $xc $row_c $fingers
 
     # replica group: terminals, the middle node and the drain to the vgb trunk
     replica_vias $xr
@@ -262,6 +292,55 @@ for {set k 0} {$k < 4} {incr k} {
     rect m1 [expr {$xres - 0.3}] [expr {$row_b + 1.0}] [expr {$xres + 0.3}] [lindex $vcas_trunk 1]
     via1 $xres [expr {[lindex $vcas_trunk 0] + 0.3}]
 
+    # steering strip: the middle node reaches the cell's middle plate on metal3 at both sides of the drain
+    # tap, and the drains rise on metal3 to the vdd strap
+    lassign [steer_vias $xc $row_c $fingers] steer_middle_cuts steer_drain_cuts
+    set outer [expr {[terminal $xc $fingers 1] - 0.14}]
+    rect m2 $outer [expr {$row_c - 2.0}] [expr {2 * $xc - $outer}] [expr {$row_c - 0.3}]
+    set outer [expr {[terminal $xc $fingers 2] - 0.14}]
+    rect m2 $outer [expr {$row_c + 0.3}] [expr {2 * $xc - $outer}] [expr {$row_c + 2.0}]
+    set strap_width 0.0
+    set middle_low_cuts 0
+    set middle_high_cuts 0
+    set steer_via2_cuts 0
+    set steer_via3_cuts 0
+    foreach {x1 x2} [list [expr {$xc - 9.3}] [expr {$xc - 1.8}] [expr {$xc + 1.8}] [expr {$xc + 9.3}]] {
+        rect m3 $x1 [expr {$row_a + 0.4}] $x2 [expr {$row_c - 0.35}]
+        incr middle_low_cuts [cut_area via2 [expr {$x1 + 0.1}] [expr {$row_a + 0.5}] [expr {$x2 - 0.1}] [expr {$row_b - 0.45}]]
+        incr middle_high_cuts [cut_area via2 [expr {$x1 + 0.1}] [expr {$row_c - 1.9}] [expr {$x2 - 0.1}] [expr {$row_c - 0.45}]]
+        rect m3 $x1 [expr {$row_c + 0.35}] $x2 [lindex $vdd_strap 1]
+        incr steer_via2_cuts [cut_area via2 [expr {$x1 + 0.1}] [expr {$row_c + 0.45}] [expr {$x2 - 0.1}] [expr {$row_c + 1.9}]]
+        incr steer_via3_cuts [cut_area via3 [expr {$x1 + 0.1}] [expr {[lindex $vdd_strap 0] + 0.3}] [expr {$x2 - 0.1}] [expr {[lindex $vdd_strap 1] - 0.3}]]
+        set strap_width [expr {$strap_width + $x2 - $x1}]
+    }
+
+    # steering gate: the same loop as the cascode's, then on metal2 to its own resistor and capacitor
+    gate_bars $xc $row_c $fingers $x_gate_left $x_gate_right
+    rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_c + 2.16}] [expr {$x_gate_left + 0.15}] [expr {$row_c + 3.45}]
+    rect m1 [expr {$x_gate_left - 0.15}] [expr {$row_c + 3.15}] [expr {$x_gate_right + 0.15}] [expr {$row_c + 3.45}]
+    rect m1 [expr {$x_gate_right - 0.15}] [expr {$row_c - 2.39}] [expr {$x_gate_right + 0.15}] [expr {$row_c + 3.45}]
+    via1 $x_gate_right $row_c
+    rect m2 [expr {$x_gate_right - 0.25}] [expr {$row_c - 0.25}] [expr {$xstack2 + 0.25}] [expr {$row_c + 0.25}]
+    via2 $xstack2 $row_c
+    rect m3 [expr {$xstack2 - 0.25}] $gate_y [expr {$xstack2 + 0.25}] $row_c
+    via2 $xstack2 $gate_y
+    rect m2 [expr {$xres2 - 0.25}] [expr {$gate_y - 0.25}] [expr {$xstack2 + 0.14}] [expr {$gate_y + 0.25}]
+    via1 $xres2 $gate_y
+    via3 $xstack2 [expr {$gate_y + 0.8}]
+    rect m4 [expr {$xstack2 - 0.25}] [expr {$gate_y + 0.55}] [expr {$xmim2 - 10.3}] [expr {$gate_y + 1.05}]
+
+    # steering resistor to vsteer
+    rect m1 [expr {$xres2 - 0.3}] [expr {$row_b + 1.0}] [expr {$xres2 + 0.3}] [lindex $vsteer_trunk 1]
+    via1 $xres2 [expr {[lindex $vsteer_trunk 0] + 0.3}]
+
+    # steering strip's guard ring: the left end of its top side down to the strap on metal3, clear of the
+    # drain risers
+    set ring_y [expr {$row_c + 2.785}]
+    set x_ring [expr {$xc - $half + 0.6}]
+    ring_via [expr {$x_ring - 0.35}] [expr {$x_ring + 0.35}] $ring_y
+    via2 $x_ring $ring_y
+    rect m3 [expr {$x_ring - 0.2}] [expr {$strap_low + 0.1}] [expr {$x_ring + 0.2}] [expr {$ring_y + 0.2}]
+
     # sources down to the strap: a metal2 collector under each strip, with via2 and via3 fields where
     # it crosses the strap
     set collectors {}
@@ -275,7 +354,7 @@ for {set k 0} {$k < 4} {incr k} {
         lappend collectors [expr {$x2 - $x1}] $via2_cuts $via3_cuts
     }
     lappend vss_pins $xc
-    lappend strap_fields [expr {$x_lvcas_left - 0.3}] [lindex $mim 2]
+    lappend strap_fields [expr {$x_lvcas_left - 0.3}] [lindex $mim2 2]
 
     # damping resistor's guard ring down to the strap
     set ring_y [expr {[lindex $damp 1] + 0.085}]
@@ -283,9 +362,16 @@ for {set k 0} {$k < 4} {incr k} {
     rect m2 [expr {$xres - 1.0}] [expr {$strap_low + 0.1}] [expr {$xres + 1.0}] [expr {$strap_high + 0.5}]
     cut_area via2 [expr {$xres - 0.8}] [expr {$strap_low + 0.3}] [expr {$xres + 0.8}] [expr {$strap_high - 0.3}]
 
-    # capacitor bottom plate on metal3 and its metal4 edge, joined to the strap
-    rect m3 [lindex $mim 0] $strap_high [lindex $mim 2] [expr {[lindex $mim 1] + 0.3}]
-    rect m4 [expr {[lindex $mim 2] - 0.5}] $strap_high [lindex $mim 2] [expr {[lindex $mim 1] + 0.3}]
+    set ring_y [expr {[lindex $damp2 1] + 0.085}]
+    ring_tie $xres2 $ring_y [expr {$strap_low + 0.1}]
+    rect m2 [expr {$xres2 - 1.0}] [expr {$strap_low + 0.1}] [expr {$xres2 + 1.0}] [expr {$strap_high + 0.5}]
+    cut_area via2 [expr {$xres2 - 0.8}] [expr {$strap_low + 0.3}] [expr {$xres2 + 0.8}] [expr {$strap_high - 0.3}]
+
+    # capacitor bottom plates on metal3 and their metal4 edges, joined to the strap
+    foreach box [list $mim $mim2] {
+        rect m3 [lindex $box 0] $strap_high [lindex $box 2] [expr {[lindex $box 1] + 0.3}]
+        rect m4 [expr {[lindex $box 2] - 0.5}] $strap_high [lindex $box 2] [expr {[lindex $box 1] + 0.3}]
+    }
 
     if {$k == 0} {
         set first_column_left [expr {$x_lvcas_left - 0.5}]
@@ -296,10 +382,13 @@ for {set k 0} {$k < 4} {incr k} {
         note "path cell_drain mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $drain_cuts metal1_um [format %.2f [expr {($terminals / 2) * 0.23}]] metal2_um [format %.2f [expr {2 * $collector_height}]] via2 $tap_cuts metal3_um $tap_width"
         note "path replica_drain via2 $jumper_cuts"
         note "path replica_source via1 [expr {3 * [cuts via1 0.26 1.4]}] metal2_um [format %.2f $replica_width] via2 $replica_via2 via3 $replica_via3"
+        note "path steer_middle mcon [expr {($terminals / 2 + 1) * [cuts mcon 0.17 1.61]}] via1 $steer_middle_cuts metal2_um [format %.2f $middle_width] via2_strip $middle_high_cuts metal3_um [format %.2f $strap_width] via2_cell $middle_low_cuts"
+        note "path steer_drain mcon [expr {($terminals / 2) * [cuts mcon 0.17 1.61]}] via1 $steer_drain_cuts metal2_um 1.70 via2 $steer_via2_cuts metal3_um [format %.2f $strap_width] via3 $steer_via3_cuts"
     }
 }
 set xlast_mim $xmim
-set xright_mim [lindex $mim 2]
+set xlast_res2 $xres2
+set xright_mim [lindex $mim2 2]
 
 # strip edges: the distance from each active gate to the diffusion's ends
 foreach {device fingers dummies} [list cell $cell_fingers 1 replica $replica_fingers $replica_dummies] {
@@ -331,6 +420,8 @@ via2 [expr {$xbias - 0.5}] [expr {[lindex $lvcas_trunk 0] + 0.25}]
 track_pin vgb [expr {$xbias - 0.5}]
 track_pin lvcas [expr {$xbias - 0.5}]
 pin vcas m2 [expr {$left_end + 0.4}] [expr {[lindex $vcas_trunk 0] + 0.3}]
+rect m2 $left_end [lindex $vsteer_trunk 0] [expr {$xlast_res2 + 0.3}] [lindex $vsteer_trunk 1]
+pin vsteer m2 [expr {$left_end + 0.4}] [expr {[lindex $vsteer_trunk 0] + 0.3}]
 
 # bias nmos row: name, w, l, drain, gate, source
 set nmos_row {
@@ -350,10 +441,16 @@ set nmos_row {
     lbottom 1.5 0.3 lstack lvcas lfoot
     lfoot_a 4 0.15 lfoot bias_en vss
     lfoot_b 4 0.15 lfoot bias_en vss
+    holdinvn 1 0.15 lp_bar lp vss
     holdsw 4 0.15 iref bias_off holdtop
     holdr 0.35 2.48 holdtop - holddrain
-    hold 4 0.15 holddrain iref vss
+    holdsel 4 0.15 holddrain lp_bar holdfull
+    hold 3.8 0.15 holdfull iref vss
+    holdsel_lp 4 0.15 holddrain lp holdlow
+    hold_lp 4.9 0.15 holdlow iref vss
     holdlink 1 0.15 vgb bias_off iref
+    lpinvn 1 0.15 lp_off lp_en vss
+    gaten 1 0.15 pgate lp_off pswitched
 }
 
 set x [expr {$xbias + 1.0}]
@@ -427,17 +524,21 @@ cut_area via2 $x1 [expr {$strap_low + 0.3}] $x2 [expr {$strap_high - 0.3}]
 cut_area via3 $x1 [expr {$strap_low + 0.3}] $x2 [expr {$strap_high - 0.3}]
 set vss_pins [linsert $vss_pins 0 [expr {($x1 + $x2) / 2}]]
 
-# pmos mirror, interdigitated by drain: d diode, r replica, l local cascode, c icas
-set half {r d r r r l r r d r r c r}
-set pattern [concat $half [lreverse $half] $half [lreverse $half]]
-set drain_net {d pgate r vgb l lvcas c icas}
+# pmos mirror, interdigitated by drain: d diode, r replica, l local cascode, c icas, and s the replica
+# units switched off in lp, which sit together at the left end so that their gate bars can be cut from
+# the others
+set half {r d r r l r d r r c r}
+set switched 8
+set pattern [concat [lrepeat $switched s] $half [lreverse $half] $half [lreverse $half]]
+set drain_net {d pgate r vgb l lvcas c icas s vgb}
 set p_row 18.4
 set p_fingers 104
 set p_pitch 0.54
 set p_ring [expr {$p_fingers * $p_pitch / 2 + 0.57}]
 set x_dummy_left [expr {$xnmos_end + 3.0 + 1.11}]
-set xp [expr {$x_dummy_left + 1.11 + $p_ring}]
+set xp [expr {$x_dummy_left + 1.11 + 1.5 + $p_ring}]
 set x_gate_route [expr {$xp + $p_ring + 0.75}]
+set x_switched_route [expr {$xp - $p_ring - 0.75}]
 set x_dummy_right [expr {$x_gate_route + 2.5}]
 
 place sky130_fd_pr__pfet_01v8 mirror $xp $p_row w 4 l 0.25 nf $p_fingers viagt 100
@@ -452,11 +553,20 @@ for {set i 0} {$i <= $p_fingers} {incr i} {
     }
 }
 set first [expr {$xp - ($p_fingers / 2 - 0.5) * $p_pitch}]
-rect m1 [expr {$first + $p_pitch - 0.145}] [expr {$p_row + 2.205}] [expr {$x_gate_route + 0.15}] [expr {$p_row + 2.435}]
-rect m1 [expr {$first - 0.145}] [expr {$p_row - 2.435}] [expr {$x_gate_route + 0.15}] [expr {$p_row - 2.205}]
+set split [expr {$first + 2 * $switched * $p_pitch}]
+rect m1 [expr {$split + $p_pitch - 0.145}] [expr {$p_row + 2.205}] [expr {$x_gate_route + 0.15}] [expr {$p_row + 2.435}]
+rect m1 [expr {$split - 0.145}] [expr {$p_row - 2.435}] [expr {$x_gate_route + 0.15}] [expr {$p_row - 2.205}]
 rect m1 [expr {$x_gate_route - 0.15}] [expr {$p_row - 2.435}] [expr {$x_gate_route + 0.15}] [expr {$p_row + 2.435}]
 via1 $x_gate_route [expr {$p_row - 2.32}]
 riser pgate $x_gate_route [expr {$p_row - 2.32}]
+
+# switched units' gate bars, joined at the left end
+set switched_last [expr {$split - $p_pitch}]
+rect m1 [expr {$x_switched_route - 0.15}] [expr {$p_row + 2.205}] [expr {$switched_last + 0.145}] [expr {$p_row + 2.435}]
+rect m1 [expr {$x_switched_route - 0.15}] [expr {$p_row - 2.435}] [expr {$switched_last - $p_pitch + 0.145}] [expr {$p_row - 2.205}]
+rect m1 [expr {$x_switched_route - 0.15}] [expr {$p_row - 2.435}] [expr {$x_switched_route + 0.15}] [expr {$p_row + 2.435}]
+via1 $x_switched_route [expr {$p_row - 2.32}]
+riser pswitched $x_switched_route [expr {$p_row - 2.32}]
 ring_via [expr {$xp - $p_ring + 0.3}] [expr {$xp + $p_ring - 0.3}] [expr {$p_row + 2.83}]
 rect m1 $x_dummy_left [expr {$p_row + 2.715}] [expr {$xp - $p_ring + 0.3}] [expr {$p_row + 2.945}]
 
@@ -467,10 +577,17 @@ foreach x [list $x_dummy_left $x_dummy_right] side {left right} {
     ring_via [expr {$x - 0.7}] [expr {$x + 0.7}] [expr {$p_row + 2.83}]
 }
 
-# enable inverter and mirror pull-up
+# enable inverters, pull-ups and the switched units' gate switch: name, w, drain, gate, source
 set x [expr {$x_dummy_right + 1.11}]
 set previous 0.0
-foreach {name w drain} {invp 2 bias_off poff 1 pgate} {
+foreach {name w drain gate source} {
+    invp 2 bias_off bias_en vdd
+    poff 1 pgate bias_en vdd
+    lpinvp 2 lp_off lp_en vdd
+    gatep 1 pgate lp_en pswitched
+    lpoff 1 pswitched lp_off vdd
+    holdinvp 2 lp_bar lp vdd
+} {
     set ring 0.79
     set x [expr {$x + $previous + $ring + 1.35}]
     set previous $ring
@@ -479,13 +596,18 @@ foreach {name w drain} {invp 2 bias_off poff 1 pgate} {
     place sky130_fd_pr__pfet_01v8 $name $x $p_row w $w l 0.15 nf 1 viagt 100
     via1 [expr {$x - 0.22}] [expr {$p_row - $h + 0.25}]
     riser $drain [expr {$x - 0.22}] [expr {$p_row - $h + 0.25}]
-    via1 [expr {$x + 0.22}] [expr {$p_row + $h - 0.25}]
+    if {$source eq "vdd"} {
+        via1 [expr {$x + 0.22}] [expr {$p_row + $h - 0.25}]
+    } else {
+        via1 [expr {$x + 0.22}] [expr {$p_row - $h + 0.25}]
+        riser $source [expr {$x + 0.22}] [expr {$p_row - $h + 0.25}]
+    }
     ring_via [expr {$x - 0.6}] [expr {$x + 0.6}] [expr {$p_row + $h + 0.83}]
     rect m1 [expr {$x - 0.3}] [expr {$p_row + $h + 0.205}] [expr {$x + 0.3}] [expr {$p_row + $h + 0.435}]
     set gy [expr {$p_row - $h - 0.32}]
     rect m1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$gx + 0.15}] [expr {$gy + 0.115}]
     via1 $gx $gy
-    riser bias_en $gx $gy
+    riser $gate $gx $gy
 }
 set xpmos_end [expr {$x + $previous + 0.5}]
 
@@ -493,6 +615,21 @@ set xpmos_end [expr {$x + $previous + 0.5}]
 rect nwell [expr {$x_dummy_left - 1.4}] [expr {$p_row - 3.1}] $xpmos_end [expr {$p_row + 3.1}]
 rect m2 [expr {$x_dummy_left - 1.4}] [expr {$p_row + 0.3}] $xpmos_end [expr {$p_row + 3.6}]
 pin vdd m2 [expr {$x_dummy_left}] [expr {$p_row + 3.2}]
+
+# vdd strap on metal4 and metal5 over the row and the mirror. The mirror's supply is stitched to it
+# along its whole length, because the drop along the metal2 alone moved the switched units at the left
+# end against the diode
+set x1 [expr {$x_dummy_left - 1.3}]
+set x2 [expr {$xpmos_end - 0.2}]
+set strap_bottom [lindex $vdd_strap 0]
+set strap_top [lindex $vdd_strap 1]
+rect m4 $left_end $strap_bottom $xpmos_end $strap_top
+rect m5 $left_end $strap_bottom $xpmos_end $strap_top
+set strap_via4 [cut_area via4 [expr {$left_end + 0.3}] [expr {$strap_bottom + 0.3}] [expr {$xpmos_end - 0.3}] [expr {$strap_top - 0.3}]]
+rect m3 $x1 [expr {$p_row + 0.55}] $x2 $strap_top
+set band_via2 [cut_area via2 [expr {$x1 + 0.1}] [expr {$p_row + 0.65}] [expr {$x2 - 0.1}] [expr {$p_row + 3.35}]]
+set band_via3 [cut_area via3 [expr {$x1 + 0.1}] [expr {$strap_bottom + 0.3}] [expr {$x2 - 0.1}] [expr {$strap_top - 0.3}]]
+note "path vdd_strap metal4_um [format %.2f [expr {$strap_top - $strap_bottom}]] metal5_um [format %.2f [expr {$strap_top - $strap_bottom}]] via4 $strap_via4 via3 $band_via3 via2 $band_via2 metal2_um 3.30"
 
 # vss strap
 rect m3 $left_end $strap_low $xpmos_end $strap_high
@@ -521,6 +658,8 @@ foreach {net y} $track_y {
 pin iref m3 [expr {$track_max(iref) + 0.26}] 5.65
 pin bias_en m3 [expr {$track_max(bias_en) + 0.26}] 6.55
 pin icas m3 [expr {$track_max(icas) + 0.26}] 11.05
+pin lp_en m3 [expr {$track_max(lp_en) + 0.26}] [expr {[dict get $track_y lp_en] + 0.25}]
+pin lp m3 [expr {$track_max(lp) + 0.26}] [expr {[dict get $track_y lp] + 0.25}]
 
 select top cell
 port makeall
