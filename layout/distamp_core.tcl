@@ -614,7 +614,6 @@ set xpmos_end [expr {$x + $previous + 0.5}]
 # pmos well and supply
 rect nwell [expr {$x_dummy_left - 1.4}] [expr {$p_row - 3.1}] $xpmos_end [expr {$p_row + 3.1}]
 rect m2 [expr {$x_dummy_left - 1.4}] [expr {$p_row + 0.3}] $xpmos_end [expr {$p_row + 3.6}]
-pin vdd m2 [expr {$x_dummy_left}] [expr {$p_row + 3.2}]
 
 # vdd strap on metal4 and metal5 over the row and the mirror. The mirror's supply is stitched to it
 # along its whole length, because the drop along the metal2 alone moved the switched units at the left
@@ -629,6 +628,8 @@ set strap_via4 [cut_area via4 [expr {$left_end + 0.3}] [expr {$strap_bottom + 0.
 rect m3 $x1 [expr {$p_row + 0.55}] $x2 $strap_top
 set band_via2 [cut_area via2 [expr {$x1 + 0.1}] [expr {$p_row + 0.65}] [expr {$x2 - 0.1}] [expr {$p_row + 3.35}]]
 set band_via3 [cut_area via3 [expr {$x1 + 0.1}] [expr {$strap_bottom + 0.3}] [expr {$x2 - 0.1}] [expr {$strap_top - 0.3}]]
+# the vdd pin sits on the strap between cells 2 and 3, where the steering drains' current divides evenly
+pin vdd m4 [expr {$left_end + 2 * $column_pitch - 4.0}] [expr {($strap_bottom + $strap_top) / 2}]
 note "path vdd_strap metal4_um [format %.2f [expr {$strap_top - $strap_bottom}]] metal5_um [format %.2f [expr {$strap_top - $strap_bottom}]] via4 $strap_via4 via3 $band_via3 via2 $band_via2 metal2_um 3.30"
 
 # vss strap
