@@ -15,6 +15,9 @@ Cell current over corners
 vgb in power-down
    The first hold device held vgb 17 to 39 mV above its active level. Cause: the hold device (a 3.5 um finger behind a 1 um switch) did not match the replica's finger and drain voltage. Fix: one 4 um cell finger, a 4 um switch, and a 3.8 kohm resistor that puts the hold device's drain at the cells' level. vgb now stays within 16 mV.
 
+vgb hold in each mode
+   With one hold device of 4 um and a second of 5.14 um for lp (the 18 to 14 ratio), vgb in power-down read 5.7 mV low at tt in high gain and 7.6 mV low in lp, and 38.3 mV low at ff_cold in lp (``signoff sim signoff/distamp_core.toml hold_dc --schematic`` at tt, ss_hot, ff_hot and ff_cold). Cause: the switch in series with each device and the drain voltage set by the 3.8 kohm resistor also move the held vgs, not the current density alone. Fix: widths set at tt, 3.8 um in high gain and 4.9 um in lp, which hold vgb within 0.2 mV at tt. The other corners stay far from that: 15.7, -8.0 and -10.9 mV at ss_hot, ff_hot and ff_cold in high gain, and 12.6, 5.3 and -31.6 mV in lp. In lp at ff_cold the 4.9 um device holds 45 mV below the 3.8 um one where the replica moves only 24 mV between the modes, so the error there is still open.
+
 Negative input conductance
    The 200 ohm damping resistor alone gave a least Rollett K of 0.73 near 8 GHz. Cause: the cascode gate reached its decoupling only through the resistor, so the common-gate device fed back into the gate line. Fix: a local 0.8 pF MIM capacitor at each cascode gate. K is now at least 3.6.
 
@@ -131,6 +134,12 @@ Ground via stack left out
 
 Re(Y21) on the core's extraction with resistance
    On signoff's own extraction with resistance, the cells read 2.6 to 4.4 % below the schematic core and cell 1's Re(Y21) at 1 GHz about 9 % below, at tt and ff_hot (``signoff run signoff/distamp_core.toml -j 2``). Cause: Magic's tech file puts the kit's diffusion contacts (185 ohm a licon cut) and the diffusion's sheet resistance in series with every finger, about 44 ohm at each finger's source, while the kit's device model already carries that resistance in rdsw, and that extraction keeps one vss label as the only port. A first extraction of the project's own, with the contacts alone at 0 and the one port kept, still read Re(Y21) 3.40 % low at tt and 2.61 % at ff_hot, from the sheet resistance (0.91 %) and the strap carrying every column's current to column 3 (0.8 %). Fix: the configuration signs off on the project's own extraction (the ``extracted`` key), with the diffusion's contacts and sheet resistance at 0 and every column's vss pin a port. Re(Y21) now reads 1.68 % low at tt and 0.75 % at ff_hot.
+
+Steering gates on vss
+   The first drawing with the steering cascodes failed LVS with every steering capacitor's top plate and resistor end on vss (``signoff extract signoff/distamp_core.toml distamp_core``). Cause: the steering strip's guard ring was contacted on metal1 along its left side, and the strip's top gate bar crosses that side on metal1 on its way to the gate loop. Fix: the ring is contacted at the left end of its top side, which no gate bar crosses, and drops to the strap on metal3.
+
+Supply drop in low gain
+   With the vdd pin on the mirror's supply at the right end of the row, the extracted cells carried 1.25 % more than the schematic's into their drain taps in low gain at tt, and 3.45 % at ff_hot, against 0.13 % and 2.11 % in high gain. Setting the vdd resistors of the extraction to 1 mohm took low gain to 0.39 % at tt. Cause: the steering drains' 9 to 11 mA ran the length of the vdd strap to the pin, which lowered the steering devices' drains. Fix: the pin on the strap between cells 2 and 3, which gives 0.41 % at tt. At ff_hot low gain still reads 2.4 to 2.5 % high and its four current rows are open.
 
 Set-up, faults and release phase
 --------------------------------

@@ -3,7 +3,7 @@ Drawn core
 
 The core (the four gain cells and the bias mirror of ``ip/distamp_core.spice``) is drawn by one Magic script, ``layout/distamp_core.tcl``, from the kit's device generators. ``make layout`` runs it in batch and writes ``build/layout/distamp_core.gds``, with the cut counts, widths and strip edges of the drawing in ``build/layout/distamp_core.paths`` beside it. The script places generator cells and paints its own wires on local interconnect and metal1 to metal5. The cascode bias, the termination and the decoupling are drawn in the same way as leaf blocks of their own, and the sequencer is the routed block of the stock flow (see below). The line sections stay schematic.
 
-The drawn core is 417.9 um wide and 37.9 um high. The amplifier's configuration, ``signoff/distamp.toml``, simulates the extraction with capacitance only in every locked row, because Magic extracts no inductance. The core's own configuration, ``signoff/distamp_core.toml``, extracts resistance as well and holds the core's currents and transadmittance against the schematic.
+The drawn core is 576.6 um wide and 39.9 um high. The amplifier's configuration, ``signoff/distamp.toml``, simulates the extraction with capacitance only in every locked row, because Magic extracts no inductance. The core's own configuration, ``signoff/distamp_core.toml``, extracts resistance as well and holds the core's currents and transadmittance against the schematic.
 
 .. image:: plots/distamp_core_layout.png
    :width: 100%
@@ -13,11 +13,13 @@ The image is written by ``make layout-png`` from the GDS of the script, with met
 Floorplan
 ---------
 
-The four cells sit in one row at a pitch of 70.0 um, in the order of the line taps. Each column holds, from left to right, a replica group, the cell, its 200 ohm damping resistor and its 0.8 pF MIM capacitor. The cell's common-source device is placed at the bottom and its cascode above it, and both share one guard-ring side. Each cell device is one strip of 42 gates of 4 um, 40 active and one dummy at each end, and each replica device one strip of 22 gates, 4 active and nine dummies at each end. The resistor is a res_high_po of 5.73 um by 2.33 um, and the capacitor is 20 um by 20 um with its top plate brought to the cascode gate on metal4.
+The four cells sit in one row at a pitch of 102.0 um, in the order of the line taps. Each column holds, from left to right, a replica group, the cell, its 200 ohm damping resistor and its 0.8 pF MIM capacitor, then the steering cascode's own resistor and capacitor of the same sizes. The cell's common-source device is placed at the bottom and its cascode above it, and both share one guard-ring side. The steering cascode is a third strip of the same kind over the cell, above the metal2 trunks, with its own guard ring. Each cell device is one strip of 42 gates of 4 um, 40 active and one dummy at each end, and each replica device one strip of 22 gates, 4 active and nine dummies at each end. The resistor is a res_high_po of 5.73 um by 2.33 um, and the capacitor is 20 um by 20 um with its top plate brought to the cascode gate on metal4.
 
 A vss strap of metal3, metal4 and metal5, each 10.1 um wide, runs under the whole row and under the bias block. Under every strip a metal2 collector takes the source fingers down to the strap through fields of via2 and via3, and the strap's layers are joined by via3 and via4 fields in every column. The guard rings, the damping resistors' rings and the capacitors' bottom plates are tied to the same strap.
 
-The gate taps g1 to g4 leave on metal1 at the bottom edge, right of each cell, and the drain taps d1 to d4 leave on metal3 at the top edge over each cell's centre. The gate bars of a cell's common-source strip leave it on opposite sides, because the dummies' gate contacts block the other side, so the top bar loops round the guard ring under the strip to meet the bottom bar. The cascode's bars meet in the same way over the upper ring. The vgb, lvcas and vcas trunks run on metal2 above the cells.
+The gate taps g1 to g4 leave on metal1 at the bottom edge, right of each cell, and the drain taps d1 to d4 leave on metal3 at the top edge over each cell's centre. The gate bars of a cell's common-source strip leave it on opposite sides, because the dummies' gate contacts block the other side, so the top bar loops round the guard ring under the strip to meet the bottom bar. The cascode's bars meet in the same way over the upper ring, and so do the steering strip's over its own ring, from which its gate runs on metal2 to its resistor and on metal4 to its capacitor. The vgb, lvcas, vcas and vsteer trunks run on metal2 above the cells.
+
+The steering strip's middle-node terminals are joined on a metal2 plate, which reaches the cell's middle plate on two metal3 straps, one at each side of the drain tap. Its drain terminals rise on two metal3 straps at the same places to a vdd strap of metal4 and metal5, 4.5 um wide, which runs over the whole row and over the PMOS mirror. Over the mirror the strap is stitched to the mirror's metal2 supply along its whole length. The vdd pin sits on the strap between cells 2 and 3, so that the steering drains' current divides evenly on its way to the pin. The steering strip's guard ring reaches the vss strap on a metal3 drop from the left end of its top side.
 
 The bias mirror is placed at the right end of the row. Its NMOS devices stand in one row below a channel of metal3 tracks, one track a net, and the PMOS mirror stands above the channel. Every signal terminal reaches its track on a metal2 riser. The NMOS sources and every NMOS guard ring go down to a metal2 rail, which joins the strap.
 
@@ -45,9 +47,15 @@ The bias mirror is placed at the right end of the row. Its NMOS devices stand in
    * - iref, bias_en, icas
      - metal3
      - right end of each track in the bias channel
-   * - vdd
+   * - vsteer
      - metal2
-     - supply bus over the PMOS mirror
+     - left end of its trunk
+   * - lp_en, lp
+     - metal3
+     - right end of each track in the bias channel
+   * - vdd
+     - metal4 strap
+     - between cells 2 and 3
 
 vgb force and sense
 -------------------
@@ -167,6 +175,81 @@ Every path is sized for 5.5 mA a column, the ff_hot current of a cell and its re
      - 2 cuts at each end
      - 0.96
      - 52 % at its 0.5 mA
+   * - steering middle node, 2.75 mA
+     - mcon
+     - 105 cuts
+     - 37.8
+     - 7 %
+   * -
+     - via1
+     - 84 cuts
+     - 24.4
+     - 11 %
+   * -
+     - metal2 plate
+     - 19.48 um
+     - 54.5
+     - 5 %
+   * -
+     - via2 at the strip
+     - 108 cuts
+     - 51.8
+     - 5 %
+   * -
+     - metal3 straps
+     - 2 of 7.5 um, 15.00 um
+     - 102
+     - 3 %
+   * -
+     - via2 at the cell's middle plate
+     - 396 cuts
+     - 190
+     - 1 %
+   * - steering drain, 2.75 mA
+     - mcon
+     - 100 cuts
+     - 36.0
+     - 8 %
+   * -
+     - via1
+     - 80 cuts
+     - 23.2
+     - 12 %
+   * -
+     - metal2 plate
+     - 1.70 um high, with via2 along 15.00 um of it
+     - 42.0
+     - 7 %
+   * -
+     - via2
+     - 108 cuts
+     - 51.8
+     - 5 %
+   * -
+     - metal3 straps
+     - 2 of 7.5 um, 15.00 um
+     - 102
+     - 3 %
+   * -
+     - via3 into the vdd strap
+     - 324 cuts
+     - 155
+     - 2 %
+   * - vdd strap, 11 mA
+     - metal4, metal5
+     - 4.5 um each
+     - 30.6, 45.8
+     - 14 % on the two together
+   * -
+     - via4
+     - 720 cuts
+     - 1793
+     - 1 %
+   * -
+     - via3, via2 of the stitch over the mirror's 2.6 mA
+     - 1872 and 1456 cuts
+     - 899, 699
+     - under 1 %
    * - strap, 22 mA
      - metal3, metal4, metal5
      - 10.1 um each
@@ -174,18 +257,18 @@ Every path is sized for 5.5 mA a column, the ff_hot current of a cell and its re
      - 9 % on the three together
    * -
      - via3, via4
-     - 5150 and 1542 cuts
-     - 2472, 3840
+     - 7115 and 2142 cuts
+     - 3415, 5334
      - 1 %
 
-The replica group's own paths carry a quarter of the replica's 1.8 mA, so its column's 5.5 mA flows almost wholly in the cell's paths. The drain metal2 carries half the cell's current on each side of the tap.
+The steering paths are sized for half a cell's current at ff_hot with 3 % added, 2.75 mA a cell and 11 mA in the vdd strap, which they carry in low gain. The switched mirror units are switched in their gate path, which carries no dc current, so the gate switch and its pull-up (xgaten, xgatep and xlpoff, 1 um each) have no path of their own in the table. The replica group's own paths carry a quarter of the replica's 1.8 mA, so its column's 5.5 mA flows almost wholly in the cell's paths. The drain metal2 carries half the cell's current on each side of the tap.
 
 Magic's resistance extraction gives a net one port, at the label of that net painted last, so the script paints the pin of column 3 last. The strap then carries at most two columns' current past any cell, and the spread of the cells' currents is about 1 %. On an earlier drawing with the bias block's pin taken as the port it was 1.4 %.
 
 Matching
 --------
 
-Every strip of the cells and the replica ends in dummy gates in the same diffusion, so no active finger lies at a diffusion edge and every active finger has a gate on both sides at the 0.48 um pitch. The cells' strips carry one dummy at each end, with its gate and outer terminal tied to the guard ring on local interconnect. The replica's 16 fingers are split into four groups of four beside the cells, so that a gradient along the row moves the replica and the cells alike, and each group's strips carry nine dummies at each end. The replica's dummy gates sit on the strip's own gate net (vgb below, lvcas above) and every dummy terminal on the strip's end source (vss below, the group's middle node above), so each dummy has its drain and source on one net, and the gate bars run over every finger.
+Every strip of the cells and the replica ends in dummy gates in the same diffusion, so no active finger lies at a diffusion edge and every active finger has a gate on both sides at the 0.48 um pitch. The cells' strips, the steering strips among them, carry one dummy at each end, with its gate and outer terminal tied to the guard ring on local interconnect. The replica's 16 fingers are split into four groups of four beside the cells, so that a gradient along the row moves the replica and the cells alike, and each group's strips carry nine dummies at each end. The replica's dummy gates sit on the strip's own gate net (vgb below, lvcas above) and every dummy terminal on the strip's end source (vss below, the group's middle node above), so each dummy has its drain and source on one net, and the gate bars run over every finger.
 
 The kit's model moves a finger's current with the sum of 1/(sa + L/2) and 1/(sb + L/2), where sa and sb are the distances from the gate to the two ends of its diffusion. The nine dummies bring the replica's mean of that sum within 4 % of the cells'. The distances below are printed by the script and are the same when read from the GDS with KLayout (the first drawing's strips are shown for comparison). They are the same in every column.
 
@@ -198,7 +281,7 @@ The kit's model moves a finger's current with the sum of 1/(sa + L/2) and 1/(sb 
      - Nearest, um
      - Farthest, um
      - Mean of 1/(sa + L/2) + 1/(sb + L/2), 1/um
-   * - cell, common-source and cascode
+   * - cell, common-source, cascode and steering cascode
      - 42
      - 40
      - 0.79
@@ -225,12 +308,12 @@ The kit's model moves a finger's current with the sum of 1/(sa + L/2) and 1/(sb 
 
 The last column is computed from the distances with L = 0.15 um. Magic writes no sa or sb, so no simulation sees these differences, and the figures are the geometry's only.
 
-The PMOS mirror is one 104-finger device of 4 um by 0.25 um with a shared source. Its 52 drain fingers are assigned to the diode (8), the replica source (36), the local cascode copy (4) and the icas copy (4) in the pattern ``r d r r r l r r d r r c r``, mirrored and repeated once, which is symmetric about the centre. A 2-finger dummy with every terminal on vdd closes each end. The NMOS reference pair is placed as five single 4 um by 0.5 um fingers in the order copy, copy, ref, copy, copy, between two dummies with every terminal on vss.
+The PMOS mirror is one 104-finger device of 4 um by 0.25 um with a shared source. Its 52 drain fingers are assigned to the four replica units that lp switches off (8), the diode (8), the replica source (28), the local cascode copy (4) and the icas copy (4). The switched units take the first 8 drain fingers at the left end, so that their gate bars can be cut from the others and joined at that end to their own net (pswitched). The other 44 follow the pattern ``r d r r l r d r r c r``, mirrored and repeated once, which is symmetric about the centre of those 44. A 2-finger dummy with every terminal on vdd closes each end. The NMOS reference pair is placed as five single 4 um by 0.5 um fingers in the order copy, copy, ref, copy, copy, between two dummies with every terminal on vss.
 
 Guard rings
 -----------
 
-Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 32 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied. A p-tap over deep n-well is the body tap of an isolated p-well (the termination's nfet switches, whose bodies sit on the cold end), so it must reach a labelled port instead of vss. ``make tap-check``, which ``make check`` runs, applies the check to the GDS of every drawn block. On the current drawings it finds every p-tap tied: 32 in the core, 31 in the cascode bias, 8 in the termination (3 of them over deep n-well, on cold), 1 in the decoupling and 30 in the routed sequencer.
+Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 46 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied. A p-tap over deep n-well is the body tap of an isolated p-well (the termination's nfet switches, whose bodies sit on the cold end), so it must reach a labelled port instead of vss. ``make tap-check``, which ``make check`` runs, applies the check to the GDS of every drawn block. On the current drawings it finds every p-tap tied: 46 in the core, 31 in the cascode bias, 8 in the termination (3 of them over deep n-well, on cold), 1 in the decoupling and 30 in the routed sequencer.
 
 Schematic changes for the match
 -------------------------------
@@ -243,6 +326,9 @@ The schematic follows what is drawn, with the same devices and values:
 - The damping resistor is the generator's sky130_fd_pr__res_high_po_5p73 at l = 2.33 um (200 ohm). The 2.85 um generator's model gives about 300 ohm in its heads alone.
 - The hold resistor is sky130_fd_pr__res_high_po_0p35 at l = 2.48 um, which gives the value of the former generic resistor.
 - The estimated wire-load capacitors are removed, because LVS refuses ideal elements.
+- Each steering strip's dummies sit between the middle node and the ring, as the cascode strip's do (xsteerdummy_left and xsteerdummy_right).
+- The replica's PMOS mirror units are two devices, xpreplica (14 units, on pgate) and xpswitched (the 4 switched units, on pswitched), because their gate bars are cut apart.
+- The vgb hold has two hold devices of one finger each, 3.8 um and 4.9 um wide, each behind its own 4 um switch.
 
 Extraction at the taps
 ----------------------
@@ -276,9 +362,9 @@ The four cells agree within 0.1 fF. No tap is more than 20 fF above the estimate
 Resistance extracted
 --------------------
 
-``signoff/distamp_core.toml`` extracts the core with resistance and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb. The deck holds the trim at code 4, because the bench choke ties the drain line to vdd at dc and leaves a trim search no termination to read. The bounds of the rows are 2 % either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --out build/try/core_schematic``.
+``signoff/distamp_core.toml`` extracts the core with resistance and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb. The deck holds the trim at code 4, because the bench choke ties the drain line to vdd at dc and leaves a trim search no termination to read. The deck takes the mode parameters (``gain_lo`` and ``lp``, both 0 in the deck). In low gain a bench source drives vsteer from vcas, as the cascode bias does, and the figure of each cell is the current into its drain tap, which is half the cell's. In lp both lp_en and lp are driven high. The bounds of the rows are 2 % either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --samples 0 -j 2``, once as it stands and once each with ``--at gain_lo=1`` and ``--at lp=1``.
 
-The netlist that these rows simulate is the project's own extraction, given to signoff by the cell's ``extracted`` key, which signoff matches against the schematic before it is used. ``make layout`` writes it (``layout/core_extract.tcl``, into ``build/layout/extract/distamp_core.spice``) with Magic's resistance extraction (flattened, extract all, ext2sim, extresist, ext2spice with extresist on and every capacitor) from a copy of the kit's tech file in which the diffusion's resistance is set to 0. That copy has the 18 diffusion-contact lines (ndc, nsc, ndic, pdc, psc, pdic, mvndc and mvpdc with their groups) and the 12 diffusion sheet-resistance lines (n, p, mvn and mvp diffusion) of the extract section's nominal, high and low variants at 0. Poly, local interconnect, metal, mcon and via resistance stay as the kit gives them, and so do the resistor diffusions. The reason is that the kit's nfet_01v8 model already carries the series resistance of a contacted device, from the channel's edge through the diffusion and its contacts, in rdsw = 65.968 ohm·um for source and drain together (rdsmod = 0). Magic's tech file gives 185 ohm a licon cut on n-diffusion, 585 ohm on p-diffusion and 120 ohm a square of n-diffusion, which its extraction puts in series with each 4 um finger's source as about 44 ohm (about 176 ohm·um a side), so it counts that resistance a second time. Every column's vss pin is a port of the one vss net, as the amplifier joins them. The netlist holds 6,378 resistors. The script fails when a port of the schematic is missing, when the netlist holds no resistor, or when a vss pin is not a port node of the resistance extraction.
+The netlist that these rows simulate is the project's own extraction, given to signoff by the cell's ``extracted`` key, which signoff matches against the schematic before it is used. ``make layout`` writes it (``layout/core_extract.tcl``, into ``build/layout/extract/distamp_core.spice``) with Magic's resistance extraction (flattened, extract all, ext2sim, extresist, ext2spice with extresist on and every capacitor) from a copy of the kit's tech file in which the diffusion's resistance is set to 0. That copy has the 18 diffusion-contact lines (ndc, nsc, ndic, pdc, psc, pdic, mvndc and mvpdc with their groups) and the 12 diffusion sheet-resistance lines (n, p, mvn and mvp diffusion) of the extract section's nominal, high and low variants at 0. Poly, local interconnect, metal, mcon and via resistance stay as the kit gives them, and so do the resistor diffusions. The reason is that the kit's nfet_01v8 model already carries the series resistance of a contacted device, from the channel's edge through the diffusion and its contacts, in rdsw = 65.968 ohm·um for source and drain together (rdsmod = 0). Magic's tech file gives 185 ohm a licon cut on n-diffusion, 585 ohm on p-diffusion and 120 ohm a square of n-diffusion, which its extraction puts in series with each 4 um finger's source as about 44 ohm (about 176 ohm·um a side), so it counts that resistance a second time. Every column's vss pin is a port of the one vss net, as the amplifier joins them. The netlist holds 8,105 resistors. The script fails when a port of the schematic is missing, when the netlist holds no resistor, or when a vss pin is not a port node of the resistance extraction.
 
 .. list-table:: Core at dc and cell 1 at 1 GHz, on the project's extraction
    :header-rows: 1
@@ -290,43 +376,75 @@ The netlist that these rows simulate is the project's own extraction, given to s
      - Extracted, ff_hot
    * - cell 1, mA
      - 4.3565
-     - 4.3504 (-0.14 %)
-     - 4.7832
-     - 4.8657 (+1.73 %)
+     - 4.3537 (-0.06 %)
+     - 4.7835
+     - 4.8756 (+1.93 %)
    * - cell 2, mA
      - 4.3575
-     - 4.3526 (-0.11 %)
-     - 4.7849
-     - 4.8689 (+1.75 %)
+     - 4.3596 (+0.05 %)
+     - 4.7853
+     - 4.8829 (+2.04 %)
    * - cell 3, mA
      - 4.3602
-     - 4.3554 (-0.11 %)
-     - 4.7900
-     - 4.8743 (+1.76 %)
+     - 4.3635 (+0.08 %)
+     - 4.7903
+     - 4.8896 (+2.07 %)
    * - cell 4, mA
      - 4.3645
-     - 4.3602 (-0.10 %)
-     - 4.7981
-     - 4.8832 (+1.77 %)
-   * - spread of the four, %
-     - 0.18
-     - 0.23
-     - 0.31
-     - 0.36
+     - 4.3697 (+0.12 %)
+     - 4.7984
+     - 4.9002 (+2.12 %)
    * - vgb, V
      - 0.86694
-     - 0.86806 (+0.13 %)
-     - 0.82066
-     - 0.82077 (+0.01 %)
+     - 0.86846 (+0.18 %)
+     - 0.82067
+     - 0.82135 (+0.08 %)
    * - Re(Y21) of cell 1 at 1 GHz, mS
-     - 38.633
-     - 37.985 (-1.68 %)
-     - 37.310
-     - 37.031 (-0.75 %)
+     - 38.606
+     - 37.891 (-1.85 %)
+     - 37.292
+     - 36.993 (-0.80 %)
+   * - low gain, cell 1 at its drain tap, mA
+     - 2.2210
+     - 2.2302 (+0.41 %)
+     - 2.4662
+     - 2.5279 (+2.50 %)
+   * - low gain, cell 4 at its drain tap, mA
+     - 2.2450
+     - 2.2528 (+0.35 %)
+     - 2.4987
+     - 2.5586 (+2.40 %)
+   * - low gain, Re(Y21) of cell 1, mS
+     - 19.848
+     - 19.717 (-0.66 %)
+     - 19.376
+     - 19.482 (+0.55 %)
+   * - lp, cell 1, mA
+     - 3.4165
+     - 3.4043 (-0.36 %)
+     - 3.7640
+     - 3.8275 (+1.69 %)
+   * - lp, cell 4, mA
+     - 3.4215
+     - 3.4147 (-0.20 %)
+     - 3.7734
+     - 3.8433 (+1.85 %)
+   * - lp, vgb, V
+     - 0.84121
+     - 0.84210 (+0.11 %)
+     - 0.79163
+     - 0.79140 (-0.03 %)
+   * - lp, Re(Y21) of cell 1, mS
+     - 34.098
+     - 33.450 (-1.90 %)
+     - 32.685
+     - 32.460 (-0.69 %)
 
-The schematic columns are from ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --samples 0 -j 2`` with the present cascode bias, and the extracted columns from ``signoff run signoff/distamp_core.toml -j 3`` (SIGNOFF PASS). Every row holds.
+The schematic columns are from the recorded runs above, and the extracted columns from ``signoff run signoff/distamp_core.toml -j 2`` (SIGNOFF FAIL). In low gain the vgb row reads as in high gain, and cells 2 and 3 lie between cells 1 and 4 in every mode. At tt every row holds. At ff_hot the rows of cells 2, 3 and 4 in high gain miss their bounds by 0.04 to 0.12 %, and the four cells in low gain miss theirs by 0.4 to 0.5 %, so those seven rows stay open. In lp every row holds.
 
-At ff_hot the currents lie 1.7 to 1.8 % high and Re(Y21) is less low than at tt because of the kit's ff models. The extraction writes every finger as a device of its own, and at ff_hot a 4 um finger at vgs = 0.82 V and vds = 0.6 V carries 131.4 uA as a device of one finger and 128.0 uA in a device of 40 fingers, while at tt the two agree (plain ngspice runs with signoff's header for each corner). The extraction with every resistor at 1 mohm reads cell 1 at +1.3 % and Re(Y21) at +0.75 % against the schematic at ff_hot, and within 0.02 % at tt.
+These figures come from ``signoff sim ... core_dc`` runs on copies of the configuration whose ``extracted`` key points at an edited copy of the netlist. With every resistor of the extraction at 1 mohm the cells read the schematic's currents at tt within 0.01 % and 1.3 % high at ff_hot, the ff models' effect described below. The wiring adds the rest. With the vss resistors alone at 1 mohm, cell 1 reads 4.3858 mA at tt (+0.67 %), so the source path takes about 0.5 % off the cells while the other nets raise vgb by about 0.9 mV. The vgb net's own resistance accounts for about 0.2 % of that, and vdd, pgate and the middle nodes for almost none in high gain. In low gain the vdd path was the cause of most of the offset while the vdd pin sat at the mirror (cell 1 at +1.25 % at tt), and the pin on the strap between cells 2 and 3 brought it to +0.41 %.
+
+At ff_hot the currents lie 1.9 to 2.1 % high and Re(Y21) is less low than at tt because of the kit's ff models. The extraction writes every finger as a device of its own, and at ff_hot a 4 um finger at vgs = 0.82 V and vds = 0.6 V carries 131.4 uA as a device of one finger and 128.0 uA in a device of 40 fingers, while at tt the two agree (plain ngspice runs with signoff's header for each corner). The extraction with every resistor at 1 mohm reads cell 1 at +1.3 % and Re(Y21) at +0.75 % against the schematic at ff_hot, and within 0.02 % at tt.
 
 Magic's own extraction with resistance, which signoff makes when the cell has no ``extracted`` key, gives the figures below (the same command before the key was set, with the former precharge in the cascode bias, against the schematic run of that time). It keeps one vss label (column 3's, the one painted last) as the net's only port, so every column's current runs along the strap to column 3.
 
