@@ -494,6 +494,47 @@ Magic's own extraction with resistance, which signoff makes when the cell has no
 
 On that netlist the spread and vgb hold their rows, but the cells read 2.6 to 4.4 % low and Re(Y21) about 9 % low. Setting every vss resistor of it to 1 mohm, by hand with signoff's deck, brings the cells to 2.3 % low and Re(Y21) to 2.9 % low, and the source contacts alone cost Re(Y21) about 6 % (37.48 against 35.39 mS).
 
+vgb hold
+--------
+
+In power-down iref alone drives a hold device whose gate is tied to vgb, so that the cells wake from the mode's own vgb. The hold device is picked by the lp pin, because the sequencer clears lp_en in power-down. It is 3.8 um wide in high gain and 4.9 um in lp, one finger each behind a 4 um switch, so that 100 uA runs at about the replica's 112.5 uA and 87.5 uA a 4 um finger. The widths were set for the least error at tt. ``benches/hold_dc.sp`` takes two operating points, awake and in power-down with lp_en cleared, and prints ``vgb_error_mv``, vgb held less vgb awake. Low gain reads as high gain, because the steering cascodes do not reach the replica.
+
+.. list-table:: vgb held less vgb awake, mV
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - high gain, schematic
+     - 0.16
+     - 15.74
+     - 14.53
+     - -8.02
+     - -10.86
+   * - lp, schematic
+     - -0.16
+     - 12.61
+     - 7.82
+     - 5.28
+     - -31.65
+   * - high gain, extracted
+     - 0.60
+     -
+     -
+     - -6.40
+     -
+   * - lp, extracted
+     - 0.76
+     -
+     -
+     - 8.13
+     -
+
+The schematic rows are from ``signoff sim signoff/distamp_core.toml hold_dc --corner tt,ss_hot,ff_hot,ff_cold --samples 0 -j 2 --schematic``, with ``--at lp=1`` for lp, and ss_cold from the ss_hot corner with ``--at temp=-20``, which is the ss_cold corner of the amplifier's configuration. The extracted rows are the same command at tt and ff_hot without ``--schematic``, on the core's extraction with resistance. The error follows the process corner, high at ss and low at ff, because the 3.8 kohm resistor that sets the hold device's drain moves with the resistor corner while the cells' drain follows vcas.
+
 Results with the extracted core
 -------------------------------
 
