@@ -16,7 +16,7 @@ vgb in power-down
    The first hold device held vgb 17 to 39 mV above its active level. Cause: the hold device (a 3.5 um finger behind a 1 um switch) did not match the replica's finger and drain voltage. Fix: one 4 um cell finger, a 4 um switch, and a 3.8 kohm resistor that puts the hold device's drain at the cells' level. vgb now stays within 16 mV.
 
 vgb hold in each mode
-   With one hold device of 4 um and a second of 5.14 um for lp (the 18 to 14 ratio), vgb in power-down read 5.7 mV low at tt in high gain and 7.6 mV low in lp, and 38.3 mV low at ff_cold in lp (``signoff sim signoff/distamp_core.toml hold_dc --schematic`` at tt, ss_hot, ff_hot and ff_cold). Cause: the switch in series with each device and the drain voltage set by the 3.8 kohm resistor also move the held vgs, not the current density alone. Fix: widths set at tt, 3.8 um in high gain and 4.9 um in lp, which hold vgb within 0.2 mV at tt. The other corners stay far from that: 15.7, -8.0 and -10.9 mV at ss_hot, ff_hot and ff_cold in high gain, and 12.6, 5.3 and -31.6 mV in lp. In lp at ff_cold the 4.9 um device holds 45 mV below the 3.8 um one where the replica moves only 24 mV between the modes, so the error there is still open.
+   With one hold device of 4 um and a second of 5.14 um for lp (the 18 to 14 ratio), vgb in power-down read 5.7 mV low at tt in high gain and 7.6 mV low in lp, and 38.3 mV low at ff_cold in lp (``signoff sim signoff/distamp_core.toml hold_dc --schematic`` at tt, ss_hot, ff_hot and ff_cold). Cause: the switch in series with each device also moves the held vgs, not the current density alone (the 4 um device alone held 16 mV low at tt, and 5.7 mV low behind the switch). Fix: widths set at tt, 3.8 um in high gain and 4.9 um in lp, which hold vgb within 0.2 mV at tt. The other corners stay far from that: 15.7, -8.0 and -10.9 mV at ss_hot, ff_hot and ff_cold in high gain, and 12.6, 5.3 and -31.6 mV in lp. In lp at ff_cold the 4.9 um device holds 45 mV below the 3.8 um one where the replica moves only 24 mV between the modes, so the error there is still open.
 
 Negative input conductance
    The 200 ohm damping resistor alone gave a least Rollett K of 0.73 near 8 GHz. Cause: the cascode gate reached its decoupling only through the resistor, so the common-gate device fed back into the gate line. Fix: a local 0.8 pF MIM capacitor at each cascode gate. K is now at least 3.6.

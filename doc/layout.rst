@@ -533,7 +533,7 @@ In power-down iref alone drives a hold device whose gate is tied to vgb, so that
      - 8.13
      -
 
-The schematic rows are from ``signoff sim signoff/distamp_core.toml hold_dc --corner tt,ss_hot,ff_hot,ff_cold --samples 0 -j 2 --schematic``, with ``--at lp=1`` for lp, and ss_cold from the ss_hot corner with ``--at temp=-20``, which is the ss_cold corner of the amplifier's configuration. The extracted rows are the same command at tt and ff_hot without ``--schematic``, on the core's extraction with resistance. The error follows the process corner, high at ss and low at ff, because the 3.8 kohm resistor that sets the hold device's drain moves with the resistor corner while the cells' drain follows vcas.
+The schematic rows are from ``signoff sim signoff/distamp_core.toml hold_dc --corner tt,ss_hot,ff_hot,ff_cold --samples 0 -j 2 --schematic``, with ``--at lp=1`` for lp, and ss_cold from the ss_hot corner with ``--at temp=-20``, which is the ss_cold corner of the amplifier's configuration. The extracted rows are the same command at tt and ff_hot without ``--schematic``, on the core's extraction with resistance. The error follows the process corner, high at ss and low at ff. The 3.8 kohm resistor that sets the hold device's drain explains little of it: drawn 17 % longer or shorter, it moves the error at tt by 3.0 mV and -2.8 mV (the same command at tt on a copy of the schematic). The rest of the spread is not explained yet, and the error in lp at ff_cold is open.
 
 Results with the extracted core
 -------------------------------
