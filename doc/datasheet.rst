@@ -15,7 +15,7 @@ Block diagram
              |         |       |       |       |
     vdd -Rd*-+--[d/2]--+--[d]--+--[d]--+--[d]--+--[d/2]------+-- out --||-- 50 ohm load
                                                              +-- choke -- vdd (bench)
-    vcas <-- cascode_bias (cas_pre, cas_en)        clk, pd --> sequencer --> bias_en, cas_pre, cas_en, ready
+    vcas, vsteer <-- cascode_bias      clk, pd, gain_lo, lp --> sequencer --> bias_en, cas_en, cas_pre, steer_en, lp_en, ready
     * Rg and Rd are trimmed together by trim[2:0]
 
 Every block but the line sections is drawn and extracted: the core (the four cells and the bias mirror), the cascode bias, the termination (one block for Rg and Rd), the decoupling and the sequencer, which is routed onto the kit's sky130_fd_sc_hd cells by the stock OpenROAD flow. The line sections are RLC ladders outside the drawn blocks. The line design is derived in ``doc/lines.rst`` and the drawn blocks are described in ``doc/layout.rst``.
@@ -41,6 +41,12 @@ Pins
    * - pd
      - input
      - power-down, high to sleep, asynchronous
+   * - gain_lo
+     - input
+     - low gain, 6 dB below high gain with the same match, latched at wake-up
+   * - lp
+     - input
+     - low power, under 30 mW, latched at wake-up. Also chooses the vgb hold in power-down
    * - ready
      - output
      - high once the amplifier has woken
@@ -426,15 +432,20 @@ When pd is released, two synchronizer flops clocked by the gated clock pass the 
      - after the synchronizer
    * - cas_en
      - enables the cascode bias
-     - one cycle after bias_en
+     - with bias_en
+   * - steer_en, lp_en
+     - the modes, gain_lo and lp as they stood at the edge that raises bias_en
+     - with bias_en, if the pin is high
    * - cas_pre
-     - precharges vcas for fast settling. When pd rises inside the precharge, it can stay high for some tens of picoseconds after cas_en falls, and the cascode bias ignores it while cas_en is low
+     - precharges vcas (and vsteer in low gain) for fast settling. When pd rises inside the precharge, it can stay high for some tens of picoseconds after cas_en falls, and the cascode bias ignores it while cas_en is low
      - one cycle after cas_en, for two cycles
    * - ready
      - tells the receiver that the amplifier is settled
      - one cycle after cas_pre falls
 
-ready is asserted 65.6 to 75.9 ns after pd's release, depending on the release's phase against the clock (the release-phase sweep of ``doc/crossings.rst``), and after a power-down the 1 GHz tone is within 1 dB of its final amplitude at least 16 ns before ready rises. The first wake-up after power-on, with pd released 3 us after the supply, is set by the tone at ss_cold, which settles 88.1 ns after the release and 12 ns after ready (row wake_power_on of the whole sign-off run, extracted core). The wake-up rows are run at the slowest phase. ``doc/sequencer.rst`` describes the sequencer's logic, its bench and its run through the OpenROAD flow, and says how the flow's netlist relates to the one simulated here.
+gain_lo and lp must be set before pd falls. The sequencer loads both at the edge that raises bias_en and cas_en, holds them while the amplifier is awake and clears its mode outputs when pd rises, so a pin that changes while awake acts at the next wake-up. The lp pin also chooses the vgb hold directly while pd is high, so vgb waits at the mode's own level. In low gain the steering cascodes, one beside each cell's cascode with its gate on vsteer, take half of each cell's signal current to vdd. vsteer is joined to vcas from the start of the wake-up and is precharged with it. In high gain and in power-down vsteer is pulled to vss. In low power 4 of the 18 mirror units that feed the replica are switched off in their gate path, and the cells carry about 3.5 mA each.
+
+ready is asserted about 56 to 66 ns after pd's release, depending on the release's phase against the clock (the release-phase sweep of ``doc/crossings.rst``, schematic), and the 1 GHz tone is within 1 dB of its final amplitude 16.9 to 22.6 ns before ready rises after a power-down. The specification's 100 ns is met in each mode. A ready at most 60 ns after release at every corner was not reached, because vcas is still 36 to 41 mV from its final value at the slow corners when the precharge ends (``doc/sequencer.rst`` and Design failures). The first wake-up after power-on, with pd released 3 us after the supply, is set by the tone at ss_cold, which settles after ready (row wake_power_on of the whole sign-off run). The wake-up rows are run at the slowest phase. ``doc/sequencer.rst`` describes the sequencer's logic, its bench and its run through the OpenROAD flow, and gives the wake-up's timeline at every corner.
 
 Termination trim
 ----------------

@@ -132,7 +132,7 @@ Review of the built IP and of the plan for the final circuit
 
 Once the whole specification signed off, three reviewers who had no part in the design read one area each of the built IP as a designer would: the drawn core, the model with its bench and eye, and the sequencer with its bench and flow. They ran single benches, the core's own sign-off, the sequencer's flow and hand-made variants in their own copies. L1 was confirmed by a run of the core's own configuration with resistance extracted, and F1 and F2 come from reading the whole run's Touchstone files with scikit-rf and from signoff's own notes. The plan for the final circuit and for drawing the remaining blocks was then given, with these findings, to one reviewer who had no part in it, working by reading and with a nodal model of the lines, terminations, vgb network, ideal cells and bench (V1 to V6).
 
-The circuit was made final first, so that no block is drawn before its circuit is settled. The findings whose fix is the drawing of the remaining blocks (L1 to L4, Q1, Q3, F2, V5 and V6) were then built, and their rows name what covers them. V4 concerns a low-power mode that is not built yet.
+The circuit was made final first, so that no block is drawn before its circuit is settled. The findings whose fix is the drawing of the remaining blocks (L1 to L4, Q1, Q3, F2, V5 and V6) were then built, and their rows name what covers them. V4 is covered by the low-power mode, built with the gain step in the next step.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - Power of at most 30 mW and S21 of at least 10 dB exclude each other with the lines fixed, since 16.7 mA against 20 mA costs 5 to 9 % of gm and ss_hot would read 9.3 to 9.7 dB.
      - moderate
      - 10 dB is kept at the present power. 30 mW becomes a low-power mode at the 9 dB stretch row.
-     - Not built yet (the modes come after every block is drawn).
+     - The lp pin switches 4 of the 18 mirror units that feed the replica. Rows power_low_power (at most 30 mW at tt with gain_lo low and high), s21_low_power_tt (at least 9 dB) and the low-power match, bandwidth, delay and stability rows at every corner, in ``signoff/distamp.toml``.
    * - V5
      - Resistance extracted only for a DC spread row at tt misses what hits all cells alike. About 0.94 ohm of cut resistance in each source costs 3.5 % of gm (-0.31 dB) and reads 0 % spread. At ff_hot a column carries 5.28 mA, 21.1 mA in all, above the 5 mA and 20 mA that the plan sized the metal for.
      - serious
@@ -233,3 +233,47 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - moderate
      - Compare the extraction with the schematic at the same corner.
      - Rows cvgb_CORNER and cvcas_CORNER of ``signoff/decoupling.toml`` at tt, ss_hot and ff_cold: the extraction within 3 % of the schematic's capacitance at 1 MHz at the same corner, with bounds from a recorded schematic run (``doc/layout.rst``, section Decoupling).
+
+Review of the plan for the modes and the limiting stage
+-------------------------------------------------------
+
+The plan for the two modes, the shorter wake-up and the limiting output stage was given with the specification, the locked limits and the built netlists to one reviewer who had no part in it, working by reading, hand calculation and operating-point and AC runs of single kit devices. W3 and W4 concern the modes, which are built. W1, W2, W5 and W6 concern the limiting stage and the receiver chain, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Three limiter stages of 8 dB give 23.2 dB at 1 GHz at tt and 21.2 dB at ff_hot, and the driver's input takes the cascade to 1.4 to 2.1 GHz at ss_hot.
+     - serious
+     - Four stages of about 8 dB, or three of about 9.5 dB with a pre-driver, judged on the driver as load. The limiter's power row is 40 mW.
+     - Not built yet. The limiter's gain and bandwidth rows at every corner will cover it.
+   * - W2
+     - A CML driver with an 8 mA tail gives 372 to 400 mVpp over the corners and switches only 92 to 97 % of its tail, so it does not limit at 10 mVpp in.
+     - serious
+     - A tail of at least 10 mA or one set as V/R from the back-termination's own resistor, about 500 mVpp at tt.
+     - Not built yet. The swing row at every corner and the chain's eye at 10 mVpp will cover it.
+   * - W3
+     - The vgb hold ran 100 uA in one finger against 112.5 uA a finger in the replica, so vgb woke about 16 mV low, and with lp_en cleared in power-down the hold could not follow the mode. The drain line of a chain moves 4.2 V for each volt of vgb.
+     - moderate
+     - The hold runs at the replica's current density in each mode (a 3.8 um device in high power and a 4.9 um device in lp) and is chosen by the lp pin itself in power-down. The threshold's release on the drain line's settled DC belongs to the chain.
+     - Row vgb_wake_error of ``signoff/distamp.toml`` (vgb held less vgb awake, at most 16 mV either way, in each power mode at every corner) and the core's hold_dc bench (``doc/layout.rst``, vgb hold). The chain deck's DC error at release is not built yet.
+   * - W4
+     - In low gain the main cascode's vgs falls about 57 mV, so the common-source device's vds rises and its current grows about 4 %, which the replica does not see. lp at 3.4 mA with gain_lo then reads 30.1 mW, and replica fingers alone give 30.7 mW or 8.9 dB.
+     - moderate
+     - lp switches mirror units in the mirror's gate path, 14 of 18 kept on, and the power row holds lp with gain_lo too.
+     - Row power_low_power at tt with gain_lo low and high (28.70 and 29.51 mW, ``signoff sim signoff/distamp.toml wake --corner tt --samples 0 --at lp=1 --at gain_lo=0,1``, extracted blocks).
+   * - W5
+     - The limiter's input common mode spans 1.24 V (ss_hot, high gain) to 1.70 V (ff_cold, low gain with lp), and stage 1's tail has about 0.29 V at ss_hot.
+     - moderate
+     - Stage 1 and the detectors are designed for 1.2 to 1.75 V.
+     - Not built yet. The chain's rows in each mode at every corner will cover it.
+   * - W6
+     - The chain's trim search has no pin, because out is internal to distamp_rx, and Rt in parallel would spoil the 1 mA reading of Rd.
+     - moderate
+     - A test pin at the drain line's far end, and Rt switched off while pd is high.
+     - Not built yet. The chain decks' trim_code and rd_ohm will cover it.

@@ -10,7 +10,7 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
           |         |       |       |       |
  vdd -Rd*-+--[d/2]--+--[d]--+--[d]--+--[d]--+--[d/2]------+-- out --||-- 50 ohm load
                                                           +-- choke -- vdd (bench)
- vcas <-- cascode_bias (cas_pre, cas_en)        clk, pd --> sequencer --> bias_en, cas_pre, cas_en, ready
+ vcas, vsteer <-- cascode_bias      clk, pd, gain_lo, lp --> sequencer --> bias_en, cas_en, cas_pre, steer_en, lp_en, ready
  * Rg and Rd are trimmed together by trim[2:0]
 ```
 
@@ -63,7 +63,7 @@ The plot above shows `distamp_analog` with the extracted core at tt, with the be
 
 ![Group delay of the two ladders at tt](doc/plots/lines_tt.png)
 
-The drawn core, 417.9 um by 37.9 um, is shown below (`make layout-png`). Its floorplan, current paths, matching and extracted tap capacitances are described in `doc/layout.rst`, which also shows the cascode bias, the termination, the decoupling and the routed sequencer.
+The drawn core, 576.6 um by 39.9 um with the steering cascodes, is shown below (`make layout-png`). Its floorplan, current paths, matching and extracted tap capacitances are described in `doc/layout.rst`, which also shows the cascode bias, the termination, the decoupling and the routed sequencer.
 
 ![Layout of the core](doc/plots/distamp_core_layout.png)
 
@@ -75,6 +75,8 @@ The drawn core, 417.9 um by 37.9 um, is shown below (`make layout-png`). Its flo
 | out | output | RF output, 50 ohm. The drain DC is fed through an external choke from vdd |
 | clk | input | 100 MHz clock for the sequencer |
 | pd | input | power-down, high to sleep. It must be high from power-on until vdd and the clock are stable, and for at least 3 us with iref flowing |
+| gain_lo | input | low gain, 6 dB below high gain with the same match. Set before pd falls, latched at wake-up |
+| lp | input | low power, under 30 mW. Set before pd falls, latched at wake-up |
 | ready | output | high once the amplifier has woken |
 | trim0, trim1, trim2 | input | termination trim code, nominal 4 |
 | iref | input | 100 uA reference current, pushed into the pin. It must stay on in power-down |
@@ -84,12 +86,12 @@ The drawn core, 417.9 um by 37.9 um, is shown below (`make layout-png`). Its flo
 
 | Block | File |
 |---|---|
-| gain cell, cascode common source | `ip/gain_cell.spice` |
-| bias mirror, replica cell and power-down switches | `ip/bias_mirror.spice` |
+| gain cell, cascode common source with a steering cascode for low gain | `ip/gain_cell.spice` |
+| bias mirror, replica cell, low-power units and power-down hold | `ip/bias_mirror.spice` |
 | core, four cells and the bias mirror | `ip/distamp_core.spice` |
-| cascode bias with precharge and weak pull-down | `ip/cascode_bias.spice` |
+| cascode bias with precharge, weak pull-down and the vsteer drive | `ip/cascode_bias.spice` |
 | trimmed termination | `ip/termination.spice` |
-| vgb and vcas decoupling, MIM arrays | `ip/decoupling.spice` |
+| vgb, vcas and vsteer decoupling, MIM arrays | `ip/decoupling.spice` |
 | line section, eight-segment RLC ladder | `ip/line_section.spice` |
 | lines, terminations, vgb network and decoupling, shared by the amplifier, the lumped ladder and the model amplifier | `ip/distamp_network.spice` |
 | analog amplifier | `ip/distamp_analog.spice` |
