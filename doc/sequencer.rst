@@ -237,6 +237,8 @@ The worst corner is ss_cold. Its present timeline is: release at 0, the first co
 
 After power-on the tone is slower. ``signoff sim signoff/distamp.toml power_on --corner ss_cold --samples 0 -j 1 --schematic`` gives the same sequencer timeline, ready at 66.0 ns, and the tone within 1 dB at 85.1 ns, so wake_ns is the tone's, 14.9 ns inside the specification's 100 ns. vgb starts that wake-up at 0.716 V, 193 mV below its final value, because 3 us of iref alone do not charge it fully, and ready rises 19.1 ns before the tone has settled. This was so with the former sequence too (ready at 76.7 ns and the tone at 89.1 ns with the extracted routed block).
 
+With every block extracted and the modes in the analog, the wake bench gives ready at 66.19 ns at tt in low power with gain_lo low and high (the release at 14.85 ns is then not counted at tt either), and at 66.6 ns at ss_cold and ss_hot and 65.9 ns at ff_cold in low power (``signoff sim signoff/distamp.toml wake --corner CORNER --samples 0 --at lp=1 --at gain_lo=0,1``). The tone is within 1 dB 46.1 to 60.1 ns after release in these runs, so ready sets wake_ns. In low gain at the slow corners vcas comes within 1 % of its final value only 131.7 ns (ss_hot) and 143.8 ns (ss_cold) after release, because the precharge follower stops about 40 mV short with vsteer joined and the main stack finishes the charge. The tone is not moved by that tail, which changes the cells' current by well under 1 dB. vgb's hold error in these runs is +4.1 mV at ss_cold, +9.3 mV at ss_hot, +0.86 mV at tt and -31.6 mV at ff_cold in low power.
+
 The aim of ready at most 60 ns after release at every corner is not met. It would need ready at edge 6, 30 ns after cas_en, where vcas is still 36 to 41 mV from its final value at the slow corners (Design failures, Ready at the end of the precharge).
 
 Self-checking bench
