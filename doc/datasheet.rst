@@ -447,6 +447,11 @@ gain_lo and lp must be set before pd falls. The sequencer loads both at the edge
 
 ready is asserted about 56 to 66 ns after pd's release, depending on the release's phase against the clock (the release-phase sweep of ``doc/crossings.rst``, schematic), and the 1 GHz tone is within 1 dB of its final amplitude 16.9 to 22.6 ns before ready rises after a power-down. The specification's 100 ns is met in each mode. A ready at most 60 ns after release at every corner was not reached, because vcas is still 36 to 41 mV from its final value at the slow corners when the precharge ends (``doc/sequencer.rst`` and Design failures). The first wake-up after power-on, with pd released 3 us after the supply, is set by the tone at ss_cold, which settles after ready (row wake_power_on of the whole sign-off run). The wake-up rows are run at the slowest phase. ``doc/sequencer.rst`` describes the sequencer's logic, its bench and its run through the OpenROAD flow, and gives the wake-up's timeline at every corner.
 
+Modes
+-----
+
+The mode rows of the characteristics table hold the low-gain and low-power figures from the whole sign-off run: the gain step and the match, bandwidth, delay and stability in low gain at every corner, and in low power the power at tt with gain_lo low and high, the gain at tt and the match, bandwidth, delay and stability at every corner. ``make modes`` runs the sparam, noise and wake benches at the five corners in each mode and, with ``make compression``, writes a table for each mode with S21, bandwidth, S11, S22, NF, P1dB, power and wake-up. Those tables have not been written for the present circuit yet.
+
 Termination trim
 ----------------
 
@@ -529,6 +534,8 @@ Written by ``make compression`` (``tools/datasheet.tcl``) from ``signoff sim rec
      - extracted
 
 .. compression end
+
+The table above was written before the steering cascodes and the low-power units were added, in high gain only. ``make compression`` now runs the bench at the five corners in each mode (high gain, low gain and low power) and rewrites the table, and it has not been run on the present circuit.
 
 Note that the drain line swings above 1.95 V, the highest voltage to which the nfet_01v8 models are held in the power-down rows, at inputs well below P1dB. The compression figures therefore rely on the models above that range, and the table gives the input at which the drain line first passes 1.95 V.
 
