@@ -150,6 +150,9 @@ Steering gates on vss
 Supply drop in low gain
    With the vdd pin on the mirror's supply at the right end of the row, the extracted cells carried 1.25 % more than the schematic's into their drain taps in low gain at tt, and 3.45 % at ff_hot, against 0.13 % and 2.11 % in high gain. Setting the vdd resistors of the extraction to 1 mohm took low gain to 0.39 % at tt. Cause: the steering drains' 9 to 11 mA ran the length of the vdd strap to the pin, which lowered the steering devices' drains. Fix: the pin on the strap between cells 2 and 3, which gives 0.41 % at tt. At ff_hot low gain still reads 2.4 to 2.5 % high and its four current rows are open.
 
+Half-fingers fault on the redrawn core
+   The planted fault that draws cell 4 with half its fingers stopped building once the steering strip was drawn: Magic's extraction of the patched core reports vdd and vss shorted, at 22, 24 and 26 fingers alike, so the fault check reads a failed build, which is no catch. The short has not been located. The steering strip's drain risers and the vdd strap, which are placed for the full strip, are the first place to look. Open. The fault is listed in ``signoff/pending`` until its patch draws the shorter cell with the vdd path that goes with it.
+
 Set-up, faults and release phase
 --------------------------------
 
