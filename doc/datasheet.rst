@@ -140,7 +140,7 @@ The table gives every row of the sign-off with its limit, which is the specifica
 
 .. characteristics begin
 
-Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``build/signoff/distamp`` (verdict SIGNOFF PASS). That run simulated the extractions of every drawn block, as its own copies of their netlists show.
+Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``signoff run signoff/distamp.toml`` in ``build/signoff/distamp`` (verdict SIGNOFF OPEN). That run simulated the extractions of every drawn block, as its own copies of their netlists show.
 
 .. list-table::
    :header-rows: 1
@@ -154,121 +154,121 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - Status
    * - S21 at 1 GHz
      - at least 7
-     - 10.16 (ss_hot, extracted)
-     - 10.74 (extracted)
-     - 11.33 (ff_cold, extracted)
+     - 10.14 (ss_hot, extracted)
+     - 10.72 (extracted)
+     - 11.32 (ff_cold, extracted)
      - dB
      - met
    * - S21 at 1 GHz, stretch
      - at least 9
-     - 10.16 (ss_hot, extracted)
-     - 10.74 (extracted)
-     - 11.33 (ff_cold, extracted)
+     - 10.14 (ss_hot, extracted)
+     - 10.72 (extracted)
+     - 11.32 (ff_cold, extracted)
      - dB
      - met (stretch)
    * - S21 at 1 GHz over mismatch, every sample
      - at least 7
-     - 10.65 (tt sample 8, extracted)
+     - 10.57 (tt sample 4, extracted)
      -
-     - 10.89 (tt sample 10, extracted)
+     - 11 (tt sample 7, extracted)
      - dB
      - met
    * - -3 dB bandwidth above 1 GHz
      - at least 3
-     - 8.449 (ss_hot, extracted)
+     - 8.248 (ss_hot, extracted)
      -
-     - 8.449 (ss_hot, extracted)
+     - 8.248 (ss_hot, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz
      - at most 25
-     - 8.817 (ff_cold, extracted)
-     - 10.35 (extracted)
-     - 19.98 (ss_hot, extracted)
+     - 8.942 (ff_cold, extracted)
+     - 11.02 (extracted)
+     - 20.76 (ss_hot, extracted)
      - ps
      - met
    * - largest S11, 0.1 to 3 GHz
      - at most -7
-     - -9.289 (ss_hot, extracted)
-     - -9.088 (extracted)
-     - -8.579 (ff_hot, extracted)
+     - -9.304 (ss_hot, extracted)
+     - -9.102 (extracted)
+     - -8.595 (ff_hot, extracted)
      - dB
      - met
    * - largest S22, 0.1 to 3 GHz
      - at most -7
-     - -22.99 (ff_cold, extracted)
-     - -20.63 (extracted)
-     - -19.2 (ss_hot, extracted)
+     - -22.95 (ff_cold, extracted)
+     - -20.61 (extracted)
+     - -19.18 (ss_hot, extracted)
      - dB
      - met
    * - least Rollett K, 10 MHz to 10 GHz
      - at least 1
-     - 3.289 (ff_cold, extracted)
-     - 4.53 (extracted)
-     - 6.421 (ss_hot, extracted)
+     - 3.779 (ff_cold, extracted)
+     - 5.389 (extracted)
+     - 7.66 (ss_hot, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz
      - at most 1
-     - 0.5838 (ff_cold, extracted)
-     - 0.5913 (extracted)
-     - 0.6007 (ss_hot, extracted)
+     - 0.5839 (ff_cold, extracted)
+     - 0.5914 (extracted)
+     - 0.6009 (ss_hot, extracted)
      -
      - met
    * - noise figure at 1 GHz, estimated from .noise
      - at most 7
-     - 4.28 (ff_cold, extracted)
-     - 4.807 (extracted)
-     - 5.462 (ss_hot, extracted)
+     - 4.273 (ff_cold, extracted)
+     - 4.805 (extracted)
+     - 5.466 (ss_hot, extracted)
      - dB
      - met (stretch)
    * - gain of a 1 GHz tone after wake-up, transient
      - at least 7
-     - 10.66 (tt, extracted)
-     - 10.66 (extracted)
-     - 10.66 (tt, extracted)
+     - 10.64 (tt, extracted)
+     - 10.64 (extracted)
+     - 10.64 (tt, extracted)
      - dB
      - met
    * - gain of a 1 GHz tone after wake-up, transient, every corner
      - at least 7
-     - 10.08 (ss_hot, extracted)
-     - 10.66 (extracted)
-     - 11.25 (ff_cold, extracted)
+     - 10.05 (ss_hot, extracted)
+     - 10.64 (extracted)
+     - 11.24 (ff_cold, extracted)
      - dB
      - met
    * - power-down release to tone within 1 dB of final and ready asserted
      - at most 100
-     - 75.98 (ff_cold, extracted)
-     - 76.23 (extracted)
-     - 76.69 (ss_cold, extracted)
+     - 65.95 (ff_cold, extracted)
+     - 66.19 (extracted)
+     - 66.63 (ss_cold, extracted)
      - ns
      - met
    * - power while amplifying
      - at most 60
-     - 36.09 (tt, extracted)
-     - 36.09 (extracted)
-     - 36.09 (tt, extracted)
+     - 36.1 (tt, extracted)
+     - 36.1 (extracted)
+     - 36.1 (tt, extracted)
      - mW
      - met
    * - power-down current, bench reference excluded
      - at most 5
-     - 0.3189 (ff_hot, extracted)
+     - 0.3677 (ff_hot, extracted)
      -
-     - 0.3189 (ff_hot, extracted)
+     - 0.3677 (ff_hot, extracted)
      - uA
      - met
    * - group-delay variation saved against a lumped ladder
      - at least 1
-     - 5.023 (tt, extracted)
-     - 5.023 (extracted)
-     - 5.023 (tt, extracted)
+     - 4.843 (tt, extracted)
+     - 4.843 (extracted)
+     - 4.843 (tt, extracted)
      - ps
      - met
    * - \|S21 of the model - S21 of the transistors\| at 1 GHz
      - at most 0.5
-     - 0.02846 (ss_cold, model against extracted)
-     - 0.03107 (model against extracted)
-     - 0.03228 (ff_hot, model against extracted)
+     - 0.03498 (ss_cold, model against extracted)
+     - 0.03857 (model against extracted)
+     - 0.04025 (ff_hot, model against extracted)
      - dB
      - met
    * - self-checking bench failures
@@ -294,88 +294,214 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - worst setup slack, slow and fast
      - at least 0
-     - 6.039 (routed block)
+     - 6.086 (routed block)
      -
-     - 6.039 (routed block)
+     - 6.086 (routed block)
      - ns
      - met
    * - worst hold slack, slow and fast
      - at least 0
-     - 0.2017 (routed block)
+     - 0.2028 (routed block)
      -
-     - 0.2017 (routed block)
+     - 0.2028 (routed block)
      - ns
      - met
    * - \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.4291 (ff_cold, model against extracted)
-     - 0.5778 (model against extracted)
-     - 0.8584 (ss_hot, model against extracted)
+     - 0.4603 (ff_cold, model against extracted)
+     - 0.8914 (model against extracted)
+     - 1.283 (ss_hot, model against extracted)
      - %
      - met
    * - \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.1194 (ss_cold, model against extracted)
-     - 0.1301 (model against extracted)
-     - 0.1954 (ff_cold, model against extracted)
+     - 0.1191 (tt, model against extracted)
+     - 0.1191 (model against extracted)
+     - 0.1569 (ff_cold, model against extracted)
      - %
      - met
    * - \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.1626 (tt, model against extracted)
-     - 0.1626 (model against extracted)
-     - 0.3301 (ss_cold, model against extracted)
+     - 0.2456 (ff_cold, model against extracted)
+     - 0.3496 (model against extracted)
+     - 0.4092 (ss_cold, model against extracted)
      - %
      - met
    * - largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz
      - at most 0.3
-     - 0.03662 (ss_hot, model against extracted)
-     - 0.04313 (model against extracted)
-     - 0.05632 (ff_cold, model against extracted)
+     - 0.04044 (ss_hot, model against extracted)
+     - 0.04636 (model against extracted)
+     - 0.06321 (ff_cold, model against extracted)
      - dB
      - met
    * - largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz
      - at most 0.05
-     - 0.00565 (ss_hot, model against extracted)
-     - 0.006826 (model against extracted)
-     - 0.007334 (ff_cold, model against extracted)
+     - 0.006021 (ss_hot, model against extracted)
+     - 0.007105 (model against extracted)
+     - 0.007494 (ff_cold, model against extracted)
      -
      - met
    * - \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz
      - at most 2
-     - 0.3675 (ff_cold, model against extracted)
-     - 1.023 (model against extracted)
-     - 1.064 (ss_cold, model against extracted)
+     - 0.06605 (ff_cold, model against extracted)
+     - 0.8979 (model against extracted)
+     - 0.8979 (tt, model against extracted)
      - ps
      - met
    * - highest drain-line voltage after power-down is entered
      - at most 1.95
-     - 1.921 (ff_hot, extracted)
+     - 1.917 (ff_hot, extracted)
      -
      - 1.924 (ff_cold, extracted)
      - V
      - met
    * - pd's rise to vcas below 0.2 V, ahead of the idle-current window
      - at most 800
-     - 353.7 (ff_cold, extracted)
-     - 497.7 (extracted)
-     - 697.3 (ss_hot, extracted)
+     - 367.4 (ff_cold, extracted)
+     - 516.8 (extracted)
+     - 722.4 (ss_hot, extracted)
      - ns
      - met
    * - boost charge while the vcas pull-down is on, pd raised inside the precharge
      - at most 1
-     - 2.774e-12 (ss_cold, extracted)
-     - 8.269e-09 (extracted)
-     - 1.254e-05 (ff_hot, extracted)
+     - 6.672e-12 (ss_cold, extracted)
+     - 4.293e-09 (extracted)
+     - 1.665e-05 (ff_hot, extracted)
      - fC
      - met
    * - first wake-up after power-on, pd released 3 us after the supply
      - at most 100
-     - 76.23 (tt, extracted)
-     - 76.23 (extracted)
+     - 66.19 (tt, extracted)
+     - 66.19 (extracted)
      - 87.1 (ss_cold, extracted)
      - ns
      - met
+   * - S21 at 1 GHz in high gain less S21 at 1 GHz in low gain
+     - at least 5, at most 7
+     - 6.255 (ss_hot gain_lo=1, extracted)
+     - 6.332 (extracted, gain_lo=1)
+     - 6.347 (ff_cold gain_lo=1, extracted)
+     - dB
+     - met
+   * - largest S11, 0.1 to 3 GHz, in low gain
+     - at most -7
+     - -9.317 (ss_hot gain_lo=1, extracted)
+     - -9.116 (extracted, gain_lo=1)
+     - -8.609 (ff_hot gain_lo=1, extracted)
+     - dB
+     - met
+   * - largest S22, 0.1 to 3 GHz, in low gain
+     - at most -7
+     - -28.28 (tt gain_lo=1, extracted)
+     - -28.28 (extracted, gain_lo=1)
+     - -24.18 (ss_hot gain_lo=1, extracted)
+     - dB
+     - met
+   * - -3 dB bandwidth above 1 GHz, in low gain
+     - at least 3
+     - 8.475 (ss_hot gain_lo=1, extracted)
+     - 8.597 (extracted, gain_lo=1)
+     - 8.714 (ff_cold gain_lo=1, extracted)
+     - GHz
+     - met
+   * - group-delay variation, 0.5 to 2.5 GHz, in low gain
+     - at most 25
+     - 6.163 (tt gain_lo=1, extracted)
+     - 6.163 (extracted, gain_lo=1)
+     - 14 (ss_hot gain_lo=1, extracted)
+     - ps
+     - met
+   * - least Rollett K, 10 MHz to 10 GHz, in low gain
+     - at least 1
+     - 15.67 (ff_cold gain_lo=1, extracted)
+     - 19.56 (extracted, gain_lo=1)
+     - 25.35 (ss_hot gain_lo=1, extracted)
+     -
+     - met
+   * - largest \|delta\|, 10 MHz to 10 GHz, in low gain
+     - at most 1
+     - 0.5806 (ff_cold gain_lo=1, extracted)
+     - 0.588 (extracted, gain_lo=1)
+     - 0.5979 (ss_hot gain_lo=1, extracted)
+     -
+     - met
+   * - supply power after wake-up in low power, in either gain
+     - at most 30
+     - 28.7 (tt gain_lo=0 lp=1, extracted)
+     - 28.7 (extracted, gain_lo=0 lp=1); 29.51 (extracted, gain_lo=1 lp=1)
+     - 29.51 (tt gain_lo=1 lp=1, extracted)
+     - mW
+     - met
+   * - S21 at 1 GHz in low power, typical
+     - at least 9
+     - 9.678 (tt lp=1, extracted)
+     - 9.678 (extracted, lp=1)
+     - 9.678 (tt lp=1, extracted)
+     - dB
+     - met
+   * - S21 at 1 GHz in low power
+     - at least 7
+     - 9.087 (ss_hot lp=1, extracted)
+     - 9.678 (extracted, lp=1)
+     - 10.3 (ff_cold lp=1, extracted)
+     - dB
+     - met
+   * - largest S11, 0.1 to 3 GHz, in low power
+     - at most -7
+     - -9.279 (ss_cold lp=1, extracted)
+     - -8.979 (extracted, lp=1)
+     - -8.442 (ff_hot lp=1, extracted)
+     - dB
+     - met
+   * - largest S22, 0.1 to 3 GHz, in low power
+     - at most -7
+     - -22.29 (ff_cold lp=1, extracted)
+     - -20.34 (extracted, lp=1)
+     - -19.04 (ss_hot lp=1, extracted)
+     - dB
+     - met
+   * - -3 dB bandwidth above 1 GHz, in low power
+     - at least 3
+     - 8.203 (ss_hot lp=1, extracted)
+     - 8.324 (extracted, lp=1)
+     - 8.55 (ff_cold lp=1, extracted)
+     - GHz
+     - met
+   * - group-delay variation, 0.5 to 2.5 GHz, in low power
+     - at most 25
+     - 8.64 (ff_cold lp=1, extracted)
+     - 10.33 (extracted, lp=1)
+     - 19.72 (ss_hot lp=1, extracted)
+     - ps
+     - met
+   * - least Rollett K, 10 MHz to 10 GHz, in low power
+     - at least 1
+     - 4.54 (ff_cold lp=1, extracted)
+     - 6.542 (extracted, lp=1)
+     - 9.271 (ss_hot lp=1, extracted)
+     -
+     - met
+   * - largest \|delta\|, 10 MHz to 10 GHz, in low power
+     - at most 1
+     - 0.5907 (ff_cold lp=1, extracted)
+     - 0.599 (extracted, lp=1)
+     - 0.6097 (ss_hot lp=1, extracted)
+     -
+     - met
+   * - pd's release to tone within 1 dB and ready, in each mode
+     - at most 100
+     - 66.63 (ss_cold gain_lo=0 lp=0, extracted)
+     -
+     - 66.64 (ss_cold gain_lo=0 lp=1, extracted)
+     - ns
+     - met
+   * - vgb held in power-down less vgb awake, in each power mode
+     - at least -16, at most 16
+     - -31.62 (ff_cold lp=1, extracted)
+     - 1.151 (extracted, lp=0); 0.8575 (extracted, lp=1)
+     - 12.53 (ss_hot lp=0, extracted)
+     - mV
+     - missed
 
 .. characteristics end
 
@@ -595,79 +721,79 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - Error (dB)
      - Core
    * - tt
-     - 38.74
-     - 8.82
-     - 263.9
-     - 103.4
-     - 7678
-     - 11308
-     - 15.6
+     - 38.77
+     - 11.46
+     - 264.1
+     - 115.9
+     - 7640
+     - 13387
+     - 11.4
      - 4.36
      - 64.1
      - 4
-     - 10.744
-     - 10.775
-     - 0.031
+     - 10.724
+     - 10.762
+     - 0.039
      - extracted
    * - ss_hot
-     - 35.07
-     - 10.32
-     - 260.5
-     - 107.0
-     - 14038
-     - 21845
-     - 9.7
+     - 35.11
+     - 13.59
+     - 260.7
+     - 118.5
+     - 13904
+     - 27240
+     - 5.7
      - 4.22
      - 70.3
      - 7
-     - 10.165
-     - 10.193
-     - 0.029
+     - 10.141
+     - 10.177
+     - 0.036
      - extracted
    * - ss_cold
-     - 38.73
-     - 9.32
-     - 263.6
-     - 106.7
-     - 10937
-     - 16255
-     - 13.0
+     - 38.76
+     - 12.18
+     - 263.8
+     - 118.4
+     - 10834
+     - 19920
+     - 8.8
      - 4.03
      - 63.8
      - 7
-     - 10.955
-     - 10.984
-     - 0.028
+     - 10.934
+     - 10.970
+     - 0.035
      - extracted
    * - ff_hot
-     - 37.67
-     - 8.22
-     - 262.1
-     - 99.4
-     - 4325
-     - 6268
-     - 23.2
-     - 4.85
+     - 37.70
+     - 10.53
+     - 262.3
+     - 112.7
+     - 4322
+     - 7045
+     - 19.2
+     - 4.84
      - 67.3
      - 1
-     - 10.306
-     - 10.338
-     - 0.032
+     - 10.286
+     - 10.326
+     - 0.040
      - extracted
    * - ff_cold
-     - 42.80
-     - 6.98
-     - 262.8
-     - 97.0
-     - 4174
-     - 5143
-     - 28.0
+     - 42.82
+     - 8.84
+     - 263.0
+     - 109.6
+     - 4181
+     - 5855
+     - 23.8
      - 4.62
      - 59.7
      - 1
-     - 11.334
-     - 11.364
-     - 0.030
+     - 11.319
+     - 11.356
+     - 0.037
      - extracted
 
 .. model-parameters end

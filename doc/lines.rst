@@ -226,7 +226,7 @@ The 27 C column is from ``signoff sim signoff/distamp.toml sparam --corner ss_ho
      - 2.8 ps
      - 8.91 GHz
 
-The table is from ``signoff sim signoff/distamp.toml sparam --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --schematic`` with the 44.5 pF vgb capacitor. With the code held one step off by ``trim_force`` on the extracted core, code 6 at ss_hot gives 28.7 ps and code 0 at ff_hot 26.5 ps (``--at trim_force=6`` and ``--at trim_force=0``), 9.3 ps and 14.7 ps above the searched code and both above the limit. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.3 % of the target. The group-delay variation then stays at or below 17.0 ps at every corner on the schematic and at or below 19.3 ps (ss_hot) on the extracted core, 5.7 ps inside the 25 ps limit. The three bits and the 50 ohm target are kept, but that margin is close to the 5 ps at which a fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would be needed. With every block but the line sections drawn and extracted, the whole run of ``signoff run signoff/distamp.toml`` gives 19.98 ps at ss_hot, 5.02 ps inside the limit. The drawn termination adds about 50 fF of wiring on its legs, which load the line's end through their resistors, and the redrawn core raises the gate taps to 27.5 fF. The margin is now at that 5 ps, so the next change that moves the group delay at ss_hot must add the finer trim. With Rg 3 % above the searched code (the termination of the crossings with its units lengthened) the extracted core gives 23.0 ps at ss_hot and 16.2 ps at ff_hot, and with Rg 3 % below 15.7 ps and 7.3 ps, in copies of the project run with ``signoff sim signoff/distamp.toml sparam --corner ss_hot,ff_hot --samples 0``. Over ten mismatch samples at tt (``--samples 10``, extracted core) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 7.96 to 9.48 ps.
+The table is from ``signoff sim signoff/distamp.toml sparam --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --schematic`` with the 44.5 pF vgb capacitor. With the code held one step off by ``trim_force`` on the extracted core, code 6 at ss_hot gives 28.7 ps and code 0 at ff_hot 26.5 ps (``--at trim_force=6`` and ``--at trim_force=0``), 9.3 ps and 14.7 ps above the searched code and both above the limit. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.3 % of the target. The group-delay variation then stays at or below 17.0 ps at every corner on the schematic and at or below 19.3 ps (ss_hot) on the extracted core, 5.7 ps inside the 25 ps limit. The three bits and the 50 ohm target are kept, but that margin is close to the 5 ps at which a fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would be needed. With every block but the line sections drawn and extracted, the whole run of ``signoff run signoff/distamp.toml`` gives 19.98 ps at ss_hot, 5.02 ps inside the limit. The drawn termination adds about 50 fF of wiring on its legs, which load the line's end through their resistors, and the redrawn core raises the gate taps to 27.5 fF. The margin is now at that 5 ps, so the next change that moves the group delay at ss_hot must add the finer trim. With Rg 3 % above the searched code (the termination of the crossings with its units lengthened) the extracted core gives 23.0 ps at ss_hot and 16.2 ps at ff_hot, and with Rg 3 % below 15.7 ps and 7.3 ps, in copies of the project run with ``signoff sim signoff/distamp.toml sparam --corner ss_hot,ff_hot --samples 0``. Over ten mismatch samples at tt (``--samples 10``, extracted core) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 7.96 to 9.48 ps. With the steering cascodes and the low-power units in the core, the whole run of ``signoff run signoff/distamp.toml`` in CI (extracted blocks) gives 20.76 ps at ss_hot, 4.24 ps inside the limit, which is below the 5 ps at which the plan asks for a finer trim. The finer trim has not been built.
 
 Bias networks
 -------------

@@ -19,42 +19,60 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
 Every figure below is from the whole sign-off run. Every block but the line sections is drawn and extracted with its capacitance, and every row runs on those extractions: the core (the four cells and the bias mirror), the cascode bias, the termination (used for Rg and Rd), the decoupling, and the sequencer as its block routed by the stock OpenROAD flow. The line sections stay SPICE netlists of RLC ladders outside the drawn blocks. Each deck finds the termination trim code from the IP's pins at 27 C before it runs. Rows that are not met, and parts of the specification that are not built, are listed in `signoff/pending`.
 
 <!-- results begin -->
-Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF PASS). The Source column says what each figure comes from. For the analog rows it is the netlists that the run simulated, read from its own copies: the core, the cascode bias, the termination, the decoupling and the routed sequencer as their extractions with capacitance, and the line sections as SPICE netlists. The model rows compare the Verilog-A model with the extracted core, and the sequencer's logic rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow.
+Written by `make results` from the last whole run of `signoff run signoff/distamp.toml` (verdict SIGNOFF OPEN). The Source column says what each figure comes from. For the analog rows it is the netlists that the run simulated, read from its own copies: the core, the cascode bias, the termination, the decoupling and the routed sequencer as their extractions with capacitance, and the line sections as SPICE netlists. The model rows compare the Verilog-A model with the extracted core, and the sequencer's logic rows come from its RTL in Icarus and its block routed by the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 | 10.165 | dB | ss_hot | 10.165 | 11.334 | met | extracted blocks |
-| S21 at 1 GHz, stretch | at least 9 | 10.165 | dB | ss_hot | 10.165 | 11.334 | met (stretch) | extracted blocks |
-| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.645 | dB | tt sample 8 | 10.645 | 10.889 | met | extracted blocks |
-| -3 dB bandwidth above 1 GHz | at least 3 | 8.4487 | GHz | ss_hot | 8.4487 | 8.4487 | met | extracted blocks |
-| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 19.977 | ps | ss_hot | 8.8175 | 19.977 | met | extracted blocks |
-| largest S11, 0.1 to 3 GHz | at most -7 | -8.5792 | dB | ff_hot | -9.2893 | -8.5792 | met | extracted blocks |
-| largest S22, 0.1 to 3 GHz | at most -7 | -19.197 | dB | ss_hot | -22.988 | -19.197 | met | extracted blocks |
-| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.2885 |  | ff_cold | 3.2885 | 6.4215 | met | extracted blocks |
-| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.60074 |  | ss_hot | 0.58381 | 0.60074 | met | extracted blocks |
-| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.4617 | dB | ss_hot | 4.2805 | 5.4617 | met (stretch) | extracted blocks |
-| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.66 | dB | tt | 10.66 | 10.66 | met | extracted blocks |
-| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.078 | dB | ss_hot | 10.078 | 11.249 | met | extracted blocks |
-| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 76.694 | ns | ss_cold | 75.978 | 76.694 | met | extracted blocks |
-| power while amplifying | at most 60 | 36.089 | mW | tt | 36.089 | 36.089 | met | extracted blocks |
-| power-down current, bench reference excluded | at most 5 | 0.31894 | uA | ff_hot | 0.31894 | 0.31894 | met | extracted blocks |
-| group-delay variation saved against a lumped ladder | at least 1 | 5.0227 | ps | tt | 5.0227 | 5.0227 | met | extracted blocks |
-| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.032284 | dB | ff_hot | 0.028459 | 0.032284 | met | model against the extracted blocks |
+| S21 at 1 GHz | at least 7 | 10.141 | dB | ss_hot | 10.141 | 11.319 | met | extracted blocks |
+| S21 at 1 GHz, stretch | at least 9 | 10.141 | dB | ss_hot | 10.141 | 11.319 | met (stretch) | extracted blocks |
+| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.566 | dB | tt sample 4 | 10.566 | 11 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz | at least 3 | 8.2477 | GHz | ss_hot | 8.2477 | 8.2477 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 20.761 | ps | ss_hot | 8.9417 | 20.761 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz | at most -7 | -8.5951 | dB | ff_hot | -9.3044 | -8.5951 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz | at most -7 | -19.182 | dB | ss_hot | -22.953 | -19.182 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.7794 |  | ff_cold | 3.7794 | 7.6597 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.60086 |  | ss_hot | 0.58389 | 0.60086 | met | extracted blocks |
+| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.4661 | dB | ss_hot | 4.2731 | 5.4661 | met (stretch) | extracted blocks |
+| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.64 | dB | tt | 10.64 | 10.64 | met | extracted blocks |
+| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.055 | dB | ss_hot | 10.055 | 11.241 | met | extracted blocks |
+| power-down release to tone within 1 dB of final and ready asserted | at most 100 | 66.628 | ns | ss_cold | 65.947 | 66.628 | met | extracted blocks |
+| power while amplifying | at most 60 | 36.104 | mW | tt | 36.104 | 36.104 | met | extracted blocks |
+| power-down current, bench reference excluded | at most 5 | 0.36775 | uA | ff_hot | 0.36775 | 0.36775 | met | extracted blocks |
+| group-delay variation saved against a lumped ladder | at least 1 | 4.8426 | ps | tt | 4.8426 | 4.8426 | met | extracted blocks |
+| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.040254 | dB | ff_hot | 0.034977 | 0.040254 | met | model against the extracted blocks |
 | self-checking bench failures | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | outputs unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | detailed-route violations | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | routed block, stock flow |
-| worst setup slack, slow and fast | at least 0 | 6.0391 | ns | tt | 6.0391 | 6.0391 | met | routed block, stock flow |
-| worst hold slack, slow and fast | at least 0 | 0.2017 | ns | tt | 0.2017 | 0.2017 | met | routed block, stock flow |
-| \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.85844 | % | ss_hot | 0.42906 | 0.85844 | met | model against the extracted blocks |
-| \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.19539 | % | ff_cold | 0.11944 | 0.19539 | met | model against the extracted blocks |
-| \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.33013 | % | ss_cold | 0.16259 | 0.33013 | met | model against the extracted blocks |
-| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.056321 | dB | ff_cold | 0.03662 | 0.056321 | met | model against the extracted blocks |
-| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0073335 |  | ff_cold | 0.0056502 | 0.0073335 | met | model against the extracted blocks |
-| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 1.064 | ps | ss_cold | 0.36745 | 1.064 | met | model against the extracted blocks |
-| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9243 | V | ff_cold | 1.9205 | 1.9243 | met | extracted blocks |
-| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 697.29 | ns | ss_hot | 353.7 | 697.29 | met | extracted blocks |
-| boost charge while the vcas pull-down is on, pd raised inside the precharge | at most 1 | 1.2542e-05 | fC | ff_hot | 2.7735e-12 | 1.2542e-05 | met | extracted blocks |
-| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 87.1 | ns | ss_cold | 76.225 | 87.1 | met | extracted blocks |
+| worst setup slack, slow and fast | at least 0 | 6.0864 | ns | tt | 6.0864 | 6.0864 | met | routed block, stock flow |
+| worst hold slack, slow and fast | at least 0 | 0.2028 | ns | tt | 0.2028 | 0.2028 | met | routed block, stock flow |
+| \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 1.2827 | % | ss_hot | 0.46026 | 1.2827 | met | model against the extracted blocks |
+| \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.15687 | % | ff_cold | 0.11906 | 0.15687 | met | model against the extracted blocks |
+| \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.40925 | % | ss_cold | 0.24562 | 0.40925 | met | model against the extracted blocks |
+| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.063205 | dB | ff_cold | 0.040443 | 0.063205 | met | model against the extracted blocks |
+| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0074936 |  | ff_cold | 0.0060207 | 0.0074936 | met | model against the extracted blocks |
+| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 0.89787 | ps | tt | 0.066048 | 0.89787 | met | model against the extracted blocks |
+| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9244 | V | ff_cold | 1.9167 | 1.9244 | met | extracted blocks |
+| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 722.38 | ns | ss_hot | 367.41 | 722.38 | met | extracted blocks |
+| boost charge while the vcas pull-down is on, pd raised inside the precharge | at most 1 | 1.6652e-05 | fC | ff_hot | 6.6718e-12 | 1.6652e-05 | met | extracted blocks |
+| first wake-up after power-on, pd released 3 us after the supply | at most 100 | 87.1 | ns | ss_cold | 66.186 | 87.1 | met | extracted blocks |
+| S21 at 1 GHz in high gain less S21 at 1 GHz in low gain | at least 5, at most 7 | 6.3468 | dB | ff_cold gain_lo=1 | 6.2547 | 6.3468 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz, in low gain | at most -7 | -8.6093 | dB | ff_hot gain_lo=1 | -9.3169 | -8.6093 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz, in low gain | at most -7 | -24.179 | dB | ss_hot gain_lo=1 | -28.282 | -24.179 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz, in low gain | at least 3 | 8.4749 | GHz | ss_hot gain_lo=1 | 8.4749 | 8.7144 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz, in low gain | at most 25 | 14.004 | ps | ss_hot gain_lo=1 | 6.1626 | 14.004 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz, in low gain | at least 1 | 15.666 |  | ff_cold gain_lo=1 | 15.666 | 25.352 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz, in low gain | at most 1 | 0.59791 |  | ss_hot gain_lo=1 | 0.5806 | 0.59791 | met | extracted blocks |
+| supply power after wake-up in low power, in either gain | at most 30 | 29.509 | mW | tt gain_lo=1 lp=1 | 28.702 | 29.509 | met | extracted blocks |
+| S21 at 1 GHz in low power, typical | at least 9 | 9.6776 | dB | tt lp=1 | 9.6776 | 9.6776 | met | extracted blocks |
+| S21 at 1 GHz in low power | at least 7 | 9.0871 | dB | ss_hot lp=1 | 9.0871 | 10.298 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz, in low power | at most -7 | -8.4422 | dB | ff_hot lp=1 | -9.2793 | -8.4422 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz, in low power | at most -7 | -19.044 | dB | ss_hot lp=1 | -22.289 | -19.044 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz, in low power | at least 3 | 8.2029 | GHz | ss_hot lp=1 | 8.2029 | 8.5495 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz, in low power | at most 25 | 19.72 | ps | ss_hot lp=1 | 8.6397 | 19.72 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz, in low power | at least 1 | 4.5398 |  | ff_cold lp=1 | 4.5398 | 9.2714 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz, in low power | at most 1 | 0.60971 |  | ss_hot lp=1 | 0.59069 | 0.60971 | met | extracted blocks |
+| pd's release to tone within 1 dB and ready, in each mode | at most 100 | 66.641 | ns | ss_cold gain_lo=0 lp=1 | 66.628 | 66.641 | met | extracted blocks |
+| vgb held in power-down less vgb awake, in each power mode | at least -16, at most 16 | -31.619 | mV | ff_cold lp=1 | -31.619 | 12.528 | missed | extracted blocks |
 <!-- results end -->
 
 ![S-parameters and group delay at tt](doc/plots/sparam_tt.png)
