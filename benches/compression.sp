@@ -21,7 +21,7 @@ vlp lp 0 {vdd * lp}
 vtone tone_emf 0 sin(0 0 1g)
 rtone tone_emf source 50
 xinput source in input_network
-xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref vdd 0 distamp_analog
+xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 trim3 iref vdd 0 distamp_analog
 xoutput out load vdd output_network
 rload load 0 50
 

@@ -19,14 +19,15 @@ vlp lp 0 {vdd * lp}
 
 vsteer_en steer_en 0 {vdd * gain_lo}
 
-* trim held at code 4. The bench choke ties the drain line to vdd at dc, so a trim search here would
+* trim held at code 8. The bench choke ties the drain line to vdd at dc, so a trim search here would
 * read no termination and keep an arbitrary code
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
-vtrim2 trim2 0 {vdd}
+vtrim2 trim2 0 0
+vtrim3 trim3 0 {vdd}
 
 * lines and terminations, dc path to vgb, drain fed from vdd through Rd and the bench choke
-xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas vsteer trim0 trim1 trim2 vdd 0 distamp_network
+xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas vsteer trim0 trim1 trim2 trim3 vdd 0 distamp_network
 lchoke vdd out 0.4u
 
 * tap current sensors

@@ -22,9 +22,10 @@ esteer vsteer 0 vcas 0 {gain_lo}
 
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
-vtrim2 trim2 0 {vdd}
+vtrim2 trim2 0 0
+vtrim3 trim3 0 {vdd}
 
-xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas trim0 trim1 trim2 vdd 0 distamp_network
+xnetwork in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas vsteer trim0 trim1 trim2 trim3 vdd 0 distamp_network
 lchoke vdd out 0.4u
 
 xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vsteer vgb iref icas bias_en lp_en lp vdd 0 distamp_core

@@ -20,7 +20,7 @@ vlp lp 0 {vdd * lp}
 iiref_line 0 iref_line 100u
 vport1 line_source 0 dc 0 ac 1 portnum 1 z0 50
 xinput_line line_source line_in input_network
-xline line_in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref_line vdd 0 distamp_analog
+xline line_in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 trim3 iref_line vdd 0 distamp_analog
 xoutput_line out line_load vdd output_network
 vport2 line_load 0 dc 0 ac 1 portnum 2 z0 50
 
@@ -28,7 +28,7 @@ vport2 line_load 0 dc 0 ac 1 portnum 2 z0 50
 iiref_lumped 0 iref_lumped 100u
 vport3 lumped_source 0 dc 0 ac 1 portnum 3 z0 50
 xinput_lumped lumped_source lumped_in input_network
-xlumped lumped_in lumped_out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref_lumped vdd 0 distamp_lumped
+xlumped lumped_in lumped_out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 trim3 iref_lumped vdd 0 distamp_lumped
 xoutput_lumped lumped_out lumped_load vdd output_network
 vport4 lumped_load 0 dc 0 ac 1 portnum 4 z0 50
 

@@ -19,7 +19,7 @@ vlp lp 0 {vdd * lp}
 
 vport1 source 0 dc 0 ac 1 portnum 1 z0 50
 xinput source in input_network
-xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref vdd 0 distamp_analog
+xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 trim3 iref vdd 0 distamp_analog
 xoutput out load vdd output_network
 vport2 load 0 dc 0 ac 1 portnum 2 z0 50
 

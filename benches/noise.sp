@@ -26,7 +26,7 @@ vmode mode 0 {gain_lo}
 vsource source_emf 0 dc 0 ac 1
 rsource source_emf source 50 temp=16.85
 xinput source in input_network
-xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref vdd 0 distamp_analog
+xdut in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 trim3 iref vdd 0 distamp_analog
 xoutput out load vdd output_network
 rload load 0 50 noisy=0
 

@@ -22,7 +22,7 @@ vlp lp 0 {vdd * lp}
 
 rsource source 0 50
 xinput source in input_network
-xdut in out clk pd gain_lo lp ready trim0 trim1 trim2 iref vdd 0 distamp
+xdut in out clk pd gain_lo lp ready trim0 trim1 trim2 trim3 iref vdd 0 distamp
 xoutput out load vdd output_network
 rload load 0 50
 

@@ -1,11 +1,12 @@
 * termination trim, searched from the pins at 27 C
-.param trim_code = 4
+.param trim_code = 8
 .param trim_reading = 1
 .param trim_force = -1
 
 vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
-vtrim2 trim2 0 {vdd * floor(trim_code / 4)}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim3 trim3 0 {vdd * floor(trim_code / 8)}
 
 * probe drawn from out, so that the drain line sits below vdd where the models hold at ff
 itrim_probe out 0 {1m * trim_reading}
@@ -18,7 +19,7 @@ vtrim_force trim_forced 0 {trim_force}
 set trim_best = -1
 set trim_score = 1e30
 set trim_rd = 0
-foreach code 0 1 2 3 4 5 6 7
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam trim_code = $code
   reset
 
@@ -31,9 +32,10 @@ foreach code 0 1 2 3 4 5 6 7
     quit 1
   end
 
-  * Rd less the drain line's designed 13.33 ohm
+  * Rd less the drain line's designed 13.33 ohm. the target lies below 50 ohm, because the group
+  * delay over the corners, with the code held from 27 C, is least with the terminations read near 47.8 ohm
   let reading_rd = (v(vdd) - v(out)) / 1m - 13.33
-  let score = abs(reading_rd - 50)
+  let score = abs(reading_rd - 47.8)
   if v(trim_forced) >= 0
     let score = abs(v(trim_forced) - $code)
   end

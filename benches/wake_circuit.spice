@@ -15,6 +15,6 @@ vlp lp 0 {vdd * lp}
 * tone from 50 ohm, and the amplifier between its bench networks
 rtone tone_emf source 50
 xinput source in input_network
-xdut in out clk pd gain_lo lp ready trim0 trim1 trim2 iref vdd 0 distamp
+xdut in out clk pd gain_lo lp ready trim0 trim1 trim2 trim3 iref vdd 0 distamp
 xoutput out load vdd output_network
 rload load 0 50

@@ -33,8 +33,8 @@ proc termination_off {folder instance fraction} {
         }
         append edited $line \n
     }
-    if {$scaled != 25} {
-        error "scaled $scaled of the 25 resistor units of the termination"
+    if {$scaled != 27} {
+        error "scaled $scaled of the 27 resistor units of the termination"
     }
     set path $folder/ip/distamp_network.spice
     set text [read_text $path]

@@ -1,7 +1,7 @@
 abovegig_distamp datasheet
 ==========================
 
-abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of a burst-mode optical receiver. Four cascode gain cells in nfet_01v8 tap a gate line and a drain line, each built from transmission-line sections loaded by the cell capacitance and chosen so that the phase per section stays close to linear in frequency. The amplifier gives at least 7 dB of gain flat to 3 GHz between 50 ohm ports. It is powered down between bursts and woken within 100 ns by its own sequencer, which runs from a 100 MHz clock and asserts ready once the amplifier is settled. The line terminations are trimmed together by a 3-bit code, which is found from the pins at 27 C.
+abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of a burst-mode optical receiver. Four cascode gain cells in nfet_01v8 tap a gate line and a drain line, each built from transmission-line sections loaded by the cell capacitance and chosen so that the phase per section stays close to linear in frequency. The amplifier gives at least 7 dB of gain flat to 3 GHz between 50 ohm ports. It is powered down between bursts and woken within 100 ns by its own sequencer, which runs from a 100 MHz clock and asserts ready once the amplifier is settled. The line terminations are trimmed together by a 4-bit code, which is found from the pins at 27 C.
 
 Block diagram
 -------------
@@ -16,7 +16,7 @@ Block diagram
     vdd -Rd*-+--[d/2]--+--[d]--+--[d]--+--[d]--+--[d/2]------+-- out --||-- 50 ohm load
                                                              +-- choke -- vdd (bench)
     vcas, vsteer <-- cascode_bias      clk, pd, gain_lo, lp --> sequencer --> bias_en, cas_en, cas_pre, steer_en, lp_en, ready
-    * Rg and Rd are trimmed together by trim[2:0]
+    * Rg and Rd are trimmed together by trim[3:0]
 
 Every block but the line sections is drawn and extracted: the core (the four cells and the bias mirror), the cascode bias, the termination (one block for Rg and Rd), the decoupling and the sequencer, which is routed onto the kit's sky130_fd_sc_hd cells by the stock OpenROAD flow. The line sections are RLC ladders outside the drawn blocks. The line design is derived in ``doc/lines.rst`` and the drawn blocks are described in ``doc/layout.rst``.
 
@@ -50,9 +50,9 @@ Pins
    * - ready
      - output
      - high once the amplifier has woken
-   * - trim0, trim1, trim2
+   * - trim0, trim1, trim2, trim3
      - input
-     - termination trim code, trim2 the most significant bit, nominal 4
+     - termination trim code, trim3 the most significant bit, nominal 8
    * - iref
      - input
      - 100 uA reference current, pushed into the pin
@@ -581,12 +581,14 @@ The mode rows of the characteristics table hold the low-gain and low-power figur
 Termination trim
 ----------------
 
-Rg and Rd are each a res_high_po termination of 18 fixed units with legs of one, two and four further units switched by trim0, trim1 and trim2, so each code step is about 4.5 %. The code is found once from the pins, at 27 C, as follows:
+Rg and Rd are each a res_high_po termination of 19 fixed units with legs of a half, one, two and four further units switched by trim0 to trim3, so each code step is about 2.2 %. The code is found once from the pins, at 27 C, as follows:
 
 1. Hold pd high with iref flowing, so that the amplifier is in power-down.
 2. Open the choke's DC path to ``out`` and draw 1 mA from ``out``. Drawing rather than pushing the current keeps the drain line below vdd.
-3. For each code from 0 to 7, read Rd = (V(vdd) - V(out)) / 1 mA less the drain line's series resistance of 13.33 ohm.
-4. Keep the code whose Rd lies nearest 50 ohm, and hold it at every temperature.
+3. For each code from 0 to 15, read Rd = (V(vdd) - V(out)) / 1 mA less the drain line's series resistance of 13.33 ohm.
+4. Keep the code whose Rd lies nearest 47.8 ohm, and hold it at every temperature.
+
+The target lies below 50 ohm because the group-delay variation, with the code held from 27 C over the temperature range, is least with both terminations near 47.8 ohm at 27 C. A code step then moves the group-delay variation by about 5 ps, and the half step that the search can leave at most costs about 3 ps.
 
 Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd serves both. Every bench of the sign-off finds its code by these steps (``benches/trim.spice``), and the codes found at the corners are listed below. The derivation and the readings by code are in ``doc/lines.rst``.
 

@@ -19,7 +19,7 @@ Each row names the test, run or signoff row that covers the case. Where that par
    * - 1
      - res_high_po moves by about +17 % at ss_hot and -17 % at ff_cold. Rg and Rd move together, and each percent of common error adds about 2.6 ps of group-delay variation through echoes that reach the output one to seven sections late, giving 40 to 51 ps against the 25 ps limit with ideal cells.
      - serious
-     - Both terminations are trimmed by one shared 3-bit code in steps of about 4.5 %, with the switches at the cold ends. The code is found from a DC reading of a termination, as a tester would set fuses.
+     - Both terminations are trimmed by one shared 4-bit code in steps of about 2.2 %, with the switches at the cold ends. The code is found from a DC reading of a termination, as a tester would set fuses.
      - Row group_delay at every corner with the code found by the trim search (``benches/trim.spice``), which every deck prints as trim_code and rd_ohm, and the crossings run with the terminations 3 % off their code (``make crossings``, recorded in ``doc/crossings.rst``).
    * - 2
      - The group-delay budget left out the bench's DC blocks and choke (about 18 ps) and the line loss (Q of 2.5 at 0.5 GHz, about 20 ps). A stiff vgb allowed 24 to 37 ps at tt, and S11 at 0.1 GHz was only -7.6 dB at ss_hot.
@@ -203,6 +203,11 @@ The circuit was made final first, so that no block is drawn before its circuit i
      - moderate
      - Draw them.
      - The cascode bias, the termination, the decoupling and the routed sequencer are drawn, each with its own configuration (``signoff/cascode_bias.toml``, ``signoff/termination.toml``, ``signoff/decoupling.toml``, ``signoff/distamp_seq.toml``), and their layout keys in ``signoff/distamp.toml`` put every row on their extractions. In the whole run of ``signoff/distamp.toml`` every analog row reads met, with no row on the schematic, and signoff's notes name no block simulated from its netlist for want of a layout. The line sections stay RLC ladders outside the drawn blocks.
+   * - F3
+     - Passives crossing: with ss devices and low passives at 85 C, the 27 C trim code left both terminations 5 % high, 29.3 ps.
+     - serious
+     - A half-unit fourth bit and a 47.8 ohm target.
+     - Row group_delay_ss_lowrc_hot of ``crossings/crossings.toml``.
    * - V1
      - A drain-termination network of the vgb network's kind worsens flatness to 3.85 dB, group-delay variation to 36 ps at tt and S22 to -8.7 dB, and leaves the drain line no DC path during the trim reading, so every code reads about 2.3 kohm and the search keeps an arbitrary code without voiding the run.
      - serious

@@ -54,6 +54,9 @@ Noise plot after the trim search
 Idle current read before turn-off
    The pd bench read 82.8 uA at ss_hot and 753 uA with ff devices, high resistors and high capacitors at 85 C (the first ``make crossings`` run). Cause: with high passives the weak vcas pull-down turns the cells off 614 and 632 ns after pd rises, while the idle window started 540 ns after. The cells do turn off, and the current then settles at 0.023 and 0.55 uA. Fix: the window starts 900 ns after pd rises, and the bench prints ``turn_off_ns`` (pd's rise to vcas below 0.2 V), which the project row pd_turn_off holds to at most 800 ns at every corner.
 
+Trim code held from 27 C with low passives at 85 C
+   With ss devices, low resistors and capacitors and 85 C, the group-delay variation read 29.3 ps against 25 ps at 1.89 V (``signoff sim crossings/crossings.toml sparam --corner ss_lowrc_hot --samples 0``, extracted blocks). Cause: the three-bit trim's steps of 4.5 % and its 50 ohm target. Code 0 read 51.22 ohm and code 1 48.80 ohm at 27 C, the search kept code 0, and at 85 C that code put both terminations near 52.6 ohm, 5 % above 50 ohm and further from the group delay's least point, where a step moved the variation by 10 to 13 ps. At 1.71 V code 1 won by 0.014 ohm and gave 16.0 ps. The five corners of the sign-off pair ss devices with high passives, where the search landed below 50 ohm, so no sign-off run showed it. Fix: a fourth bit of half a unit (steps of 2.2 %), 19 fixed units so that the codes reach the target at both resistor corners, and a 27 C target of 47.8 ohm, the reading that gives the least group-delay variation over the corners and crossings with the code held from 27 C. The crossing now reads 13.1 ps (code 1, 47.41 ohm), and the worst of the five corners, the four passives crossings and the three modes is 15.6 ps.
+
 Sequencer and netlist
 ---------------------
 

@@ -313,7 +313,7 @@ The PMOS mirror is one 104-finger device of 4 um by 0.25 um with a shared source
 Guard rings
 -----------
 
-Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 46 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied. A p-tap over deep n-well is the body tap of an isolated p-well (the termination's nfet switches, whose bodies sit on the cold end), so it must reach a labelled port instead of vss. ``make tap-check``, which ``make check`` runs, applies the check to the GDS of every drawn block. On the current drawings it finds every p-tap tied: 46 in the core, 105 in the cascode bias, 8 in the termination (3 of them over deep n-well, on cold), 1 in the decoupling and 30 in the routed sequencer.
+Every p-tap ring reaches the vss strap on metal: the cells' and replicas' rings through via1 on their bottom sides into the collectors, the damping resistors' rings through a via1 and a metal2 drop, and the bias row's rings through via1 on their bottom sides into the rail. ``layout/tap_check.py`` reads the GDS with KLayout, builds the connectivity of tap, local interconnect and metal1 to metal5 through their cuts, and fails with the places of every p-tap region that has no metal path to a vss label. A via3 over a MIM's top plate is taken to land on the plate. On the GDS of this script it finds all 46 p-tap regions tied. On the first drawing of the core it found 26 of 34 untied. A p-tap over deep n-well is the body tap of an isolated p-well (the termination's nfet switches, whose bodies sit on the cold end), so it must reach a labelled port instead of vss. ``make tap-check``, which ``make check`` runs, applies the check to the GDS of every drawn block. On the current drawings it finds every p-tap tied: 46 in the core, 105 in the cascode bias, 11 in the termination (4 of them over deep n-well, on cold), 1 in the decoupling and 30 in the routed sequencer.
 
 Schematic changes for the match
 -------------------------------
@@ -362,7 +362,7 @@ The four cells agree within 0.1 fF. No tap is more than 20 fF above the estimate
 Resistance extracted
 --------------------
 
-``signoff/distamp_core.toml`` extracts the core with resistance and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb. The deck holds the trim at code 4, because the bench choke ties the drain line to vdd at dc and leaves a trim search no termination to read. The deck takes the mode parameters (``gain_lo`` and ``lp``, both 0 in the deck). In low gain a bench source drives vsteer from vcas, as the cascode bias does, and the figure of each cell is the current into its drain tap, which is half the cell's. In lp both lp_en and lp are driven high. The bounds of the rows are 2 % either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --samples 0 -j 2``, once as it stands and once each with ``--at gain_lo=1`` and ``--at lp=1``.
+``signoff/distamp_core.toml`` extracts the core with resistance and runs ``benches/core_dc.sp`` at tt and ff_hot. The deck holds the core with the cascode bias, 100 uA into iref, the gates fed from vgb through the gate line and Rg, and the drains fed from vdd through Rd, the drain line and the bench choke. Cell 1 is reached through ideal bias tees, so that an AC run at 1 GHz drives its gate alone and shorts its drain, and the deck prints Re(Y21) with each cell's current, their spread and vgb. The deck holds the trim at code 8, because the bench choke ties the drain line to vdd at dc and leaves a trim search no termination to read. The deck takes the mode parameters (``gain_lo`` and ``lp``, both 0 in the deck). In low gain a bench source drives vsteer from vcas, as the cascode bias does, and the figure of each cell is the current into its drain tap, which is half the cell's. In lp both lp_en and lp are driven high. The bounds of the rows are 2 % either side of a recorded run of the schematic core, ``signoff sim signoff/distamp_core.toml core_dc --corner tt,ff_hot --schematic --samples 0 -j 2``, once as it stands and once each with ``--at gain_lo=1`` and ``--at lp=1``.
 
 The netlist that these rows simulate is the project's own extraction, given to signoff by the cell's ``extracted`` key, which signoff matches against the schematic before it is used. ``make layout`` writes it (``layout/core_extract.tcl``, into ``build/layout/extract/distamp_core.spice``) with Magic's resistance extraction (flattened, extract all, ext2sim, extresist, ext2spice with extresist on and every capacitor) from a copy of the kit's tech file in which the diffusion's resistance is set to 0. That copy has the 18 diffusion-contact lines (ndc, nsc, ndic, pdc, psc, pdic, mvndc and mvpdc with their groups) and the 12 diffusion sheet-resistance lines (n, p, mvn and mvp diffusion) of the extract section's nominal, high and low variants at 0. Poly, local interconnect, metal, mcon and via resistance stay as the kit gives them, and so do the resistor diffusions. The reason is that the kit's nfet_01v8 model already carries the series resistance of a contacted device, from the channel's edge through the diffusion and its contacts, in rdsw = 65.968 ohm·um for source and drain together (rdsmod = 0). Magic's tech file gives 185 ohm a licon cut on n-diffusion, 585 ohm on p-diffusion and 120 ohm a square of n-diffusion, which its extraction puts in series with each 4 um finger's source as about 44 ohm (about 176 ohm·um a side), so it counts that resistance a second time. Every column's vss pin is a port of the one vss net, as the amplifier joins them. The netlist holds 8,105 resistors. The script fails when a port of the schematic is missing, when the netlist holds no resistor, or when a vss pin is not a port node of the resistance extraction.
 
@@ -874,7 +874,7 @@ The loop gain of 17 to 22 dB leaves the precharge level up to 36.8 mV from icas.
 Termination
 ===========
 
-The termination of ``ip/termination.spice`` is one leaf, used for both Rg and Rd in ``ip/distamp_network.spice``. It is drawn by ``layout/termination.tcl``, and ``make layout`` writes ``build/layout/termination.gds``. The block is 102.9 um wide and 35.8 um high. Its own sign-off configuration is ``signoff/termination.toml``.
+The termination of ``ip/termination.spice`` is one leaf, used for both Rg and Rd in ``ip/distamp_network.spice``. It is drawn by ``layout/termination.tcl``, and ``make layout`` writes ``build/layout/termination.gds``. The block is 121.1 um wide and 43.6 um high. Its own sign-off configuration is ``signoff/termination.toml``.
 
 .. image:: plots/termination_layout.png
    :width: 100%
@@ -882,9 +882,9 @@ The termination of ``ip/termination.spice`` is one leaf, used for both Rg and Rd
 Floorplan
 ---------
 
-The resistor units stand in one row at the top, in two generator arrays of res_high_po of 1.41 um at a pitch of 1.89 um, each inside one guard ring tied to vss. The first array holds the 18 fixed units of 3.5 um between two dummy units. The second holds the legs' seven units of 2.8 um, in the order leg 2, leg 2, leg 1, leg 0, leg 1, leg 2, leg 2, between two dummy units. The legs take an array of their own because they are shorter by the switch resistance. Both arrays share their upper edge, so that one metal2 bar joins every hot end. Each cold end falls on a metal2 riser to its track. Both ends of every dummy are tied to vss, so that it is a shorted unit.
+The resistor units stand in one row at the top, in three generator arrays of res_high_po of 1.41 um at a pitch of 1.89 um, each inside one guard ring tied to vss. The first array holds the 19 fixed units of 3.5 um between two dummy units. The second holds the seven units of 2.8 um of bits 1 to 3, in the order leg 3, leg 3, leg 2, leg 1, leg 2, leg 3, leg 3, between two dummy units. The third holds bit 0's unit of 6.81 um between two dummy units of its length. The legs take arrays of their own because they are shorter or longer than the fixed units. All three arrays share their upper edge, so that one metal2 bar joins every hot end. Each cold end falls on a metal2 riser to its track. Both ends of every dummy are tied to vss, so that it is a shorted unit. The rings of the outer arrays reach the vss track down their outer ends, and the middle ring reaches vss along the upper side of the third.
 
-The switches sit at the cold end, right of the resistors, as one multi-finger device a bit: 4, 8 and 16 fingers of 4 um by 0.15 um for bits 0, 1 and 2. The NMOS switches stand in one row in a p-well over deep n-well. The PMOS switches stand directly above them in an n-well. Every source finger, the NMOS ring in the isolated p-well, the PMOS ring in the n-well and a tap in the deep n-well's n-well ring are on the cold end by metal, as the schematic's bodies are. The drains of each pair are joined by one metal2 riser straight through the channels. The inverters stand at the right end, the NMOS over the substrate on vss and the PMOS in an n-well of its own on vdd.
+The switches sit at the cold end, right of the resistors, as one multi-finger device a bit: 2, 4, 8 and 16 fingers of 4 um by 0.15 um for bits 0 to 3, bit 0 nearest its unit. The NMOS switches stand in one row in a p-well over deep n-well. The PMOS switches stand directly above them in an n-well. Every source finger, the NMOS ring in the isolated p-well, the PMOS ring in the n-well and a tap in the deep n-well's n-well ring are on the cold end by metal, as the schematic's bodies are. The drains of each pair are joined by one metal2 riser straight through the channels. The inverters stand at the right end, the NMOS over the substrate on vss and the PMOS in an n-well of its own on vdd.
 
 Two channels of metal3 tracks lie between the rows. The lower one takes the risers of the NMOS row and the upper one those of the PMOS row and the resistors, so that risers from below and above never meet. A net used in both channels is joined in a column of its own between the switches and the inverters. The legs have tracks in the upper channel alone, each from its resistor units to its switch pair, because through its resistors every femtofarad on a leg loads the line's end.
 
@@ -897,7 +897,7 @@ Two channels of metal3 tracks lie between the rows. The lower one takes the rise
    * - hot
      - metal2
      - left end of the bar over the resistors' upper ends
-   * - cold, trim0, trim1, trim2
+   * - cold, trim0, trim1, trim2, trim3
      - metal3
      - right end of each track in the lower channel
    * - vss
@@ -910,63 +910,95 @@ Two channels of metal3 tracks lie between the rows. The lower one takes the rise
 Matching
 --------
 
-Every active unit has a unit of its own length on both sides, a dummy at each end of its array. The legs' units are placed symmetrically about the centre of their array (leg 2 in positions 1, 2, 6 and 7, leg 1 in 3 and 5, leg 0 in 4), so that every leg has its centroid at that centre and a gradient along the row moves the three legs alike. Rg and Rd are two instances of this one leaf, so they are drawn alike by construction.
+Every active unit has a unit of its own length on both sides, a dummy at each end of its array. The units of bits 1 to 3 are placed symmetrically about the centre of their array (leg 3 in positions 1, 2, 6 and 7, leg 2 in 3 and 5, leg 1 in 4), so that each of these legs has its centroid at that centre and a gradient along the row moves them alike. Bit 0's unit lies 14 um to the right of that centre, so a gradient along the row moves it against the others, which matters little because its whole leg is one part in 45 of the conductance. Rg and Rd are two instances of this one leaf, so they are drawn alike by construction.
 
 Schematic changes for the match
 -------------------------------
 
-The resistors are named by the generator's device, sky130_fd_pr__res_high_po_1p41, at the same lengths. At equal length this gives the generic res_high_po's value exactly (1.084 kohm at 3.5 um and 922.8 ohm at 2.8 um in an ngspice operating point at tt). LVS drops the four shorted dummies. The extraction keeps them as shorted units on vss.
+The resistors are named by the generator's device, sky130_fd_pr__res_high_po_1p41, at the same lengths. At equal length this gives the generic res_high_po's value exactly (1.084 kohm at 3.5 um and 922.8 ohm at 2.8 um in an ngspice operating point at tt). LVS drops the six shorted dummies. The extraction keeps them as shorted units on vss.
 
 Row and results
 ---------------
 
-``benches/termination_dc.sp`` places the block as Rd, with its cold end on vdd and 1 mA drawn from its hot end, as the trim search reads it. For each code it sets ``option temp=27`` after the code's ``reset``, takes an operating point, and voids the run unless a ``v=temper`` B source reads 27 C. It prints the resistance at each code, the number of code steps that fail to lower it (steps_not_falling) and the code nearest 50 ohm (nearest_code). A last reading at code 4 is taken at the corner's own temperature. The row monotonic holds steps_not_falling at 0 at every corner, and the row code4_nearest holds nearest_code at 4 at tt.
+``benches/termination_dc.sp`` places the block as Rd, with its cold end on vdd and 1 mA drawn from its hot end, as the trim search reads it, and a second instance as Rg, with its cold end at 0.88 V and 10 uA drawn through it. For each code it sets ``option temp=27`` after the code's ``reset``, takes an operating point, and voids the run unless a ``v=temper`` B source reads 27 C. It prints Rd at each code, the number of code steps that fail to lower it (steps_not_falling), the code nearest the search's 47.8 ohm target (nearest_code) and the largest difference of Rg from Rd. A second pass over the codes at the corner's own temperature prints Rd at code 8 and the largest difference of Rg from Rd there. The row monotonic holds steps_not_falling at 0 at every corner, and the row code8_nearest holds nearest_code at 8 at tt.
 
-.. list-table:: Resistance at 27 C in ohm, extracted, from ``signoff run signoff/termination.toml -j 2``
+.. list-table:: Rd at 27 C in ohm, extracted, from ``signoff sim signoff/termination.toml termination_dc --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0``. ss_cold and ff_hot read the same as ss_hot and ff_cold at 27 C
    :header-rows: 1
 
    * - Code
      - tt
-     - ss_hot
-     - ff_cold
+     - ss
+     - ff
    * - 0
-     - 60.22
-     - 67.87
-     - 52.00
+     - 57.05
+     - 64.30
+     - 49.27
    * - 1
-     - 57.18
-     - 64.47
-     - 49.38
+     - 55.65
+     - 62.74
+     - 48.05
    * - 2
-     - 54.43
-     - 61.40
-     - 47.01
+     - 54.32
+     - 61.24
+     - 46.91
    * - 3
-     - 51.94
-     - 58.60
-     - 44.86
+     - 53.05
+     - 59.82
+     - 45.81
    * - 4
-     - 49.66
-     - 56.05
-     - 42.90
+     - 51.83
+     - 58.46
+     - 44.76
    * - 5
-     - 47.58
-     - 53.71
-     - 41.10
+     - 50.67
+     - 57.16
+     - 43.76
    * - 6
-     - 45.66
-     - 51.56
-     - 39.44
+     - 49.56
+     - 55.92
+     - 42.81
    * - 7
-     - 43.89
-     - 49.57
-     - 37.91
+     - 48.50
+     - 54.73
+     - 41.89
+   * - 8
+     - 47.49
+     - 53.59
+     - 41.02
+   * - 9
+     - 46.51
+     - 52.50
+     - 40.17
+   * - 10
+     - 45.58
+     - 51.45
+     - 39.37
+   * - 11
+     - 44.68
+     - 50.44
+     - 38.59
+   * - 12
+     - 43.81
+     - 49.47
+     - 37.85
+   * - 13
+     - 42.98
+     - 48.54
+     - 37.13
+   * - 14
+     - 42.18
+     - 47.64
+     - 36.44
+   * - 15
+     - 41.41
+     - 46.77
+     - 35.77
 
-The schematic gives the same values to 0.01 ohm at tt (``signoff sim signoff/termination.toml termination_dc --corner tt --schematic``). Code 4 reads 57.50 ohm at 85 C at ss_hot and 42.18 ohm at -20 C at ff_cold. DRC in KLayout and Magic, LVS, the extraction and both rows pass (SIGNOFF PASS).
+Code 8 reads 54.98 ohm at 85 C and 52.70 ohm at -20 C at ss, and 42.08 ohm at 85 C and 40.33 ohm at -20 C at ff. Rg lies 1.0 % below Rd at tt, up to 2.5 % above it at ss and up to 2.4 % below it at ff at 27 C, and up to 4.4 % above it at ss_cold at -20 C, with every leg on. DRC in KLayout and Magic, LVS, the extraction and both rows pass (SIGNOFF PASS, ``signoff run signoff/termination.toml``).
 
-The planted fault ``tests/faults/termination_leg_swapped.patch`` wires the second unit of leg 1 to leg 0 in the layout script, so that bit 0 switches two units and bit 1 one. The configuration rebuilds the layout with ``make layout`` and requires the row monotonic to fail. Under the fault two code steps fail to lower the resistance at every corner, and LVS fails as well.
+The planted fault ``tests/faults/termination_leg_swapped.patch`` wires the second unit of leg 2 to leg 1 in the layout script, so that bit 1 switches two units and bit 2 one. The configuration rebuilds the layout with ``make layout`` and requires the row monotonic to fail. Under the fault two code steps fail to lower the resistance at every corner.
 
-The wiring adds capacitance at the line's end. With the block as Rd at code 4 (cold end on vdd) the impedance at 1 GHz is 49.55 - j1.05 ohm for the schematic and 49.35 - j1.84 ohm for the extraction, and its imaginary part is -1.08 ohm for the extraction without its wiring capacitors (an AC deck of the block alone through ``signoff sim`` at tt, and the same netlist in ngspice with its wiring capacitors removed). The wiring thus adds about 50 fF in effect beyond the 65 fF that the terminated half sections give up. Of the wiring, 16.7 fF is on the hot end, and 15.4, 26.2 and 44.6 fF on legs 0, 1 and 2, which reach the line through their resistors when the leg is off. A first drawing with single-finger switches side by side and one channel put 50.6 and 77.7 fF on legs 0 and 1, and 187 fF in effect at the line's end.
+The wiring adds capacitance at the line's end. With the block as Rd at code 8 (cold end on vdd) the impedance at 1 GHz is 47.35 - j1.10 ohm for the schematic and 47.09 - j2.02 ohm for the extraction, about 78 fF and 145 fF in parallel (an AC deck of the block alone, not kept in the project, through ``signoff sim`` at tt with and without ``--schematic``). The terminated half sections give up 65 fF of it. Of the wiring, 19.5 fF is on the hot end, and 11.2, 18.1, 30.0 and 48.8 fF on legs 0 to 3, which reach the line through their resistors when the leg is off. A first drawing with single-finger switches side by side and one channel put 50.6 and 77.7 fF on the two smallest legs of the former three-bit block, and 187 fF in effect at the line's end.
 
 Decoupling
 ==========

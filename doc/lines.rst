@@ -1,7 +1,7 @@
 Lines and terminations
 ======================
 
-The gate and drain lines of distamp are built from transmission-line sections loaded by the gain cells, following Y.-W. Hwang, "A Thin-Film Distributed Amplifier Using Transmission Lines and MOS Transistors", Chapter II (Amplifier). Each line is four sections long, with a half section at each end and three full sections between the four taps. The gate line runs from ``in`` to the gate termination Rg, whose cold end is vgb. The drain line runs from the reverse termination Rd, whose cold end is vdd, to ``out``. Both terminations are trimmed by the shared code ``trim[2:0]``.
+The gate and drain lines of distamp are built from transmission-line sections loaded by the gain cells, following Y.-W. Hwang, "A Thin-Film Distributed Amplifier Using Transmission Lines and MOS Transistors", Chapter II (Amplifier). Each line is four sections long, with a half section at each end and three full sections between the four taps. The gate line runs from ``in`` to the gate termination Rg, whose cold end is vgb. The drain line runs from the reverse termination Rd, whose cold end is vdd, to ``out``. Both terminations are trimmed by the shared code ``trim[3:0]``.
 
 The values below are computed by ``tclsh tools/lines.tcl``, which takes the measured cell capacitances in pF as two optional arguments (``tclsh tools/lines.tcl CIN COUT``). The steps follow the order of the worked design in Chapter III of the dissertation.
 
@@ -106,127 +106,86 @@ The phase of a constant-k section follows cos(theta) = 1 - 2 x^2 (equation (5)).
 Terminations
 ------------
 
-Rg and Rd are the same subcircuit, ``termination``. It is built from one res_high_po unit (w = 1.41 um) of about 1.09 kohm. Eighteen units are connected permanently, and the three trim bits switch one, two and four further units. Each step is therefore one part in about 22 of the conductance, or about 4.5 %. The nominal code 4 sits in the middle of the range, and codes 0 to 7 cover the resistor's spread of about +17 % at ss_hot and -17 % at ff_cold.
+Rg and Rd are the same subcircuit, ``termination``. It is built from one res_high_po unit (w = 1.41 um) of about 1.09 kohm. Nineteen units are connected permanently, and the four trim bits switch a half, one, two and four further units. Each step is therefore one part in about 45 of the conductance, or about 2.2 %, and the code that the search keeps reads within about 1.1 % of its target. Codes 0 to 15 span 19 to 26.5 units. The nominal code 8 sits in the middle of the range at tt, and the resistor's spread of about +13 % (ss) and -14 % (ff) at 27 C leaves one to two codes of range beyond the target at both ends (code 0 reads 49.27 ohm at ff and code 15 reads 46.77 ohm at ss, see ``doc/layout.rst``, Termination).
 
-Each trim leg has a complementary switch at its cold end, driven by a local inverter. A switch has about 15 % of its leg's resistance, and the trim units are shortened by that amount. The switch bodies are tied to the cold end, with the nfet in its own p-well over deep n-well. With the bodies on the rails, neither device conducts at vgb (about 0.9 V) at ss_cold, and Rg would then read up to 8 % above Rd at the same code. With the bodies on the cold end, Rg and Rd agree within 1.3 % at every corner and code.
+Each trim leg has a complementary switch at its cold end, driven by a local inverter. A switch has about 15 % of its leg's resistance, and the units of bits 1 to 3 are shortened by that amount (2.8 um against the fixed units' 3.5 um). Bit 0 is one unit of 6.81 um, which has twice the resistance of a 2.8 um unit (a unit is about 1.205 um of heads plus its length, so 2 (2.8 + 1.205) - 1.205 um), with a switch of half bit 1's width, so that the whole leg has twice the resistance of bit 1's. The switch bodies are tied to the cold end, with the nfet in its own p-well over deep n-well. With the bodies on the rails, neither device conducts at vgb (about 0.9 V) at ss_cold. With the bodies on the cold end and the cold end of Rg at 0.88 V, Rg reads 1.0 % below Rd at tt and within 2.6 % of it at every code and corner at 27 C. At the corners' own temperatures it stays within 2.6 % except at ss_cold, where the switches conduct least and Rg reads up to 4.4 % above Rd with every leg on (4.2 % at code 14, which the search keeps there). ``benches/termination_dc.sp`` prints both differences (``rg_rd_percent`` and ``rg_rd_corner_percent``).
 
-The switches of the legs that are off load the line through their legs. At the nominal code this appears as about 65 fF in parallel with the termination, which the terminated half sections absorb.
-
-.. list-table:: DC resistance of Rg and Rd (ohm) with the cold end of Rg at 0.88 V, plain ngspice DC runs of the termination schematic
-   :header-rows: 1
-
-   * - Corner
-     - Code 4, Rg
-     - Code 4, Rd
-     - Nearest code
-     - Rg at that code
-     - Rd at that code
-   * - tt
-     - 49.3
-     - 49.7
-     - 4
-     - 49.3
-     - 49.7
-   * - ss_hot
-     - 57.1
-     - 57.5
-     - 7
-     - 50.2
-     - 50.8
-   * - ss_cold
-     - 54.9
-     - 55.1
-     - 6
-     - 50.5
-     - 50.7
-   * - ff_hot
-     - 43.6
-     - 44.0
-     - 1
-     - 50.6
-     - 50.7
-   * - ff_cold
-     - 41.9
-     - 42.2
-     - 1
-     - 48.5
-     - 48.6
+The switches of the legs that are off load the line through their legs. At the nominal code the schematic's termination is 47.35 - j1.10 ohm at 1 GHz as Rd, about 78 fF in parallel, and the terminated half sections give up 65 fF of it. The drawn termination adds its wiring (``doc/layout.rst``, Termination).
 
 Trim search
 -----------
 
-Every deck that holds the amplifier includes ``benches/trim.spice``, which finds the code from the IP's pins before the deck's own analyses, as a tester would. The amplifier is put in power-down (pd high for ``distamp``, bias_en and cas_en low for ``distamp_analog``), the bench choke is opened through its series resistance, and a probe draws 1 mA from ``out``. Drawing rather than pushing keeps the drain line about 63 mV below vdd, because at ff a pushed current would lift it to the 1.95 V where the nfet_01v8 models end. For each code from 0 to 7 the search sets the code with ``alterparam``, reloads the circuit with ``reset``, sets ``option temp=27`` and takes an operating point. The option must follow every reset, because reset brings back the corner's ``.temp``. A B source ``v=temper`` is read with every reading, and the run is void unless it reads 27 C.
+Every deck that holds the amplifier includes ``benches/trim.spice``, which finds the code from the IP's pins before the deck's own analyses, as a tester would. The amplifier is put in power-down (pd high for ``distamp``, bias_en and cas_en low for ``distamp_analog``), the bench choke is opened through its series resistance, and a probe draws 1 mA from ``out``. Drawing rather than pushing keeps the drain line about 63 mV below vdd, because at ff a pushed current would lift it to the 1.95 V where the nfet_01v8 models end. For each code from 0 to 15 the search sets the code with ``alterparam``, reloads the circuit with ``reset``, sets ``option temp=27`` and takes an operating point. The option must follow every reset, because reset brings back the corner's ``.temp``. A B source ``v=temper`` is read with every reading, and the run is void unless it reads 27 C.
 
-Rd is (V(vdd) - V(out)) / 1 mA less the drain line's designed series resistance of 13.33 ohm, and the code whose Rd lies nearest 50 ohm is kept. Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd serves both. The probe and the choke are then returned, and a last ``alterparam`` and ``reset`` restore the corner's temperature with the chosen code. A search in which no reading is finite voids the run. Every deck prints the code and its reading as ``trim_code`` and ``rd_ohm``. In the lines bench the search reads the line amplifier, and the lumped amplifier takes the same code. The power_on deck holds its supply, reference and pd at their final values for the readings and restores the ramps before its transient. A mismatch sample is kept across ``alterparam`` and ``reset``, so every sample finds its own code. The bench parameter ``trim_force`` (``--at trim_force=N``) holds code N in place of the nearest one, with the readings still taken and printed, and serves runs with a code set by hand.
+Rd is (V(vdd) - V(out)) / 1 mA less the drain line's designed series resistance of 13.33 ohm, and the code whose Rd lies nearest 47.8 ohm is kept. The code found on Rd serves Rg as well. The probe and the choke are then returned, and a last ``alterparam`` and ``reset`` restore the corner's temperature with the chosen code. A search in which no reading is finite voids the run. Every deck prints the code and its reading as ``trim_code`` and ``rd_ohm``. In the lines bench the search reads the line amplifier, and the lumped amplifier takes the same code. The power_on deck holds its supply, reference and pd at their final values for the readings and restores the ramps before its transient. A mismatch sample is kept across ``alterparam`` and ``reset``, so every sample finds its own code. The bench parameter ``trim_force`` (``--at trim_force=N``) holds code N in place of the nearest one, with the readings still taken and printed, and serves runs with a code set by hand.
 
-.. list-table:: Rd readings at ss_hot by code (ohm), sparam bench, schematic
-   :header-rows: 1
+The code found at 27 C is held at -20 C and 85 C, over which the termination moves by about -1.7 % and +2.6 % (code 8, ``benches/termination_dc.sp``). The target is therefore not the lines' 50 ohm but the reading at 27 C that gives the least group-delay variation over the corners with the code so held. The table gives, at each corner and at the passives crossings, the group-delay variation at the code that the search keeps and one step either side, with the code held by ``trim_force`` (``signoff sim signoff/distamp.toml sparam --corner CORNER --samples 0 --at trim_force=N``, and ``crossings/crossings.toml`` for the crossings, extracted blocks, high gain). Near the target a step moves the group-delay variation by 2 to 7 ps. At the hot corners and ss_cold the variation falls further one step below the target, and at ff_cold, ss_lowrc_cold and ff_highrc_cold it rises, so one target is a compromise between them. Taking, for each target from 46.8 to 48.8 ohm in 0.2 ohm steps, the code of these runs whose reading lies nearest, 47.6 and 47.8 ohm give the least worst case over the corners, the crossings and the three modes, 15.6 ps.
 
-   * - Code
-     - 27 C, as searched
-     - 85 C, option left out
-   * - 0
-     - 67.88
-     - 69.69
-   * - 1
-     - 64.48
-     - 66.19
-   * - 2
-     - 61.40
-     - 63.01
-   * - 3
-     - 58.60
-     - 60.13
-   * - 4
-     - 56.05
-     - 57.50
-   * - 5
-     - 53.71
-     - 55.09
-   * - 6
-     - 51.55
-     - 52.87
-   * - 7
-     - 49.57
-     - 50.83
-
-The 27 C column is from ``signoff sim signoff/distamp.toml sparam --corner ss_hot --samples 0``. The 85 C column was taken once, in a copy of the project whose ``benches/trim.spice`` had ``option temp=27`` and the temperature check removed, so the readings were taken at the corner's 85 C. Over that step every code reads 2.5 to 2.7 % higher. The code found at 27 C is held at -20 C and 85 C.
-
-.. list-table:: Searched code and group-delay variation, ``signoff sim signoff/distamp.toml sparam --corner CORNER --samples 0``, schematic
+.. list-table:: Group-delay variation (ps) at the searched code and one step either side, at 27 C readings of Rd, extracted blocks
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Rd at 27 C
-     - Group-delay variation
-     - -3 dB bandwidth
+     - Code kept
+     - Rd (ohm)
+     - GDV
+     - One step higher Rd
+     - One step lower Rd
    * - tt
-     - 4
-     - 49.67 ohm
-     - 6.2 ps
-     - 8.79 GHz
+     - 8
+     - 47.49
+     - 4.1
+     - 7.1 (48.51 ohm)
+     - 6.5 (46.52 ohm)
    * - ss_hot
-     - 7
-     - 49.57 ohm
-     - 17.0 ps
-     - 8.72 GHz
+     - 14
+     - 47.64
+     - 10.9
+     - 15.2 (48.54 ohm)
+     - 8.6 (46.78 ohm)
    * - ss_cold
-     - 7
-     - 49.57 ohm
-     - 15.0 ps
-     - 8.76 GHz
+     - 14
+     - 47.64
+     - 9.2
+     - 13.0 (48.54 ohm)
+     - 7.5 (46.78 ohm)
    * - ff_hot
      - 1
-     - 49.39 ohm
-     - 9.4 ps
-     - 8.74 GHz
+     - 48.06
+     - 12.7
+     - 19.6 (49.27 ohm)
+     - 10.9 (46.91 ohm)
    * - ff_cold
      - 1
-     - 49.39 ohm
-     - 2.8 ps
-     - 8.91 GHz
+     - 48.06
+     - 11.0
+     - 12.8 (49.27 ohm)
+     - 12.8 (46.91 ohm)
+   * - ss_lowrc_hot
+     - 1
+     - 47.41
+     - 13.1
+     - 17.3 (48.52 ohm)
+     - 11.7 (46.34 ohm)
+   * - ss_lowrc_cold
+     - 1
+     - 47.41
+     - 12.2
+     - 13.6 (48.52 ohm)
+     - 12.9 (46.34 ohm)
+   * - ff_highrc_hot
+     - 14
+     - 47.69
+     - 7.3
+     - 10.9 (48.63 ohm)
+     - 6.4 (46.79 ohm)
+   * - ff_highrc_cold
+     - 14
+     - 47.69
+     - 7.4
+     - 4.3 (48.63 ohm)
+     - 11.0 (46.79 ohm)
 
-The table is from ``signoff sim signoff/distamp.toml sparam --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --schematic`` with the 44.5 pF vgb capacitor. With the code held one step off by ``trim_force`` on the extracted core, code 6 at ss_hot gives 28.7 ps and code 0 at ff_hot 26.5 ps (``--at trim_force=6`` and ``--at trim_force=0``), 9.3 ps and 14.7 ps above the searched code and both above the limit. The search does not choose those codes, because through the drain line at 27 C code 7 reads 49.57 ohm at ss and code 1 reads 49.39 ohm at ff, each within 1.3 % of the target. The group-delay variation then stays at or below 17.0 ps at every corner on the schematic and at or below 19.3 ps (ss_hot) on the extracted core, 5.7 ps inside the 25 ps limit. The three bits and the 50 ohm target are kept, but that margin is close to the 5 ps at which a fourth bit of about 2.2 % or a 27 C target below 50 ohm that centres the drift would be needed. With every block but the line sections drawn and extracted, the whole run of ``signoff run signoff/distamp.toml`` gives 19.98 ps at ss_hot, 5.02 ps inside the limit. The drawn termination adds about 50 fF of wiring on its legs, which load the line's end through their resistors, and the redrawn core raises the gate taps to 27.5 fF. The margin is now at that 5 ps, so the next change that moves the group delay at ss_hot must add the finer trim. With Rg 3 % above the searched code (the termination of the crossings with its units lengthened) the extracted core gives 23.0 ps at ss_hot and 16.2 ps at ff_hot, and with Rg 3 % below 15.7 ps and 7.3 ps, in copies of the project run with ``signoff sim signoff/distamp.toml sparam --corner ss_hot,ff_hot --samples 0``. Over ten mismatch samples at tt (``--samples 10``, extracted core) every sample found code 4, with Rd from 49.41 to 49.90 ohm and group-delay variation from 7.96 to 9.48 ps. With the steering cascodes and the low-power units in the core, the whole run of ``signoff run signoff/distamp.toml`` in CI (extracted blocks) gives 20.76 ps at ss_hot, 4.24 ps inside the limit, which is below the 5 ps at which the plan asks for a finer trim. The finer trim has not been built.
+That worst case is ff_cold in low gain, where the kept code gives 15.6 ps against 15.4 ps one step higher and 18.8 ps one step lower. With the supply at 1.71 V and at 1.89 V the search reads within 0.3 ohm and keeps the same code at every corner and crossing.
 
 Bias networks
 -------------

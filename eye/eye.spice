@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 
 rsource emf source 50
 xinput source in input_network
-xdut in out trim0 trim1 trim2 vdd 0 distamp_model gm={cell_gm} tau={cell_tau} cgs={cell_cgs} cds={cell_cds}
+xdut in out trim0 trim1 trim2 trim3 vdd 0 distamp_model gm={cell_gm} tau={cell_tau} cgs={cell_cgs} cds={cell_cds}
 + ro={cell_ro} rgate={cell_rgate} cgate={cell_cgate} vgs={cell_vgs} vds={cell_vds} ids={cell_ids} replica={cell_replica}
 xoutput out load vdd output_network
 rload load 0 50

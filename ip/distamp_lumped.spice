@@ -1,6 +1,6 @@
 .include ip/distamp_analog.spice
 
-.subckt distamp_lumped in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 iref vdd vss
+.subckt distamp_lumped in out bias_en cas_pre cas_en steer_en lp_en lp trim0 trim1 trim2 trim3 iref vdd vss
 
 * gate ladder, one l and one c a section
 rgate0 in gate0 1.197
@@ -35,7 +35,7 @@ rdrain4 d4 drain4 1.197
 ldrain4 drain4 out 0.952n
 
 * terminations, vgb network and decoupling, as in the line amplifier
-xends gate_far drain_far vgb vcas vsteer trim0 trim1 trim2 vdd vss distamp_ends
+xends gate_far drain_far vgb vcas vsteer trim0 trim1 trim2 trim3 vdd vss distamp_ends
 
 * core and cascode bias
 xcore g1 g2 g3 g4 d1 d2 d3 d4 vcas vsteer vgb iref icas bias_en lp_en lp vdd vss distamp_core

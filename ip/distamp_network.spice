@@ -1,6 +1,6 @@
 .include ip/line_section.spice
 
-.subckt distamp_network in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas vsteer trim0 trim1 trim2 vdd vss
+.subckt distamp_network in out g1 g2 g3 g4 d1 d2 d3 d4 vgb vcas vsteer trim0 trim1 trim2 trim3 vdd vss
 
 * gate line
 * the half section at Rg gives up 65 fF of its own capacitance to the termination's switches
@@ -19,14 +19,14 @@ xdrain3 d3 d4 line_section l=2.653n c=0.955p r=3.333
 xdrain4 d4 out line_section l=1.326n c=0.478p r=1.667
 
 * terminations, vgb network, vcas and vsteer decoupling
-xends gate_far drain_far vgb vcas vsteer trim0 trim1 trim2 vdd vss distamp_ends
+xends gate_far drain_far vgb vcas vsteer trim0 trim1 trim2 trim3 vdd vss distamp_ends
 
 .ends distamp_network
 
-.subckt distamp_ends gate_far drain_far vgb vcas vsteer trim0 trim1 trim2 vdd vss
+.subckt distamp_ends gate_far drain_far vgb vcas vsteer trim0 trim1 trim2 trim3 vdd vss
 
-xrg gate_far vgb trim0 trim1 trim2 vdd vss termination
-xrd drain_far vdd trim0 trim1 trim2 vdd vss termination
+xrg gate_far vgb trim0 trim1 trim2 trim3 vdd vss termination
+xrd drain_far vdd trim0 trim1 trim2 trim3 vdd vss termination
 
 * vgb, vcas and vsteer decoupling
 xdecoupling vgb vcas vsteer vss decoupling

@@ -8,8 +8,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # meet. a net used in both is joined between the channels in a column of its own. the legs have
 # tracks in the upper channel alone, short and away from the joins, because through their resistors
 # every femtofarad on them loads the line's end
-set lower_nets {cold trim0 trim1 trim2 trim0_b trim1_b trim2_b}
-set upper_nets {cold leg0 leg1 leg2 vss trim0 trim1 trim2 trim0_b trim1_b trim2_b}
+set lower_nets {cold trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b}
+set upper_nets {cold leg0 leg1 leg2 leg3 vss trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b}
 set track_y {}
 set y 3.6
 foreach net $lower_nets {
@@ -46,15 +46,17 @@ proc riser {track x y0} {
 set rail_top -3.3
 set rail_bottom -4.0
 
-# resistor row above the channels: the 18 units and the three legs, each array closed by a dummy
-# unit at both ends. the legs sit in their own array because they are shorter by the switch
-# resistance, and both arrays share their upper edge, so that one bar joins the hot ends
+# resistor row above the channels: the 19 fixed units, the legs of bits 1 to 3 and the double
+# unit of bit 0, each array closed by a dummy unit at both ends. the legs are shorter by the switch
+# resistance, so they take arrays of their own, and all arrays share their upper edge, so that one
+# bar joins the hot ends
 set unit_pitch 1.89
-set row_top [expr {$channel_top + 1.2 + 5.29 + 3.5}]
+set row_top [expr {$channel_top + 1.2 + 5.29 + 6.81}]
 set x_array 0.0
 foreach {name l side units} {
-    base 3.5 left {dummy cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold dummy}
-    trim 2.8 right {dummy leg2 leg2 leg1 leg0 leg1 leg2 leg2 dummy}
+    base 3.5 left {dummy cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold cold dummy}
+    trim 2.8 none {dummy leg3 leg3 leg2 leg1 leg2 leg3 leg3 dummy}
+    half 6.81 right {dummy leg0 dummy}
 } {
     set count [llength $units]
     set width [expr {2.54 + ($count - 1) * $unit_pitch}]
@@ -84,16 +86,20 @@ foreach {name l side units} {
     }
     lappend hot_spans $first_active $last_active
 
-    # ring to vss along its upper side and down the outside of its outer end, clear of the hot bar
+    # ring to vss along its upper side and down the outside of an outer end, clear of the hot bar.
+    # an inner array reaches vss along the upper side of the next one
     ring_via [expr {$x_array + 0.3}] [expr {$x_array + $width - 0.3}] $row_top
     if {$side eq "left"} {
         set xtie [expr {$x_array - 0.6}]
         rect m2 [expr {$xtie - 0.14}] [expr {$row_top - 0.13}] [expr {$x_array + 0.5}] [expr {$row_top + 0.13}]
-    } else {
+        riser upper.vss $xtie $row_top
+    } elseif {$side eq "right"} {
         set xtie [expr {$x_array + $width + 0.6}]
         rect m2 [expr {$x_array + $width - 0.5}] [expr {$row_top - 0.13}] [expr {$xtie + 0.14}] [expr {$row_top + 0.13}]
+        riser upper.vss $xtie $row_top
+    } else {
+        rect m2 [expr {$x_array + $width - 0.5}] [expr {$row_top - 0.13}] [expr {$x_array + $width + 2.5}] [expr {$row_top + 0.13}]
     }
-    riser upper.vss $xtie $row_top
     set x_array [expr {$x_array + $width + 2.0}]
 }
 rect m2 [expr {[lindex $hot_spans 0] - 0.3}] [expr {$hot_y - 0.25}] [expr {[lindex $hot_spans end] + 0.3}] [expr {$hot_y + 0.25}]
@@ -155,11 +161,11 @@ proc switch_device {kind name fingers x y drain gate} {
     return [expr {$x + $ring}]
 }
 
-# the switches, leg 0 nearest the joins so that the legs' tracks stay short
+# the switches, leg 0 nearest its unit so that the legs' tracks stay short
 set p_row [expr {$channel_top + 3.9}]
 set x [expr {$xresistor_end + 1.5}]
 set xswitch_start $x
-foreach {bit fingers} {0 4 1 8 2 16} {
+foreach {bit fingers} {0 2 1 4 2 8 3 16} {
     set ring [expr {$fingers * 0.24 + 0.57}]
     set x [expr {$x + $ring + 1.8}]
     switch_device n nswitch$bit $fingers $x 0.0 leg$bit trim$bit
@@ -195,7 +201,7 @@ riser lower.cold $tap_x 0.3
 
 # joins between the channels, one column a net, and vss from the nmos rail to the upper channel
 set x [expr {$xswitch_end + 3.0}]
-foreach net {cold trim0 trim1 trim2 trim0_b trim1_b trim2_b} {
+foreach net {cold trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b} {
     set low [expr {[dict get $track_y lower.$net] + 0.25}]
     via2 $x $low
     track_pin lower.$net $x
@@ -256,7 +262,7 @@ proc pmos {name w source drain gate x} {
 
 set xinverter_start [expr {$xjoin_end + 3.0}]
 set x $xinverter_start
-foreach bit {0 1 2} {
+foreach bit {0 1 2 3} {
     nmos ninv$bit 1 vss trim${bit}_b trim$bit $x
     pmos pinv$bit 2 vdd trim${bit}_b trim$bit $x
     set x [expr {$x + 2.93}]
@@ -272,7 +278,7 @@ foreach {track y} $track_y {
         rect m3 [expr {$track_min($track) - 0.3}] $y [expr {$track_max($track) + 0.3}] [expr {$y + 0.5}]
     }
 }
-foreach net {cold trim0 trim1 trim2} {
+foreach net {cold trim0 trim1 trim2 trim3} {
     pin $net m3 [expr {$track_max(lower.$net) + 0.26}] [expr {[dict get $track_y lower.$net] + 0.25}]
 }
 pin hot m2 [lindex $hot_spans 0] $hot_y

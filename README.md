@@ -11,7 +11,7 @@ abovegig_distamp is a distributed amplifier in SKY130 for the post-amplifier of 
  vdd -Rd*-+--[d/2]--+--[d]--+--[d]--+--[d]--+--[d/2]------+-- out --||-- 50 ohm load
                                                           +-- choke -- vdd (bench)
  vcas, vsteer <-- cascode_bias      clk, pd, gain_lo, lp --> sequencer --> bias_en, cas_en, cas_pre, steer_en, lp_en, ready
- * Rg and Rd are trimmed together by trim[2:0]
+ * Rg and Rd are trimmed together by trim[3:0]
 ```
 
 ## Results
@@ -96,7 +96,7 @@ The drawn core, 576.6 um by 39.9 um with the steering cascodes, is shown below (
 | gain_lo | input | low gain, 6 dB below high gain with the same match. Set before pd falls, latched at wake-up |
 | lp | input | low power, under 30 mW. Set before pd falls, latched at wake-up |
 | ready | output | high once the amplifier has woken |
-| trim0, trim1, trim2 | input | termination trim code, nominal 4 |
+| trim0, trim1, trim2, trim3 | input | termination trim code, trim3 the most significant bit, nominal 8 |
 | iref | input | 100 uA reference current, pushed into the pin. It must stay on in power-down |
 | vdd, vss | supply | 1.71 V to 1.89 V |
 
@@ -176,11 +176,11 @@ CI runs `bash .ci/run`, which installs the same packages and then runs `make che
 | seq_ready | `benches/seq_ready.sp` | ready_edges and ready_ns of the extracted sequencer alone (`signoff/distamp_seq.toml`) |
 | cascode_wake | `benches/cascode_wake.sp` | vcas_error_mv of the cascode bias at ready (`signoff/cascode_bias.toml`) |
 | cascode_loop | `benches/cascode_loop.tcl` | loop_gain_db, unity_mhz and phase_margin_deg of the precharge follower, and the vcas impedance of the extracted block (`signoff/cascode_bias.toml`) |
-| termination_dc | `benches/termination_dc.sp` | r_code0 to r_code7, steps_not_falling and nearest_code of the termination at 27 C (`signoff/termination.toml`) |
+| termination_dc | `benches/termination_dc.sp` | r_code0 to r_code15, steps_not_falling, nearest_code and rg_rd_percent of the termination at 27 C, and r_corner_code8 and rg_rd_corner_percent at the corner's temperature (`signoff/termination.toml`) |
 | decoupling_ac | `benches/decoupling_ac.sp` | cvgb_pf and cvcas_pf of the decoupling at 1 MHz (`signoff/decoupling.toml`) |
 | compression | `benches/compression.sp` | gain_small_db, p1db_in_dbm, p1db_out_dbm, drain_p1db_v, drain_limit_in_dbm (`records/compression.toml`, outside CI) |
 
-Every deck that holds the amplifier includes `benches/trim.spice`, which finds the termination trim code as a tester would, from the pins alone. With the amplifier in power-down, the choke opened and 1 mA drawn from `out`, it reads Rd = (V(vdd) - V(out)) / 1 mA less the drain line's 13.33 ohm at each code, every reading at 27 C, and keeps the code nearest 50 ohm. The corner's temperature is then restored with that code held, and the deck prints trim_code and rd_ohm with its figures. The run is void if a reading was not taken at 27 C or none is finite.
+Every deck that holds the amplifier includes `benches/trim.spice`, which finds the termination trim code as a tester would, from the pins alone. With the amplifier in power-down, the choke opened and 1 mA drawn from `out`, it reads Rd = (V(vdd) - V(out)) / 1 mA less the drain line's 13.33 ohm at each code, every reading at 27 C, and keeps the code nearest 47.8 ohm. The corner's temperature is then restored with that code held, and the deck prints trim_code and rd_ohm with its figures. The run is void if a reading was not taken at 27 C or none is finite.
 
 Every bench drives the input from 50 ohm through a 159 pF DC block and loads the output with 50 ohm through a 159 pF DC block, with a 0.4 uH choke from vdd at the output (`benches/bench_ports.spice`), whose 1 mohm series resistance is raised to open it for the trim readings. The S-parameter figures include these parts. Small-signal benches hold bias_en and cas_en high and cas_pre low, and refuse the run when the cells carry less than 10 mA.
 
