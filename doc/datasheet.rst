@@ -46,7 +46,7 @@ Pins
      - low gain, 6 dB below high gain with the same match, latched at wake-up
    * - lp
      - input
-     - low power, under 30 mW, latched at wake-up. Also chooses the vgb hold in power-down
+     - low power, under 30 mW at tt, latched at wake-up. Also chooses the vgb hold in power-down
    * - ready
      - output
      - high once the amplifier has woken
@@ -136,7 +136,7 @@ Every characteristic below is simulated at five corners. The resistors and capac
 Electrical characteristics
 --------------------------
 
-The table gives every row of the sign-off with its limit, which is the specification's. Least and Greatest are taken over the corners at which the row is run (over the ten mismatch samples at tt for the mismatch row) and name that corner. Typical is the value at tt and is blank where the row is not run at tt alone. Each value says which netlist it comes from. "extracted" means that every drawn block is its extraction with capacitance and the line sections are SPICE netlists, and "model against extracted" marks the comparison of the Verilog-A cell model with the extracted core. The sequencer's logic rows run once, at no corner: "RTL" marks the self-checking bench and reset test in Icarus, and "routed block" the block routed by the stock OpenROAD flow. Every row is measured with the bench networks described under Application rules and with the trim code found at its corner.
+The table gives every row of the sign-off with its limit, which is the specification's. Least and Greatest are taken over the corners at which the row is run (over the ten mismatch samples at tt for the mismatch row) and name that corner. Typical is the value at tt and is blank where the row is not run at tt alone. Each value says which netlist it comes from. "extracted" means that every drawn block is its extraction with capacitance and the line sections are SPICE netlists, and "model against extracted" marks the comparison of the Verilog-A cell model with the extracted core. The sequencer's logic rows run once, at no corner: "RTL" marks the self-checking bench and reset test in Icarus, and "routed block" the block routed by the stock OpenROAD flow. Every row is measured with the bench networks described under Application rules and with the trim code found at its corner, except the lumped-ladder comparison, from which the bench networks are removed on both amplifiers.
 
 .. characteristics begin
 
@@ -677,6 +677,9 @@ Application rules
 
 Bench networks
    Every row assumes the networks of ``benches/bench_ports.spice``: a 159 pF DC block from the 50 ohm source to ``in``, a 159 pF DC block from ``out`` to the 50 ohm load, and a 0.4 uH choke with 1 mohm of series resistance from vdd to ``out``. Both corners are at 10 MHz. The S-parameters, the noise figure and the gain include these parts. The vgb network is matched to them, so other networks will change the response below about 1 GHz.
+
+Supply
+   Every row is measured with vdd and vss ideal at the IP's pins. Rd returns the drain line through vdd, and the IP holds no supply decoupling, so vdd must be decoupled to vss beside the IP, and vss must reach the IP with low inductance.
 
 Power-on
    pd must be held high for at least 3 us after power-on with iref flowing. In power-down only iref charges vgb, and with it the input DC block and the 44.5 pF vgb capacitor, which takes about 1.8 us. The first wake-up after power-on is checked with pd released 3 us after the supply (wake_power_on row).

@@ -94,7 +94,7 @@ The drawn core, 576.6 um by 39.9 um with the steering cascodes, is shown below (
 | clk | input | 100 MHz clock for the sequencer |
 | pd | input | power-down, high to sleep. It must be high from power-on until vdd and the clock are stable, and for at least 3 us with iref flowing |
 | gain_lo | input | low gain, 6 dB below high gain with the same match. Set before pd falls, latched at wake-up |
-| lp | input | low power, under 30 mW. Set before pd falls, latched at wake-up |
+| lp | input | low power, under 30 mW at tt. Set before pd falls, latched at wake-up |
 | ready | output | high once the amplifier has woken |
 | trim0, trim1, trim2, trim3 | input | termination trim code, trim3 the most significant bit, nominal 8 |
 | iref | input | 100 uA reference current, pushed into the pin. It must stay on in power-down |
