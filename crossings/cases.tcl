@@ -4,7 +4,10 @@
 set root [pwd]
 source [file join [file dirname [info script]] .. tools project_copy.tcl]
 set top build/crossings
-set benches {sparam lines pd wake}
+# the supply and passives cases run every block's bench. the nominal and off-design cases change only
+# the terminations and the vgb capacitor, so they run the small-signal benches
+set every_bench {sparam lines pd wake}
+set small_signal {sparam lines}
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
 set figures {trim_code rd_ohm s21_1g_db bw3db_ghz gdv_ps s11_max_db s22_max_db k_min delta_max
     gdv_saved_ps pd_current_ua turn_off_ns drain_peak_v wake_ns tone_gain_db power_mw}
@@ -89,6 +92,19 @@ proc nominal_code {corner} {
     return $found
 }
 
+# a setting such as trim_force=8 among others, which signoff may print as trim_force=8.0
+proc setting_in {setting settings} {
+    lassign [split $setting =] key number
+    foreach other $settings {
+        lassign [split $other =] other_key other_number
+        if {$key eq $other_key && ($number eq $other_number
+                || ([string is double -strict $number] && [string is double -strict $other_number] && $number == $other_number))} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # one signoff sim, its output kept and its figures and rows recorded
 proc simulate {case folder config corner at} {
     global benches figures record
@@ -99,9 +115,28 @@ proc simulate {case folder config corner at} {
     }
     set failed [catch {exec -ignorestderr {*}$command 2>@1} output]
     set text "$case at $corner [join $at { }]\n  [join $command { }]\n"
+    # figures of the run in high gain and full power at the case's own settings. a mode row adds runs
+    # whose lines carry their settings, and those are left out
     array unset value
     foreach line [split $output \n] {
-        if {[regexp {^\S+ [^:]+: (.*)$} $line -> list] && ![string match row* $line]} {
+        if {[string match row* $line] || ![regexp {^\S+ (\S+)((?: \w+=\S+)*): (.*)$} $line -> run_corner settings list]} {
+            continue
+        }
+        if {$run_corner ne $corner} {
+            continue
+        }
+        set own 1
+        foreach setting $settings {
+            if {![setting_in $setting [concat $at {gain_lo=0 lp=0}]]} {
+                set own 0
+            }
+        }
+        foreach setting $at {
+            if {![setting_in $setting $settings]} {
+                set own 0
+            }
+        }
+        if {$own} {
             foreach pair [split $list ,] {
                 if {[regexp {^\s*(\w+)=(\S+)$} $pair -> name number]} {
                     set value($name) $number
@@ -123,7 +158,7 @@ proc simulate {case folder config corner at} {
                 append text "  $line\n"
                 incr missed
             }
-        } elseif {[regexp -nocase {error|void} $line]} {
+        } elseif {[regexp -nocase {\m(error|void)\M} $line]} {
             append text "  $line\n"
             incr missed
         }
@@ -150,6 +185,7 @@ file mkdir $top
 
 foreach case $cases {
     set record [open $top/$case.txt w]
+    set benches [expr {$case in {supply passives} ? $every_bench : $small_signal}]
     switch -- $case {
         supply {
             set folder [make_copy supply]

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The specification's corners pair slow devices with high resistors and capacitors at 1.71 V and fast devices with low ones at 1.89 V. The crossings run each block's shortest bench once, outside CI, at the other combinations that the specification's ranges allow, and at off-design cases of the trimmed terminations and the vgb capacitor. The figures of the supply, passives and off-design cases come from the schematic of the core (the cells' SPICE with estimated wire loads, before the core was drawn), with the trim code found by the search in ``benches/trim.spice`` unless a case holds it. The release-phase section says for each of its tables whether it comes from the schematic or the extracted core.
+The specification's corners pair slow devices with high resistors and capacitors at 1.71 V and fast devices with low ones at 1.89 V. The crossings run each block's shortest bench once, outside CI, at the other combinations that the specification's ranges allow, and at off-design cases of the trimmed terminations and the vgb capacitor. The figures of the supply, passives and off-design cases come from the final circuit, with every block but the line sections drawn and extracted with capacitance, and with the trim code found by the search in ``benches/trim.spice`` unless a case holds it. The release-phase sections say for each of their tables which netlists they come from.
 
 .. list-table:: Blocks and their benches
    :header-rows: 1
@@ -18,11 +18,11 @@ The specification's corners pair slow devices with high resistors and capacitors
 Running
 -------
 
-``make crossings`` runs every case through ``crossings/cases.tcl``, one ``signoff sim`` for each case and corner with the four benches on three cores, for example::
+``make crossings`` runs every case through ``crossings/cases.tcl``, one ``signoff sim`` for each case and corner on three cores, for example::
 
    signoff sim signoff/distamp.toml sparam lines pd wake --corner ss_cold --samples 0 -j 3 --out build/run/ss_cold --at vdd=1.89
 
-It is never run by CI. The whole set took 24 minutes. ``tclsh crossings/cases.tcl CASE ...`` runs some cases alone. Each case works in its own copy of the project under ``build/crossings/CASE``, where the off-design cases edit the copy, and its figures and every row that is not met are written to ``build/crossings/CASE.txt``. Because ``--corner`` replaces each row's own corners, every row is judged at every corner of this page, including the rows that the specification sets at one corner (bandwidth, power, power-down current and the lines comparison).
+The supply and passives cases run all four benches. The nominal and off-design cases change only the terminations and the vgb capacitor, so they run the sparam and lines benches. ``make crossings`` is never run by CI. ``tclsh crossings/cases.tcl CASE ...`` runs some cases alone. For the figures below three such processes ran side by side. The passives case took 44 min, the supply case 24 min and each small-signal case about 10 min. Each case works in its own copy of the project under ``build/crossings/CASE``, where the off-design cases edit the copy. Its figures, from the run in high gain at the case's own supply and code, and every row that is not met are written to ``build/crossings/CASE.txt``. Because ``--corner`` replaces each row's own corners, every row is judged at every corner of this page, including the rows that the specification sets at one corner (bandwidth, power, power-down current and the lines comparison) and the project's rows at tt (the low-power mode's gain and power).
 
 .. list-table:: Cases
    :header-rows: 1
@@ -35,7 +35,7 @@ It is never run by CI. The whole set took 24 minutes. ``tclsh crossings/cases.tc
      - ``--at vdd=1.89`` and ``--at vdd=1.71`` on ``signoff/distamp.toml``
    * - passives
      - ss devices with low resistors and capacitors, ff devices with high ones, each at 85 C and -20 C
-     - the corners of ``crossings/crossings.toml`` (ss at 1.71 V, ff at 1.89 V), which includes ``signoff/distamp.toml`` and adds only these corners
+     - the corners of ``crossings/crossings.toml`` (ss at 1.71 V, ff at 1.89 V), which includes ``signoff/distamp.toml`` and adds these corners and one row
    * - nominal
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
      - the design unchanged, the reference for the cases below
@@ -49,133 +49,77 @@ It is never run by CI. The whole set took 24 minutes. ``tclsh crossings/cases.tc
      - the five corners
      - the length of every vgb MIM unit of the decoupling changed for 10 % more or less capacitance
 
-A res_high_po unit is about 0.96 um of head resistance plus a body of l + 0.247 um, so a change of d in resistance needs l (1 + d) + 1.205 d. The switches are not scaled, so the readings of Rd come out 2.85 to 2.96 % off its nominal value at the same code. A MIM unit is ca (w + 0.15) (l + 0.15), so the vgb change is exact.
+The row that ``crossings/crossings.toml`` adds, group_delay_ss_lowrc_hot, holds the group-delay variation to 25 ps with ss devices and low passives at 85 C, at 1.71 V and at 1.89 V. It reads 13.1 ps and 13.0 ps, with code 1 at both supplies (``signoff sim crossings/crossings.toml sparam --corner ss_lowrc_hot --samples 0``).
 
-The termination and the decoupling are drawn, and a run simulates their extractions, so an edit to their netlists changes nothing that is simulated. Each off-design case therefore writes a renamed copy of the block's schematic (termination_off or decoupling_off) into ``ip/distamp_network.spice`` and points the one instance at it. That instance is simulated as its netlist, while every other block stays extracted. In a copy with Rd 3 % high, code 4 at tt reads 51.11 ohm against 49.67 ohm on the design (``signoff sim signoff/distamp.toml sparam --corner tt --samples 0 --at trim_force=4`` in the copy).
+A res_high_po unit is about 0.96 um of head resistance plus a body of l + 0.247 um, so a change of d in resistance needs l (1 + d) + 1.205 d. The switches are not scaled, so the readings of Rd come out 2.8 to 3.0 % off its nominal value at the same code. A MIM unit is ca (w + 0.15) (l + 0.15), so the vgb change is exact.
+
+The termination and the decoupling are drawn, and a run simulates their extractions, so an edit to their netlists changes nothing that is simulated. Each off-design case therefore writes a renamed copy of the block's schematic (termination_off or decoupling_off) into ``ip/distamp_network.spice`` and points the one instance at it. That instance is simulated as its netlist, while every other block stays extracted. In the copy with Rd 3 % high, code 8 at tt reads 48.87 ohm against 47.49 ohm on the design.
 
 Results
 -------
 
-.. csv-table:: Small signal (sparam and lines benches). Rd is the search's reading at 27 C
+.. csv-table:: Small signal (sparam and lines benches), high gain. Rd is the search's reading at 27 C
    :header: Case, Corner, Code, Rd (ohm), S21 1 GHz (dB), -3 dB (GHz), GDV (ps), S11 max (dB), S22 max (dB), K min, delta max, saved on lumped (ps)
 
-   supply, "ss_cold at 1.89 V", 7, 49.28, 11.24, 8.66, 7.6, -8.63, -20.9, 6.17, 0.585, 4.06
-   supply, "ff_hot at 1.71 V", 1, 49.43, 10.03, 8.45, 7.7, -7.69, -21.1, 4.75, 0.587, 1.00
-   passives, ss_lowrc_hot, 1, 48.80, 9.94, 8.48, 7.6, -7.71, -19.8, 7.09, 0.588, 1.88
-   passives, ss_lowrc_cold, 1, 48.80, 10.72, 8.61, 10.4, -7.98, -21.4, 5.93, 0.582, 3.15
-   passives, ff_highrc_hot, 7, 49.60, 10.58, 8.58, 5.9, -8.39, -20.7, 4.78, 0.589, 5.20
-   passives, ff_highrc_cold, 7, 49.60, 11.61, 8.67, 7.8, -8.69, -22.3, 4.24, 0.582, 4.26
-   nominal, tt, 4, 49.67, 10.82, 8.56, 1.9, -8.20, -20.6, 5.36, 0.585, 4.72
-   nominal, ss_hot, 7, 49.57, 10.23, 8.51, 10.2, -8.27, -19.2, 7.70, 0.593, 4.09
-   nominal, ss_cold, 7, 49.57, 11.04, 8.56, 8.5, -8.35, -20.6, 6.56, 0.587, 4.95
-   nominal, ff_hot, 1, 49.38, 10.36, 8.49, 7.4, -7.76, -21.0, 4.61, 0.585, 1.18
-   nominal, ff_cold, 1, 49.38, 11.40, 8.67, 10.8, -8.12, -22.9, 4.01, 0.579, 3.11
-   rg_high, tt, 4, 49.67, 10.85, 8.53, 3.6, -8.12, -20.6, 5.39, 0.585, 3.67
-   rg_high, ss_hot, 7, 49.57, 10.26, 8.48, 14.2, -8.19, -19.2, 7.72, 0.593, 4.21
-   rg_high, ss_cold, 7, 49.57, 11.07, 8.53, 12.3, -8.27, -20.6, 6.58, 0.587, 3.87
-   rg_high, ff_hot, 1, 49.38, 10.40, 8.46, 9.0, -7.69, -21.0, 4.64, 0.586, 0.22
-   rg_high, ff_cold, 1, 49.38, 11.44, 8.64, 7.3, -8.04, -22.9, 4.03, 0.579, 2.75
-   rg_low, tt, 4, 49.67, 10.79, 8.59, 5.7, -8.27, -20.6, 5.34, 0.585, 5.33
-   rg_low, ss_hot, 7, 49.57, 10.20, 8.54, 6.8, -8.34, -19.2, 7.68, 0.593, 4.85
-   rg_low, ss_cold, 7, 49.57, 11.00, 8.59, 5.2, -8.43, -20.6, 6.54, 0.586, 5.62
-   rg_low, ff_hot, 1, 49.38, 10.33, 8.52, 7.2, -7.83, -21.0, 4.59, 0.585, 2.11
-   rg_low, ff_cold, 1, 49.38, 11.37, 8.70, 14.9, -8.20, -22.9, 3.98, 0.578, 3.08
-   rd_high, tt, 4, 51.11, 10.84, 8.52, 2.7, -8.20, -19.7, 5.41, 0.586, 3.65
-   rd_high, ss_hot, 7, 50.98, 10.26, 8.47, 13.0, -8.27, -18.4, 7.74, 0.594, 4.19
-   rd_high, ss_cold, 7, 50.98, 11.06, 8.51, 11.2, -8.35, -19.8, 6.60, 0.587, 3.72
-   rd_high, ff_hot, 1, 50.84, 10.39, 8.44, 8.9, -7.76, -20.1, 4.66, 0.586, 0.18
-   rd_high, ff_cold, 1, 50.84, 11.42, 8.62, 8.8, -8.12, -21.8, 4.05, 0.579, 2.63
-   rd_low, tt, 4, 48.22, 10.80, 8.61, 4.1, -8.20, -21.5, 5.31, 0.584, 5.53
-   rd_low, ss_hot, 7, 48.15, 10.21, 8.55, 7.7, -8.27, -20.0, 7.66, 0.592, 4.66
-   rd_low, ss_cold, 7, 48.15, 11.01, 8.61, 6.1, -8.35, -21.5, 6.51, 0.586, 5.37
-   rd_low, ff_hot, 1, 47.92, 10.34, 8.55, 6.1, -7.76, -22.1, 4.57, 0.585, 2.18
-   rd_low, ff_cold, 1, 47.92, 11.38, 8.73, 13.1, -8.12, -24.1, 3.96, 0.578, 3.33
-   cvgb_high, tt, 4, 49.67, 10.84, 8.60, 1.8, -8.43, -20.6, 5.36, 0.586, 5.25
-   cvgb_high, ss_hot, 7, 49.57, 10.25, 8.54, 12.6, -8.54, -19.2, 7.70, 0.595, 3.91
-   cvgb_high, ss_cold, 7, 49.57, 11.05, 8.59, 10.8, -8.60, -20.6, 6.56, 0.588, 4.58
-   cvgb_high, ff_hot, 1, 49.38, 10.39, 8.53, 6.8, -7.97, -21.0, 4.61, 0.587, 1.78
-   cvgb_high, ff_cold, 1, 49.38, 11.43, 8.70, 8.2, -8.31, -22.9, 4.00, 0.580, 3.81
-   cvgb_low, tt, 4, 49.67, 10.79, 8.52, 4.8, -7.97, -20.6, 5.36, 0.583, 4.04
-   cvgb_low, ss_hot, 7, 49.57, 10.21, 8.47, 7.5, -7.99, -19.2, 7.70, 0.591, 3.87
-   cvgb_low, ss_cold, 7, 49.57, 11.01, 8.52, 5.8, -8.09, -20.6, 6.56, 0.585, 4.43
-   cvgb_low, ff_hot, 1, 49.38, 10.34, 8.45, 8.3, -7.55, -21.0, 4.61, 0.584, 0.41
-   cvgb_low, ff_cold, 1, 49.38, 11.37, 8.63, 13.5, -7.94, -22.9, 4.01, 0.577, 2.22
+   supply, "ss_cold at 1.89 V", 14, 47.37, 11.05, 8.55, 8.2, -9.72, -22.3, 6.06, 0.591, 4.62
+   supply, "ff_hot at 1.71 V", 1, 48.08, 9.84, 8.37, 12.8, -8.62, -22.2, 4.64, 0.592, 2.24
+   passives, ss_lowrc_hot, 1, 47.41, 9.65, 8.40, 13.1, -8.64, -20.8, 6.64, 0.594, 2.62
+   passives, ss_lowrc_cold, 1, 47.41, 10.43, 8.57, 12.2, -8.85, -22.7, 5.53, 0.587, 3.16
+   passives, ff_highrc_hot, 14, 47.69, 10.49, 8.45, 7.3, -9.53, -22.1, 4.83, 0.595, 6.59
+   passives, ff_highrc_cold, 14, 47.69, 11.51, 8.53, 7.4, -9.77, -24.0, 4.10, 0.588, 4.81
+   nominal, tt, 8, 47.49, 10.60, 8.49, 4.1, -9.22, -22.2, 5.27, 0.590, 5.53
+   nominal, ss_hot, 14, 47.64, 10.02, 8.36, 10.9, -9.42, -20.4, 7.62, 0.600, 5.96
+   nominal, ss_cold, 14, 47.64, 10.82, 8.44, 9.2, -9.43, -22.0, 6.45, 0.593, 7.15
+   nominal, ff_hot, 1, 48.06, 10.18, 8.42, 12.7, -8.66, -22.1, 4.43, 0.590, 2.27
+   nominal, ff_cold, 1, 48.06, 11.22, 8.66, 11.0, -8.94, -24.2, 3.67, 0.583, 3.11
+   rg_high, tt, 8, 47.49, 10.69, 8.44, 3.6, -9.15, -22.2, 5.30, 0.590, 6.20
+   rg_high, ss_hot, 14, 47.64, 10.08, 8.34, 14.6, -9.34, -20.4, 7.55, 0.600, 3.90
+   rg_high, ss_cold, 14, 47.64, 10.88, 8.41, 12.4, -9.35, -22.0, 6.41, 0.593, 5.28
+   rg_high, ff_hot, 1, 48.06, 10.30, 8.33, 13.8, -8.58, -22.1, 4.51, 0.591, 2.53
+   rg_high, ff_cold, 1, 48.06, 11.33, 8.57, 7.1, -8.86, -24.2, 3.75, 0.583, 3.98
+   rg_low, tt, 8, 47.49, 10.63, 8.51, 5.6, -9.30, -22.2, 5.25, 0.590, 5.67
+   rg_low, ss_hot, 14, 47.64, 10.02, 8.40, 8.5, -9.50, -20.4, 7.50, 0.599, 5.38
+   rg_low, ss_cold, 14, 47.64, 10.82, 8.47, 7.3, -9.52, -22.0, 6.36, 0.592, 5.95
+   rg_low, ff_hot, 1, 48.06, 10.24, 8.41, 8.0, -8.74, -22.1, 4.47, 0.590, 3.52
+   rg_low, ff_cold, 1, 48.06, 11.27, 8.64, 10.4, -9.02, -24.2, 3.71, 0.583, 4.12
+   rd_high, tt, 8, 48.87, 10.68, 8.43, 2.8, -9.22, -21.1, 5.31, 0.591, 6.08
+   rd_high, ss_hot, 14, 49.00, 10.07, 8.34, 13.8, -9.42, -19.5, 7.48, 0.600, 4.25
+   rd_high, ss_cold, 14, 49.00, 10.87, 8.42, 11.8, -9.43, -21.0, 6.36, 0.593, 5.93
+   rd_high, ff_hot, 1, 49.49, 10.29, 8.32, 13.0, -8.66, -21.0, 4.59, 0.591, 2.48
+   rd_high, ff_cold, 1, 49.49, 11.32, 8.54, 7.7, -8.94, -22.8, 3.82, 0.584, 3.82
+   rd_low, tt, 8, 46.11, 10.64, 8.53, 4.3, -9.22, -23.1, 5.22, 0.589, 5.78
+   rd_low, ss_hot, 14, 46.27, 10.03, 8.43, 9.5, -9.42, -21.3, 7.39, 0.599, 5.40
+   rd_low, ss_cold, 14, 46.27, 10.82, 8.51, 8.3, -9.43, -22.3, 6.27, 0.592, 6.31
+   rd_low, ff_hot, 1, 46.63, 10.24, 8.43, 8.3, -8.66, -23.2, 4.50, 0.590, 3.49
+   rd_low, ff_cold, 1, 46.63, 11.28, 8.65, 9.1, -8.94, -25.4, 3.74, 0.583, 4.13
+   cvgb_high, tt, 8, 47.49, 10.62, 8.53, 3.5, -9.50, -22.2, 5.27, 0.592, 5.82
+   cvgb_high, ss_hot, 14, 47.64, 10.04, 8.39, 12.7, -9.73, -20.4, 7.62, 0.602, 5.46
+   cvgb_high, ss_cold, 14, 47.64, 10.83, 8.47, 11.0, -9.71, -22.0, 6.45, 0.595, 6.98
+   cvgb_high, ff_hot, 1, 48.06, 10.20, 8.46, 14.1, -8.91, -22.1, 4.43, 0.592, 3.07
+   cvgb_high, ff_cold, 1, 48.06, 11.23, 8.69, 10.3, -9.17, -24.2, 3.67, 0.585, 3.46
+   cvgb_low, tt, 8, 47.49, 10.58, 8.44, 5.3, -8.86, -22.2, 5.27, 0.588, 5.04
+   cvgb_low, ss_hot, 14, 47.64, 10.00, 8.32, 8.1, -9.03, -20.4, 7.62, 0.597, 6.34
+   cvgb_low, ss_cold, 14, 47.64, 10.80, 8.40, 6.6, -9.06, -22.1, 6.45, 0.590, 6.79
+   cvgb_low, ff_hot, 1, 48.06, 10.16, 8.36, 13.5, -8.32, -22.1, 4.43, 0.588, 1.72
+   cvgb_low, ff_cold, 1, 48.06, 11.19, 8.61, 12.4, -8.63, -24.2, 3.67, 0.581, 2.50
 
-.. csv-table:: Power-down and wake-up (pd and wake benches)
+.. csv-table:: Power-down and wake-up (pd and wake benches), high gain
    :header: Case, Corner, pd current (uA), turn-off (ns), drain peak (V), wake-up (ns), tone gain (dB), power (mW)
 
-   supply, "ss_cold at 1.89 V", 0.0073, 478, 1.919, 75.3, 11.16, 37.5
-   supply, "ff_hot at 1.71 V", 0.168, 399, 1.740, 75.2, 9.95, 35.3
-   passives, ss_lowrc_hot, 0.0142, 378, 1.747, 75.4, 9.86, 33.4
-   passives, ss_lowrc_cold, 0.00598, 320, 1.757, 75.4, 10.63, 32.0
-   passives, ff_highrc_hot, 0.551, 632, 1.908, 75.2, 10.51, 41.3
-   passives, ff_highrc_cold, 0.0112, 510, 1.913, 75.2, 11.53, 39.6
-   nominal, tt, 0.00916, 437, 1.831, 75.2, 10.74, 36.0
-   nominal, ss_hot, 0.0229, 614, 1.732, 75.4, 10.14, 33.4
-   nominal, ss_cold, 0.00652, 515, 1.738, 75.4, 10.95, 32.0
-   nominal, ff_hot, 0.225, 383, 1.920, 75.2, 10.29, 41.3
-   nominal, ff_cold, 0.0101, 309, 1.928, 75.2, 11.32, 39.5
-   rg_high, tt, 0.00916, 437, 1.831, 75.2, 10.77, 36.0
-   rg_high, ss_hot, 0.0229, 614, 1.732, 75.4, 10.17, 33.4
-   rg_high, ss_cold, 0.00652, 515, 1.738, 75.4, 10.98, 32.0
-   rg_high, ff_hot, 0.225, 383, 1.920, 75.2, 10.32, 41.3
-   rg_high, ff_cold, 0.0101, 309, 1.928, 75.2, 11.35, 39.5
-   rg_low, tt, 0.00916, 437, 1.831, 75.2, 10.70, 36.0
-   rg_low, ss_hot, 0.0229, 614, 1.732, 75.4, 10.11, 33.4
-   rg_low, ss_cold, 0.00652, 515, 1.738, 75.4, 10.91, 32.0
-   rg_low, ff_hot, 0.225, 383, 1.920, 75.2, 10.25, 41.3
-   rg_low, ff_cold, 0.0101, 309, 1.928, 75.2, 11.29, 39.5
-   rd_high, tt, 0.00916, 437, 1.831, 75.2, 10.76, 36.0
-   rd_high, ss_hot, 0.0229, 614, 1.732, 75.4, 10.16, 33.4
-   rd_high, ss_cold, 0.00652, 515, 1.738, 75.4, 10.97, 32.0
-   rd_high, ff_hot, 0.225, 383, 1.920, 75.2, 10.31, 41.3
-   rd_high, ff_cold, 0.0101, 309, 1.928, 75.2, 11.34, 39.5
-   rd_low, tt, 0.00916, 437, 1.830, 75.2, 10.71, 36.0
-   rd_low, ss_hot, 0.0229, 614, 1.732, 75.4, 10.12, 33.4
-   rd_low, ss_cold, 0.00652, 515, 1.738, 75.4, 10.92, 32.0
-   rd_low, ff_hot, 0.225, 383, 1.920, 75.2, 10.26, 41.3
-   rd_low, ff_cold, 0.0101, 309, 1.928, 75.2, 11.30, 39.5
-   cvgb_high, tt, 0.00916, 437, 1.831, 75.2, 10.76, 36.0
-   cvgb_high, ss_hot, 0.0229, 614, 1.732, 75.4, 10.16, 33.4
-   cvgb_high, ss_cold, 0.00652, 515, 1.738, 75.4, 10.96, 32.0
-   cvgb_high, ff_hot, 0.225, 383, 1.920, 75.2, 10.31, 41.3
-   cvgb_high, ff_cold, 0.0101, 309, 1.928, 75.2, 11.34, 39.5
-   cvgb_low, tt, 0.00916, 437, 1.831, 75.2, 10.71, 36.0
-   cvgb_low, ss_hot, 0.0229, 614, 1.732, 75.4, 10.12, 33.4
-   cvgb_low, ss_cold, 0.00652, 515, 1.738, 75.4, 10.92, 32.0
-   cvgb_low, ff_hot, 0.225, 383, 1.920, 75.2, 10.26, 41.3
-   cvgb_low, ff_cold, 0.01, 309, 1.928, 75.2, 11.29, 39.5
+   supply, "ss_cold at 1.89 V", 0.00928, 563, 1.923, 66.32, 10.96, 37.2
+   supply, "ff_hot at 1.71 V", 0.282, 473, 1.740, 66.09, 9.76, 35.8
+   passives, ss_lowrc_hot, 0.0245, 465, 1.752, 66.60, 9.57, 33.2
+   passives, ss_lowrc_cold, 0.0102, 421, 1.755, 66.64, 10.34, 31.8
+   passives, ff_highrc_hot, 0.762, 713, 1.913, 65.98, 10.42, 41.9
+   passives, ff_highrc_cold, 0.0159, 581, 1.915, 65.95, 11.44, 40.1
 
-Every row holds in every run above except lines_beat_lumped at ff_hot in three off-design cases, where the lines save 0.22 ps (rg_high), 0.18 ps (rd_high) and 0.41 ps (cvgb_low) against the specification's 1 ps. That row is the specification's at tt only, where every case holds with at least 3.65 ps. At ff_hot the lines save only 1.18 ps on the design and 1.00 ps at 1.71 V, so the comparison has no margin at the fast corners. The largest group-delay variation over all crossings is 14.9 ps (Rg 3 % low at ff_cold), 10.1 ps inside the 25 ps limit. The least S11 margin is 0.45 dB (cvgb_low at ff_hot, -7.55 dB). The drain peak stays at or below 1.928 V and the turn-off at or below 632 ns.
+Every row of the specification holds in every run above, in each mode. The largest group-delay variation is 14.6 ps (Rg 3 % high at ss_hot), 10.4 ps inside the limit, and the crossings that the specification names give at most 13.1 ps (ss_lowrc_hot). The least S11 margin is 1.32 dB (vgb capacitor 10 % low at ff_hot, -8.32 dB). The lines save at least 1.72 ps on the lumped ladder in every run. The drain peak stays at or below 1.923 V and the turn-off at or below 713 ns.
 
-First run
----------
+Three of the project's rows miss in some runs:
 
-The first ``make crossings`` run, with the pd bench reading its idle current 540 ns after pd rose, was stopped after rg_high at ss_hot. Its small-signal and wake figures equal those above. The pd bench missed pd_current at ss_hot (82.8 uA, nominal and rg_high) and with ff devices and high passives at 85 C (753 uA), because the cells were still turning off. With ss devices and low passives at -20 C, signoff refused 0.0049 uA as a figure that seemed not to be in uA. The idle window now starts 900 ns after pd rises, the bench prints the turn-off time, which the project row pd_turn_off holds to at most 800 ns at every corner, and the pd bench lists ``pd_current_ua`` as printed as it is. The failure is kept among the design failures, under trim search and crossings.
-
-Supply case on the extracted core
----------------------------------
-
-Once the core was drawn, the supply case was run again with the extracted core, which the case copies now carry (``tclsh crossings/cases.tcl supply``, 3 min on three cores).
-
-.. csv-table:: Supply case, extracted core
-   :header: Corner, Code, Rd (ohm), S21 1 GHz (dB), -3 dB (GHz), GDV (ps), S11 max (dB), saved on lumped (ps), pd current (uA), turn-off (ns), drain peak (V), wake (ns)
-
-   "ss_cold at 1.89 V", 7, 49.28, 11.16, 8.59, 6.5, -8.63, 4.07, 0.008, 489, 1.925, 75.64
-   "ff_hot at 1.71 V", 1, 49.43, 10.03, 8.33, 8.5, -7.71, 0.56, 0.171, 412, 1.743, 75.56
-
-Every row holds in both runs except lines_beat_lumped at ff_hot and 1.71 V, where the lines save 0.56 ps (1.00 ps on the schematic). That row is the specification's at tt only, where the whole sign-off run on the extracted core gives 4.15 ps, so the case stays listed in ``signoff/pending``. The other cases have not been run on the extracted core.
-
-Supply case on the final circuit
---------------------------------
-
-With the vgb capacitor at 44.5 pF, the cell model's lag and the cascode interlock in the design, the supply case was run once more on the extracted core (``tclsh crossings/cases.tcl supply``, 2 min 54 s on three cores). Every row holds in both runs, lines_beat_lumped included. The larger vgb capacitor raises the group-delay variation of both ladders, and the line amplifier's advantage at ff_hot and 1.71 V grows to 2.20 ps. The other cases, the terminations 3 % off their code and the vgb capacitor 10 % off, have not been run on the final circuit.
-
-.. csv-table:: Supply case, final circuit, extracted core
-   :header: Corner, Code, Rd (ohm), S21 1 GHz (dB), -3 dB (GHz), GDV (ps), S11 max (dB), saved on lumped (ps), pd current (uA), turn-off (ns), drain peak (V), wake (ns)
-
-   "ss_cold at 1.89 V", 7, 49.28, 11.23, 8.60, 8.8, -9.60, 3.90, 0.008, 489, 1.918, 75.64
-   "ff_hot at 1.71 V", 1, 49.43, 10.10, 8.47, 12.5, -8.55, 2.20, 0.171, 412, 1.738, 75.56
+- vgb_wake_error in low power with ff devices and high passives: vgb is held 19.0 mV above its awake value at 85 C and 19.6 mV below it at -20 C, against 16 mV either way. The same wake run at 85 C on the design with the former three-bit trim gave 19.0 mV as well. The row is listed in ``signoff/pending``.
+- s21_low_power_tt, a row at tt, reads 8.95 to 8.98 dB at ss_hot, 8.60 dB at ss_lowrc_hot and 8.73 dB at ff_hot at 1.71 V against 9 dB. The specification's gain row (at least 7 dB at every corner) holds there.
+- power_low_power, a row at tt, reads 33.2 to 34.8 mW with ff devices and high passives and 30.19 mW at ss_cold at 1.89 V with gain_lo high, against 30 mW.
 
 Release phase of pd
 -------------------

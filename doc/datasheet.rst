@@ -154,86 +154,86 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - Status
    * - S21 at 1 GHz
      - at least 7
-     - 10.14 (ss_hot, extracted)
-     - 10.72 (extracted)
-     - 11.32 (ff_cold, extracted)
+     - 10.02 (ss_hot, extracted)
+     - 10.6 (extracted)
+     - 11.22 (ff_cold, extracted)
      - dB
      - met
    * - S21 at 1 GHz, stretch
      - at least 9
-     - 10.14 (ss_hot, extracted)
-     - 10.72 (extracted)
-     - 11.32 (ff_cold, extracted)
+     - 10.02 (ss_hot, extracted)
+     - 10.6 (extracted)
+     - 11.22 (ff_cold, extracted)
      - dB
      - met (stretch)
    * - S21 at 1 GHz over mismatch, every sample
      - at least 7
-     - 10.57 (tt sample 4, extracted)
+     - 10.49 (tt sample 7, extracted)
      -
-     - 11 (tt sample 7, extracted)
+     - 10.87 (tt sample 5, extracted)
      - dB
      - met
    * - -3 dB bandwidth above 1 GHz
      - at least 3
-     - 8.248 (ss_hot, extracted)
+     - 8.358 (ss_hot, extracted)
      -
-     - 8.248 (ss_hot, extracted)
+     - 8.358 (ss_hot, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz
      - at most 25
-     - 8.942 (ff_cold, extracted)
-     - 11.02 (extracted)
-     - 20.76 (ss_hot, extracted)
+     - 4.132 (tt, extracted)
+     - 4.132 (extracted)
+     - 12.72 (ff_hot, extracted)
      - ps
      - met
    * - largest S11, 0.1 to 3 GHz
      - at most -7
-     - -9.304 (ss_hot, extracted)
-     - -9.102 (extracted)
-     - -8.595 (ff_hot, extracted)
+     - -9.428 (ss_cold, extracted)
+     - -9.223 (extracted)
+     - -8.657 (ff_hot, extracted)
      - dB
      - met
    * - largest S22, 0.1 to 3 GHz
      - at most -7
-     - -22.95 (ff_cold, extracted)
-     - -20.61 (extracted)
-     - -19.18 (ss_hot, extracted)
+     - -24.22 (ff_cold, extracted)
+     - -22.24 (extracted)
+     - -20.41 (ss_hot, extracted)
      - dB
      - met
    * - least Rollett K, 10 MHz to 10 GHz
      - at least 1
-     - 3.779 (ff_cold, extracted)
-     - 5.389 (extracted)
-     - 7.66 (ss_hot, extracted)
+     - 3.673 (ff_cold, extracted)
+     - 5.272 (extracted)
+     - 7.617 (ss_hot, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz
      - at most 1
-     - 0.5839 (ff_cold, extracted)
-     - 0.5914 (extracted)
-     - 0.6009 (ss_hot, extracted)
+     - 0.5832 (ff_cold, extracted)
+     - 0.5901 (extracted)
+     - 0.5995 (ss_hot, extracted)
      -
      - met
    * - noise figure at 1 GHz, estimated from .noise
      - at most 7
-     - 4.273 (ff_cold, extracted)
-     - 4.805 (extracted)
-     - 5.466 (ss_hot, extracted)
+     - 4.306 (ff_cold, extracted)
+     - 4.854 (extracted)
+     - 5.516 (ss_hot, extracted)
      - dB
      - met (stretch)
    * - gain of a 1 GHz tone after wake-up, transient
      - at least 7
-     - 10.64 (tt, extracted)
-     - 10.64 (extracted)
-     - 10.64 (tt, extracted)
+     - 10.52 (tt, extracted)
+     - 10.52 (extracted)
+     - 10.52 (tt, extracted)
      - dB
      - met
    * - gain of a 1 GHz tone after wake-up, transient, every corner
      - at least 7
-     - 10.05 (ss_hot, extracted)
-     - 10.64 (extracted)
-     - 11.24 (ff_cold, extracted)
+     - 9.94 (ss_hot, extracted)
+     - 10.52 (extracted)
+     - 11.14 (ff_cold, extracted)
      - dB
      - met
    * - power-down release to tone within 1 dB of final and ready asserted
@@ -252,23 +252,23 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - power-down current, bench reference excluded
      - at most 5
-     - 0.3677 (ff_hot, extracted)
+     - 0.3678 (ff_hot, extracted)
      -
-     - 0.3677 (ff_hot, extracted)
+     - 0.3678 (ff_hot, extracted)
      - uA
      - met
    * - group-delay variation saved against a lumped ladder
      - at least 1
-     - 4.843 (tt, extracted)
-     - 4.843 (extracted)
-     - 4.843 (tt, extracted)
+     - 5.53 (tt, extracted)
+     - 5.53 (extracted)
+     - 5.53 (tt, extracted)
      - ps
      - met
    * - \|S21 of the model - S21 of the transistors\| at 1 GHz
      - at most 0.5
-     - 0.03498 (ss_cold, model against extracted)
-     - 0.03857 (model against extracted)
-     - 0.04025 (ff_hot, model against extracted)
+     - 0.0335 (ss_cold, model against extracted)
+     - 0.03693 (model against extracted)
+     - 0.03919 (ff_hot, model against extracted)
      - dB
      - met
    * - self-checking bench failures
@@ -308,44 +308,44 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.4603 (ff_cold, model against extracted)
-     - 0.8914 (model against extracted)
+     - 0.4597 (ff_cold, model against extracted)
+     - 0.8911 (model against extracted)
      - 1.283 (ss_hot, model against extracted)
      - %
      - met
    * - \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.1191 (tt, model against extracted)
-     - 0.1191 (model against extracted)
+     - 0.1189 (tt, model against extracted)
+     - 0.1189 (model against extracted)
      - 0.1569 (ff_cold, model against extracted)
      - %
      - met
    * - \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz
      - at most 5
-     - 0.2456 (ff_cold, model against extracted)
-     - 0.3496 (model against extracted)
-     - 0.4092 (ss_cold, model against extracted)
+     - 0.2523 (ff_cold, model against extracted)
+     - 0.3595 (model against extracted)
+     - 0.4059 (ss_hot, model against extracted)
      - %
      - met
    * - largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz
      - at most 0.3
-     - 0.04044 (ss_hot, model against extracted)
-     - 0.04636 (model against extracted)
-     - 0.06321 (ff_cold, model against extracted)
+     - 0.03916 (ss_hot, model against extracted)
+     - 0.04586 (model against extracted)
+     - 0.06282 (ff_cold, model against extracted)
      - dB
      - met
    * - largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz
      - at most 0.05
-     - 0.006021 (ss_hot, model against extracted)
-     - 0.007105 (model against extracted)
-     - 0.007494 (ff_cold, model against extracted)
+     - 0.006057 (ss_hot, model against extracted)
+     - 0.007185 (model against extracted)
+     - 0.00745 (ff_cold, model against extracted)
      -
      - met
    * - \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz
      - at most 2
-     - 0.06605 (ff_cold, model against extracted)
-     - 0.8979 (model against extracted)
-     - 0.8979 (tt, model against extracted)
+     - 0.03366 (ss_hot, model against extracted)
+     - 0.3382 (model against extracted)
+     - 0.4932 (ff_cold, model against extracted)
      - ps
      - met
    * - highest drain-line voltage after power-down is entered
@@ -365,7 +365,7 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
    * - boost charge while the vcas pull-down is on, pd raised inside the precharge
      - at most 1
      - 6.672e-12 (ss_cold, extracted)
-     - 4.293e-09 (extracted)
+     - 4.294e-09 (extracted)
      - 1.665e-05 (ff_hot, extracted)
      - fC
      - met
@@ -378,114 +378,114 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - S21 at 1 GHz in high gain less S21 at 1 GHz in low gain
      - at least 5, at most 7
-     - 6.255 (ss_hot gain_lo=1, extracted)
-     - 6.332 (extracted, gain_lo=1)
-     - 6.347 (ff_cold gain_lo=1, extracted)
+     - 6.253 (ss_hot gain_lo=1, extracted)
+     - 6.331 (extracted, gain_lo=1)
+     - 6.342 (ff_cold gain_lo=1, extracted)
      - dB
      - met
    * - largest S11, 0.1 to 3 GHz, in low gain
      - at most -7
-     - -9.317 (ss_hot gain_lo=1, extracted)
-     - -9.116 (extracted, gain_lo=1)
-     - -8.609 (ff_hot gain_lo=1, extracted)
+     - -9.441 (ss_cold gain_lo=1, extracted)
+     - -9.237 (extracted, gain_lo=1)
+     - -8.671 (ff_hot gain_lo=1, extracted)
      - dB
      - met
    * - largest S22, 0.1 to 3 GHz, in low gain
      - at most -7
-     - -28.28 (tt gain_lo=1, extracted)
-     - -28.28 (extracted, gain_lo=1)
-     - -24.18 (ss_hot gain_lo=1, extracted)
+     - -30.73 (ss_cold gain_lo=1, extracted)
+     - -27.62 (extracted, gain_lo=1)
+     - -24 (ff_cold gain_lo=1, extracted)
      - dB
      - met
    * - -3 dB bandwidth above 1 GHz, in low gain
      - at least 3
-     - 8.475 (ss_hot gain_lo=1, extracted)
-     - 8.597 (extracted, gain_lo=1)
-     - 8.714 (ff_cold gain_lo=1, extracted)
+     - 8.594 (ss_hot gain_lo=1, extracted)
+     - 8.746 (extracted, gain_lo=1)
+     - 8.839 (ff_cold gain_lo=1, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz, in low gain
      - at most 25
-     - 6.163 (tt gain_lo=1, extracted)
-     - 6.163 (extracted, gain_lo=1)
-     - 14 (ss_hot gain_lo=1, extracted)
+     - 4.011 (ss_cold gain_lo=1, extracted)
+     - 9.051 (extracted, gain_lo=1)
+     - 15.6 (ff_cold gain_lo=1, extracted)
      - ps
      - met
    * - least Rollett K, 10 MHz to 10 GHz, in low gain
      - at least 1
-     - 15.67 (ff_cold gain_lo=1, extracted)
-     - 19.56 (extracted, gain_lo=1)
-     - 25.35 (ss_hot gain_lo=1, extracted)
+     - 15.07 (ff_cold gain_lo=1, extracted)
+     - 18.88 (extracted, gain_lo=1)
+     - 24.91 (ss_hot gain_lo=1, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz, in low gain
      - at most 1
-     - 0.5806 (ff_cold gain_lo=1, extracted)
-     - 0.588 (extracted, gain_lo=1)
-     - 0.5979 (ss_hot gain_lo=1, extracted)
+     - 0.5801 (ff_cold gain_lo=1, extracted)
+     - 0.5869 (extracted, gain_lo=1)
+     - 0.5967 (ss_hot gain_lo=1, extracted)
      -
      - met
    * - supply power after wake-up in low power, in either gain
      - at most 30
      - 28.7 (tt gain_lo=0 lp=1, extracted)
-     - 28.7 (extracted, gain_lo=0 lp=1); 29.51 (extracted, gain_lo=1 lp=1)
-     - 29.51 (tt gain_lo=1 lp=1, extracted)
+     - 28.7 (extracted, gain_lo=0 lp=1); 29.5 (extracted, gain_lo=1 lp=1)
+     - 29.5 (tt gain_lo=1 lp=1, extracted)
      - mW
      - met
    * - S21 at 1 GHz in low power, typical
      - at least 9
-     - 9.678 (tt lp=1, extracted)
-     - 9.678 (extracted, lp=1)
-     - 9.678 (tt lp=1, extracted)
+     - 9.557 (tt lp=1, extracted)
+     - 9.557 (extracted, lp=1)
+     - 9.557 (tt lp=1, extracted)
      - dB
      - met
    * - S21 at 1 GHz in low power
      - at least 7
-     - 9.087 (ss_hot lp=1, extracted)
-     - 9.678 (extracted, lp=1)
-     - 10.3 (ff_cold lp=1, extracted)
+     - 8.969 (ss_hot lp=1, extracted)
+     - 9.557 (extracted, lp=1)
+     - 10.2 (ff_cold lp=1, extracted)
      - dB
      - met
    * - largest S11, 0.1 to 3 GHz, in low power
      - at most -7
-     - -9.279 (ss_cold lp=1, extracted)
-     - -8.979 (extracted, lp=1)
-     - -8.442 (ff_hot lp=1, extracted)
+     - -9.399 (ss_cold lp=1, extracted)
+     - -9.084 (extracted, lp=1)
+     - -8.495 (ff_hot lp=1, extracted)
      - dB
      - met
    * - largest S22, 0.1 to 3 GHz, in low power
      - at most -7
-     - -22.29 (ff_cold lp=1, extracted)
-     - -20.34 (extracted, lp=1)
-     - -19.04 (ss_hot lp=1, extracted)
+     - -23.47 (ff_cold lp=1, extracted)
+     - -21.92 (extracted, lp=1)
+     - -20.26 (ss_hot lp=1, extracted)
      - dB
      - met
    * - -3 dB bandwidth above 1 GHz, in low power
      - at least 3
-     - 8.203 (ss_hot lp=1, extracted)
-     - 8.324 (extracted, lp=1)
-     - 8.55 (ff_cold lp=1, extracted)
+     - 8.315 (ss_hot lp=1, extracted)
+     - 8.473 (extracted, lp=1)
+     - 8.674 (ff_cold lp=1, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz, in low power
      - at most 25
-     - 8.64 (ff_cold lp=1, extracted)
-     - 10.33 (extracted, lp=1)
-     - 19.72 (ss_hot lp=1, extracted)
+     - 3.99 (tt lp=1, extracted)
+     - 3.99 (extracted, lp=1)
+     - 12.44 (ff_hot lp=1, extracted)
      - ps
      - met
    * - least Rollett K, 10 MHz to 10 GHz, in low power
      - at least 1
-     - 4.54 (ff_cold lp=1, extracted)
-     - 6.542 (extracted, lp=1)
-     - 9.271 (ss_hot lp=1, extracted)
+     - 4.402 (ff_cold lp=1, extracted)
+     - 6.39 (extracted, lp=1)
+     - 9.214 (ss_hot lp=1, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz, in low power
      - at most 1
-     - 0.5907 (ff_cold lp=1, extracted)
-     - 0.599 (extracted, lp=1)
-     - 0.6097 (ss_hot lp=1, extracted)
+     - 0.5899 (ff_cold lp=1, extracted)
+     - 0.5976 (extracted, lp=1)
+     - 0.6083 (ss_hot lp=1, extracted)
      -
      - met
    * - pd's release to tone within 1 dB and ready, in each mode
@@ -497,9 +497,9 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - vgb held in power-down less vgb awake, in each power mode
      - at least -16, at most 16
-     - -31.62 (ff_cold lp=1, extracted)
-     - 1.151 (extracted, lp=0); 0.8575 (extracted, lp=1)
-     - 12.53 (ss_hot lp=0, extracted)
+     - -31.64 (ff_cold lp=1, extracted)
+     - 1.176 (extracted, lp=0); 0.883 (extracted, lp=1)
+     - 12.51 (ss_hot lp=0, extracted)
      - mV
      - missed
 
@@ -588,9 +588,9 @@ Rg and Rd are each a res_high_po termination of 19 fixed units with legs of a ha
 3. For each code from 0 to 15, read Rd = (V(vdd) - V(out)) / 1 mA less the drain line's series resistance of 13.33 ohm.
 4. Keep the code whose Rd lies nearest 47.8 ohm, and hold it at every temperature.
 
-The target lies below 50 ohm because the group-delay variation, with the code held from 27 C over the temperature range, is least with both terminations near 47.8 ohm at 27 C. A code step then moves the group-delay variation by about 5 ps, and the half step that the search can leave at most costs about 3 ps.
+The target lies below 50 ohm because, with the code held from 27 C over the temperature range, the group-delay variation over the corners is least with both terminations read near 47.8 ohm at 27 C. Near the target a code step moves it by 2 to 7 ps.
 
-Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd serves both. Every bench of the sign-off finds its code by these steps (``benches/trim.spice``), and the codes found at the corners are listed below. The derivation and the readings by code are in ``doc/lines.rst``.
+Rg, with its cold end at vgb, reads within 2.6 % of Rd at every code and corner except ss_cold, where it reads up to 4.4 % above Rd with every leg on. The code found on Rd serves both. Every bench of the sign-off finds its code by these steps (``benches/trim.spice``), and the codes found at the corners are listed below. The derivation and the readings by code are in ``doc/lines.rst``.
 
 .. trim-codes begin
 
@@ -602,24 +602,24 @@ Rg follows Rd within 1.3 % at every corner and code, so the code found on Rd ser
      - Rd at 27 C (ohm)
      - Benches
    * - tt
-     - 4
-     - 49.67
+     - 8
+     - 47.49
      - lines, model, noise, pd, power_on, precharge, sparam, wake
    * - ss_hot
-     - 7
-     - 49.57
+     - 14
+     - 47.64
      - model, noise, pd, precharge, sparam, wake
    * - ss_cold
-     - 7
-     - 49.57
+     - 14
+     - 47.64
      - model, noise, pd, power_on, precharge, sparam, wake
    * - ff_hot
      - 1
-     - 49.38
+     - 48.06
      - model, noise, pd, precharge, sparam, wake
    * - ff_cold
      - 1
-     - 49.38
+     - 48.06
      - model, noise, pd, precharge, sparam, wake
 
 .. trim-codes end
@@ -730,75 +730,75 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - 11.46
      - 264.1
      - 115.9
-     - 7640
-     - 13387
+     - 7642
+     - 13390
      - 11.4
      - 4.36
      - 64.1
-     - 4
-     - 10.724
-     - 10.762
-     - 0.039
+     - 8
+     - 10.603
+     - 10.640
+     - 0.037
      - extracted
    * - ss_hot
      - 35.11
-     - 13.59
+     - 13.58
      - 260.7
      - 118.5
-     - 13904
-     - 27240
+     - 13907
+     - 27246
      - 5.7
      - 4.22
      - 70.3
-     - 7
-     - 10.141
-     - 10.177
-     - 0.036
+     - 14
+     - 10.023
+     - 10.056
+     - 0.034
      - extracted
    * - ss_cold
      - 38.76
      - 12.18
      - 263.8
      - 118.4
-     - 10834
-     - 19920
+     - 10836
+     - 19923
      - 8.8
      - 4.03
      - 63.8
-     - 7
-     - 10.934
-     - 10.970
-     - 0.035
+     - 14
+     - 10.816
+     - 10.850
+     - 0.034
      - extracted
    * - ff_hot
      - 37.70
      - 10.53
      - 262.3
      - 112.7
-     - 4322
-     - 7045
+     - 4323
+     - 7046
      - 19.2
      - 4.84
      - 67.3
      - 1
-     - 10.286
-     - 10.326
-     - 0.040
+     - 10.182
+     - 10.222
+     - 0.039
      - extracted
    * - ff_cold
-     - 42.82
+     - 42.83
      - 8.84
      - 263.0
      - 109.6
-     - 4181
+     - 4182
      - 5855
      - 23.8
      - 4.62
      - 59.7
      - 1
-     - 11.319
-     - 11.356
-     - 0.037
+     - 11.218
+     - 11.254
+     - 0.036
      - extracted
 
 .. model-parameters end

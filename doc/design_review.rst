@@ -94,8 +94,8 @@ Each row names the test, run or signoff row that covers the case. Where that par
    * - R2
      - The code found at 27 C is held at the corner's temperature. res_high_po drifts by +2.9 % from 27 C to 85 C and by -0.6 % to -20 C, so at ff the search keeps code 0 (50.6 ohm at 27 C), which reads 52.2 ohm at ff_hot. With the codes set by hand, code 0 at ff_hot gives 18.2 ps and a -3 dB point of 1.6 GHz, code 6 at ss_hot 20.1 ps, and code 5 at ss_cold 27.2 ps (sparam bench with signoff sim, schematic).
      - serious
-     - The drift is budgeted. Where the 27 C code leaves less than 5 ps of group-delay margin at a corner, the trim is refined, by a fourth bit of about 2.2 % or a 27 C target that centres the drift. Measured, the search picks code 7 at ss and code 1 at ff, because the reading through the drain line puts those codes within 1.3 % of 50 ohm at 27 C, and the group-delay variation is at most 11.5 ps at every corner on the extracted core (whole sign-off run). No corner comes within 5 ps of the limit, so the three bits and the 50 ohm target are kept.
-     - Rows group_delay and bandwidth at every corner with the searched code, and the crossings at ss_hot and ff_hot (``doc/crossings.rst``).
+     - The drift is budgeted. The trim has a fourth bit, for steps of about 2.2 %, and a 27 C target of 47.8 ohm, the reading that gives the least group-delay variation over the corners and the passives crossings with the code held from 27 C (``doc/lines.rst``, Trim search).
+     - Rows group_delay and bandwidth at every corner with the searched code, the row group_delay_ss_lowrc_hot of ``crossings/crossings.toml``, and the crossings (``doc/crossings.rst``).
    * - R3
      - Once the core is drawn, its extraction is what is simulated, so a half-finger fault patched into the SPICE alone leaves the simulated transistors unchanged and is not caught.
      - moderate

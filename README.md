@@ -23,61 +23,61 @@ Written by `make results` from the last whole run of `signoff run signoff/distam
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 | 10.141 | dB | ss_hot | 10.141 | 11.319 | met | extracted blocks |
-| S21 at 1 GHz, stretch | at least 9 | 10.141 | dB | ss_hot | 10.141 | 11.319 | met (stretch) | extracted blocks |
-| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.566 | dB | tt sample 4 | 10.566 | 11 | met | extracted blocks |
-| -3 dB bandwidth above 1 GHz | at least 3 | 8.2477 | GHz | ss_hot | 8.2477 | 8.2477 | met | extracted blocks |
-| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 20.761 | ps | ss_hot | 8.9417 | 20.761 | met | extracted blocks |
-| largest S11, 0.1 to 3 GHz | at most -7 | -8.5951 | dB | ff_hot | -9.3044 | -8.5951 | met | extracted blocks |
-| largest S22, 0.1 to 3 GHz | at most -7 | -19.182 | dB | ss_hot | -22.953 | -19.182 | met | extracted blocks |
-| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.7794 |  | ff_cold | 3.7794 | 7.6597 | met | extracted blocks |
-| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.60086 |  | ss_hot | 0.58389 | 0.60086 | met | extracted blocks |
-| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.4661 | dB | ss_hot | 4.2731 | 5.4661 | met (stretch) | extracted blocks |
-| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.64 | dB | tt | 10.64 | 10.64 | met | extracted blocks |
-| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 10.055 | dB | ss_hot | 10.055 | 11.241 | met | extracted blocks |
+| S21 at 1 GHz | at least 7 | 10.023 | dB | ss_hot | 10.023 | 11.218 | met | extracted blocks |
+| S21 at 1 GHz, stretch | at least 9 | 10.023 | dB | ss_hot | 10.023 | 11.218 | met (stretch) | extracted blocks |
+| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.49 | dB | tt sample 7 | 10.49 | 10.867 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz | at least 3 | 8.3584 | GHz | ss_hot | 8.3584 | 8.3584 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 12.718 | ps | ff_hot | 4.1317 | 12.718 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz | at most -7 | -8.6567 | dB | ff_hot | -9.4275 | -8.6567 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz | at most -7 | -20.412 | dB | ss_hot | -24.221 | -20.412 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.6734 |  | ff_cold | 3.6734 | 7.6172 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.59954 |  | ss_hot | 0.58321 | 0.59954 | met | extracted blocks |
+| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5156 | dB | ss_hot | 4.3062 | 5.5156 | met (stretch) | extracted blocks |
+| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.524 | dB | tt | 10.524 | 10.524 | met | extracted blocks |
+| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 9.9399 | dB | ss_hot | 9.9399 | 11.142 | met | extracted blocks |
 | power-down release to tone within 1 dB of final and ready asserted | at most 100 | 66.628 | ns | ss_cold | 65.947 | 66.628 | met | extracted blocks |
-| power while amplifying | at most 60 | 36.104 | mW | tt | 36.104 | 36.104 | met | extracted blocks |
-| power-down current, bench reference excluded | at most 5 | 0.36775 | uA | ff_hot | 0.36775 | 0.36775 | met | extracted blocks |
-| group-delay variation saved against a lumped ladder | at least 1 | 4.8426 | ps | tt | 4.8426 | 4.8426 | met | extracted blocks |
-| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.040254 | dB | ff_hot | 0.034977 | 0.040254 | met | model against the extracted blocks |
+| power while amplifying | at most 60 | 36.101 | mW | tt | 36.101 | 36.101 | met | extracted blocks |
+| power-down current, bench reference excluded | at most 5 | 0.36785 | uA | ff_hot | 0.36785 | 0.36785 | met | extracted blocks |
+| group-delay variation saved against a lumped ladder | at least 1 | 5.5297 | ps | tt | 5.5297 | 5.5297 | met | extracted blocks |
+| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.039194 | dB | ff_hot | 0.033504 | 0.039194 | met | model against the extracted blocks |
 | self-checking bench failures | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | outputs unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | detailed-route violations | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | routed block, stock flow |
 | worst setup slack, slow and fast | at least 0 | 6.0864 | ns | tt | 6.0864 | 6.0864 | met | routed block, stock flow |
 | worst hold slack, slow and fast | at least 0 | 0.2028 | ns | tt | 0.2028 | 0.2028 | met | routed block, stock flow |
-| \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 1.2827 | % | ss_hot | 0.46026 | 1.2827 | met | model against the extracted blocks |
-| \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.15687 | % | ff_cold | 0.11906 | 0.15687 | met | model against the extracted blocks |
-| \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.40925 | % | ss_cold | 0.24562 | 0.40925 | met | model against the extracted blocks |
-| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.063205 | dB | ff_cold | 0.040443 | 0.063205 | met | model against the extracted blocks |
-| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0074936 |  | ff_cold | 0.0060207 | 0.0074936 | met | model against the extracted blocks |
-| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 0.89787 | ps | tt | 0.066048 | 0.89787 | met | model against the extracted blocks |
-| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9244 | V | ff_cold | 1.9167 | 1.9244 | met | extracted blocks |
-| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 722.38 | ns | ss_hot | 367.41 | 722.38 | met | extracted blocks |
-| boost charge while the vcas pull-down is on, pd raised inside the precharge | at most 1 | 1.6652e-05 | fC | ff_hot | 6.6718e-12 | 1.6652e-05 | met | extracted blocks |
+| \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 1.2827 | % | ss_hot | 0.45967 | 1.2827 | met | model against the extracted blocks |
+| \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.15686 | % | ff_cold | 0.11889 | 0.15686 | met | model against the extracted blocks |
+| \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.4059 | % | ss_hot | 0.25233 | 0.4059 | met | model against the extracted blocks |
+| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.06282 | dB | ff_cold | 0.03916 | 0.06282 | met | model against the extracted blocks |
+| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0074497 |  | ff_cold | 0.0060572 | 0.0074497 | met | model against the extracted blocks |
+| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 0.49323 | ps | ff_cold | 0.033656 | 0.49323 | met | model against the extracted blocks |
+| highest drain-line voltage after power-down is entered | at most 1.95 | 1.9243 | V | ff_cold | 1.9166 | 1.9243 | met | extracted blocks |
+| pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 722.37 | ns | ss_hot | 367.41 | 722.37 | met | extracted blocks |
+| boost charge while the vcas pull-down is on, pd raised inside the precharge | at most 1 | 1.6651e-05 | fC | ff_hot | 6.6718e-12 | 1.6651e-05 | met | extracted blocks |
 | first wake-up after power-on, pd released 3 us after the supply | at most 100 | 87.1 | ns | ss_cold | 66.186 | 87.1 | met | extracted blocks |
-| S21 at 1 GHz in high gain less S21 at 1 GHz in low gain | at least 5, at most 7 | 6.3468 | dB | ff_cold gain_lo=1 | 6.2547 | 6.3468 | met | extracted blocks |
-| largest S11, 0.1 to 3 GHz, in low gain | at most -7 | -8.6093 | dB | ff_hot gain_lo=1 | -9.3169 | -8.6093 | met | extracted blocks |
-| largest S22, 0.1 to 3 GHz, in low gain | at most -7 | -24.179 | dB | ss_hot gain_lo=1 | -28.282 | -24.179 | met | extracted blocks |
-| -3 dB bandwidth above 1 GHz, in low gain | at least 3 | 8.4749 | GHz | ss_hot gain_lo=1 | 8.4749 | 8.7144 | met | extracted blocks |
-| group-delay variation, 0.5 to 2.5 GHz, in low gain | at most 25 | 14.004 | ps | ss_hot gain_lo=1 | 6.1626 | 14.004 | met | extracted blocks |
-| least Rollett K, 10 MHz to 10 GHz, in low gain | at least 1 | 15.666 |  | ff_cold gain_lo=1 | 15.666 | 25.352 | met | extracted blocks |
-| largest \|delta\|, 10 MHz to 10 GHz, in low gain | at most 1 | 0.59791 |  | ss_hot gain_lo=1 | 0.5806 | 0.59791 | met | extracted blocks |
-| supply power after wake-up in low power, in either gain | at most 30 | 29.509 | mW | tt gain_lo=1 lp=1 | 28.702 | 29.509 | met | extracted blocks |
-| S21 at 1 GHz in low power, typical | at least 9 | 9.6776 | dB | tt lp=1 | 9.6776 | 9.6776 | met | extracted blocks |
-| S21 at 1 GHz in low power | at least 7 | 9.0871 | dB | ss_hot lp=1 | 9.0871 | 10.298 | met | extracted blocks |
-| largest S11, 0.1 to 3 GHz, in low power | at most -7 | -8.4422 | dB | ff_hot lp=1 | -9.2793 | -8.4422 | met | extracted blocks |
-| largest S22, 0.1 to 3 GHz, in low power | at most -7 | -19.044 | dB | ss_hot lp=1 | -22.289 | -19.044 | met | extracted blocks |
-| -3 dB bandwidth above 1 GHz, in low power | at least 3 | 8.2029 | GHz | ss_hot lp=1 | 8.2029 | 8.5495 | met | extracted blocks |
-| group-delay variation, 0.5 to 2.5 GHz, in low power | at most 25 | 19.72 | ps | ss_hot lp=1 | 8.6397 | 19.72 | met | extracted blocks |
-| least Rollett K, 10 MHz to 10 GHz, in low power | at least 1 | 4.5398 |  | ff_cold lp=1 | 4.5398 | 9.2714 | met | extracted blocks |
-| largest \|delta\|, 10 MHz to 10 GHz, in low power | at most 1 | 0.60971 |  | ss_hot lp=1 | 0.59069 | 0.60971 | met | extracted blocks |
-| pd's release to tone within 1 dB and ready, in each mode | at most 100 | 66.641 | ns | ss_cold gain_lo=0 lp=1 | 66.628 | 66.641 | met | extracted blocks |
-| vgb held in power-down less vgb awake, in each power mode | at least -16, at most 16 | -31.619 | mV | ff_cold lp=1 | -31.619 | 12.528 | missed | extracted blocks |
+| S21 at 1 GHz in high gain less S21 at 1 GHz in low gain | at least 5, at most 7 | 6.3424 | dB | ff_cold gain_lo=1 | 6.2533 | 6.3424 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz, in low gain | at most -7 | -8.6711 | dB | ff_hot gain_lo=1 | -9.4411 | -8.6711 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz, in low gain | at most -7 | -23.999 | dB | ff_cold gain_lo=1 | -30.732 | -23.999 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz, in low gain | at least 3 | 8.5944 | GHz | ss_hot gain_lo=1 | 8.5944 | 8.8388 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz, in low gain | at most 25 | 15.599 | ps | ff_cold gain_lo=1 | 4.0107 | 15.599 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz, in low gain | at least 1 | 15.067 |  | ff_cold gain_lo=1 | 15.067 | 24.915 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz, in low gain | at most 1 | 0.59674 |  | ss_hot gain_lo=1 | 0.58006 | 0.59674 | met | extracted blocks |
+| supply power after wake-up in low power, in either gain | at most 30 | 29.504 | mW | tt gain_lo=1 lp=1 | 28.698 | 29.504 | met | extracted blocks |
+| S21 at 1 GHz in low power, typical | at least 9 | 9.5566 | dB | tt lp=1 | 9.5566 | 9.5566 | met | extracted blocks |
+| S21 at 1 GHz in low power | at least 7 | 8.9686 | dB | ss_hot lp=1 | 8.9686 | 10.196 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz, in low power | at most -7 | -8.4947 | dB | ff_hot lp=1 | -9.3994 | -8.4947 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz, in low power | at most -7 | -20.256 | dB | ss_hot lp=1 | -23.47 | -20.256 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz, in low power | at least 3 | 8.3148 | GHz | ss_hot lp=1 | 8.3148 | 8.6739 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz, in low power | at most 25 | 12.435 | ps | ff_hot lp=1 | 3.9896 | 12.435 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz, in low power | at least 1 | 4.4023 |  | ff_cold lp=1 | 4.4023 | 9.2144 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz, in low power | at most 1 | 0.60829 |  | ss_hot lp=1 | 0.58989 | 0.60829 | met | extracted blocks |
+| pd's release to tone within 1 dB and ready, in each mode | at most 100 | 66.635 | ns | ss_cold gain_lo=0 lp=1 | 66.628 | 66.635 | met | extracted blocks |
+| vgb held in power-down less vgb awake, in each power mode | at least -16, at most 16 | -31.64 | mV | ff_cold lp=1 | -31.64 | 12.508 | missed | extracted blocks |
 <!-- results end -->
 
 ![S-parameters and group delay at tt](doc/plots/sparam_tt.png)
 
-The plot above shows `distamp_analog` with the extracted core at tt, with the bench's DC blocks and choke. `doc/plots/sparam_ss_hot.png` shows the same at ss_hot, where the search sets code 7. The plot below compares the lines against a lumped constant-k ladder of the same actual cutoff, with the bench removed from both (`benches/lines.sp` at tt). The three plots are written by `make plots` from the last signoff run.
+The plot above shows `distamp_analog` with the extracted core at tt, with the bench's DC blocks and choke. `doc/plots/sparam_ss_hot.png` shows the same at ss_hot, where the search sets code 14. The plot below compares the lines against a lumped constant-k ladder of the same actual cutoff, with the bench removed from both (`benches/lines.sp` at tt). The three plots are written by `make plots` from the last signoff run.
 
 ![Group delay of the two ladders at tt](doc/plots/lines_tt.png)
 
