@@ -533,12 +533,12 @@ The figures are drawn by ``make plots`` from the run folders of the same whole r
 Passband shelf
 --------------
 
-S21 is highest at the bottom of the band and falls by 1.9 to 2.2 dB from 0.1 GHz to its level above 1 GHz. The flatness, the largest less the least S21 over 0.1 to 3 GHz, is 1.93 dB at tt, 2.00 dB at ss_hot, 1.89 dB at ss_cold, 2.21 dB at ff_hot and 1.93 dB at ff_cold (flat_db of the sparam bench in the whole ``signoff run signoff/distamp.toml``, extracted core, with the bench networks). The shelf comes from the gate termination. Below about 1 GHz it is Rg followed by the replica's output resistance of about 64 ohm in parallel with the 44.5 pF vgb capacitor, which is above 50 ohm, so more of the input reaches the gates. The network is kept because it cancels part of the group delay that the DC blocks and choke add below 1 GHz. A larger capacitor flattens the shelf but raises the group-delay variation at ss_hot, and the capacitor is sized where the S11 and group-delay margins meet (``doc/lines.rst``). No flatness limit is set.
+S21 is highest at the bottom of the band, 1.4 to 2.1 dB higher at 0.1 GHz than at 1 GHz. The flatness, the largest less the least S21 over 0.1 to 3 GHz, is 1.86 dB at tt, 1.85 dB at ss_hot, 1.74 dB at ss_cold, 2.26 dB at ff_hot and 1.98 dB at ff_cold (flat_db of the sparam bench in the whole ``signoff run signoff/distamp.toml``, extracted core, with the bench networks). The shelf comes from the gate termination. Below about 1 GHz it is Rg followed by the replica's output resistance of about 64 ohm in parallel with the 44.5 pF vgb capacitor, which is above 50 ohm, so more of the input reaches the gates. The network is kept because it cancels part of the group delay that the DC blocks and choke add below 1 GHz. A larger capacitor flattens the shelf but raises the group-delay variation at ss_hot, and the capacitor is sized where the S11 and group-delay margins meet (``doc/lines.rst``). No flatness limit is set.
 
 AC coupling and the eye
 -----------------------
 
-The bench's DC blocks and choke have their corners at 10 MHz, and a PRBS7 pattern at 2.5 Gb/s repeats at 19.7 MHz, so long runs droop. An ideal flat amplifier on these networks opens its eye to 53.4 % of its swing with 17.8 ps of peak-to-peak jitter. The model amplifier on the same networks opens 65 to 70 % at the five corners (122 to 131 % of the ideal amplifier's eye), because the passband shelf makes up part of the low frequencies that the coupling removes, and with bias tees that do not act on the pattern it opens 71 to 77 %. These figures are from ``make eye`` on the model amplifier with each corner's parameters from the extracted core, and ``doc/eye.rst`` gives them in full. A system with a lower coupling corner will see less droop.
+The bench's DC blocks and choke have their corners at 10 MHz, and a PRBS7 pattern at 2.5 Gb/s repeats at 19.7 MHz, so long runs droop. An ideal flat amplifier on these networks opens its eye to 53.4 % of its swing with 17.8 ps of peak-to-peak jitter. The model amplifier on the same networks opens 65 to 71 % at the five corners (121 to 132 % of the ideal amplifier's eye), because the passband shelf makes up part of the low frequencies that the coupling removes, and with bias tees that do not act on the pattern it opens 70 to 77 %. These figures are from ``make eye`` on the model amplifier with each corner's parameters from the extracted core, and ``doc/eye.rst`` gives them in full. A system with a lower coupling corner will see less droop.
 
 Power-down and wake-up
 ----------------------

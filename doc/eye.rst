@@ -58,7 +58,7 @@ Measurement
 Results
 -------
 
-The figures below come from one ``make eye`` run with the 44.5 pF vgb capacitor and the model's Y21 lag and drain branch (model amplifier, parameters from the extracted core).
+The figures below come from one ``make eye`` run of the final circuit with the four-bit termination trim (model amplifier, parameters from the extracted core).
 
 .. list-table:: PRBS7 eye at 2.5 Gb/s, 0.1 V peak to peak at the input. Height (mV), width (ps) and peak-to-peak jitter (ps) of each eye, and its opening against a flat amplifier's full swing
    :header-rows: 1
@@ -71,44 +71,44 @@ The figures below come from one ``make eye`` run with the 44.5 pF vgb capacitor 
      - Model amplifier, ideal bias tees
      - Model against ideal, bench
    * - tt
-     - 4
-     - 10.88
-     - 238.9, 381.8, 18.2 (68.2 %)
-     - 186.9, 382.2, 17.8 (53.4 %)
-     - 258.8, 389.0, 11.0 (73.9 %)
-     - 127.8 %
+     - 8
+     - 10.64
+     - 235.1, 380.8, 19.2 (69.1 %)
+     - 181.7, 382.2, 17.8 (53.4 %)
+     - 251.6, 387.9, 12.1 (73.9 %)
+     - 129.4 %
    * - ss_hot
-     - 7
-     - 10.24
-     - 227.1, 382.0, 18.0 (69.8 %)
-     - 173.6, 382.2, 17.8 (53.4 %)
-     - 244.5, 389.2, 10.8 (75.2 %)
-     - 130.8 %
+     - 14
+     - 10.06
+     - 224.7, 381.2, 18.8 (70.6 %)
+     - 169.9, 382.2, 17.8 (53.4 %)
+     - 241.0, 388.0, 12.0 (75.7 %)
+     - 132.2 %
    * - ss_cold
-     - 7
-     - 11.04
-     - 249.0, 382.1, 17.9 (69.9 %)
-     - 190.2, 382.2, 17.8 (53.4 %)
-     - 273.1, 389.9, 10.2 (76.6 %)
-     - 130.9 %
+     - 14
+     - 10.85
+     - 245.3, 381.5, 18.5 (70.3 %)
+     - 186.2, 382.2, 17.8 (53.4 %)
+     - 268.8, 388.9, 11.1 (77.1 %)
+     - 131.7 %
    * - ff_hot
      - 1
-     - 10.47
-     - 218.1, 381.3, 18.7 (65.3 %)
-     - 178.3, 382.2, 17.8 (53.4 %)
-     - 238.2, 388.4, 11.6 (71.3 %)
-     - 122.3 %
+     - 10.22
+     - 209.9, 380.0, 20.0 (64.7 %)
+     - 173.2, 382.2, 17.8 (53.4 %)
+     - 227.9, 387.2, 12.8 (70.3 %)
+     - 121.2 %
    * - ff_cold
      - 1
-     - 11.52
-     - 249.6, 381.8, 18.2 (66.3 %)
-     - 201.0, 382.2, 17.8 (53.4 %)
-     - 274.6, 389.1, 10.9 (72.9 %)
-     - 124.2 %
+     - 11.25
+     - 239.7, 380.8, 19.2 (65.6 %)
+     - 195.0, 382.2, 17.8 (53.4 %)
+     - 262.3, 388.2, 11.8 (71.8 %)
+     - 122.9 %
 
 .. image:: plots/eye_tt.png
    :width: 60%
 
 The plot shows the tt run of that ``make eye`` (model amplifier), folded over two unit intervals about the sampling point, with the threshold in grey.
 
-The ideal amplifier opens to 53.4 % of its swing at every corner, with 17.8 ps of jitter, because the pattern repeats at 19.7 MHz, near the 10 MHz corner of the bench's DC blocks and choke, and long runs droop. This is the AC-coupling penalty of the bench. The model amplifier on the same networks opens 65 to 70 %, 122 to 131 % of the ideal amplifier's height, because its passband shelf lifts the low frequencies that the coupling removes. With ideal bias tees it opens 71 to 77 % with 10 to 12 ps of jitter, so the shelf and the roll-off alone close about a quarter of the eye, and on the bench the shelf recovers most of what the coupling takes. The run with the 32.0 pF capacitor and the model without its lag gave 200 to 235 mV of height on the bench against 218 to 250 mV now, and 17.7 to 18.8 ps of jitter against 17.9 to 18.7 ps. Without the lag, at the same capacitor, the model read 1.0 to 1.6 ps less jitter on the bench. Measured over one pattern at a time in that earlier run, the tt eye height read 218.5, 220.9 and 220.7 mV in the second, third and fourth patterns, so the two patterns of settling are enough.
+The ideal amplifier opens to 53.4 % of its swing at every corner, with 17.8 ps of jitter, because the pattern repeats at 19.7 MHz, near the 10 MHz corner of the bench's DC blocks and choke, and long runs droop. This is the AC-coupling penalty of the bench. The model amplifier on the same networks opens 65 to 71 %, 121 to 132 % of the ideal amplifier's height, because its passband shelf lifts the low frequencies that the coupling removes. With ideal bias tees it opens 70 to 77 % with 11 to 13 ps of jitter, so the shelf and the roll-off alone close about a quarter of the eye, and on the bench the shelf recovers most of what the coupling takes. The run with the 32.0 pF capacitor and the model without its lag gave 200 to 235 mV of height on the bench against 210 to 245 mV now, and 17.7 to 18.8 ps of jitter against 18.5 to 20.0 ps. Without the lag, at the same capacitor, the model read 1.0 to 1.6 ps less jitter on the bench. Measured over one pattern at a time in that earlier run, the tt eye height read 218.5, 220.9 and 220.7 mV in the second, third and fourth patterns, so the two patterns of settling are enough.

@@ -1072,7 +1072,7 @@ The extraction lies 1.0 to 1.4 % above the schematic at every corner. DRC in KLa
 Amplifier with every block drawn
 ================================
 
-With the cascode bias, the termination and the decoupling drawn, ``signoff/distamp.toml`` lists all four analog leaf blocks with their layouts, so every row of the amplifier simulates their extractions with capacitance, and signoff's notes name only the sequencer's standard cells as schematic. The figures below come from single benches, ``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0 -j 1 --out build/try/NAME``. The column "core drawn" is the same command on the project before these blocks were drawn, with the extracted core and the other blocks as schematics.
+With the cascode bias, the termination and the decoupling drawn, ``signoff/distamp.toml`` lists all four analog leaf blocks with their layouts, so every row of the amplifier simulates their extractions with capacitance, and signoff's notes name only the sequencer's standard cells as schematic. The figures below come from single benches, ``signoff sim signoff/distamp.toml BENCH --corner CORNER --samples 0 -j 1 --out build/try/NAME``. The column "core drawn" is the same command on the project before these blocks were drawn, with the extracted core and the other blocks as schematics. They were taken with the termination of that time, which had three trim bits and a 50 ohm target.
 
 .. list-table::
    :header-rows: 1
@@ -1160,4 +1160,4 @@ With the cascode bias, the termination and the decoupling drawn, ``signoff/dista
 
 Further single benches with every block drawn, against the whole sign-off run in the README's table (extracted core, other blocks schematic): the lines bench at tt saves 5.12 ps of group-delay variation on the lumped ladder (5.62 ps), the noise figure at tt is 4.80 dB, the pd bench at ff_hot gives 0.229 uA in power-down (0.229 uA), a highest drain-line voltage of 1.918 V and a turn-off of 411 ns, and the wake bench at ss_hot gives 10.09 dB of tone gain (10.12 dB) and a wake-up of 75.75 ns, with the tone within 1 dB 59.1 ns after release.
 
-The termination's wiring (see Termination) costs most of the 0.09 dB at tt and the 1.7 ps of group-delay variation. At ss_hot, where the search sets code 7 and every leg is on, it costs 0.03 dB and 0.4 ps. With the decoupling block and the drawn cascode bias alone, before the termination was drawn, the model bench gave 10.885 dB for the model amplifier, 10.855 dB for the transistors and an error of 0.0295 dB at tt, against 10.882, 10.852 and 0.0298 dB before, which shows that the move of the capacitors into their block kept the shared network. The eye bench at tt with every block drawn (``signoff sim eye/eye.toml eye --corner tt -j 1 --out build/try/eye_tt``, model amplifier) gives an eye of 234.4 mV, 381.7 ps and 18.3 ps of jitter (67.7 % of the swing, 126.8 % of the ideal amplifier's height), against 238.9 mV, 381.8 ps and 18.2 ps (68.2 %, 127.8 %) in the record of ``make eye`` (``doc/eye.rst``).
+The termination's wiring (see Termination) costs most of the 0.09 dB at tt and the 1.7 ps of group-delay variation. At ss_hot, where the search sets code 7 and every leg is on, it costs 0.03 dB and 0.4 ps. With the decoupling block and the drawn cascode bias alone, before the termination was drawn, the model bench gave 10.885 dB for the model amplifier, 10.855 dB for the transistors and an error of 0.0295 dB at tt, against 10.882, 10.852 and 0.0298 dB before, which shows that the move of the capacitors into their block kept the shared network. The eye bench at tt with every block drawn (``signoff sim eye/eye.toml eye --corner tt -j 1 --out build/try/eye_tt``, model amplifier) gives an eye of 234.4 mV, 381.7 ps and 18.3 ps of jitter (67.7 % of the swing, 126.8 % of the ideal amplifier's height), against 238.9 mV, 381.8 ps and 18.2 ps (68.2 %, 127.8 %) in the ``make eye`` run made before these blocks were drawn.

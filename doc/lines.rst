@@ -68,7 +68,7 @@ The cell capacitances above include an estimate of 10 fF of wiring at each tap. 
 Half sections and ladder model
 ------------------------------
 
-A half section has half the inductance, capacitance and resistance of a full one. At the two terminated ends (the gate line at Rg and the drain line at Rd) the half section also gives up 65 fF of its own capacitance, which is the shunt capacitance of a termination at the nominal code. Without this, the termination's capacitance sits at the end of the line, and the line amplifier's group delay rises by about 5 ps more between 1.5 and 2.5 GHz. The half sections at ``in`` and ``out`` keep their full share.
+A half section has half the inductance, capacitance and resistance of a full one. At the two terminated ends (the gate line at Rg and the drain line at Rd) the half section also gives up 65 fF of its own capacitance to the termination, whose shunt capacitance at the nominal code is about 78 fF on its schematic (see Terminations). Without this, the termination's capacitance sits at the end of the line, and the line amplifier's group delay rises by about 5 ps more between 1.5 and 2.5 GHz. The half sections at ``in`` and ``out`` keep their full share.
 
 .. list-table:: Half sections
    :header-rows: 1

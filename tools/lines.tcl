@@ -14,7 +14,7 @@ set sections 4
 set c_cell(gate) 0.242e-12
 set c_cell(drain) 0.106e-12
 
-# shunt capacitance of a termination at the nominal code, mostly its off switches
+# capacitance given up to each termination, whose off switches give it about 78 fF at the nominal code
 set c_termination 0.065e-12
 
 if {[llength $argv] == 2} {

@@ -134,7 +134,7 @@ Build the routed sequencer (the stock flow, about 70 s), the layouts of the draw
 make tt
 ```
 
-The power_on deck runs its 2990 ns of power-down at a 1 ns step and then the last 210 ns, with the tone and the wake-up, from that state at the wake deck's 50 ps step, which gives the same figures as one run at 50 ps (wake_ns within 0.2 ps at tt). On a fresh clone with an empty HOME and 8 cores, with the Python packages already installed, `make tt` took 8 min 29 s. The build took 1 min 30 s, most of it the sequencer's flow, and the power_on deck set the rest, ending 7 min after the benches started, with the extracted routed sequencer and the cascode bias's precharge follower in its transient.
+The power_on deck runs its 2990 ns of power-down at a 1 ns step and then the last 210 ns, with the tone and the wake-up, from that state at the wake deck's 50 ps step, which gives the same figures as one run at 50 ps (wake_ns within 0.2 ps at tt). With the build already made, the Python packages installed and 8 cores, `make tt` took 11 min 58 s. The power_on deck sets that time, with the extracted routed sequencer and the cascode bias's precharge follower in its transient, and every deck first reads the sixteen trim codes.
 
 Run the measurement tests and the whole sign-off of each configuration in `signoff/` (`distamp.toml`, every row over the corners and the mismatch samples; `distamp_core.toml`, `cascode_bias.toml`, `termination.toml`, `decoupling.toml` and `distamp_seq.toml`, DRC, LVS and extraction of each drawn block with its own rows), then print the open list:
 
@@ -144,7 +144,7 @@ make check
 
 Every target that runs Python (tt, test, check, crossings, plots, datasheet, touchstone and eye) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
-CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 15 min 00 s and, in a second clean clone, 16 min 24 s, of which the routed sequencer's flow in `make all` took about 77 s. The spec rows of `signoff/distamp.toml` took 8 min 33 s to 9 min 27 s, with the ten mismatch samples, the two power-on runs at a coarse step until shortly before the release, the model bench with its band sweeps at five corners and the sequencer's flow among them, and its four planted faults 100 to 131 s. The core's own sign-off took under a minute with its two faults, the routed sequencer's 100 s with its fault, and the cascode bias, the termination and the decoupling under half a minute each.
+CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 23 min 02 s, of which the routed sequencer's flow in `make all` took about 50 s. The spec rows of `signoff/distamp.toml` took 14 min 45 s, with the ten mismatch samples, the two power-on runs at a coarse step until shortly before the release, the model bench with its band sweeps at five corners and the sequencer's flow among them, and its four planted faults 182 s. The core's own sign-off took about 80 s with its two faults, the routed sequencer's about 100 s with its fault, the cascode bias's about 70 s, and the termination and the decoupling under half a minute each.
 
 `make results` writes the table above from the last sign-off run, and `make plots` the plots of this page and of the datasheet. `make datasheet` runs `make plots` and then writes the electrical characteristics, the trim codes found at each corner and the figure captions into `doc/datasheet.rst` from the same run (`tools/datasheet.tcl`). results, plots and datasheet read the run folder given as `RUN`, by default `build/signoff/distamp`.
 
