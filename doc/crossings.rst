@@ -49,7 +49,7 @@ The supply and passives cases run all four benches. The nominal and off-design c
      - the five corners
      - the length of every vgb MIM unit of the decoupling changed for 10 % more or less capacitance
 
-The row that ``crossings/crossings.toml`` adds, group_delay_ss_lowrc_hot, holds the group-delay variation to 25 ps with ss devices and low passives at 85 C, at 1.71 V and at 1.89 V. It reads 13.1 ps and 13.0 ps, with code 1 at both supplies (``signoff sim crossings/crossings.toml sparam --corner ss_lowrc_hot --samples 0``).
+The row that ``crossings/crossings.toml`` adds, group_delay_ss_lowrc_hot, holds the group-delay variation to 25 ps with ss devices and low passives at 85 C, at 1.71 V and at 1.89 V. It reads 13.2 ps and 13.1 ps, with code 1 at both supplies (``signoff sim crossings/crossings.toml sparam --corner ss_lowrc_hot --samples 0``).
 
 A res_high_po unit is about 0.96 um of head resistance plus a body of l + 0.247 um, so a change of d in resistance needs l (1 + d) + 1.205 d. The switches are not scaled, so the readings of Rd come out 2.8 to 3.0 % off its nominal value at the same code. A MIM unit is ca (w + 0.15) (l + 0.15), so the vgb change is exact.
 
@@ -57,6 +57,8 @@ The termination and the decoupling are drawn, and a run simulates their extracti
 
 Results
 -------
+
+The runs below were made before the termination's hot bar was widened from 0.5 um to 1.1 um for its current density (``doc/layout.rst``, Termination). The wider bar adds 1 fF at each line end, keeps every searched code and moves the group-delay variation by 0.06 to 0.08 ps and S21 at 1 GHz by 0.002 dB (``signoff sim crossings/crossings.toml sparam --corner tt,ss_hot,ff_hot,ff_cold,ss_lowrc_hot --samples 0``, before and after).
 
 .. csv-table:: Small signal (sparam and lines benches), high gain. Rd is the search's reading at 27 C
    :header: Case, Corner, Code, Rd (ohm), S21 1 GHz (dB), -3 dB (GHz), GDV (ps), S11 max (dB), S22 max (dB), K min, delta max, saved on lumped (ps)

@@ -55,7 +55,7 @@ Idle current read before turn-off
    The pd bench read 82.8 uA at ss_hot and 753 uA with ff devices, high resistors and high capacitors at 85 C (the first ``make crossings`` run). Cause: with high passives the weak vcas pull-down turns the cells off 614 and 632 ns after pd rises, while the idle window started 540 ns after. The cells do turn off, and the current then settles at 0.023 and 0.55 uA. Fix: the window starts 900 ns after pd rises, and the bench prints ``turn_off_ns`` (pd's rise to vcas below 0.2 V), which the project row pd_turn_off holds to at most 800 ns at every corner.
 
 Trim code held from 27 C with low passives at 85 C
-   With ss devices, low resistors and capacitors and 85 C, the group-delay variation read 29.3 ps against 25 ps at 1.89 V (``signoff sim crossings/crossings.toml sparam --corner ss_lowrc_hot --samples 0``, extracted blocks). Cause: the three-bit trim's steps of 4.5 % and its 50 ohm target. Code 0 read 51.22 ohm and code 1 48.80 ohm at 27 C, the search kept code 0, and at 85 C that code put both terminations near 52.6 ohm, 5 % above 50 ohm and further from the group delay's least point, where a step moved the variation by 10 to 13 ps. At 1.71 V code 1 won by 0.014 ohm and gave 16.0 ps. The five corners of the sign-off pair ss devices with high passives, where the search landed below 50 ohm, so no sign-off run showed it. Fix: a fourth bit of half a unit (steps of 2.2 %), 19 fixed units so that the codes reach the target at both resistor corners, and a 27 C target of 47.8 ohm, the reading that gives the least group-delay variation over the corners and crossings with the code held from 27 C. The crossing now reads 13.1 ps (code 1, 47.41 ohm), and the worst of the five corners, the four passives crossings and the three modes is 15.6 ps.
+   With ss devices, low resistors and capacitors and 85 C, the group-delay variation read 29.3 ps against 25 ps at 1.89 V (``signoff sim crossings/crossings.toml sparam --corner ss_lowrc_hot --samples 0``, extracted blocks). Cause: the three-bit trim's steps of 4.5 % and its 50 ohm target. Code 0 read 51.22 ohm and code 1 48.80 ohm at 27 C, the search kept code 0, and at 85 C that code put both terminations near 52.6 ohm, 5 % above 50 ohm and further from the group delay's least point, where a step moved the variation by 10 to 13 ps. At 1.71 V code 1 won by 0.014 ohm and gave 16.0 ps. The five corners of the sign-off pair ss devices with high passives, where the search landed below 50 ohm, so no sign-off run showed it. Fix: a fourth bit of half a unit (steps of 2.2 %), 19 fixed units so that the codes reach the target at both resistor corners, and a 27 C target of 47.8 ohm, the reading that gives the least group-delay variation over the corners and crossings with the code held from 27 C. The crossing now reads 13.2 ps (code 1, 47.41 ohm), and the worst of the five corners, the four passives crossings and the three modes is 15.6 ps.
 
 Sequencer and netlist
 ---------------------
@@ -218,6 +218,9 @@ Termination's temperature at the end of its deck
 
 Termination's wiring at the line's end
    The first termination drawing, with every switch finger in a ring of its own side by side and one channel of tracks about 130 um long, cut S21 at tt from 10.86 to 10.62 dB and raised the group-delay variation from 8.8 to 12.8 ps (``signoff sim signoff/distamp.toml sparam --corner tt``, every other block drawn). Cause: 50.6 and 77.7 fF of wiring on legs 0 and 1, which are off at code 4 and load the line's end through their resistors, 187 fF in effect at 1 GHz against the 65 fF that the half sections give up. Fix: multi-finger switches in two rows over one another, their drains joined straight through the channels, and the legs' tracks in one channel only. The legs now carry 15.4 and 26.2 fF, and S21 at tt reads 10.76 dB with 10.1 ps.
+
+Termination's DC path
+   Read for current density after the four-bit drawing, the termination's hot bar was 0.5 um of metal2, and the cold pin sat on the lower channel, so Rd's DC (1.8 to 2.1 mA over the corners, the share that does not come through the choke) crossed one via2 and a 0.28 um riser in the join column: about 4 mA/um against metal2's 2.8 mA/um at 90 C, and four times via2's 0.48 mA a cut. No row sees current density. Fix: a 1.1 um hot bar and the cold pin on the upper channel, where Rd's current comes in. The hot end gains 1 fF, and the group-delay variation moves by 0.06 to 0.08 ps.
 
 Loop figures' path in an ngspice variable
    The test of the loop-gain measures found no figures when its folder came from mktemp, while the precharge loop bench under build/ read them. Cause: ngspice lowercases the value of a control variable, so a path held in one lost its capitals. Fix: the path is written into each echo line.

@@ -897,7 +897,10 @@ Two channels of metal3 tracks lie between the rows. The lower one takes the rise
    * - hot
      - metal2
      - left end of the bar over the resistors' upper ends
-   * - cold, trim0, trim1, trim2, trim3
+   * - cold
+     - metal3
+     - right end of its track in the upper channel
+   * - trim0, trim1, trim2, trim3
      - metal3
      - right end of each track in the lower channel
    * - vss
@@ -906,6 +909,11 @@ Two channels of metal3 tracks lie between the rows. The lower one takes the rise
    * - vdd
      - metal2
      - right end of the rail over the inverters' PMOS
+
+Current density
+---------------
+
+As Rd the block carries the drain line's DC that does not come through the choke, 1.8 mA at ss_hot to 2.1 mA at ff_hot (an operating point of the sparam deck at the searched code with the current of the half section at Rd printed, in a copy of the deck that is not kept). Each unit takes about 80 uA through its own via1, riser and via2. The hot bar, which gathers the whole current at its pin end, is 1.1 um of metal2, against the kit's 2.8 mA/um at 90 C. The cold pin sits on the upper channel's track (metal3, 0.5 um), where the fixed units and the PMOS switches bring the current in, because Rd's NMOS switches do not conduct with their sources on vdd, and from the lower channel the current would cross the single via2 of the join column. Rg carries no DC.
 
 Matching
 --------
@@ -998,7 +1006,7 @@ Code 8 reads 54.98 ohm at 85 C and 52.70 ohm at -20 C at ss, and 42.08 ohm at 85
 
 The planted fault ``tests/faults/termination_leg_swapped.patch`` wires the second unit of leg 2 to leg 1 in the layout script, so that bit 1 switches two units and bit 2 one. The configuration rebuilds the layout with ``make layout`` and requires the row monotonic to fail. Under the fault two code steps fail to lower the resistance at every corner.
 
-The wiring adds capacitance at the line's end. With the block as Rd at code 8 (cold end on vdd) the impedance at 1 GHz is 47.35 - j1.10 ohm for the schematic and 47.09 - j2.02 ohm for the extraction, about 78 fF and 145 fF in parallel (an AC deck of the block alone, not kept in the project, through ``signoff sim`` at tt with and without ``--schematic``). The terminated half sections give up 65 fF of it. Of the wiring, 19.5 fF is on the hot end, and 11.2, 18.1, 30.0 and 48.8 fF on legs 0 to 3, which reach the line through their resistors when the leg is off. A first drawing with single-finger switches side by side and one channel put 50.6 and 77.7 fF on the two smallest legs of the former three-bit block, and 187 fF in effect at the line's end.
+The wiring adds capacitance at the line's end. With the block as Rd at code 8 (cold end on vdd) the impedance at 1 GHz is 47.35 - j1.10 ohm for the schematic and 47.09 - j2.04 ohm for the extraction, about 78 fF and 146 fF in parallel (an AC deck of the block alone, not kept in the project, through ``signoff sim`` at tt with and without ``--schematic``). The terminated half sections give up 65 fF of it. Of the wiring, 20.5 fF is on the hot end, and 11.2, 18.1, 30.0 and 48.8 fF on legs 0 to 3, which reach the line through their resistors when the leg is off. A first drawing with single-finger switches side by side and one channel put 50.6 and 77.7 fF on the two smallest legs of the former three-bit block, and 187 fF in effect at the line's end.
 
 Decoupling
 ==========

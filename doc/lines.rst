@@ -119,7 +119,7 @@ Every deck that holds the amplifier includes ``benches/trim.spice``, which finds
 
 Rd is (V(vdd) - V(out)) / 1 mA less the drain line's designed series resistance of 13.33 ohm, and the code whose Rd lies nearest 47.8 ohm is kept. The code found on Rd serves Rg as well. The probe and the choke are then returned, and a last ``alterparam`` and ``reset`` restore the corner's temperature with the chosen code. A search in which no reading is finite voids the run. Every deck prints the code and its reading as ``trim_code`` and ``rd_ohm``. In the lines bench the search reads the line amplifier, and the lumped amplifier takes the same code. The power_on deck holds its supply, reference and pd at their final values for the readings and restores the ramps before its transient. A mismatch sample is kept across ``alterparam`` and ``reset``, so every sample finds its own code. The bench parameter ``trim_force`` (``--at trim_force=N``) holds code N in place of the nearest one, with the readings still taken and printed, and serves runs with a code set by hand.
 
-The code found at 27 C is held at -20 C and 85 C, over which the termination moves by about -1.7 % and +2.6 % (code 8, ``benches/termination_dc.sp``). The target is therefore not the lines' 50 ohm but the reading at 27 C that gives the least group-delay variation over the corners with the code so held. The table gives, at each corner and at the passives crossings, the group-delay variation at the code that the search keeps and one step either side, with the code held by ``trim_force`` (``signoff sim signoff/distamp.toml sparam --corner CORNER --samples 0 --at trim_force=N``, and ``crossings/crossings.toml`` for the crossings, extracted blocks, high gain). Near the target a step moves the group-delay variation by 2 to 7 ps. At the hot corners and ss_cold the variation falls further one step below the target, and at ff_cold, ss_lowrc_cold and ff_highrc_cold it rises, so one target is a compromise between them. Taking, for each target from 46.8 to 48.8 ohm in 0.2 ohm steps, the code of these runs whose reading lies nearest, 47.6 and 47.8 ohm give the least worst case over the corners, the crossings and the three modes, 15.6 ps.
+The code found at 27 C is held at -20 C and 85 C, over which the termination moves by about -1.7 % and +2.6 % (code 8, ``benches/termination_dc.sp``). The target is therefore not the lines' 50 ohm but the reading at 27 C that gives the least group-delay variation over the corners with the code so held. The table gives, at each corner and at the passives crossings, the group-delay variation at the code that the search keeps and one step either side, with the code held by ``trim_force`` (``signoff sim signoff/distamp.toml sparam --corner CORNER --samples 0 --at trim_force=N``, and ``crossings/crossings.toml`` for the crossings, extracted blocks, high gain). Near the target a step moves the group-delay variation by 2 to 7 ps. At the hot corners and ss_cold the variation falls further one step below the target, and at ff_cold, ss_lowrc_cold and ff_highrc_cold it rises, so one target is a compromise between them. These runs were made before the termination's hot bar was widened for its current density, which moves the group-delay variation by 0.06 to 0.08 ps (``doc/crossings.rst``). Taking, for each target from 46.8 to 48.8 ohm in 0.2 ohm steps, the code of these runs whose reading lies nearest, 47.6 and 47.8 ohm give the least worst case over the corners, the crossings and the three modes, 15.6 ps.
 
 .. list-table:: Group-delay variation (ps) at the searched code and one step either side, at 27 C readings of Rd, extracted blocks
    :header-rows: 1

@@ -102,7 +102,10 @@ foreach {name l side units} {
     }
     set x_array [expr {$x_array + $width + 2.0}]
 }
-rect m2 [expr {[lindex $hot_spans 0] - 0.3}] [expr {$hot_y - 0.25}] [expr {[lindex $hot_spans end] + 0.3}] [expr {$hot_y + 0.25}]
+
+# the hot bar carries Rd's whole DC, about 2.1 mA at its pin end at ff_hot, so it is 1.1 um wide for
+# the 2.8 mA/um of metal2 at 90 C
+rect m2 [expr {[lindex $hot_spans 0] - 0.3}] [expr {$hot_y - 0.65}] [expr {[lindex $hot_spans end] + 0.3}] [expr {$hot_y + 0.45}]
 set xresistor_end $x_array
 
 # multi-finger switch rows, both rows centred on the same x, every source finger and the guard
@@ -278,9 +281,13 @@ foreach {track y} $track_y {
         rect m3 [expr {$track_min($track) - 0.3}] $y [expr {$track_max($track) + 0.3}] [expr {$y + 0.5}]
     }
 }
-foreach net {cold trim0 trim1 trim2 trim3} {
+foreach net {trim0 trim1 trim2 trim3} {
     pin $net m3 [expr {$track_max(lower.$net) + 0.26}] [expr {[dict get $track_y lower.$net] + 0.25}]
 }
+
+# cold on the upper channel, where the fixed units and the pmos switches bring in Rd's DC. from the
+# lower channel it would cross the single via2 of the join column
+pin cold m3 [expr {$track_max(upper.cold) + 0.26}] [expr {[dict get $track_y upper.cold] + 0.25}]
 pin hot m2 [lindex $hot_spans 0] $hot_y
 pin vss m2 [expr {$xinverter_end + 1.0}] [expr {($rail_bottom + $rail_top) / 2}]
 pin vdd m2 [expr {$xinverter_end + 1.0}] [expr {$p_row + 1.8}]
