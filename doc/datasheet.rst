@@ -175,22 +175,22 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - -3 dB bandwidth above 1 GHz
      - at least 3
-     - 8.358 (ss_hot, extracted)
+     - 8.356 (ss_hot, extracted)
      -
-     - 8.358 (ss_hot, extracted)
+     - 8.356 (ss_hot, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz
      - at most 25
-     - 4.132 (tt, extracted)
-     - 4.132 (extracted)
-     - 12.72 (ff_hot, extracted)
+     - 4.193 (tt, extracted)
+     - 4.193 (extracted)
+     - 12.79 (ff_hot, extracted)
      - ps
      - met
    * - largest S11, 0.1 to 3 GHz
      - at most -7
-     - -9.428 (ss_cold, extracted)
-     - -9.223 (extracted)
+     - -9.427 (ss_cold, extracted)
+     - -9.222 (extracted)
      - -8.657 (ff_hot, extracted)
      - dB
      - met
@@ -203,9 +203,9 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - least Rollett K, 10 MHz to 10 GHz
      - at least 1
-     - 3.673 (ff_cold, extracted)
-     - 5.272 (extracted)
-     - 7.617 (ss_hot, extracted)
+     - 3.676 (ff_cold, extracted)
+     - 5.279 (extracted)
+     - 7.632 (ss_hot, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz
@@ -217,7 +217,7 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - noise figure at 1 GHz, estimated from .noise
      - at most 7
-     - 4.306 (ff_cold, extracted)
+     - 4.307 (ff_cold, extracted)
      - 4.854 (extracted)
      - 5.516 (ss_hot, extracted)
      - dB
@@ -231,7 +231,7 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - gain of a 1 GHz tone after wake-up, transient, every corner
      - at least 7
-     - 9.94 (ss_hot, extracted)
+     - 9.938 (ss_hot, extracted)
      - 10.52 (extracted)
      - 11.14 (ff_cold, extracted)
      - dB
@@ -259,16 +259,16 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - group-delay variation saved against a lumped ladder
      - at least 1
-     - 5.53 (tt, extracted)
-     - 5.53 (extracted)
-     - 5.53 (tt, extracted)
+     - 5.509 (tt, extracted)
+     - 5.509 (extracted)
+     - 5.509 (tt, extracted)
      - ps
      - met
    * - \|S21 of the model - S21 of the transistors\| at 1 GHz
      - at most 0.5
      - 0.0335 (ss_cold, model against extracted)
      - 0.03693 (model against extracted)
-     - 0.03919 (ff_hot, model against extracted)
+     - 0.03918 (ff_hot, model against extracted)
      - dB
      - met
    * - self-checking bench failures
@@ -329,23 +329,23 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz
      - at most 0.3
-     - 0.03916 (ss_hot, model against extracted)
-     - 0.04586 (model against extracted)
+     - 0.03914 (ss_hot, model against extracted)
+     - 0.04583 (model against extracted)
      - 0.06282 (ff_cold, model against extracted)
      - dB
      - met
    * - largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz
      - at most 0.05
-     - 0.006057 (ss_hot, model against extracted)
-     - 0.007185 (model against extracted)
-     - 0.00745 (ff_cold, model against extracted)
+     - 0.006054 (ss_hot, model against extracted)
+     - 0.007181 (model against extracted)
+     - 0.007446 (ff_cold, model against extracted)
      -
      - met
    * - \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz
      - at most 2
-     - 0.03366 (ss_hot, model against extracted)
-     - 0.3382 (model against extracted)
-     - 0.4932 (ff_cold, model against extracted)
+     - 0.0132 (ss_hot, model against extracted)
+     - 0.3289 (model against extracted)
+     - 0.4906 (ff_cold, model against extracted)
      - ps
      - met
    * - highest drain-line voltage after power-down is entered
@@ -393,29 +393,29 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
    * - largest S22, 0.1 to 3 GHz, in low gain
      - at most -7
      - -30.73 (ss_cold gain_lo=1, extracted)
-     - -27.62 (extracted, gain_lo=1)
-     - -24 (ff_cold gain_lo=1, extracted)
+     - -27.59 (extracted, gain_lo=1)
+     - -23.97 (ff_cold gain_lo=1, extracted)
      - dB
      - met
    * - -3 dB bandwidth above 1 GHz, in low gain
      - at least 3
-     - 8.594 (ss_hot gain_lo=1, extracted)
-     - 8.746 (extracted, gain_lo=1)
+     - 8.593 (ss_hot gain_lo=1, extracted)
+     - 8.745 (extracted, gain_lo=1)
      - 8.839 (ff_cold gain_lo=1, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz, in low gain
      - at most 25
-     - 4.011 (ss_cold gain_lo=1, extracted)
-     - 9.051 (extracted, gain_lo=1)
-     - 15.6 (ff_cold gain_lo=1, extracted)
+     - 4.061 (ss_cold gain_lo=1, extracted)
+     - 9.079 (extracted, gain_lo=1)
+     - 15.64 (ff_cold gain_lo=1, extracted)
      - ps
      - met
    * - least Rollett K, 10 MHz to 10 GHz, in low gain
      - at least 1
      - 15.07 (ff_cold gain_lo=1, extracted)
-     - 18.88 (extracted, gain_lo=1)
-     - 24.91 (ss_hot gain_lo=1, extracted)
+     - 18.91 (extracted, gain_lo=1)
+     - 24.96 (ss_hot gain_lo=1, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz, in low gain
@@ -434,16 +434,16 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - S21 at 1 GHz in low power, typical
      - at least 9
-     - 9.557 (tt lp=1, extracted)
-     - 9.557 (extracted, lp=1)
-     - 9.557 (tt lp=1, extracted)
+     - 9.555 (tt lp=1, extracted)
+     - 9.555 (extracted, lp=1)
+     - 9.555 (tt lp=1, extracted)
      - dB
      - met
    * - S21 at 1 GHz in low power
      - at least 7
-     - 8.969 (ss_hot lp=1, extracted)
-     - 9.557 (extracted, lp=1)
-     - 10.2 (ff_cold lp=1, extracted)
+     - 8.967 (ss_hot lp=1, extracted)
+     - 9.555 (extracted, lp=1)
+     - 10.19 (ff_cold lp=1, extracted)
      - dB
      - met
    * - largest S11, 0.1 to 3 GHz, in low power
@@ -462,23 +462,23 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
      - met
    * - -3 dB bandwidth above 1 GHz, in low power
      - at least 3
-     - 8.315 (ss_hot lp=1, extracted)
-     - 8.473 (extracted, lp=1)
+     - 8.312 (ss_hot lp=1, extracted)
+     - 8.472 (extracted, lp=1)
      - 8.674 (ff_cold lp=1, extracted)
      - GHz
      - met
    * - group-delay variation, 0.5 to 2.5 GHz, in low power
      - at most 25
-     - 3.99 (tt lp=1, extracted)
-     - 3.99 (extracted, lp=1)
-     - 12.44 (ff_hot lp=1, extracted)
+     - 4.048 (tt lp=1, extracted)
+     - 4.048 (extracted, lp=1)
+     - 12.51 (ff_hot lp=1, extracted)
      - ps
      - met
    * - least Rollett K, 10 MHz to 10 GHz, in low power
      - at least 1
-     - 4.402 (ff_cold lp=1, extracted)
-     - 6.39 (extracted, lp=1)
-     - 9.214 (ss_hot lp=1, extracted)
+     - 4.405 (ff_cold lp=1, extracted)
+     - 6.398 (extracted, lp=1)
+     - 9.233 (ss_hot lp=1, extracted)
      -
      - met
    * - largest \|delta\|, 10 MHz to 10 GHz, in low power
@@ -498,7 +498,7 @@ Written by ``make datasheet`` (``tools/datasheet.tcl``) from the whole run of ``
    * - vgb held in power-down less vgb awake, in each power mode
      - at least -16, at most 16
      - -31.64 (ff_cold lp=1, extracted)
-     - 1.176 (extracted, lp=0); 0.883 (extracted, lp=1)
+     - 1.176 (extracted, lp=0); 0.8827 (extracted, lp=1)
      - 12.51 (ss_hot lp=0, extracted)
      - mV
      - missed
@@ -736,8 +736,8 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - 4.36
      - 64.1
      - 8
-     - 10.603
-     - 10.640
+     - 10.602
+     - 10.639
      - 0.037
      - extracted
    * - ss_hot
@@ -751,8 +751,8 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - 4.22
      - 70.3
      - 14
-     - 10.023
-     - 10.056
+     - 10.021
+     - 10.055
      - 0.034
      - extracted
    * - ss_cold
@@ -766,9 +766,9 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - 4.03
      - 63.8
      - 14
-     - 10.816
-     - 10.850
-     - 0.034
+     - 10.814
+     - 10.848
+     - 0.033
      - extracted
    * - ff_hot
      - 37.70
@@ -781,8 +781,8 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - 4.84
      - 67.3
      - 1
-     - 10.182
-     - 10.222
+     - 10.181
+     - 10.220
      - 0.039
      - extracted
    * - ff_cold
@@ -796,8 +796,8 @@ Written by ``make model-table`` (``tools/model_table.tcl``) from the model bench
      - 4.62
      - 59.7
      - 1
-     - 11.218
-     - 11.254
+     - 11.216
+     - 11.252
      - 0.036
      - extracted
 

@@ -23,23 +23,23 @@ Written by `make results` from the last whole run of `signoff run signoff/distam
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 | 10.023 | dB | ss_hot | 10.023 | 11.218 | met | extracted blocks |
-| S21 at 1 GHz, stretch | at least 9 | 10.023 | dB | ss_hot | 10.023 | 11.218 | met (stretch) | extracted blocks |
-| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.49 | dB | tt sample 7 | 10.49 | 10.867 | met | extracted blocks |
-| -3 dB bandwidth above 1 GHz | at least 3 | 8.3584 | GHz | ss_hot | 8.3584 | 8.3584 | met | extracted blocks |
-| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 12.718 | ps | ff_hot | 4.1317 | 12.718 | met | extracted blocks |
-| largest S11, 0.1 to 3 GHz | at most -7 | -8.6567 | dB | ff_hot | -9.4275 | -8.6567 | met | extracted blocks |
-| largest S22, 0.1 to 3 GHz | at most -7 | -20.412 | dB | ss_hot | -24.221 | -20.412 | met | extracted blocks |
-| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.6734 |  | ff_cold | 3.6734 | 7.6172 | met | extracted blocks |
+| S21 at 1 GHz | at least 7 | 10.021 | dB | ss_hot | 10.021 | 11.216 | met | extracted blocks |
+| S21 at 1 GHz, stretch | at least 9 | 10.021 | dB | ss_hot | 10.021 | 11.216 | met (stretch) | extracted blocks |
+| S21 at 1 GHz over mismatch, every sample | at least 7 | 10.489 | dB | tt sample 7 | 10.489 | 10.865 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz | at least 3 | 8.3563 | GHz | ss_hot | 8.3563 | 8.3563 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz | at most 25 | 12.793 | ps | ff_hot | 4.1925 | 12.793 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz | at most -7 | -8.6565 | dB | ff_hot | -9.4274 | -8.6565 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz | at most -7 | -20.414 | dB | ss_hot | -24.223 | -20.414 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz | at least 1 | 3.6762 |  | ff_cold | 3.6762 | 7.632 | met | extracted blocks |
 | largest \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.59954 |  | ss_hot | 0.58321 | 0.59954 | met | extracted blocks |
-| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5156 | dB | ss_hot | 4.3062 | 5.5156 | met (stretch) | extracted blocks |
-| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.524 | dB | tt | 10.524 | 10.524 | met | extracted blocks |
-| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 9.9399 | dB | ss_hot | 9.9399 | 11.142 | met | extracted blocks |
+| noise figure at 1 GHz, estimated from .noise | at most 7 | 5.5161 | dB | ss_hot | 4.3065 | 5.5161 | met (stretch) | extracted blocks |
+| gain of a 1 GHz tone after wake-up, transient | at least 7 | 10.522 | dB | tt | 10.522 | 10.522 | met | extracted blocks |
+| gain of a 1 GHz tone after wake-up, transient, every corner | at least 7 | 9.9381 | dB | ss_hot | 9.9381 | 11.14 | met | extracted blocks |
 | power-down release to tone within 1 dB of final and ready asserted | at most 100 | 66.628 | ns | ss_cold | 65.947 | 66.628 | met | extracted blocks |
 | power while amplifying | at most 60 | 36.101 | mW | tt | 36.101 | 36.101 | met | extracted blocks |
 | power-down current, bench reference excluded | at most 5 | 0.36785 | uA | ff_hot | 0.36785 | 0.36785 | met | extracted blocks |
-| group-delay variation saved against a lumped ladder | at least 1 | 5.5297 | ps | tt | 5.5297 | 5.5297 | met | extracted blocks |
-| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.039194 | dB | ff_hot | 0.033504 | 0.039194 | met | model against the extracted blocks |
+| group-delay variation saved against a lumped ladder | at least 1 | 5.5091 | ps | tt | 5.5091 | 5.5091 | met | extracted blocks |
+| \|S21 of the model - S21 of the transistors\| at 1 GHz | at most 0.5 | 0.039185 | dB | ff_hot | 0.033497 | 0.039185 | met | model against the extracted blocks |
 | self-checking bench failures | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | outputs unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | detailed-route violations | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met | routed block, stock flow |
@@ -48,29 +48,29 @@ Written by `make results` from the last whole run of `signoff run signoff/distam
 | \|Y11 of the model cell - Y11 of cell 1\| / \|Y11 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 1.2827 | % | ss_hot | 0.45967 | 1.2827 | met | model against the extracted blocks |
 | \|Y21 of the model cell - Y21 of cell 1\| / \|Y21 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.15686 | % | ff_cold | 0.11889 | 0.15686 | met | model against the extracted blocks |
 | \|Y22 of the model cell - Y22 of cell 1\| / \|Y22 of cell 1\|, largest over 0.5 to 1.5 GHz | at most 5 | 0.4059 | % | ss_hot | 0.25233 | 0.4059 | met | model against the extracted blocks |
-| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.06282 | dB | ff_cold | 0.03916 | 0.06282 | met | model against the extracted blocks |
-| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0074497 |  | ff_cold | 0.0060572 | 0.0074497 | met | model against the extracted blocks |
-| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 0.49323 | ps | ff_cold | 0.033656 | 0.49323 | met | model against the extracted blocks |
+| largest \|S21 of the model - S21 of the transistors\| in dB, 0.1 to 3 GHz | at most 0.3 | 0.062818 | dB | ff_cold | 0.039139 | 0.062818 | met | model against the extracted blocks |
+| largest \|S11 of the model - S11 of the transistors\|, complex, 0.1 to 3 GHz | at most 0.05 | 0.0074457 |  | ff_cold | 0.0060538 | 0.0074457 | met | model against the extracted blocks |
+| \|group-delay variation of the model - that of the transistors\|, 0.5 to 2.5 GHz | at most 2 | 0.49059 | ps | ff_cold | 0.013201 | 0.49059 | met | model against the extracted blocks |
 | highest drain-line voltage after power-down is entered | at most 1.95 | 1.9243 | V | ff_cold | 1.9166 | 1.9243 | met | extracted blocks |
 | pd's rise to vcas below 0.2 V, ahead of the idle-current window | at most 800 | 722.37 | ns | ss_hot | 367.41 | 722.37 | met | extracted blocks |
 | boost charge while the vcas pull-down is on, pd raised inside the precharge | at most 1 | 1.6651e-05 | fC | ff_hot | 6.6718e-12 | 1.6651e-05 | met | extracted blocks |
 | first wake-up after power-on, pd released 3 us after the supply | at most 100 | 87.1 | ns | ss_cold | 66.186 | 87.1 | met | extracted blocks |
-| S21 at 1 GHz in high gain less S21 at 1 GHz in low gain | at least 5, at most 7 | 6.3424 | dB | ff_cold gain_lo=1 | 6.2533 | 6.3424 | met | extracted blocks |
-| largest S11, 0.1 to 3 GHz, in low gain | at most -7 | -8.6711 | dB | ff_hot gain_lo=1 | -9.4411 | -8.6711 | met | extracted blocks |
-| largest S22, 0.1 to 3 GHz, in low gain | at most -7 | -23.999 | dB | ff_cold gain_lo=1 | -30.732 | -23.999 | met | extracted blocks |
-| -3 dB bandwidth above 1 GHz, in low gain | at least 3 | 8.5944 | GHz | ss_hot gain_lo=1 | 8.5944 | 8.8388 | met | extracted blocks |
-| group-delay variation, 0.5 to 2.5 GHz, in low gain | at most 25 | 15.599 | ps | ff_cold gain_lo=1 | 4.0107 | 15.599 | met | extracted blocks |
-| least Rollett K, 10 MHz to 10 GHz, in low gain | at least 1 | 15.067 |  | ff_cold gain_lo=1 | 15.067 | 24.915 | met | extracted blocks |
-| largest \|delta\|, 10 MHz to 10 GHz, in low gain | at most 1 | 0.59674 |  | ss_hot gain_lo=1 | 0.58006 | 0.59674 | met | extracted blocks |
+| S21 at 1 GHz in high gain less S21 at 1 GHz in low gain | at least 5, at most 7 | 6.3423 | dB | ff_cold gain_lo=1 | 6.2532 | 6.3423 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz, in low gain | at most -7 | -8.671 | dB | ff_hot gain_lo=1 | -9.441 | -8.671 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz, in low gain | at most -7 | -23.973 | dB | ff_cold gain_lo=1 | -30.73 | -23.973 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz, in low gain | at least 3 | 8.5929 | GHz | ss_hot gain_lo=1 | 8.5929 | 8.8389 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz, in low gain | at most 25 | 15.635 | ps | ff_cold gain_lo=1 | 4.0607 | 15.635 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz, in low gain | at least 1 | 15.072 |  | ff_cold gain_lo=1 | 15.072 | 24.962 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz, in low gain | at most 1 | 0.59675 |  | ss_hot gain_lo=1 | 0.58006 | 0.59675 | met | extracted blocks |
 | supply power after wake-up in low power, in either gain | at most 30 | 29.504 | mW | tt gain_lo=1 lp=1 | 28.698 | 29.504 | met | extracted blocks |
-| S21 at 1 GHz in low power, typical | at least 9 | 9.5566 | dB | tt lp=1 | 9.5566 | 9.5566 | met | extracted blocks |
-| S21 at 1 GHz in low power | at least 7 | 8.9686 | dB | ss_hot lp=1 | 8.9686 | 10.196 | met | extracted blocks |
-| largest S11, 0.1 to 3 GHz, in low power | at most -7 | -8.4947 | dB | ff_hot lp=1 | -9.3994 | -8.4947 | met | extracted blocks |
-| largest S22, 0.1 to 3 GHz, in low power | at most -7 | -20.256 | dB | ss_hot lp=1 | -23.47 | -20.256 | met | extracted blocks |
-| -3 dB bandwidth above 1 GHz, in low power | at least 3 | 8.3148 | GHz | ss_hot lp=1 | 8.3148 | 8.6739 | met | extracted blocks |
-| group-delay variation, 0.5 to 2.5 GHz, in low power | at most 25 | 12.435 | ps | ff_hot lp=1 | 3.9896 | 12.435 | met | extracted blocks |
-| least Rollett K, 10 MHz to 10 GHz, in low power | at least 1 | 4.4023 |  | ff_cold lp=1 | 4.4023 | 9.2144 | met | extracted blocks |
-| largest \|delta\|, 10 MHz to 10 GHz, in low power | at most 1 | 0.60829 |  | ss_hot lp=1 | 0.58989 | 0.60829 | met | extracted blocks |
+| S21 at 1 GHz in low power, typical | at least 9 | 9.5548 | dB | tt lp=1 | 9.5548 | 9.5548 | met | extracted blocks |
+| S21 at 1 GHz in low power | at least 7 | 8.9668 | dB | ss_hot lp=1 | 8.9668 | 10.194 | met | extracted blocks |
+| largest S11, 0.1 to 3 GHz, in low power | at most -7 | -8.4946 | dB | ff_hot lp=1 | -9.3992 | -8.4946 | met | extracted blocks |
+| largest S22, 0.1 to 3 GHz, in low power | at most -7 | -20.257 | dB | ss_hot lp=1 | -23.471 | -20.257 | met | extracted blocks |
+| -3 dB bandwidth above 1 GHz, in low power | at least 3 | 8.3122 | GHz | ss_hot lp=1 | 8.3122 | 8.6737 | met | extracted blocks |
+| group-delay variation, 0.5 to 2.5 GHz, in low power | at most 25 | 12.51 | ps | ff_hot lp=1 | 4.048 | 12.51 | met | extracted blocks |
+| least Rollett K, 10 MHz to 10 GHz, in low power | at least 1 | 4.4053 |  | ff_cold lp=1 | 4.4053 | 9.2326 | met | extracted blocks |
+| largest \|delta\|, 10 MHz to 10 GHz, in low power | at most 1 | 0.6083 |  | ss_hot lp=1 | 0.58989 | 0.6083 | met | extracted blocks |
 | pd's release to tone within 1 dB and ready, in each mode | at most 100 | 66.635 | ns | ss_cold gain_lo=0 lp=1 | 66.628 | 66.635 | met | extracted blocks |
 | vgb held in power-down less vgb awake, in each power mode | at least -16, at most 16 | -31.64 | mV | ff_cold lp=1 | -31.64 | 12.508 | missed | extracted blocks |
 <!-- results end -->
@@ -144,7 +144,7 @@ make check
 
 Every target that runs Python (tt, test, check, crossings, plots, datasheet, touchstone and eye) first installs the packages of `requirements.txt` with pip into the `python3` on the path, once, and again whenever that file changes (`make packages`, stamp `build/packages.stamp`). pip runs with a throw-away HOME when HOME is unset or read-only.
 
-CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 23 min 02 s, of which the routed sequencer's flow in `make all` took about 50 s. The spec rows of `signoff/distamp.toml` took 14 min 45 s, with the ten mismatch samples, the two power-on runs at a coarse step until shortly before the release, the model bench with its band sweeps at five corners and the sequencer's flow among them, and its four planted faults 182 s. The core's own sign-off took about 80 s with its two faults, the routed sequencer's about 100 s with its fault, the cascode bias's about 70 s, and the termination and the decoupling under half a minute each.
+CI runs `bash .ci/run`, which installs the same packages and then runs `make check`. On a clean clone with 8 cores and an empty HOME it took 23 min 02 s and, in a second clean clone, 27 min 25 s, of which the routed sequencer's flow in `make all` took 50 to 68 s. The spec rows of `signoff/distamp.toml` took 14 min 45 s to 18 min 58 s, with the ten mismatch samples, the two power-on runs at a coarse step until shortly before the release, the model bench with its band sweeps at five corners and the sequencer's flow among them, and its four planted faults 161 to 182 s. The core's own sign-off took about 80 s with its two faults, the routed sequencer's about 100 s with its fault, the cascode bias's about 70 s, and the termination and the decoupling under half a minute each.
 
 `make results` writes the table above from the last sign-off run, and `make plots` the plots of this page and of the datasheet. `make datasheet` runs `make plots` and then writes the electrical characteristics, the trim codes found at each corner and the figure captions into `doc/datasheet.rst` from the same run (`tools/datasheet.tcl`). results, plots and datasheet read the run folder given as `RUN`, by default `build/signoff/distamp`.
 
