@@ -108,7 +108,7 @@ Terminations
 
 Rg and Rd are the same subcircuit, ``termination``. It is built from one res_high_po unit (w = 1.41 um) of about 1.09 kohm. Nineteen units are connected permanently, and the four trim bits switch a half, one, two and four further units. Each step is therefore one part in about 45 of the conductance, or about 2.2 %, and the code that the search keeps reads within about 1.1 % of its target. Codes 0 to 15 span 19 to 26.5 units. The nominal code 8 sits in the middle of the range at tt, and the resistor's spread of about +13 % (ss) and -14 % (ff) at 27 C leaves one to two codes of range beyond the target at both ends (code 0 reads 49.27 ohm at ff and code 15 reads 46.77 ohm at ss, see ``doc/layout.rst``, Termination).
 
-Each trim leg has a complementary switch at its cold end, driven by a local inverter. A switch has about 15 % of its leg's resistance, and the units of bits 1 to 3 are shortened by that amount (2.8 um against the fixed units' 3.5 um). Bit 0 is one unit of 6.81 um, which has twice the resistance of a 2.8 um unit (a unit is about 1.205 um of heads plus its length, so 2 (2.8 + 1.205) - 1.205 um), with a switch of half bit 1's width, so that the whole leg has twice the resistance of bit 1's. The switch bodies are tied to the cold end, with the nfet in its own p-well over deep n-well. With the bodies on the rails, neither device conducts at vgb (about 0.9 V) at ss_cold. With the bodies on the cold end and the cold end of Rg at 0.88 V, Rg reads 1.0 % below Rd at tt and within 2.6 % of it at every code and corner at 27 C. At the corners' own temperatures it stays within 2.6 % except at ss_cold, where the switches conduct least and Rg reads up to 4.4 % above Rd with every leg on (4.2 % at code 14, which the search keeps there). ``benches/termination_dc.sp`` prints both differences (``rg_rd_percent`` and ``rg_rd_corner_percent``).
+Each trim leg has a complementary switch at its cold end, driven by a local inverter. A switch has about 15 % of its leg's resistance, and the units of bits 1 to 3 are shortened by that amount (2.8 um against the fixed units' 3.5 um). Bit 0 is one unit of 6.81 um, which has twice the resistance of a 2.8 um unit (a unit is about 1.205 um of heads plus its length, so 2 (2.8 + 1.205) - 1.205 um), with a switch of half bit 1's width, so that the whole leg has twice the resistance of bit 1's. The switch bodies are tied to the cold end, with the nfet in its own p-well over deep n-well. With the bodies on the rails, neither device conducts at vgb (about 0.9 V) at ss_cold. With the bodies on the cold end, Rg follows Rd closely enough for the code found on Rd to serve both. It reads furthest from Rd at ss_cold, where the switches at vgb conduct least, and ``benches/termination_dc.sp`` prints the largest differences (``doc/layout.rst``, Termination).
 
 The switches of the legs that are off load the line through their legs. At the nominal code the schematic's termination is 47.35 - j1.10 ohm at 1 GHz as Rd, about 78 fF in parallel, and the terminated half sections give up 65 fF of it. The drawn termination adds its wiring (``doc/layout.rst``, Termination).
 
